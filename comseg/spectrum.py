@@ -77,7 +77,7 @@ def phasors(time, value, fundamental, start, periods, harmonics=(1,), points_per
         scale = 1.0 if bin_index == 0 else 2.0
         # the phase is taken relative to t = 0, not to the window start
         rotation = np.exp(-2j * math.pi * harmonic * fundamental * start)
-        result[harmonic] = scale * spectrum[bin_index] / rotation
+        result[harmonic] = scale * spectrum[bin_index] * rotation
     return result
 
 

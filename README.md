@@ -1,0 +1,50 @@
+# comseg
+
+comseg is a Python library of SKY130 layout primitives and of the segmented transmit blocks that are built from them. Its first block is a 16-unit power-mixer array for 915 MHz with 1.8 V devices only, after the segmented power-mixer-array architecture of Kousai and Hajimiri (IEEE Journal of Solid-State Circuits, December 2009).
+
+Every cell is drawn by comseg itself. Magic's sky130 device generators draw the transistors, klayout.db places and wires them, and xschem holds the schematic that each layout is checked against.
+
+## Getting started
+
+You need a machine with the sky130A PDK under `$PDK_ROOT` and these tools on `PATH`:
+
+| Tool | Used for |
+|---|---|
+| xschem | schematics and their netlists |
+| Magic 8.3 | device generation, extraction |
+| netgen | LVS |
+| ngspice | benches and studies |
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification benches |
+| Python 3.11 with numpy, scipy, matplotlib, klayout and pytest | the library, the studies and the tests |
+
+Two commands do all set-up on a fresh machine:
+
+```
+make        # builds every layout, netlist and study into build/
+make test   # runs pytest and every signoff configuration, then prints signoff/pending
+```
+
+`signoff` is a required tool. A configuration is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is still on the list of open items in `signoff/pending`, which `make test` prints at the end.
+
+CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and calls `make test`.
+
+## What is in the library
+
+| Cell | Sizes | Status |
+|---|---|---|
+| diff_pair | diff_pair_s, diff_pair_u (the unit's pair), diff_pair_l | signed off in `signoff/primitives.toml` |
+
+The array configuration, `signoff/mixer_array.toml`, lists every row of the specification from the start. Rows that cannot be met yet are printed and stay open.
+
+## Where to look next
+
+| Path | Contents |
+|---|---|
+| `comseg/primitives/` | one generator for each primitive, runnable with `python3 -m comseg.primitives.NAME` |
+| `comseg/studies/` | the segmented-generation model and the common-mode study |
+| `comseg/spectrum.py` | the coherent DFT that every post script and study uses |
+| `xschem/` | schematics |
+| `benches/` | ngspice testbenches |
+| `signoff/` | sign-off configurations, the locked limits and the open items |
+| `doc/` | studies, design review and verification run times |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
