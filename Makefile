@@ -1,0 +1,67 @@
+# comseg build and test
+
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1'
+
+PAIRS = diff_pair_s diff_pair_u diff_pair_l
+SCHEMATICS = $(PAIRS) mixer_stack
+LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/rings.py
+CONFIGS = primitives mixer_array
+
+.PHONY: all netlists layouts studies plots test pytest signoff pending clean
+
+all: netlists layouts studies
+
+# schematics
+netlists: $(SCHEMATICS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch | $(HOME)/.xschem
+	@mkdir -p build/netlist
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# xschem exits without a netlist when this folder is missing
+$(HOME)/.xschem:
+	mkdir -p $@
+
+# layouts
+layouts: $(PAIRS:%=build/gds/%.gds)
+
+build/gds/diff_pair_%.gds: comseg/primitives/diff_pair.py $(LIBRARY)
+	$(PYTHON) -m comseg.primitives.diff_pair --out build/gds diff_pair_$*
+
+# studies
+studies: build/studies/segmented.csv build/studies/common_mode.csv
+
+build/studies/segmented.csv: comseg/studies/segmented.py comseg/spectrum.py
+	@mkdir -p build/studies
+	$(PYTHON) -m comseg.studies.segmented --csv $@
+
+build/studies/common_mode.csv: comseg/studies/common_mode.py comseg/spectrum.py benches/common_mode.sp build/netlist/mixer_stack.spice
+	@mkdir -p build/studies
+	$(PYTHON) -m comseg.studies.common_mode --csv $@
+
+# the committed plots are made by the study modules
+plots:
+	$(PYTHON) -m comseg.studies.segmented --plots doc/studies
+
+# tests and sign-off
+test: all
+	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pending
+
+signoff: $(CONFIGS:%=signoff-%)
+
+signoff-%: all
+	signoff run signoff/$*.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
