@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for comseg was reviewed before any design work, and a second set of cases was raised against it later by reading the plan and the specification. This table carries every finding with the case that showed it, the fix that was taken and the test or run that covers it. A finding stays open until the test or run that covers it has landed. Each open finding also has its row in ``signoff/pending``.
+Three reviewers worked through the plan for comseg before any design work, and a second set of cases was raised against it later by reading the plan and the specification. This table carries every finding with the case that showed it, the fix that was taken and the test or run that covers it. A finding stays open until the test or run that covers it has landed. Each open finding also has its row in ``signoff/pending``.
 
 First review
 ------------

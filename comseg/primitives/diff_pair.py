@@ -7,7 +7,6 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
 
 from comseg import draw, kit, magic
 from comseg.primitives import rings

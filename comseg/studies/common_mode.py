@@ -1,7 +1,6 @@
 """Baseband common-mode study"""
 
 import argparse
-import csv
 import dataclasses
 import math
 import os
@@ -18,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from comseg import spectrum
+from comseg.studies import write_rows
 from comseg.blocks.sizing import PAIR_OPERATING_POINT, UNIT
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -522,16 +522,10 @@ def analyse(results, unit):
 def write_csv(path, results):
     rows = [row for corner in results for row in results[corner] if row.label == "sweep"]
     rows.sort(key=lambda row: (list(CORNERS).index(row.corner), row.vcm, row.vbb))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(CSV_COLUMNS)
-        for row in rows:
-            gain = "nan" if math.isnan(row.gain) else f"{row.gain:.5f}"
-            writer.writerow([row.corner, f"{row.vcm:.4f}", f"{row.vbb:.4f}", f"{row.vx:.5f}",
-                             f"{row.idd_ma:.5f}", f"{row.fundamental_ma:.5f}", gain])
-    return len(rows)
+    return write_rows(path, CSV_COLUMNS, (
+        [row.corner, f"{row.vcm:.4f}", f"{row.vbb:.4f}", f"{row.vx:.5f}", f"{row.idd_ma:.5f}",
+         f"{row.fundamental_ma:.5f}", "nan" if math.isnan(row.gain) else f"{row.gain:.5f}"]
+        for row in rows))
 
 
 def check_operating_points(figures):

@@ -1,7 +1,6 @@
 """Segmented power generation model"""
 
 import argparse
-import csv
 import math
 import sys
 from dataclasses import dataclass
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from comseg.spectrum import phasors, tone
+from comseg.studies import write_rows
 
 A1 = 1.0
 A3 = -1.0 / 3.0
@@ -265,14 +265,10 @@ def run(a1=A1, a3=A3, overlap=OVERLAP, points=POINTS, report=print):
 
 
 def write_csv(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow([row["units"], f"{row['overlap']:g}", f"{row['input']:.6g}",
-                             f"{row['output']:.9g}", f"{row['gain']:.9g}", f"{row['imd3']:.6e}"])
+    return write_rows(path, COLUMNS, (
+        [row["units"], f"{row['overlap']:g}", f"{row['input']:.6g}", f"{row['output']:.9g}",
+         f"{row['gain']:.9g}", f"{row['imd3']:.6e}"]
+        for row in rows))
 
 
 def pick(rows, units, overlap):

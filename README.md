@@ -26,6 +26,8 @@ make test   # runs pytest and every signoff configuration, then prints signoff/p
 
 `signoff` is a required tool. A configuration is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is still on the list of open items in `signoff/pending`, which `make test` prints at the end.
 
+`make studies` runs only the two studies, and `make plots` makes the committed plots of the segmented-generation model again.
+
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and calls `make test`.
 
 ## What is in the library
@@ -46,5 +48,7 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | `xschem/` | schematics |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
-| `doc/` | studies, design review and verification run times |
+| `doc/studies/` | the segmented-generation model and the common-mode study, which sets the unit's sizes |
+| `doc/design_review.rst` | every review finding with its fix and the test or run that covers it |
+| `doc/verification.rst` | what each step of `make test` costs and the budget that CI must fit |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
