@@ -205,3 +205,47 @@ def test_fundamental_matches_ngspice_fourier(tmp_path, netlist):
     assert result.fundamental_ma > 0.3
     assert abs(result.phasor_ma - expected) < 0.02 * abs(expected)
     assert result.fundamental_ma >= study.FUNDAMENTAL_MIN_MA
+
+
+# budget and operating-point checks
+def budget_figures(fundamental, current):
+    return {"replica_fundamental_ss_hot_ma": fundamental, "replica_idd_ff_cold_ma": current}
+
+
+def test_budgets_met_just_inside_both_limits():
+    study.check_budgets(budget_figures(study.FUNDAMENTAL_MIN_MA + 1e-4, study.STACK_IDD_MAX_MA - 1e-4))
+
+
+@pytest.mark.parametrize("fundamental, current, message", [
+    (study.FUNDAMENTAL_MIN_MA - 1e-4, study.STACK_IDD_MAX_MA - 1e-4, "fundamental at ss_hot"),
+    (study.FUNDAMENTAL_MIN_MA + 1e-4, study.STACK_IDD_MAX_MA + 1e-4, "stack current at ff_cold"),
+    (math.nan, 0.4, "fundamental at ss_hot"),
+])
+def test_budget_just_past_a_limit_fails(fundamental, current, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.check_budgets(budget_figures(fundamental, current))
+
+
+def test_budget_without_figures_fails():
+    with pytest.raises(study.StudyError, match="no replica-biased figures"):
+        study.check_budgets({})
+
+
+def operating_figures(tail, drain, vcm):
+    return {"tail_ma_tt": tail, "drain_v_tt": drain, "vcm_tt": vcm}
+
+
+def test_fresh_operating_point_passes():
+    record = {"tt": {"tail_ma": 0.34, "drain_v": 0.89, "vcm_v": 1.05}}
+    study.check_operating_points(operating_figures(0.3403, 0.8905, 1.0502), record)
+
+
+@pytest.mark.parametrize("figures", [
+    operating_figures(0.40, 0.89, 1.05),
+    operating_figures(0.34, 0.80, 1.05),
+    operating_figures(0.34, 0.89, 1.15),
+])
+def test_stale_operating_point_fails(figures):
+    record = {"tt": {"tail_ma": 0.34, "drain_v": 0.89, "vcm_v": 1.05}}
+    with pytest.raises(study.StudyError, match="stale"):
+        study.check_operating_points(figures, record)

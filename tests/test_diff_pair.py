@@ -1,9 +1,13 @@
 """Differential pair generator"""
 
+import re
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from comseg import kit
+from comseg.blocks.sizing import PAIR_OPERATING_POINT, UNIT
 from comseg.primitives import diff_pair
 from comseg.primitives.diff_pair import PairError, PairSize
 
@@ -80,3 +84,23 @@ def test_drawn_pair_has_all_fingers(tmp_path):
     diff = layout.find_layer(*kit.LAYERS["diff"])
     gates = db.Region(top.begin_shapes_rec(poly)) & db.Region(top.begin_shapes_rec(diff))
     assert gates.merged().count() == 10
+
+
+def test_bench_runs_at_the_studied_operating_point():
+    deck = (Path(__file__).parent.parent / "benches" / "diff_pair.sp").read_text()
+    match = re.search(r"^\.param vdrain=([\d.]+) vcm=([\d.]+) itail=([\d.]+)m$", deck, re.MULTILINE)
+    assert match, "the pair bench has no operating-point line"
+    drain, vcm, tail = (float(value) for value in match.groups())
+    point = PAIR_OPERATING_POINT["tt"]
+    assert drain == pytest.approx(point["drain_v"], rel=0.01)
+    assert vcm == pytest.approx(point["vcm_v"], rel=0.01)
+    assert tail == pytest.approx(point["tail_ma"], rel=0.01)
+
+
+def test_sizes_follow_the_unit():
+    table = diff_pair.sizes()
+    unit = table["diff_pair_u"]
+    assert (unit.finger_w, unit.length, unit.fingers_per_side) == (
+        UNIT.pair_finger_w, UNIT.pair_l, UNIT.pair_fingers_per_side)
+    assert table["diff_pair_s"].finger_w * 2 == unit.finger_w
+    assert table["diff_pair_l"].fingers_per_side == 2 * unit.fingers_per_side

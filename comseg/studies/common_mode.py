@@ -528,17 +528,36 @@ def write_csv(path, results):
         for row in rows))
 
 
-def check_operating_points(figures):
-    """Warn when the pair operating points recorded in the sizing module are stale."""
-    for corner, recorded in PAIR_OPERATING_POINT.items():
+def check_operating_points(figures, recorded=None):
+    """Fail when the pair operating points recorded in the sizing module are stale."""
+    recorded = PAIR_OPERATING_POINT if recorded is None else recorded
+    stale = []
+    for corner, values in recorded.items():
         if f"tail_ma_{corner}" not in figures:
             continue
         fresh = {"tail_ma": figures[f"tail_ma_{corner}"], "drain_v": figures[f"drain_v_{corner}"],
                  "vcm_v": figures[f"vcm_{corner}"]}
         for name, value in fresh.items():
-            if abs(recorded[name] - value) > 0.01 * abs(value) + 1e-3:
-                print(f"warning: PAIR_OPERATING_POINT[{corner!r}][{name!r}] is {recorded[name]}, "
-                      f"this run gives {value:.4g}", file=sys.stderr)
+            if abs(values[name] - value) > 0.01 * abs(value) + 1e-3:
+                stale.append(f"PAIR_OPERATING_POINT[{corner!r}][{name!r}] is {values[name]}, "
+                             f"this run gives {value:.4g}")
+    if stale:
+        raise StudyError("the recorded pair operating points are stale: " + "; ".join(stale))
+
+
+def check_budgets(figures):
+    """Fail when the committed sizes miss either unit budget with the replica's common mode."""
+    missed = []
+    fundamental = figures.get("replica_fundamental_ss_hot_ma")
+    current = figures.get("replica_idd_ff_cold_ma")
+    if fundamental is None or current is None:
+        raise StudyError("the run gives no replica-biased figures at ss_hot and ff_cold")
+    if not fundamental >= FUNDAMENTAL_MIN_MA:
+        missed.append(f"fundamental at ss_hot {fundamental:.4g} mA is under {FUNDAMENTAL_MIN_MA} mA")
+    if not current <= STACK_IDD_MAX_MA:
+        missed.append(f"stack current at ff_cold {current:.4g} mA is over {STACK_IDD_MAX_MA} mA")
+    if missed:
+        raise StudyError("the unit sizes miss their budget: " + "; ".join(missed))
 
 
 def override(unit, settings):
@@ -612,6 +631,8 @@ def main(argv=None):
         print(f"elapsed_s = {elapsed:.1f}")
         if unit == UNIT:
             check_operating_points(figures)
+            if set(arguments.corners) >= {"ss_hot", "ff_cold"}:
+                check_budgets(figures)
     except (StudyError, spectrum.SpectrumError) as error:
         print(f"common_mode: error: {error}", file=sys.stderr)
         return 1

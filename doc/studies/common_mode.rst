@@ -435,7 +435,7 @@ The chosen unit draws 74 to 93 % of its full-scale current at zero baseband, aga
 Pair operating point
 --------------------
 
-The pair's bench sets its tail current and holds its drains at the cascode source voltage. The study prints these for each corner at zero baseband with the replica's common mode, and ``comseg.blocks.sizing.PAIR_OPERATING_POINT`` records them. The tail current is the current through one pair while its switch is on, and the drain voltage is AP in that interval. The study warns when the record no longer matches a run.
+The pair's bench sets its tail current and holds its drains at the cascode source voltage. The study prints these for each corner at zero baseband with the replica's common mode, and ``comseg.blocks.sizing.PAIR_OPERATING_POINT`` records them. The tail current is the current through one pair while its switch is on, and the drain voltage is AP in that interval. The study stops with an error when the record no longer matches its run, and when the committed sizes miss either unit budget with the replica's common mode.
 
 .. list-table::
    :header-rows: 1
