@@ -49,6 +49,7 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/studies/` | the segmented-generation model and the common-mode study, which sets the unit's sizes |
+| `doc/primitives.rst` | how each primitive is drawn, its ports, sizes and bench figures |
 | `doc/design_review.rst` | every review finding with its fix and the test or run that covers it |
 | `doc/verification.rst` | what each step of `make test` costs and the budget that CI must fit |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
