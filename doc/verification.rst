@@ -6,7 +6,7 @@ CI builds every layout, netlist and study from source, runs pytest and runs ever
 Steps of make test
 ------------------
 
-The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on the same clone took 81 s of wall time and 3.9 minutes of CPU.
+The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on the same clone took 81 s of wall time and 3.9 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 170 s of wall time.
 
 .. list-table::
    :header-rows: 1
