@@ -33,9 +33,9 @@ The figures below were taken on a fresh clone of main with an empty HOME, on an 
      - 153.6
      - the common-mode study, 7 ngspice runs, at most 4 at a time
    * - ``python3 -m pytest``
-     - 19.8
-     - 22.2
-     - 125 tests
+     - 21.6
+     - 24.2
+     - 136 tests, timed again after the last tests were added
    * - ``signoff run signoff/primitives.toml``
      - 15.5
      - 91.8
@@ -45,8 +45,8 @@ The figures below were taken on a fresh clone of main with an empty HOME, on an 
      - 2.1
      - the array's rows, all open
    * - Total
-     - 102.8
-     - 287.5
+     - 104.6
+     - 289.5
      -
 
 Every ngspice run spends about 8 to 14 s of CPU loading the kit's models before it simulates anything, so the number of runs matters as much as their length. The common-mode study runs many operating points inside each ngspice process for that reason.
