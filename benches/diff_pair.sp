@@ -54,6 +54,10 @@ let imbalance_u = 100*abs(ia0_u - ib0_u)/(ia0_u + ib0_u)
 let offset_u = 1000*abs(vos_u)
 echo imbalance_u_pct = $&imbalance_u
 echo offset_u_mv = $&offset_u
+let slope_u = deriv(delta_u)
+meas dc gm_u find slope_u at=0
+let gm_u_ms = 1000*gm_u
+echo gm_u_ms = $&gm_u_ms
 
 let ia_l = -i(vdal)
 let ib_l = -i(vdbl)

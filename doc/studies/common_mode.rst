@@ -496,7 +496,7 @@ A systematic imbalance is drawn into every unit and adds in phase over the array
 
 Mismatch is random from pair to pair, so over the 32 pairs of the array the leakage adds in power. Relative to the array's full scale (16 units), the array leakage is :math:`(r/g) \sum_j \delta_j / 32`, with a standard deviation of :math:`(r/g)\,\sigma_\delta / \sqrt{32}`. The array's mismatch row allows -35 dBc, worst of 40 samples at tt. The pair is given half of that amplitude (0.0089), and the worst of 40 samples is taken as 2.5 standard deviations. With r/g = 0.860 at tt this allows :math:`\sigma_\delta` of 1.95 %.
 
-The bench measured a transconductance of 1.57 mS at 0.34 mA of tail for the unit pair (schematic, tt, ``dc`` over plus and minus 2 mV), so :math:`\delta = 4.62\ \mathrm{V^{-1}} \times V_{os}`. The allowed :math:`\sigma_\delta` is then an offset deviation of 4.21 mV, and 2.5 times that, 10.5 mV, bounds the worst of the 40 samples. Offset scales with the inverse square root of the gate area at equal current density, so the bound is 14.9 mV for the small pair and 7.4 mV for the large pair.
+The bench prints the unit pair's transconductance as ``gm_u_ms``. It reads 1.57 mS at 0.34 mA of tail (``signoff sim signoff/primitives.toml pair --corner tt --schematic``), so :math:`\delta = 4.62\ \mathrm{V^{-1}} \times V_{os}`. The allowed :math:`\sigma_\delta` is then an offset deviation of 4.21 mV, and 2.5 times that, 10.5 mV, bounds the worst of the 40 samples. Offset scales with the inverse square root of the gate area at equal current density, so the bound is 14.9 mV for the small pair and 7.4 mV for the large pair.
 
 .. list-table::
    :header-rows: 1
