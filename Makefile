@@ -7,11 +7,14 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1'
 
 PAIRS = diff_pair_s diff_pair_u diff_pair_l
-SCHEMATICS = $(PAIRS) mixer_stack
-LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/rings.py
+RINGS = $(foreach kind,sub well,$(foreach size,s m l,guard_ring_$(kind)_$(size)))
+STRIPS = $(foreach kind,p n,$(foreach size,s m l,tap_strip_$(kind)_$(size)))
+CELLS = $(PAIRS) $(RINGS) $(STRIPS)
+SCHEMATICS = $(CELLS) mixer_stack
+LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/guard_ring.py
 CONFIGS = primitives mixer_array
 
-.PHONY: all netlists layouts studies plots test pytest signoff pending clean
+.PHONY: all netlists layouts studies plots test pytest rings tap-lvs signoff pending clean
 
 all: netlists layouts studies
 
@@ -28,10 +31,16 @@ $(HOME)/.xschem:
 	mkdir -p $@
 
 # layouts
-layouts: $(PAIRS:%=build/gds/%.gds)
+layouts: $(CELLS:%=build/gds/%.gds)
 
 build/gds/diff_pair_%.gds: comseg/primitives/diff_pair.py $(LIBRARY)
 	$(PYTHON) -m comseg.primitives.diff_pair --out build/gds diff_pair_$*
+
+build/gds/guard_ring_%.gds: $(LIBRARY)
+	$(PYTHON) -m comseg.primitives.guard_ring --out build/gds guard_ring_$*
+
+build/gds/tap_strip_%.gds: comseg/primitives/tap_strip.py $(LIBRARY)
+	$(PYTHON) -m comseg.primitives.tap_strip --out build/gds tap_strip_$*
 
 # studies
 studies: build/studies/segmented.csv build/studies/common_mode.csv
@@ -51,8 +60,17 @@ plots:
 # tests and sign-off
 test: all
 	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory rings tap-lvs
 	$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
+
+# guard-ring check on every built layout
+rings: layouts
+	$(PYTHON) -m comseg.checks.guard_ring $(CELLS:%=build/gds/%.gds)
+
+# signoff's lvs refuses a schematic without devices, so rings and strips are matched here
+tap-lvs: layouts netlists
+	$(PYTHON) -m comseg.checks.tap_lvs $(RINGS) $(STRIPS)
 
 signoff: $(CONFIGS:%=signoff-%)
 

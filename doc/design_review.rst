@@ -68,8 +68,8 @@ First review
      - A check that only asks whether each device lies inside some closed ring passes a unit whose pair has lost its own ring.
      - medium
      - Each generator declares the rings it draws, and the check fails if a declared ring is missing, open or of the wrong type.
-     - The missing_guard_ring fault, and a test with a ring removed inside an outer ring. Both come with the guard-ring check.
-     - open
+     - The missing_guard_ring fault in ``signoff/primitives.toml``, which removes the pair's ring while its declaration stays, and must make ``make rings`` fail. The test ``test_pair_that_lost_its_ring_inside_an_outer_ring_fails`` in ``tests/test_guard_ring_check.py`` draws a gate inside a declared inner ring that is not drawn, inside a drawn outer ring, and the check fails with the inner ring missing. Both ran in ``make test`` and ``signoff run signoff/primitives.toml``.
+     - closed
    * - R10
      - With the common mode fixed at 0.956 V, one unit gave 0.441 mA of fundamental at ss_hot and drew 0.689 mA at ff_cold with its NOR drivers, so the two unit budgets could not both hold.
      - medium

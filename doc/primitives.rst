@@ -1,12 +1,12 @@
 Primitives
 ==========
 
-Every primitive is a Python generator that draws its transistors with Magic's sky130 device generators, places and wires them with klayout.db, and writes one GDS cell into ``build/gds``. Each size has its own xschem schematic in ``xschem/``, and ``signoff/primitives.toml`` signs every size off for DRC, LVS and its bench on the extracted cell. Bad input (an unknown device, a size under the kit's minimum, a size off the 5 nm grid or a finger count that the placement cannot balance) stops the generator with a message, and no GDS is written.
+Every primitive is a Python generator that draws its transistors with Magic's sky130 device generators, places and wires them with klayout.db, and writes one GDS cell into ``build/gds``. Beside each GDS it writes ``CELL.rings.json``, which declares the type and box of every guard ring that the cell draws, and which the guard-ring check reads. Each size has its own xschem schematic in ``xschem/``, and ``signoff/primitives.toml`` signs every size off for DRC, LVS and its bench on the extracted cell. Bad input (an unknown device, a size under the kit's minimum, a size off the 5 nm grid or a finger count that the placement cannot balance) stops the generator with a message, and no GDS is written.
 
 Differential pair
 -----------------
 
-``comseg.primitives.diff_pair`` draws an NMOS pair (sky130_fd_pr__nfet_01v8) in one diffusion, interdigitated in ABBA order with one dummy finger at each end. Every diffusion strip between two fingers of different devices is the common source, so the two drains never share a strip. Both dummies sit next to a drain A strip, with their gates tied to VSS and their outer strips on S. A p+ substrate ring, contacted up to metal 1, encloses the pair and is the VSS port.
+``comseg.primitives.diff_pair`` draws an NMOS pair (sky130_fd_pr__nfet_01v8) in one diffusion, interdigitated in ABBA order with one dummy finger at each end. Every diffusion strip between two fingers of different devices is the common source, so the two drains never share a strip. Both dummies sit next to a drain A strip, with their gates tied to VSS and their outer strips on S. A substrate guard ring, drawn by ``guard_ring`` in a child cell named ``CELL_ring``, encloses the pair and is the VSS port.
 
 .. list-table::
    :header-rows: 1
@@ -83,3 +83,85 @@ The imbalance comes from the wire resistance of the routing. With capacitance-on
 Note that the layout is not mirror-symmetric between the sides. Drain A has two strips at the ends, next to the dummies, and drain B has one shared strip in the middle, so drain A carries more junction capacitance and the leakage of the two off dummies. The ABBA order cancels linear gradients but not this difference, and the bench above measures DC only. In the power-mixer unit, connect GA of both pairs to BBP. Node AP then carries drain A of one pair and drain B of the other, and AN the reverse, so the two output nodes see the same capacitance.
 
 Every corner of the imbalance row runs at the tt operating point (0.34 mA tail, drains at 0.89 V, gates at 1.05 V). The operating point of the unit moves with the corner (0.32 to 0.37 mA of tail), and the bench does not follow it.
+
+Guard rings
+-----------
+
+``comseg.primitives.guard_ring`` draws a contacted tap ring around a box that you give. The band is one contact wide with its enclosure on both sides (0.29 um), and it carries local interconnect and a closed met1 band over contacts on all four sides. The box is the band's inner edge, so devices and their implants must keep their own spacing to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 55 15 15
+
+   * - Type
+     - Layers
+     - Port
+     - Use
+   * - substrate
+     - p+ tap (psdm), not in n-well
+     - VSS
+     - around NMOS devices
+   * - well
+     - n+ tap (nsdm), with n-well over the band and the whole box (0.18 um past the band)
+     - VDD
+     - around PMOS devices
+
+A generator that needs a ring calls ``guard_ring.make(kind, x1, y1, x2, y2)``, draws it with ``guard_ring.place`` into a child cell and lists it in its declaration. ``make`` refuses an unknown type, a box off the 5 nm grid and a box under 0.91 um on a side, the least box that holds one mcon on every side and an implant hole that the kit allows.
+
+The six ring cells are centred on the origin. The large size puts the tap's outer edge at 18 um x 32 um, the outline of one power-mixer unit. Areas are from ``signoff run signoff/primitives.toml`` (the cell's bounding box, implant and n-well included).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 20
+
+   * - Cell
+     - Enclosed box
+     - Area (um2)
+   * - guard_ring_sub_s, guard_ring_well_s
+     - 2 um x 2 um
+     - 8.01, 8.64
+   * - guard_ring_sub_m, guard_ring_well_m
+     - 6 um x 10 um
+     - 73.97, 75.92
+   * - guard_ring_sub_l, guard_ring_well_l
+     - 17.42 um x 31.42 um
+     - 588.56, 594.13
+
+To draw them, run ``python3 -m comseg.primitives.guard_ring --out build/gds [CELL ...]``.
+
+Tap strips
+----------
+
+``comseg.primitives.tap_strip`` draws a straight contacted tap, 0.29 um wide, from x = 0 to its length along y = 0. A p+ strip ties the substrate and is the VSS port. An n+ strip sits in its own n-well, widened to the kit's least n-well width of 0.84 um, and is the VDD port. The least length is 0.53 um, which holds one mcon with its enclosures. A length that is not positive, is off the grid or is under the least, and an unknown type, are refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Cells
+     - Length
+     - Area, p and n (um2)
+   * - tap_strip_p_s, tap_strip_n_s
+     - 2 um
+     - 1.22, 1.98
+   * - tap_strip_p_m, tap_strip_n_m
+     - 5 um
+     - 2.84, 4.50
+   * - tap_strip_p_l, tap_strip_n_l
+     - 10 um
+     - 5.54, 8.70
+
+Rings and strips hold no transistor, and signoff's lvs refuses a schematic that holds no device. ``make tap-lvs`` (``comseg.checks.tap_lvs``) matches these twelve cells instead. It extracts the flattened layout with Magic and fails unless the extraction holds no device, every net carries a port label, no two labels are one net, and the nets are exactly the schematic's ports. The items stay open in ``signoff/pending`` with a reason that starts with ``tool:``. Their DRC and extraction are signed off by ``signoff run signoff/primitives.toml``, with capacitance only, because Magic's resistance extraction needs a transistor.
+
+Guard-ring check
+----------------
+
+``python3 -m comseg.checks.guard_ring FILE.gds ...`` reads each layout and its ``CELL.rings.json`` and prints what it checked. ``make rings`` runs it on every built cell, and ``make test`` runs ``make rings``. A layout fails when any of these holds:
+
+- a declared ring has no tap in its band (missing), or its tap band has a gap, one grid step (5 nm) included (open)
+- a declared ring is of the wrong type: a substrate ring that is not p+ all round or lies in n-well, or a well ring that is not n+ all round or whose n-well does not cover the band and its box
+- a side of a declared ring has no contact, or its met1 band does not close
+- a gate (poly over diffusion) lies outside every good ring, or in no ring of its own type (an NMOS gate needs a substrate ring, and a gate in n-well needs a well ring)
+- the GDS or the declaration is missing or cannot be read, or the declaration names another cell
+
+Every ring that a cell declares is checked, so a primitive that loses its own ring fails even where an outer ring still encloses its devices. The missing_guard_ring fault in ``signoff/primitives.toml`` patches the pair generator so that it declares its ring but does not draw it, and signoff requires ``make rings`` to fail with ``is missing: no tap lies in its band`` on the patched copy. The tests in ``tests/test_guard_ring_check.py`` draw the nested case, a pair's ring removed inside an outer ring.

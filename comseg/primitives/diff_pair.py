@@ -8,8 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-from comseg import draw, kit, magic
-from comseg.primitives import rings
+from comseg import declaration, draw, kit, magic
+from comseg.primitives import guard_ring
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
 PORTS = ("DA", "DB", "GA", "GB", "S", "VSS")
@@ -100,12 +100,13 @@ def build(size, out_dir):
         top = layout.cell(size.name)
         device_cell = [layout.cell(index) for index in top.each_child_cell()][0]
         device_cell.name = f"{size.name}_nfet"
-        _wire(layout, top, slots, nets, size)
+        ring = _wire(layout, top, slots, nets, size)
         partial = Path(scratch) / f"{size.name}.gds"
         draw.write(layout, partial)
         out_dir.mkdir(parents=True, exist_ok=True)
         target = out_dir / f"{size.name}.gds"
         shutil.move(str(partial), target)
+    declaration.write(target, size.name, [ring])
     return target
 
 
@@ -179,13 +180,14 @@ def _wire(layout, top, slots, nets, size):
         draw.via1(top, centre, gate_via_y)
         draw.rect(top, "met2", centre - pad_half, gate_via_y, centre + pad_half, gate_b_top)
 
-    # ring around everything, dummy gates tied to it
+    # substrate ring around everything, dummy gates tied to it
     bound = top.dbbox()
     clearance = 0.4
     inner = (draw.snap_down(bound.left - clearance), draw.snap_down(bound.bottom - clearance),
              draw.snap_up(bound.right + clearance), draw.snap_up(bound.top + clearance))
-    rings.substrate_ring(top, *inner, net="VSS")
-    ring_half = rings.ring_width() / 2
+    ring = guard_ring.make("substrate", *inner, net="VSS")
+    guard_ring.place(top, ring, f"{size.name}_ring")
+    ring_half = ring.width / 2
     for box, slot in zip(pads, slots):
         if slot != "D":
             continue
@@ -202,6 +204,8 @@ def _wire(layout, top, slots, nets, size):
     a_middle = draw.snap((a_pads[0].left + a_pads[-1].right) / 2)
     draw.label(top, "met1_label", "GA", a_middle, (gate_a_bottom + gate_a_top) / 2)
     draw.label(top, "met2_label", "GB", a_middle, (gate_b_bottom + gate_b_top) / 2)
+    draw.label(top, "met1_label", "VSS", *guard_ring.label_point(ring))
+    return ring
 
 
 def main(argv=None):
@@ -218,7 +222,7 @@ def main(argv=None):
     for name in names:
         try:
             path = build(table[name], args.out)
-        except (PairError, kit.KitError, magic.MagicError) as error:
+        except (PairError, guard_ring.RingError, kit.KitError, magic.MagicError) as error:
             print(f"diff_pair: {name}: {error}", file=sys.stderr)
             return 1
         print(f"diff_pair: wrote {path}")

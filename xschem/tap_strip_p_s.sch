@@ -1,0 +1,8 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Contacted p+ substrate tap strip, 2 um} -160 -260 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=VSS}

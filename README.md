@@ -21,12 +21,12 @@ Two commands do all set-up on a fresh machine:
 
 ```
 make        # builds every layout, netlist and study into build/
-make test   # runs pytest and every signoff configuration, then prints signoff/pending
+make test   # runs pytest, the layout checks and every signoff configuration, then prints signoff/pending
 ```
 
 `signoff` is a required tool. A configuration is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is still on the list of open items in `signoff/pending`, which `make test` prints at the end.
 
-`make studies` runs only the two studies, and `make plots` makes the committed plots of the segmented-generation model again.
+`make studies` runs only the two studies, and `make plots` makes the committed plots of the segmented-generation model again. `make rings` runs the guard-ring check on every built layout, and `make tap-lvs` matches the rings and strips to their schematics. `make test` runs both.
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and calls `make test`.
 
@@ -35,6 +35,8 @@ CI runs `.ci/run`, which installs the Python packages, checks that the tools are
 | Cell | Sizes | Status |
 |---|---|---|
 | diff_pair | diff_pair_s, diff_pair_u (the unit's pair), diff_pair_l | signed off in `signoff/primitives.toml` |
+| guard_ring | guard_ring_sub_s, _m, _l (p+ substrate ring) and guard_ring_well_s, _m, _l (n+ ring in n-well) | DRC and extraction in `signoff/primitives.toml`; LVS by `make tap-lvs`, open in `signoff/pending` because signoff's lvs refuses a cell without devices |
+| tap_strip | tap_strip_p_s, _m, _l and tap_strip_n_s, _m, _l | as guard_ring |
 
 The array configuration, `signoff/mixer_array.toml`, lists every row of the specification from the start. Rows that cannot be met yet are printed and stay open.
 
@@ -43,6 +45,7 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | Path | Contents |
 |---|---|
 | `comseg/primitives/` | one generator for each primitive, runnable with `python3 -m comseg.primitives.NAME` |
+| `comseg/checks/` | the guard-ring check and the layout-against-schematic match for cells without devices |
 | `comseg/studies/` | the segmented-generation model and the common-mode study |
 | `comseg/spectrum.py` | the coherent DFT that every post script and study uses |
 | `xschem/` | schematics |
