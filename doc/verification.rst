@@ -6,7 +6,7 @@ CI builds every layout, netlist and study from source, runs pytest and runs ever
 Steps of make test
 ------------------
 
-The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on the same clone took 81 s of wall time and 3.9 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 170 s of wall time.
+The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the guard rings and tap strips were added. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took 104 s of wall time and 4.3 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 165 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -17,36 +17,44 @@ The figures below were taken on a fresh clone of main with an empty HOME, on an 
      - CPU (s)
      - What it does
    * - ``make netlists``
-     - 0.4
-     - 0.4
-     - four xschem netlists
+     - 1.2
+     - 1.2
+     - sixteen xschem netlists
    * - ``make layouts``
-     - 4.4
-     - 4.3
-     - three pair layouts, Magic device generation and klayout.db wiring
+     - 9.1
+     - 9.1
+     - three pair layouts with Magic device generation, six rings and six strips, klayout.db wiring
    * - ``build/studies/segmented.csv``
-     - 12.4
-     - 13.1
+     - 8.2
+     - 9.2
      - the segmented-generation model
    * - ``build/studies/common_mode.csv``
-     - 48.9
-     - 153.6
+     - 35.3
+     - 109.0
      - the common-mode study, 7 ngspice runs, at most 4 at a time
    * - ``python3 -m pytest``
-     - 21.6
+     - 21.5
      - 24.2
-     - 136 tests, timed again after the last tests were added
+     - 218 tests
+   * - ``make rings``
+     - 0.4
+     - 0.4
+     - the guard-ring check on fifteen layouts
+   * - ``make tap-lvs``
+     - 8.7
+     - 8.7
+     - Magic extraction and match of the twelve rings and strips
    * - ``signoff run signoff/primitives.toml``
-     - 15.5
-     - 91.8
-     - DRC, LVS and extraction of three cells, and 7 corner runs and 40 mismatch runs of the pair bench
+     - 17.9
+     - 88.4
+     - DRC, LVS and extraction of fifteen cells, 7 corner runs and 40 mismatch runs of the pair bench, and the missing_guard_ring fault
    * - ``signoff run signoff/mixer_array.toml``
-     - 1.4
-     - 2.1
+     - 1.3
+     - 2.2
      - the array's rows, all open
    * - Total
-     - 104.6
-     - 289.5
+     - 103.6
+     - 252.4
      -
 
 Every ngspice run spends about 8 to 14 s of CPU loading the kit's models before it simulates anything, so the number of runs matters as much as their length. The common-mode study runs many operating points inside each ngspice process for that reason.
@@ -74,7 +82,7 @@ The budget below is fixed from these figures. The array lines use the rules that
      - Budget (core-minutes)
      - Plan
    * - Build of all layouts, netlists and studies
-     - 2.9
+     - 2.1
      - 5
      - 5
    * - pytest
@@ -82,7 +90,7 @@ The budget below is fixed from these figures. The array lines use the rules that
      - 2
      -
    * - Primitives, 24 cells, DRC, LVS and benches
-     - 1.5 for 3 cells
+     - 1.6 for 15 cells, with make tap-lvs
      - 10
      - 10
    * - Unit, extraction and four benches at 7 corners
@@ -102,7 +110,7 @@ The budget below is fixed from these figures. The array lines use the rules that
      - 5
      -
    * - Faults, each rebuilding its part and rerunning one row
-     - none yet
+     - missing_guard_ring, 5 s of wall time, counted in the primitives line
      - 20
      - 20
    * - Total
