@@ -11,7 +11,7 @@ RINGS = $(foreach kind,sub well,$(foreach size,s m l,guard_ring_$(kind)_$(size))
 STRIPS = $(foreach kind,p n,$(foreach size,s m l,tap_strip_$(kind)_$(size)))
 CELLS = $(PAIRS) $(RINGS) $(STRIPS)
 SCHEMATICS = $(CELLS) mixer_stack
-LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/guard_ring.py
+LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/generator.py comseg/primitives/guard_ring.py
 CONFIGS = primitives mixer_array
 
 .PHONY: all netlists layouts studies plots test pytest rings tap-lvs signoff pending clean

@@ -1,15 +1,12 @@
 """Interdigitated differential pair"""
 
-import argparse
-import shutil
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-
-from comseg import declaration, draw, kit, magic
-from comseg.primitives import guard_ring
+from comseg import draw, kit, magic
+from comseg.primitives import generator, guard_ring
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
 PORTS = ("DA", "DB", "GA", "GB", "S", "VSS")
@@ -91,23 +88,16 @@ def build(size, out_dir):
     """Draw one pair into out_dir/NAME.gds and return its path. Nothing is written on bad input."""
     slots = validate(size)
     nets = strip_nets(slots)
-    out_dir = Path(out_dir)
     with tempfile.TemporaryDirectory() as scratch:
         device_gds = magic.draw_device(size.name, size.device, size.finger_w, size.length,
                                        len(slots), Path(scratch) / "device.gds")
         layout = draw.new_layout()
         layout.read(str(device_gds))
-        top = layout.cell(size.name)
-        device_cell = [layout.cell(index) for index in top.each_child_cell()][0]
-        device_cell.name = f"{size.name}_nfet"
-        ring = _wire(layout, top, slots, nets, size)
-        partial = Path(scratch) / f"{size.name}.gds"
-        draw.write(layout, partial)
-        out_dir.mkdir(parents=True, exist_ok=True)
-        target = out_dir / f"{size.name}.gds"
-        shutil.move(str(partial), target)
-    declaration.write(target, size.name, [ring])
-    return target
+    top = layout.cell(size.name)
+    device_cell = [layout.cell(index) for index in top.each_child_cell()][0]
+    device_cell.name = f"{size.name}_nfet"
+    ring = _wire(layout, top, slots, nets, size)
+    return generator.publish(layout, size.name, out_dir, [ring])
 
 
 def _wire(layout, top, slots, nets, size):
@@ -209,24 +199,8 @@ def _wire(layout, top, slots, nets, size):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the differential pair sizes")
-    parser.add_argument("--out", default="build/gds")
-    parser.add_argument("cells", nargs="*", help="cell names; all sizes when none is given")
-    args = parser.parse_args(argv)
-    table = sizes()
-    names = args.cells or list(table)
-    for name in names:
-        if name not in table:
-            print(f"diff_pair: unknown cell {name}; sizes are {', '.join(table)}", file=sys.stderr)
-            return 2
-    for name in names:
-        try:
-            path = build(table[name], args.out)
-        except (PairError, guard_ring.RingError, kit.KitError, magic.MagicError) as error:
-            print(f"diff_pair: {name}: {error}", file=sys.stderr)
-            return 1
-        print(f"diff_pair: wrote {path}")
-    return 0
+    return generator.main("diff_pair", "Draw the differential pair sizes", sizes(),
+                          lambda name, size, out: build(size, out), (PairError, guard_ring.RingError), argv)
 
 
 if __name__ == "__main__":

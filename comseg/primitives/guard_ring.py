@@ -1,15 +1,12 @@
 """Substrate and well guard rings"""
 
-import argparse
-import shutil
 import sys
-import tempfile
-from pathlib import Path
 
 import klayout.db as db
 
-from comseg import declaration, draw, kit
+from comseg import draw, kit
 from comseg.declaration import KINDS, Ring
+from comseg.primitives import generator
 
 NETS = {"substrate": "VSS", "well": "VDD"}
 
@@ -165,40 +162,16 @@ def build(name, kind, width, height, out_dir):
         raise RingError(f"the enclosed box {width} um x {height} um must have a positive size")
     ring = make(kind, -draw.snap(width / 2), -draw.snap(height / 2),
                 draw.snap(width - draw.snap(width / 2)), draw.snap(height - draw.snap(height / 2)))
-    out_dir = Path(out_dir)
-    with tempfile.TemporaryDirectory() as scratch:
-        layout = draw.new_layout()
-        top = layout.create_cell(name)
-        place(top, ring, f"{name}_band")
-        draw.label(top, "met1_label", ring.net, *label_point(ring))
-        partial = Path(scratch) / f"{name}.gds"
-        draw.write(layout, partial)
-        out_dir.mkdir(parents=True, exist_ok=True)
-        target = out_dir / f"{name}.gds"
-        shutil.move(str(partial), target)
-    declaration.write(target, name, [ring])
-    return target
+    layout = draw.new_layout()
+    top = layout.create_cell(name)
+    place(top, ring, f"{name}_band")
+    draw.label(top, "met1_label", ring.net, *label_point(ring))
+    return generator.publish(layout, name, out_dir, [ring])
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the guard ring cells")
-    parser.add_argument("--out", default="build/gds")
-    parser.add_argument("cells", nargs="*", help="cell names; every ring when none is given")
-    args = parser.parse_args(argv)
-    table = cells()
-    names = args.cells or list(table)
-    for name in names:
-        if name not in table:
-            print(f"guard_ring: unknown cell {name}; cells are {', '.join(table)}", file=sys.stderr)
-            return 2
-    for name in names:
-        try:
-            path = build(name, *table[name], args.out)
-        except (RingError, kit.KitError, ValueError) as error:
-            print(f"guard_ring: {name}: {error}", file=sys.stderr)
-            return 1
-        print(f"guard_ring: wrote {path}")
-    return 0
+    return generator.main("guard_ring", "Draw the guard ring cells", cells(),
+                          lambda name, entry, out: build(name, *entry, out), (RingError, ValueError), argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,9 @@
 """Tap strips"""
 
-import argparse
-import shutil
 import sys
-import tempfile
-from pathlib import Path
 
-from comseg import declaration, draw, kit
-from comseg.primitives import guard_ring
+from comseg import draw, kit
+from comseg.primitives import generator, guard_ring
 
 # p+ strips tie the substrate, n+ strips sit in their own n-well
 TYPES = {"p": ("psdm", "VSS"), "n": ("nsdm", "VDD")}
@@ -71,40 +67,16 @@ def cells():
 def build(name, kind, length, out_dir):
     """Draw one strip into out_dir/NAME.gds with an empty ring declaration. Nothing is written on bad input."""
     check(kind, length)
-    out_dir = Path(out_dir)
-    with tempfile.TemporaryDirectory() as scratch:
-        layout = draw.new_layout()
-        top = layout.create_cell(name)
-        draw_strip(top, kind, length)
-        draw.label(top, "met1_label", TYPES[kind][1], draw.snap(length / 2), 0)
-        partial = Path(scratch) / f"{name}.gds"
-        draw.write(layout, partial)
-        out_dir.mkdir(parents=True, exist_ok=True)
-        target = out_dir / f"{name}.gds"
-        shutil.move(str(partial), target)
-    declaration.write(target, name, [])
-    return target
+    layout = draw.new_layout()
+    top = layout.create_cell(name)
+    draw_strip(top, kind, length)
+    draw.label(top, "met1_label", TYPES[kind][1], draw.snap(length / 2), 0)
+    return generator.publish(layout, name, out_dir, [])
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the tap strip cells")
-    parser.add_argument("--out", default="build/gds")
-    parser.add_argument("cells", nargs="*", help="cell names; every strip when none is given")
-    args = parser.parse_args(argv)
-    table = cells()
-    names = args.cells or list(table)
-    for name in names:
-        if name not in table:
-            print(f"tap_strip: unknown cell {name}; cells are {', '.join(table)}", file=sys.stderr)
-            return 2
-    for name in names:
-        try:
-            path = build(name, *table[name], args.out)
-        except (StripError, kit.KitError, ValueError) as error:
-            print(f"tap_strip: {name}: {error}", file=sys.stderr)
-            return 1
-        print(f"tap_strip: wrote {path}")
-    return 0
+    return generator.main("tap_strip", "Draw the tap strip cells", cells(),
+                          lambda name, entry, out: build(name, *entry, out), (StripError, ValueError), argv)
 
 
 if __name__ == "__main__":
