@@ -151,7 +151,7 @@ Tap strips
      - 10 um
      - 5.54, 8.70
 
-Rings and strips hold no transistor, and signoff's lvs refuses a schematic that holds no device. ``make tap-lvs`` (``comseg.checks.tap_lvs``) matches these twelve cells instead. It extracts the flattened layout with Magic and fails unless the extraction holds no device, every net carries a port label, no two labels are one net, and the nets are exactly the schematic's ports. The items stay open in ``signoff/pending`` with a reason that starts with ``tool:``. Their DRC and extraction pass in ``signoff run signoff/primitives.toml``, with capacitance only, because Magic's resistance extraction needs a transistor.
+Rings and strips hold no transistor, and signoff's lvs refuses a schematic that holds no device. ``make tap-lvs`` (``comseg.checks.tap_lvs``) matches these twelve cells instead. It extracts the flattened layout with Magic and fails unless the extraction holds no device, every net carries a port label, no two labels are one net, and the nets are exactly the schematic's ports. The items stay open in ``signoff/pending`` with a reason that starts with ``tool:``. Their DRC and extraction pass in ``signoff run signoff/primitives.toml``, with capacitance only, as signoff's guide advises for cells without a transistor (resistance extraction was not tried on them).
 
 Guard-ring check
 ----------------
