@@ -103,6 +103,8 @@ def test_pfet_in_a_substrate_ring_fails(tmp_path, capsys):
 
 
 def test_nfet_in_a_well_ring_is_taken_as_a_pfet(tmp_path, capsys):
+    # Records a known limit of the check: it types a gate by n-well overlap alone and reads
+    # no implant, so an n+ gate drawn in a well ring passes as a pfet.
     layout, top, ring = drawing.ring_layout(tmp_path, "well")
     drawing.gate(top, 1.5, 1.5, well=False)
     path = drawing.save(layout, tmp_path, [ring])
