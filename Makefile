@@ -9,7 +9,8 @@ XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set t
 PAIRS = diff_pair_s diff_pair_u diff_pair_l
 RINGS = $(foreach kind,sub well,$(foreach size,s m l,guard_ring_$(kind)_$(size)))
 STRIPS = $(foreach kind,p n,$(foreach size,s m l,tap_strip_$(kind)_$(size)))
-CELLS = $(PAIRS) $(RINGS) $(STRIPS)
+ARRAYS = unit_array_2x2 unit_array_4x4 unit_array_2x8
+CELLS = $(PAIRS) $(RINGS) $(STRIPS) $(ARRAYS)
 SCHEMATICS = $(CELLS) mixer_stack
 LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/generator.py comseg/primitives/guard_ring.py
 CONFIGS = primitives mixer_array
@@ -41,6 +42,9 @@ build/gds/guard_ring_%.gds: $(LIBRARY)
 
 build/gds/tap_strip_%.gds: comseg/primitives/tap_strip.py $(LIBRARY)
 	$(PYTHON) -m comseg.primitives.tap_strip --out build/gds tap_strip_$*
+
+build/gds/unit_array_%.gds: comseg/primitives/unit_array.py $(LIBRARY)
+	$(PYTHON) -m comseg.primitives.unit_array --out build/gds unit_array_$*
 
 # studies
 studies: build/studies/segmented.csv build/studies/common_mode.csv

@@ -85,3 +85,10 @@ def read(gds_path):
         except (DeclarationError, TypeError) as error:
             raise DeclarationError(f"{path.name}: ring {index}: {error}") from None
     return record["cell"], rings
+
+
+def moved(ring, dx, dy):
+    """The ring as declared in a parent that places its cell shifted by (dx, dy) um."""
+    x1, y1, x2, y2 = ring.box
+    box = tuple(round(value, 4) for value in (x1 + dx, y1 + dy, x2 + dx, y2 + dy))
+    return Ring(ring.kind, box, ring.width, ring.net)

@@ -56,8 +56,8 @@ First review
      - A ring of dummy units around the 4 x 4 grid made 6 x 6 sites and about 23700 um2 with the periphery, against 15000 um2.
      - high
      - The array is tiled with the dummy ring off. Each pair has its own end dummies and each unit its own guard ring.
-     - The array's area row, and a tiler test that reads the bounding box of a blank 18 x 32 um cell tiled 4 x 4.
-     - open
+     - The tiler test ``test_blank_unit_tiled_four_by_four_is_72_by_128`` in ``tests/test_unit_array.py`` tiles a blank cell with an 18 x 32 um outline 4 x 4 and reads back exactly 72 x 128 um, and with the dummy ring 108 x 192 um (20736 um2). Both ran in ``make test``. The array's own area row (mixer_array area) comes with the array and is open in ``signoff/pending`` on its own row.
+     - closed
    * - R8
      - With baseband tones at multiples of 915 MHz / 128, a window of a whole number of LO periods that is not a multiple of 128 cuts the tones and smears IMD3.
      - medium

@@ -106,6 +106,8 @@ Guard rings
      - VDD
      - around PMOS devices
 
+The cuts of each horizontal side stop short of the corner squares, so two rings can overlap by one band, as the tiled units of an array do, without the cuts of one landing beside the cuts of the other.
+
 A generator that needs a ring calls ``guard_ring.make(kind, x1, y1, x2, y2)``, draws it with ``guard_ring.place`` into a child cell and lists it in its declaration. ``make`` refuses an unknown type, a box off the 5 nm grid and a box under 0.91 um on a side, the least box that holds one mcon on every side and an implant hole that the kit allows.
 
 The six ring cells are centred on the origin. The large size puts the tap's outer edge at 18 um x 32 um, the outline of one power-mixer unit. Areas are from ``signoff run signoff/primitives.toml`` (the cell's bounding box, implant and n-well included).
@@ -152,6 +154,55 @@ Tap strips
      - 5.54, 8.70
 
 Rings and strips hold no transistor, and signoff's lvs refuses a schematic that holds no device. ``make tap-lvs`` (``comseg.checks.tap_lvs``) matches these twelve cells instead. It extracts the flattened layout with Magic and fails unless the extraction holds no device, every net carries a port label, no two labels are one net, and the nets are exactly the schematic's ports. The items stay open in ``signoff/pending`` with a reason that starts with ``tool:``. Their DRC and extraction pass in ``signoff run signoff/primitives.toml``, with capacitance only, as signoff's guide advises for cells without a transistor (resistance extraction was not tried on them).
+
+Unit array
+----------
+
+``comseg.primitives.unit_array`` tiles a unit cell on a grid of columns and rows in a common-centroid order, and can surround the grid with a ring of dummy sites. The pitch is the unit's outline, which is its boundary shape (prBoundary, GDS 235/4) or its bounding box when it has none. Call ``unit_array.tile(parent, unit, columns, rows)`` to place the units in ``parent``. It returns one ``Placement`` for each unit in code order, with the code, the site (column and row from the lower left) and the offset of the unit, so that you can assign codes to positions. With ``ring=True`` every site of the surrounding ring gets the dummy cell that you pass, or the unit itself. Pass the unit's declared rings as ``rings`` to get back the moved copy of every placed ring, for the array's own declaration.
+
+The order takes the sites nearest the centre first, and each site is followed by its mirror image through the centre. Every even prefix of codes therefore has its centroid exactly on the array centre, and an odd prefix is off by at most half a pitch on each axis. A linear gradient across the array then cancels in every code. You can pass your own order instead. An order that misses a site, names one twice or names one outside the grid is refused before anything is placed.
+
+A blank unit with an 18 um x 32 um outline tiled 4 x 4 occupies exactly 72 um x 128 um, and 108 um x 192 um with the dummy ring (R7 in the design review). The power-mixer array is therefore tiled with the ring off.
+
+The three sizes tile one small matched NMOS unit, two fingers of 1 um / 0.5 um (sky130_fd_pr__nfet_01v8) sharing one drain, in its own substrate ring. The unit's outline lies on the centre line of its tap band, so neighbouring units share one band. The drain and the gates reach met2 rails that run across the unit from edge to edge, with met3 rails from top to bottom, so the rails of abutting units join and every unit of the array is in parallel. A dummy unit ties its gates, drain and sources to its ring and only carries the rails through. The ports are labelled on the unit with code 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Layer
+     - Description
+   * - D
+     - met2
+     - every unit's drain
+   * - G
+     - met2
+     - every unit's gates
+   * - VSS
+     - met1
+     - sources, the rings and every dummy
+
+The unit's pitch is 3.21 um x 3.01 um. Areas are from ``signoff run signoff/primitives.toml`` on this machine (bounding box, implant included).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 18
+
+   * - Cell
+     - Grid
+     - Area (um2)
+   * - unit_array_2x2
+     - 2 x 2 units, no dummy ring
+     - 45.66
+   * - unit_array_4x4
+     - 4 x 4 units, no dummy ring
+     - 168.32
+   * - unit_array_2x8
+     - 2 rows of 8 units inside a ring of 24 dummy units
+     - 410.61
+
+To draw them, run ``python3 -m comseg.primitives.unit_array --out build/gds [CELL ...]``. The command prints each size's code order as column,row pairs. A grid that is not a whole number of columns and rows, a dummy cell whose outline differs from the unit's, a dummy cell without the ring, an empty unit and a unit under the kit's minimum or off the grid are refused, and no GDS is written.
 
 Guard-ring check
 ----------------

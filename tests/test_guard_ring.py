@@ -35,6 +35,26 @@ def test_ring_cell_is_declared_and_passes_the_check(tmp_path, name):
     assert faults == []
 
 
+def test_corner_squares_carry_no_cuts():
+    layout = draw.new_layout()
+    cell = layout.create_cell("corners")
+    ring = guard_ring.make("substrate", 0, 0, 4.0, 3.0)
+    guard_ring.draw_ring(cell, ring)
+    corners = db.Region()
+    for x1, y1 in ((-ring.width, -ring.width), (4.0, -ring.width), (-ring.width, 3.0), (4.0, 3.0)):
+        corners.insert(db.DBox(x1, y1, x1 + ring.width, y1 + ring.width).to_itype(layout.dbu))
+    for name in ("licon", "mcon"):
+        cuts = db.Region(cell.shapes(draw.layer(layout, name)))
+        assert not cuts.is_empty()
+        assert (cuts & corners).is_empty(), f"{name} in a corner square"
+
+
+def test_moved_declaration_keeps_type_width_and_net():
+    ring = declaration.Ring("well", (0.0, 0.0, 2.0, 3.0), 0.29, "VDD")
+    moved = declaration.moved(ring, 1.5, -2.0)
+    assert moved == declaration.Ring("well", (1.5, -2.0, 3.5, 1.0), 0.29, "VDD")
+
+
 def test_large_substrate_ring_is_the_unit_outline(tmp_path):
     path = guard_ring.build("guard_ring_sub_l", *guard_ring.cells()["guard_ring_sub_l"], tmp_path)
     _, top, layers = drawing.layers_present(path)

@@ -113,11 +113,13 @@ def draw_ring(cell, ring):
     half = ring.width / 2
     for index, (bx1, by1, bx2, by2) in enumerate(sides):
         if index < 2:
+            # Keep the corner squares free of cuts, so that a neighbouring ring can share this
+            # band without its cuts landing beside these.
             centre = (by1 + by2) / 2
             draw.rect(cell, "li", bx1 + side, centre - licon / 2 - li_over,
                       bx2 - side, centre + licon / 2 + li_over)
-            draw.cuts(cell, "licon", bx1, by1, bx2, by2, licon, licon_space, along, side)
-            draw.cuts(cell, "mcon", bx1, by1, bx2, by2, mcon, mcon_space, along + m1_over, side)
+            draw.cuts(cell, "licon", x1, by1, x2, by2, licon, licon_space, along, side)
+            draw.cuts(cell, "mcon", x1, by1, x2, by2, mcon, mcon_space, along + m1_over, side)
             draw.rect(cell, "met1", bx1 + along, centre - mcon / 2 - m1_over,
                       bx2 - along, centre + mcon / 2 + m1_over)
         else:
