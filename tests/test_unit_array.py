@@ -231,3 +231,24 @@ def test_neighbouring_rings_share_one_band(drawn_2x8):
     lower_left, above = boxes[0], boxes[1]
     assert above[1] - lower_left[3] == pytest.approx(rings[0].width)
     print(f"rings at {lower_left} and {above} share the band between them")
+
+
+def test_drawn_four_by_four_returns_a_centred_code_order(tmp_path):
+    size = unit_array.sizes()["unit_array_4x4"]
+    path, placements = unit_array.build(size, tmp_path)
+    layout = db.Layout()
+    layout.read(str(path))
+    box = unit_array.outline(layout.cell("unit_array_4x4_unit")).to_dtype(layout.dbu)
+    centre_x = sum(p.x for p in placements) / len(placements)
+    centre_y = sum(p.y for p in placements) / len(placements)
+    misses = []
+    for count in range(2, len(placements) + 1):
+        x = sum(p.x for p in placements[:count]) / count - centre_x
+        y = sum(p.y for p in placements[:count]) / count - centre_y
+        if abs(x) > box.width() / 2 + 1e-6 or abs(y) > box.height() / 2 + 1e-6:
+            misses.append((count, round(x, 3), round(y, 3)))
+    print(f"pitch {box.width()} x {box.height()} um; prefixes off centre by more than half a pitch: "
+          f"{misses or 'none'}")
+    assert misses == []
+    assert sorted((p.column, p.row) for p in placements) == sorted(
+        (column, row) for row in range(4) for column in range(4))
