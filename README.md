@@ -34,10 +34,10 @@ CI runs `.ci/run`, which installs the Python packages, checks that the tools are
 
 | Cell | Sizes | Status |
 |---|---|---|
-| diff_pair | diff_pair_s, diff_pair_u (the unit's pair), diff_pair_l | signed off in `signoff/primitives.toml` |
+| diff_pair | diff_pair_s, diff_pair_u (the unit's pair), diff_pair_l | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
 | guard_ring | guard_ring_sub_s, _m, _l (p+ substrate ring) and guard_ring_well_s, _m, _l (n+ ring in n-well) | DRC and extraction in `signoff/primitives.toml`; LVS by `make tap-lvs`, open in `signoff/pending` because signoff's lvs refuses a cell without devices |
 | tap_strip | tap_strip_p_s, _m, _l and tap_strip_n_s, _m, _l | as guard_ring |
-| unit_array | unit_array_2x2, unit_array_4x4 (no dummy ring) and unit_array_2x8 (inside a ring of dummy units), each tiling a small NMOS unit in common-centroid order | signed off in `signoff/primitives.toml` |
+| unit_array | unit_array_2x2, unit_array_4x4 (no dummy ring) and unit_array_2x8 (inside a ring of dummy units), each tiling a small NMOS unit in common-centroid order | DRC, LVS and extraction pass in `signoff/primitives.toml` |
 
 The array configuration, `signoff/mixer_array.toml`, lists every row of the specification from the start. Rows that cannot be met yet are printed and stay open.
 
