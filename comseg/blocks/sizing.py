@@ -20,6 +20,8 @@ class UnitSizing:
     replica_pair_w: float
     iref_ua: float
     mirror_ratio: int
+    mirror_finger_w: float
+    mirror_l: float
 
     @property
     def pair_side_w(self):
@@ -32,7 +34,8 @@ class UnitSizing:
 
 # The replica copies one switch and both pair sides at zero baseband, each scaled down by
 # replica_ratio; replica_pair_w is the total of both sides. The 0.42 um replica switch is the
-# kit's narrowest nfet_01v8 and sets the ratio.
+# kit's narrowest nfet_01v8 and sets the ratio. The mirror's long fingers keep its mismatch
+# small, and its gate-source voltage sits near VCM, so its two drains see nearly one voltage.
 UNIT = UnitSizing(
     switch_w=1.5,
     switch_l=0.15,
@@ -48,6 +51,8 @@ UNIT = UnitSizing(
     replica_pair_w=8.96,
     iref_ua=10.0,
     mirror_ratio=8,
+    mirror_finger_w=2.0,
+    mirror_l=8.0,
 )
 
 # Zero-baseband operating point of one pair with the replica's common mode, from the
