@@ -84,6 +84,176 @@ Note that the layout is not mirror-symmetric between the sides. Drain A has two 
 
 Every corner of the imbalance row runs at the tt operating point (0.34 mA tail, drains at 0.89 V, gates at 1.05 V). The operating point of the unit moves with the corner (0.32 to 0.37 mA of tail), and the bench does not follow it.
 
+Current mirror
+--------------
+
+``comseg.primitives.current_mirror`` draws a ratioed NMOS mirror (sky130_fd_pr__nfet_01v8) in one diffusion. The reference device (A) and the output device (B) are built from units, each unit being two fingers that share one drain strip. The units are placed in a palindromic order, so the centroids of A and B both sit in the middle of the row. Every strip between two units is a source strip on VSS, so a drain strip only ever joins two fingers of one device. The end dummies have their gates and both of their strips on VSS, so no dummy junction hangs on IN or OUT. The reference is diode-connected inside the cell, because every IN drain strip also rises on met2 to the gate rail. A substrate guard ring, drawn by ``guard_ring`` in a child cell named ``CELL_ring``, encloses the mirror and is tied to the VSS rail at both ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Layer
+     - Description
+   * - IN
+     - met2
+     - reference drain and the shared gate, on a rail below the mirror
+   * - OUT
+     - met3
+     - output drain, on a rail below IN
+   * - VSS
+     - met1
+     - sources, dummies and substrate ring, labelled in the middle of the source rail
+
+The shared gate is not a port of its own. It is the IN net, and a second port would only put a second label on that net. A later form that needs the gate apart, such as a PMOS mirror or a cell with several outputs, can add it. The benches take VSS at the middle of the source rail. In a parent cell, connect VSS there or at both sides of the ring, so that the source return stays as symmetric as in the bench.
+
+To draw a size, run ``python3 -m comseg.primitives.current_mirror --out build/gds CELL``. Every finger is 2 um / 8 um, from ``mirror_finger_w`` and ``mirror_l`` in ``comseg.blocks.sizing.UNIT``. The input current is the unit's 10 uA reference for every reference unit. A 1:1 mirror with one unit on each side would be AB, which has no palindromic order, so the 1:1 size has two units on each side and takes 20 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 20 15 15 20
+
+   * - Cell
+     - Ratio
+     - Unit order
+     - Input (uA)
+     - Output (uA)
+     - Area (um2)
+   * - current_mirror_1
+     - 1:1
+     - ABBA
+     - 20
+     - 20
+     - 597.19
+   * - current_mirror_4
+     - 1:4
+     - BBABB
+     - 10
+     - 40
+     - 713.58
+   * - current_mirror_8
+     - 1:8
+     - BBBBABBBB
+     - 10
+     - 80
+     - 1179.15
+
+The areas are from ``signoff run signoff/primitives.toml`` on this machine. The cells are one row high (about 7 um with the ring), so current_mirror_8 is about 168 um long.
+
+The generator refuses a ratio or reference unit count that is not a whole number of one or more, and a pair of counts that are both odd (1:3 with one reference unit, for example), because no palindromic order exists for them. It also refuses the sizes that every primitive refuses. At lengths of 0.25 um and under, Magic's generator contacts two neighbouring gates together, which would tie a dummy to the mirror's gate, so the generator stops with a message there (0.3 um was drawn with separate gates).
+
+Choice of size
+~~~~~~~~~~~~~~
+
+In strong inversion and at a fixed current, gm/ID scales as the square root of W/L and the threshold spread as the inverse square root of WL, so the mismatch of the ratio scales with 1/L alone. L is therefore chosen for mismatch and W for the input voltage. The kit's threshold mismatch coefficient (3.356 mV um for one device) and the simulated gm/ID at 5 uA per finger give a spread of about 0.6 % for 1:4 at 2 um / 4 um. A schematic trial with one device per finger and 40 mismatch samples at tt gave 0.35 % at 2 um / 8 um. At that length the gate-source voltage at 2 um is 0.93 to 1.01 V over the corners, close to VCM (0.97 to 1.25 V), so the two drains see nearly the same voltage and the systematic error stays small. A 1.5 um finger moved the input to 0.99 to 1.12 V with the same spread (0.36 %), and leaves less headroom for whatever drives IREF.
+
+Bench
+~~~~~
+
+The bench ``benches/current_mirror.py`` runs from ``signoff/primitives.toml`` as one command bench for each size (``python3 -m benches.current_mirror CELL``). For each corner and mismatch sample it writes a deck around signoff's header and extracted netlist, with wire resistance (``parasitics = "rc"``). An ideal source feeds IN with the design input current, and OUT is held by a voltage source at the replica's gate voltage of that corner (``vcm_v`` in ``comseg.blocks.sizing.PAIR_OPERATING_POINT``). The bench prints the signed ratio error, :math:`100\,(I_{OUT} / (N I_{IN}) - 1)`, as ``error_N_pct``. A positive error means that OUT carries more than N times the input.
+
+The figures below are from ``signoff run signoff/primitives.toml`` on this machine. The IN voltage is that of current_mirror_8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 19 19 20
+
+   * - Corner
+     - OUT, VCM (V)
+     - IN (V)
+     - current_mirror_1 (%)
+     - current_mirror_4 (%)
+     - current_mirror_8 (%)
+   * - tt
+     - 1.053
+     - 0.964
+     - +0.072
+     - +0.126
+     - +0.067
+   * - tt_cold
+     - 1.025
+     - 0.947
+     - +0.066
+     - +0.133
+     - +0.061
+   * - tt_hot
+     - 1.104
+     - 0.989
+     - +0.098
+     - +0.141
+     - +0.094
+   * - ss_cold
+     - 1.099
+     - 0.969
+     - +0.142
+     - +0.207
+     - +0.136
+   * - ss_hot
+     - 1.251
+     - 1.013
+     - +0.222
+     - +0.264
+     - +0.218
+   * - ff_cold
+     - 0.972
+     - 0.925
+     - +0.020
+     - +0.087
+     - +0.014
+   * - ff_hot
+     - 1.018
+     - 0.964
+     - +0.031
+     - +0.074
+     - +0.027
+   * - Bound
+     -
+     -
+     - within 1.5
+     - within 1.5
+     - within 1.5
+
+The error follows OUT less IN, which is largest at ss_hot (0.24 V) and smallest at ff_cold (0.05 V). On the schematic every size reads +0.114 % at tt. The extracted cells differ from that by -0.05 to +0.01 points, and the cause of that spread among the sizes (wire resistance or the drawn junctions) was not isolated.
+
+The spread over 40 fixed-seed mismatch samples at tt, from the same run, is listed below. The ff_cold column is from ``signoff sim signoff/primitives.toml mirror_N --corner ff_cold`` and is not a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - Sigma at tt (%)
+     - Sigma at ff_cold (%)
+     - Bound at tt (%)
+   * - current_mirror_1
+     - 0.260
+     - 0.323
+     - 0.5
+   * - current_mirror_4
+     - 0.354
+     - 0.439
+     - 0.5
+   * - current_mirror_8
+     - 0.258
+     - 0.320
+     - 0.5
+
+current_mirror_4 has the largest spread because the sum of the inverse gate areas of its two sides is the largest (2 reference and 8 output fingers). In the schematics every finger is its own device (``MA[1:0]``, ``MB[15:0]``). Note that one kit nfet_01v8 instance with several fingers (W = 16 um, nf = 8) does not simulate as that many separate 2 um fingers. Written that way, the 1:4 and 1:8 schematics read +12.5 % at tt, while the 1:1 schematic, whose two sides had equal W and nf, read correctly. With ``m`` instead, the systematic figure is right, but one mismatch sample is copied into every finger, and the 1:4 schematic read a spread of 0.73 %.
+
+``tests/test_current_mirror.py`` compares each size's bench figure at tt on the schematic with the output conductance times OUT less IN, where the conductance comes from two more runs 20 mV either side of VCM. The two read +0.114 % and +0.112 %, and the test allows 10 %. Another test holds the 1:8 output current between 7.6 and 8.4 times the input.
+
+Bounds
+~~~~~~
+
+The mirror sets the replica current, and through VCM the current of every unit. Two runs of the common-mode study with ``--set iref_ua=9.5`` and ``--set iref_ua=10.5`` measured how the unit's budget figures follow the replica current. The full-scale stack current at ff_cold moves by 0.60 % for each 1 % of replica current, and the full-scale fundamental by 0.69 % at tt_hot and 0.68 % at ff_hot. The zero-baseband current follows almost in proportion (0.96 % at ff_cold), but the full-scale figures do not.
+
+The tightest margins in the study's design-point table are the stack current at ff_cold (0.433 mA against 0.46 mA, 5.9 %) and the fundamental at tt_hot and ff_hot (0.420 mA against 0.39 mA, 7.7 %). The mirror is given half of the tighter one, 2.95 % of the ff_cold current. That share is split as if the stack followed the mirror in proportion: a systematic error within 1.5 % at every corner, and a mismatch spread whose three sigma is at most 1.5 %, which is a sigma of at most 0.5 % at tt.
+
+The measured sensitivities leave room that the bounds do not use. At ff_cold the spread is 1.24 times that at tt (table above), so a mirror at both bounds moves the ff_cold current by at most 0.60 x (1.5 + 3 x 1.24 x 0.5) = 2.0 %, inside the 2.95 % share. It moves the hot-corner fundamental by at most 0.69 x 3.0 = 2.1 %, inside half of 7.7 %. The rest is kept, because the unit review (U2) found that extraction takes most of the fundamental's margin.
+
+The same bounds hold for all three sizes. The budgets limit the relative error of whatever current a mirror sets, whatever its ratio, and all three sizes use the same finger at the same current density. The systematic error binds at ss_hot for every size (largest +0.264 %, current_mirror_4). The spread binds for current_mirror_4 (0.354 % against 0.5 %).
+
 Guard rings
 -----------
 

@@ -84,8 +84,7 @@ def test_drain_strips_never_join_in_and_out(name):
     for index, net in enumerate(nets):
         if net == "VSS":
             continue
-        devices = {slots[index - 1], slots[index]}
-        assert devices == {"A"} if net == "IN" else devices == {"B"}
+        assert {slots[index - 1], slots[index]} == {"IN": {"A"}, "OUT": {"B"}}[net]
     assert nets.count("IN") == size.reference_units
     assert nets.count("OUT") == size.output_units
 
@@ -111,6 +110,8 @@ def test_drain_strip_across_two_devices_is_refused(slots):
     (4, 1.5, "whole number"),
     (True, 2, "whole number"),
     ("8", 1, "whole number"),
+    (float("nan"), 2, "whole number"),
+    (float("inf"), 2, "whole number"),
 ])
 def test_ratio_without_common_centroid_is_refused(ratio, reference, message):
     with pytest.raises(MirrorError, match=message):
@@ -127,6 +128,9 @@ def test_ratio_without_common_centroid_is_refused(ratio, reference, message):
     (MirrorSize("bad_width_grid", 2.001, 8.0, 4, 1), "5 nm grid"),
     (MirrorSize("bad_length_grid", 2.0, 8.002, 4, 1), "5 nm grid"),
     (MirrorSize("bad_kit", 2.0, 8.0, 4, 1, device="nokit__nfet_01v8"), "unknown device"),
+    (MirrorSize("bad_missing", None, 8.0, 4, 1), "not a number"),
+    (MirrorSize("bad_nan", 2.0, float("nan"), 4, 1), "not a number"),
+    (MirrorSize("bad_text", "2", 8.0, 4, 1), "not a number"),
 ])
 def test_bad_input_writes_no_gds(tmp_path, size, message):
     print(f"building {size.name}, expecting: {message}")

@@ -1,5 +1,6 @@
 """Ratioed NMOS current mirror"""
 
+import math
 import numbers
 import sys
 import tempfile
@@ -51,7 +52,8 @@ def input_ua(size):
 
 
 def _count(value, what):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or value != int(value) or value < 1:
+    if (isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value)
+            or value != int(value) or value < 1):
         raise MirrorError(f"{what} must be a whole number of one or more, not {value!r}")
     return int(value)
 
@@ -75,10 +77,7 @@ def unit_order(ratio, reference_units):
     middle = []
     if (reference + output) % 2:
         middle = ["A"] if reference % 2 else ["B"]
-    order = left + middle + left[::-1]
-    if order.count("A") != reference or order != order[::-1]:
-        raise MirrorError(f"no common-centroid order found for 1:{ratio} with {reference} reference units")
-    return order
+    return left + middle + left[::-1]
 
 
 def slot_order(ratio, reference_units):
@@ -110,6 +109,9 @@ def validate(size):
         kit.check_device(size.device)
     except kit.KitError as error:
         raise MirrorError(str(error)) from None
+    for what, value in (("finger width", size.finger_w), ("length", size.length)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise MirrorError(f"{what} {value!r} is not a number of um")
     width_min, length_min = kit.device_limits(size.device)
     if size.finger_w < width_min - 1e-9:
         raise MirrorError(f"finger width {size.finger_w} um is under the kit's minimum of {width_min} um")
@@ -117,9 +119,7 @@ def validate(size):
         raise MirrorError(f"length {size.length} um is under the kit's minimum of {length_min} um")
     if abs(draw.snap(size.finger_w) - size.finger_w) > 1e-9 or abs(draw.snap(size.length) - size.length) > 1e-9:
         raise MirrorError("finger width and length must lie on the 5 nm grid")
-    slots = slot_order(size.ratio, size.reference_units)
-    strip_nets(slots)
-    return slots
+    return slot_order(size.ratio, size.reference_units)
 
 
 def _shapes(layout, cell, name):
