@@ -7,9 +7,10 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1'
 
 PAIRS = diff_pair_s diff_pair_u diff_pair_l
+COLUMNS = switch_column_n1 switch_column_p2 switch_column_n2
 RINGS = $(foreach kind,sub well,$(foreach size,s m l,guard_ring_$(kind)_$(size)))
 STRIPS = $(foreach kind,p n,$(foreach size,s m l,tap_strip_$(kind)_$(size)))
-CELLS = $(PAIRS) $(RINGS) $(STRIPS)
+CELLS = $(PAIRS) $(COLUMNS) $(RINGS) $(STRIPS)
 SCHEMATICS = $(CELLS) mixer_stack
 LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/generator.py comseg/primitives/guard_ring.py
 CONFIGS = primitives mixer_array
@@ -35,6 +36,9 @@ layouts: $(CELLS:%=build/gds/%.gds)
 
 build/gds/diff_pair_%.gds: comseg/primitives/diff_pair.py $(LIBRARY)
 	$(PYTHON) -m comseg.primitives.diff_pair --out build/gds diff_pair_$*
+
+build/gds/switch_column_%.gds: comseg/primitives/switch_column.py $(LIBRARY)
+	$(PYTHON) -m comseg.primitives.switch_column --out build/gds switch_column_$*
 
 build/gds/guard_ring_%.gds: $(LIBRARY)
 	$(PYTHON) -m comseg.primitives.guard_ring --out build/gds guard_ring_$*

@@ -84,6 +84,221 @@ Note that the layout is not mirror-symmetric between the sides. Drain A has two 
 
 Every corner of the imbalance row runs at the tt operating point (0.34 mA tail, drains at 0.89 V, gates at 1.05 V). The operating point of the unit moves with the corner (0.32 to 0.37 mA of tail), and the bench does not follow it.
 
+Switch column
+-------------
+
+``comseg.primitives.switch_column`` draws one to three devices of one type (sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8) in series in one diffusion. Diffusion is shared only where one device's drain is the next device's source, so no two nets that the schematic keeps apart are joined. The column is one multi-finger device from Magic's generator with one finger for each device. Its diffusion strips alternate between the fingers, so the strips are the chain of nets from the first source to the last drain, and each finger keeps its own gate. The first source leaves the column on met1 to the left and the last drain on met1 to the right. Each gate leaves on met1 above or below the diffusion, wherever the generator put its poly contact (it alternates them when L is under 0.26 um). An intermediate node that you ask for is brought up on met2 and labelled. Any other intermediate node keeps its contacted strip but carries no label, so LVS treats it as an internal net. An NMOS column sits in a substrate ring and a PMOS column in a well ring, both drawn by ``guard_ring`` in the child cell ``CELL_ring``, and the ring is the body port.
+
+You describe a column as a list of devices from its source end, each with its own source, gate and drain nets, its device type, W and L. For an NMOS column the source end is the bottom (VSS side), and for a PMOS column it is the supply side. The body net names the ring.
+
+.. code-block:: python
+
+   from comseg.primitives.switch_column import Column, Device, PFET, build
+
+   pull_up = Column("nor_pull_up", (
+       Device("S", "EN_B", "N1", 2.5, 0.15, PFET),
+       Device("N1", "LO_B", "D", 2.5, 0.15, PFET)), body="VDD")
+   build(pull_up, "build/gds")
+
+Pass ``brought_out=("N1",)`` to label an intermediate node. The generator stops with a message and writes no GDS for any of the following:
+
+- a device whose drain net differs from the next device's source net, because their shared strip would join the two nets (design review, R2: a switch and a cascode in one column shorted node X to the cascode source)
+- no device, or more than three
+- devices of different types, or an unknown device
+- a device whose source and drain are one net
+- a width or length under the kit's minimum, or off the 5 nm grid
+- devices of different widths or lengths, because one multi-finger device draws the column
+- a net used twice among the strips, the gates and the body, because the drawn pieces are not joined in the cell (join them in the cell above)
+- a node to bring out that is not an intermediate node, or is named twice, and a net name that cannot be a label
+
+To draw the sizes, run ``python3 -m comseg.primitives.switch_column --out build/gds [CELL ...]``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 54
+
+   * - Cell
+     - Port
+     - Layer
+     - Description
+   * - all
+     - S
+     - met1
+     - source of the first device, left of the column
+   * -
+     - D
+     - met1
+     - drain of the last device, right of the column
+   * - switch_column_n1
+     - G
+     - met1
+     - gate, above the column
+   * -
+     - VSS
+     - met1
+     - substrate ring and body
+   * - switch_column_p2
+     - G1, G2
+     - met1
+     - G1 is the enable device at S (the supply side), below the column. G2 is the LO device at D, above it.
+   * -
+     - VDD
+     - met1
+     - well ring and body. S is a separate port, which the cell above ties to VDD.
+   * - switch_column_n2
+     - G1, G2
+     - met1
+     - G1 is the device at S, below the column. G2 is the device at D, above it.
+   * -
+     - N1
+     - met2
+     - node between the two devices, above the column
+   * -
+     - VSS
+     - met1
+     - substrate ring and body
+
+The areas are from ``signoff run signoff/primitives.toml`` on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 14 36
+
+   * - Cell
+     - Devices
+     - Area (um2)
+     - Use
+   * - switch_column_n1
+     - one nfet_01v8, 1.5 um / 0.15 um
+     - 12.56
+     - the unit's LO switch, from ``comseg.blocks.sizing.UNIT``
+   * - switch_column_p2
+     - two pfet_01v8 in series, 2.5 um / 0.15 um each
+     - 22.04
+     - the NOR pull-up, enable device at the supply
+   * - switch_column_n2
+     - two nfet_01v8 in series, 1 um / 0.15 um each
+     - 15.24
+     - a stacked pull-down into the same gate, with its inner node brought out
+
+The LO switch takes its size from the unit sizing, so it follows the switch when the unit is sized again (U1 asks for W / 5 of at least 0.42 um). The two-high columns drive the LO switch's gate, and their widths were chosen for edges well inside the 150 ps bound below. Into the load of the Bounds paragraph, the pull-up gives a 101 ps rise at ss_cold and the pull-down a 72 ps fall at ss_hot (``tests/test_switch_column.py``, which prints every edge). A run of all seven corners with a similar load found these corners the slowest. A switch of 2.1 um / 0.21 um, the example in U1, nearly doubles the gate charge (3.42 fF against 1.88 fF at ss_hot), and the same deck then gives 117 ps and 85 ps. A narrower pull-up would load the LO tree less, but at 2 um the rise reaches 142 ps with the larger switch. Note that the unit's NOR uses one-high pull-downs, so the two-high NMOS size serves gates that need a series pull-down and shows an inner node brought out.
+
+The bench ``benches/switch_column.sp`` runs on the extracted cells with wire resistance (``parasitics = "rc"``). Each column is turned fully on (NMOS gates at VDD, PMOS gates at 0 V with S and the well at VDD) with 50 mV across it, and the bench prints the on-resistance as ``ron_n1_ohm``, ``ron_p2_ohm`` and ``ron_n2_ohm``. The figures below are from ``signoff run signoff/primitives.toml`` on this machine, in ohms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Cell
+     - tt
+     - tt_cold
+     - tt_hot
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - switch_column_n1
+     - 738
+     - 629
+     - 906
+     - 680
+     - 1001
+     - 583
+     - 822
+   * - switch_column_p2
+     - 3029
+     - 2977
+     - 3062
+     - 3276
+     - 3365
+     - 2700
+     - 2790
+   * - switch_column_n2
+     - 1891
+     - 1552
+     - 2417
+     - 1730
+     - 2753
+     - 1398
+     - 2127
+
+The test suite runs the bench at ss_hot on the extracted cells and compares each figure with a deck of bare kit devices of the same sizes at 50 mV. The extracted cells read 1.24 (n1), 1.07 (p2) and 1.08 (n2) times the bare devices. Two bare 1 um devices in series read 1.98 times one of them, and the extracted n2 2.15 times.
+
+Most of the difference is the contacts. Magic's extraction gives 97 ohm between each end strip of the LO switch and its port, 194 ohm in all, at every corner. About half of each is the four diffusion contacts, which the technology file rates at 185 ohm each (585 ohm on p+ diffusion). The kit's device model and the common-mode study, which simulates the schematic, leave this resistance out.
+
+Bounds
+~~~~~~
+
+The LO switch's resistance degenerates the unit's stack, so it lowers the fundamental. The design-point table of the common-mode study leaves the least margin at tt_hot and ff_hot (0.420 mA against the 0.39 mA budget, 7.7 %) and 0.433 mA at ss_hot. The sensitivity comes from the study run with the switch 10 % narrower, which raises its resistance by 11 %:
+
+.. code-block:: sh
+
+   python3 -m comseg.studies.common_mode --csv build/work/sw_1.35.csv --runs build/work/sw_1.35_runs \
+       --corners tt_hot ff_hot ss_hot tt --set switch_w=1.35 replica_ratio=3.2143
+
+``replica_ratio`` only sets the other replica form, whose switch would otherwise fall under the kit's minimum width. The resistances are those of the bare kit device at 50 mV, from ``signoff sim signoff/primitives.toml column --corner CORNER --schematic`` at 1.5 um and a deck of the bare device at 1.35 um. The layout's wiring is given a quarter of the margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Fundamental at 1.5 um, 1.35 um (mA)
+     - Switch at 1.5 um, 1.35 um (ohm)
+     - Sensitivity (uA/ohm)
+     - Margin (mA)
+     - A quarter (uA)
+     - Wiring allowed (ohm)
+   * - tt_hot
+     - 0.4203, 0.3887
+     - 715.0, 800.2
+     - 0.371
+     - 0.0303
+     - 7.6
+     - 20.4
+   * - ff_hot
+     - 0.4197, 0.3905
+     - 630.4, 703.1
+     - 0.401
+     - 0.0297
+     - 7.4
+     - 18.5
+   * - ss_hot
+     - 0.4328, 0.3983
+     - 809.6, 909.5
+     - 0.345
+     - 0.0428
+     - 10.7
+     - 31.0
+
+ff_hot binds the wiring at 18.5 ohm. The extracted resistances do not change with the corner, so the same 18.5 ohm holds at every corner. The row is one bound at every corner, and the switch's own resistance is largest at ss_hot (809.6 ohm), so the bound is 809.6 + 18.5 = 828 ohm and ss_hot is the corner at which it binds. A narrower switch changes its whole characteristic, not only its resistance at 50 mV, so this sensitivity is on the high side and the bound errs on the tight side.
+
+The drawn LO switch misses this bound. It reads 1001 ohm at ss_hot and 906 ohm at tt_hot, because the 194 ohm of contact and metal resistance alone is ten times the allowance. At the sensitivity above it costs the unit about 0.08 mA of fundamental at ff_hot, more than twice the whole margin. The miss stands in ``signoff run signoff/primitives.toml`` and as an expected failure in the test suite. The wiring allowance is not widened to hide it. The unit's switch must be sized again with its contact resistance in the study, which the resizing for U1 and the recentring for U2 can take up.
+
+The two-high columns drive the LO switch's gate. The design review found that LO edges slowed to 150 ps cost only 0.06 dB at ss_hot, so each column must give a 10-90 % edge of at most 150 ps at its slowest corner. The load is the gate of the unit's switch (1.88 fF, its gate charge per 1.8 V at ss_hot with drain and source at 0 V, from a transient of the bare kit device) and 5 fF allowed for the wire to it. The drain of an off device of the other type also sits on the node, half the pull-up's width for the rise and twice the pull-down's width for the fall. The rule 2.2 R C <= 150 ps then gives R <= 9.9 kohm, but the bench's resistance is taken at 50 mV, where the devices conduct best. During an edge they start in saturation and also charge their own drain junctions, and the transient below gave edges 1.7 to 2.2 times 2.2 R C. The bounds therefore come from that transient. The test deck draws each column at five widths, reads its resistance at 50 mV and its edge into the load, and finds where the edge reaches 150 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Cell
+     - Slowest edge
+     - Resistance at 150 ps
+     - Bound
+     - Extracted, worst corner
+   * - switch_column_p2
+     - rise, ss_cold
+     - 5034 ohm
+     - 5000 ohm
+     - 3365 ohm (ss_hot)
+   * - switch_column_n2
+     - fall, ss_hot
+     - 5815 ohm
+     - 5800 ohm
+     - 2753 ohm (ss_hot)
+
+The pull-up's rise is slowest at ss_cold even though its resistance is highest at ss_hot, because at the cold corner the device carries less current in saturation for the same resistance at 50 mV. The row holds at every corner, so it keeps the ss_cold resistance under 5000 ohm, and the larger ss_hot resistance is held to the same number, tighter than the 5.7 kohm that ss_hot alone would allow. The test suite checks that the edge at the bound is between 140 ps and 150 ps and that the chosen sizes stay under 0.8 of both the bound and the 150 ps limit. The load follows ``UNIT``, so that test fails if the unit's switch is sized again and the bound no longer gives 150 ps.
+
 Guard rings
 -----------
 

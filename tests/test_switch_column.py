@@ -1,0 +1,364 @@
+"""Switch column generator and bench"""
+
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from comseg import declaration, kit
+from comseg.blocks.sizing import UNIT
+from comseg.checks import guard_ring as check
+from comseg.primitives import switch_column
+from comseg.primitives.switch_column import NFET, PFET, Column, ColumnError, Device
+
+ROOT = Path(__file__).resolve().parents[1]
+EDGE_LIMIT_PS = 150.0
+WIRE_FF = 5.0
+
+
+def one_high(width=1.0, length=0.15, model=NFET, body="VSS"):
+    return Column("column_test", (Device("S", "G", "D", width, length, model),), body)
+
+
+def stack(count, width=1.0, length=0.15, model=NFET, body="VSS", brought_out=()):
+    nets = ["S"] + [f"N{index}" for index in range(1, count)] + ["D"]
+    devices = tuple(Device(nets[index], f"G{index + 1}", nets[index + 1], width, length, model)
+                    for index in range(count))
+    return Column("column_test", devices, body, tuple(brought_out))
+
+
+def labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    found = {}
+    for name in ("met1_label", "met2_label"):
+        index = layout.find_layer(*kit.LAYERS[name])
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = name
+    return layout, top, found
+
+
+# sizes and schematics
+
+def test_switch_follows_the_unit():
+    switch = switch_column.sizes()["switch_column_n1"]
+    assert [(device.width, device.length) for device in switch.devices] == [(UNIT.switch_w, UNIT.switch_l)]
+
+
+def test_three_sizes_and_their_ports():
+    table = switch_column.sizes()
+    assert table["switch_column_n1"].ports == ("D", "G", "S", "VSS")
+    assert table["switch_column_p2"].ports == ("D", "G1", "G2", "S", "VDD")
+    assert table["switch_column_n2"].ports == ("D", "G1", "G2", "S", "N1", "VSS")
+    assert {device.model for device in table["switch_column_p2"].devices} == {PFET}
+
+
+@pytest.mark.parametrize("name", list(switch_column.sizes()))
+def test_schematic_matches_the_generator(name):
+    column = switch_column.sizes()[name]
+    text = (ROOT / "xschem" / f"{name}.sch").read_text()
+    devices = re.findall(r"\{sky130_fd_pr/(\w+)\.sym\}.*?\{name=(\w+) L=([\d.]+) W=([\d.]+)", text)
+    print(f"{name}: {devices}")
+    assert sorted(devices, key=lambda found: found[1]) == [
+        (device.model.split("__")[1], f"M{index}", f"{device.length:g}", f"{device.width:g}")
+        for index, device in enumerate(column.devices, 1)]
+    pins = re.findall(r"\{iopin\.sym\}.*\{name=p\d+ lab=(\w+)\}", text)
+    assert tuple(pins) == column.ports
+
+
+def test_bench_places_every_size_with_all_its_ports():
+    deck = (ROOT / "benches" / "switch_column.sp").read_text()
+    for name, column in switch_column.sizes().items():
+        lines = [line.split() for line in deck.splitlines() if line.split()[-1:] == [name]]
+        assert len(lines) == 1, f"the bench places {name} {len(lines)} times"
+        assert len(lines[0]) - 2 == len(column.ports)
+
+
+# bad input
+
+@pytest.mark.parametrize("column, message", [
+    (Column("column_test", (), "VSS"), "at least one device"),
+    (stack(4), "at most 3"),
+    (Column("column_test", (Device("S", "G1", "N1", 1.0, 0.15, NFET),
+                            Device("N1", "G2", "D", 1.0, 0.15, PFET)), "VSS"), "mixed device types"),
+    (Column("column_test", (Device("S", "G", "S", 1.0, 0.15),), "VSS"), "source and drain on one net"),
+    (Column("column_test", (Device("VSS_SW", "LO", "X", 1.0, 0.15),
+                            Device("AP", "VDD", "OUTP", 1.0, 0.15)), "VSS"), "would share one diffusion strip"),
+    (stack(2, brought_out=("S",)), "not an intermediate node"),
+    (stack(2, brought_out=("N7",)), "not an intermediate node"),
+    (stack(1, brought_out=("D",)), "not an intermediate node"),
+    (stack(2, brought_out=("N1", "N1")), "brought out twice"),
+    (one_high(width=0.415), "under the kit's minimum"),
+    (one_high(length=0.145), "under the kit's minimum"),
+    (one_high(model=PFET, width=0.415), "under the kit's minimum"),
+    (one_high(width=1.002), "5 nm grid"),
+    (one_high(length=0.152), "5 nm grid"),
+    (one_high(model="sky130_fd_pr__nfet_g5v0d10v5"), "unknown device"),
+    (Column("column_test", (Device("S", "G1", "N1", 1.0, 0.15),
+                            Device("N1", "G2", "D", 2.0, 0.15)), "VSS"), "differ in width or length"),
+    (Column("column_test", (Device("S", "G1", "N1", 1.0, 0.15),
+                            Device("N1", "G2", "D", 1.0, 0.3)), "VSS"), "differ in width or length"),
+    (Column("column_test", (Device("S", "D", "D2", 1.0, 0.15),
+                            Device("D2", "G", "D", 1.0, 0.15)), "VSS"), "more than one strip"),
+    (Column("column_test", (Device("S", "G", "D", 1.0, 0.15),), "S"), "more than one strip"),
+    (Column("column_test", (Device("S", "G1", "N1", 1.0, 0.15),
+                            Device("N1", "G1", "D", 1.0, 0.15)), "VSS"), "more than one strip"),
+    (Column("column_test", Device("S", "G", "D", 1.0, 0.15), "VSS"), "list of Device entries"),
+    (Column("column_test", (("S", "G", "D", 1.0, 0.15),), "VSS"), "list of Device entries"),
+    (one_high(width="1.0"), "must be numbers"),
+    (one_high(length=float("nan")), "must be numbers"),
+    (Column("column_test", (Device("S", "G", "D", 1.0, 0.15),), ""), "not a usable label"),
+    (Column("column_test", (Device("S", "G 1", "D", 1.0, 0.15),), "VSS"), "not a usable label"),
+])
+def test_bad_column_writes_no_gds(tmp_path, column, message):
+    print(f"expecting: {message}")
+    with pytest.raises(ColumnError, match=message):
+        switch_column.build(column, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_switch_and_cascode_in_one_column_name_both_nets(tmp_path):
+    column = Column("column_test", (Device("VSS_SW", "LO", "X", 1.5, 0.15),
+                                    Device("AP", "VDD", "OUTP", 8.0, 0.15)), "VSS")
+    with pytest.raises(ColumnError) as caught:
+        switch_column.validate(column)
+    print(caught.value)
+    assert "device 1 drain X" in str(caught.value) and "device 2 source AP" in str(caught.value)
+
+
+def test_cli_reports_an_unknown_cell(capsys):
+    assert switch_column.main(["--out", "unused", "switch_column_n9"]) == 2
+    assert "unknown cell" in capsys.readouterr().err
+
+
+# drawn columns
+
+@pytest.mark.parametrize("model", [NFET, PFET])
+def test_least_size_is_drawn(tmp_path, model):
+    width_min, length_min = kit.device_limits(model)
+    column = one_high(width_min, length_min, model, "VSS" if model == NFET else "VDD")
+    path = switch_column.build(column, tmp_path)
+    lines, faults = check.check(path)
+    print("\n".join(lines + faults))
+    assert faults == []
+
+
+@pytest.mark.parametrize("length", [0.15, 0.5])
+def test_three_high_column_has_three_gates_and_only_its_ports(tmp_path, length):
+    column = stack(3, width=0.84, length=length, brought_out=("N2",))
+    path = switch_column.build(column, tmp_path)
+    layout, top, found = labels(path)
+    poly = layout.find_layer(*kit.LAYERS["poly"])
+    diff = layout.find_layer(*kit.LAYERS["diff"])
+    gates = db.Region(top.begin_shapes_rec(poly)) & db.Region(top.begin_shapes_rec(diff))
+    assert gates.merged().count() == 3
+    assert db.Region(top.begin_shapes_rec(diff)).merged().count() == 1
+    assert set(found) == set(column.ports) == {"D", "G1", "G2", "G3", "S", "N2", "VSS"}
+    assert found["N2"] == "met2_label"
+    lines, faults = check.check(path)
+    print("\n".join(lines + faults))
+    assert faults == []
+
+
+@pytest.mark.parametrize("name, kind", [
+    ("switch_column_n1", "substrate"), ("switch_column_p2", "well"), ("switch_column_n2", "substrate")])
+def test_each_size_sits_in_a_declared_ring_of_its_type(tmp_path, name, kind):
+    column = switch_column.sizes()[name]
+    path = switch_column.build(column, tmp_path)
+    cell, rings = declaration.read(path)
+    assert cell == name
+    assert [(ring.kind, ring.net) for ring in rings] == [(kind, column.body)]
+    _, _, found = labels(path)
+    assert set(found) == set(column.ports)
+    lines, faults = check.check(path)
+    print("\n".join(lines + faults))
+    assert faults == []
+
+
+def test_inner_node_left_internal_carries_no_label(tmp_path):
+    path = switch_column.build(switch_column.sizes()["switch_column_p2"], tmp_path)
+    _, _, found = labels(path)
+    assert "N1" not in found
+
+
+# simulations with the kit's models
+
+def run_ngspice(folder, name, deck):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    print(f"running ngspice on {path}")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                            timeout=120, stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^Error|simulation interrupted", log, re.MULTILINE | re.IGNORECASE):
+        pytest.fail(f"ngspice failed on {name}:\n{log[-2000:]}")
+    values = {key: float(value) for key, value in re.findall(r"^(\w+) = ([-+\d.eE]+)\s*$", log, re.MULTILINE)}
+    print(", ".join(f"{key} = {value:.4g}" for key, value in values.items()))
+    return values
+
+
+def corner_header(process, temperature):
+    return f'.lib "{kit.spice_lib()}" {process}\n.temp {temperature}\nVDD vdd 0 1.8\n'
+
+
+def bound(row):
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    rows = [spec for spec in config["spec"] if spec["name"] == row]
+    assert len(rows) == 1, f"signoff/primitives.toml has {len(rows)} rows named {row}"
+    return rows[0]["max"]
+
+
+def series(model, width, length, count, gate, source, drain, prefix):
+    """Lines of count kit devices in series from source to drain, all gates on gate, body on its rail."""
+    body = "0" if model == NFET else "vdd"
+    nets = [source] + [f"{prefix}_m{index}" for index in range(1, count)] + [drain]
+    return [f"X{prefix}{index} {nets[index + 1]} {gate} {nets[index]} {body} {model} W={width} L={length}"
+            for index in range(count)]
+
+
+@pytest.fixture(scope="module")
+def extracted_ss_hot(tmp_path_factory):
+    """The column bench on the extracted cells at ss_hot, run by signoff."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    missing = [name for name in switch_column.sizes() if not (ROOT / "build" / "gds" / f"{name}.gds").is_file()]
+    if missing:
+        pytest.fail(f"no layout for {', '.join(missing)}; run make layouts netlists first")
+    out = tmp_path_factory.mktemp("column_sim")
+    print("running signoff sim on the extracted columns at ss_hot")
+    result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "column", "--corner", "ss_hot",
+                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=300,
+                            stdin=subprocess.DEVNULL)
+
+    # a missed row also exits non-zero, so only the printed figures decide whether it ran
+    figures = dict(re.findall(r"(ron_\w+_ohm)=([\d.]+)", result.stdout))
+    if len(figures) != 3:
+        pytest.fail(f"signoff sim failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    print(figures)
+    return {name: float(value) for name, value in figures.items()}
+
+
+@pytest.fixture(scope="module")
+def bare_ss_hot(tmp_path_factory):
+    """On-resistance of bare kit devices at ss_hot, 50 mV across, with a deck of its own."""
+    table = switch_column.sizes()
+    lines = [corner_header("ss", 125)]
+    probes = []
+    for name, cell, count in (("n1", "n1", 1), ("p2", "p2", 2), ("n2", "n2", 2), ("n2_one", "n2", 1)):
+        device = table[f"switch_column_{cell}"].devices[0]
+        if device.model == NFET:
+            lines += series(NFET, device.width, device.length, count, "vdd", "0", f"{name}_d", name)
+            lines.append(f"V{name} {name}_d 0 0.05")
+            probes.append(f"let {name} = 0.05 / (-i(v{name}))")
+        else:
+            lines += series(PFET, device.width, device.length, count, "0", "vdd", f"{name}_d", name)
+            lines.append(f"V{name} {name}_d 0 1.75")
+            probes.append(f"let {name} = 0.05 / i(v{name})")
+        probes.append(f"echo {name} = $&{name}")
+    deck = "\n".join(["* bare column devices at 50 mV", *lines, ".control", "set num_threads=1", "op",
+                      *probes, ".endc", ".end", ""])
+    return run_ngspice(tmp_path_factory.mktemp("bare"), "bare", deck)
+
+
+@pytest.mark.parametrize("name", ["n1", "p2", "n2"])
+def test_extracted_resistance_against_bare_devices(extracted_ss_hot, bare_ss_hot, name):
+    extracted = extracted_ss_hot[f"ron_{name}_ohm"]
+    bare = bare_ss_hot[name]
+    ratio = extracted / bare
+    print(f"{name}: extracted {extracted:.1f} ohm, bare kit devices {bare:.1f} ohm, ratio {ratio:.3f}")
+
+    # the extracted cell adds its contacts and metal, and never loses resistance
+    assert 1.0 <= ratio <= 1.5
+
+
+def test_two_high_is_twice_one_device(extracted_ss_hot, bare_ss_hot):
+    one = bare_ss_hot["n2_one"]
+    print(f"one device {one:.1f} ohm, two in series {bare_ss_hot['n2']:.1f} ohm, "
+          f"extracted column {extracted_ss_hot['ron_n2_ohm']:.1f} ohm")
+    assert 1.9 <= bare_ss_hot["n2"] / one <= 2.3
+    assert 1.9 <= extracted_ss_hot["ron_n2_ohm"] / one <= 2.3 * 1.5
+
+
+def edge_deck(process, temperature, model, widths):
+    """The column at several widths driving the LO switch gate and the wire allowance."""
+    length = switch_column.sizes()["switch_column_p2" if model == PFET else "switch_column_n2"].devices[0].length
+    lines = [f"* column edges into the LO switch gate at {process} {temperature} C",
+             corner_header(process, temperature)]
+    if model == PFET:
+        lines.append("VIN in 0 pwl(0 1.8 1n 1.8 1.01n 0)")
+    else:
+        lines.append("VIN in 0 pwl(0 0 1n 0 1.01n 1.8)")
+    resistances = []
+    probes = []
+    for index, width in enumerate(widths):
+        out = f"o{index}"
+        if model == PFET:
+
+            # enable device at the supply, LO device at the output, off pull-down below
+            lines += [f"XA{index} m{index} 0 vdd vdd {PFET} W={width} L={length}",
+                      f"XB{index} {out} in m{index} vdd {PFET} W={width} L={length}",
+                      f"XC{index} {out} in 0 0 {NFET} W={max(0.42, width / 2):.3f} L={length}",
+                      f"XRA{index} rm{index} 0 vdd vdd {PFET} W={width} L={length}",
+                      f"XRB{index} r{index} 0 rm{index} vdd {PFET} W={width} L={length}",
+                      f"VR{index} r{index} 0 1.75"]
+            resistances.append(f"let ron{index} = 0.05 / i(vr{index})")
+            probes.append(f"meas tran edge{index} trig v({out}) val=0.18 rise=1 targ v({out}) val=1.62 rise=1")
+        else:
+            lines += [f"XA{index} m{index} vdd 0 0 {NFET} W={width} L={length}",
+                      f"XB{index} {out} in m{index} 0 {NFET} W={width} L={length}",
+                      f"XC{index} {out} in vdd vdd {PFET} W={2 * width:.3f} L={length}",
+                      f"XRA{index} rm{index} vdd 0 0 {NFET} W={width} L={length}",
+                      f"XRB{index} r{index} vdd rm{index} 0 {NFET} W={width} L={length}",
+                      f"VR{index} r{index} 0 0.05"]
+            resistances.append(f"let ron{index} = 0.05 / (-i(vr{index}))")
+            probes.append(f"meas tran edge{index} trig v({out}) val=1.62 fall=1 targ v({out}) val=0.18 fall=1")
+        lines += [f"XS{index} x {out} 0 0 {NFET} W={UNIT.switch_w} L={UNIT.switch_l}",
+                  f"CW{index} {out} 0 {WIRE_FF}f"]
+        resistances.append(f"echo ron{index} = $&ron{index}")
+        probes += [f"let edge{index}_ps = 1e12 * edge{index}", f"echo edge{index}_ps = $&edge{index}_ps"]
+    lines.append("VX x 0 0.3")
+    return "\n".join([*lines, ".control", "set num_threads=1", "op", *resistances, "tran 1p 3n", *probes,
+                      ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("row, name, model, process, temperature", [
+    ("column_p2_ron", "switch_column_p2", PFET, "ss", -40),
+    ("column_n2_ron", "switch_column_n2", NFET, "ss", 125),
+])
+def test_edge_meets_its_limit_at_the_bound(tmp_path, row, name, model, process, temperature):
+    chosen = switch_column.sizes()[name].devices[0].width
+    least = kit.device_limits(model)[0]
+    narrower = {max(least, round(chosen * factor / 0.005) * 0.005) for factor in (0.7, 0.55, 0.45, 0.35)}
+    widths = [chosen] + sorted(narrower, reverse=True)
+    values = run_ngspice(tmp_path, "edge", edge_deck(process, temperature, model, widths))
+    points = sorted((values[f"ron{index}"], values[f"edge{index}_ps"]) for index in range(len(widths)))
+    limit = bound(row)
+
+    # the chosen size is well inside both the bound and the edge limit
+    assert values["ron0"] < 0.8 * limit
+    assert values["edge0_ps"] < 0.8 * EDGE_LIMIT_PS
+
+    # the edge reaches 150 ps close to the bound, on the fast side
+    below = max(point for point in points if point[0] <= limit)
+    above = min(point for point in points if point[0] > limit)
+    edge = below[1] + (above[1] - below[1]) * (limit - below[0]) / (above[0] - below[0])
+    print(f"{name}: {edge:.1f} ps at the {limit} ohm bound")
+    assert 140.0 <= edge <= EDGE_LIMIT_PS
+
+
+@pytest.mark.xfail(strict=True, reason="Magic's extraction puts about 190 ohm of contact and metal resistance in "
+                   "series with the 1.5 um / 0.15 um switch, ten times the 18.5 ohm that the unit's margin leaves "
+                   "for it; the unit's switch must be sized again with it (U1, U2)")
+def test_switch_meets_its_bound_at_ss_hot(extracted_ss_hot):
+    print(f"extracted {extracted_ss_hot['ron_n1_ohm']} ohm, bound {bound('column_n1_ron')} ohm")
+    assert extracted_ss_hot["ron_n1_ohm"] <= bound("column_n1_ron")
