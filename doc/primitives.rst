@@ -339,9 +339,9 @@ The areas are from ``signoff run signoff/primitives.toml`` on this machine.
      - Area (um2)
      - Use
    * - switch_column_n1
-     - one nfet_01v8, 1.5 um / 0.15 um
-     - 12.56
-     - the unit's LO switch, from ``comseg.blocks.sizing.UNIT``
+     - one nfet_01v8, 2.1 um / 0.15 um
+     - 14.42
+     - the unit's LO switch
    * - switch_column_p2
      - two pfet_01v8 in series, 2.5 um / 0.15 um each
      - 22.04
@@ -351,7 +351,9 @@ The areas are from ``signoff run signoff/primitives.toml`` on this machine.
      - 15.24
      - a stacked pull-down into the same gate, with its inner node brought out
 
-The LO switch takes its size from the unit sizing, so it follows the switch when the unit is sized again (U1 asks for W / 5 of at least 0.42 um). The two-high columns drive the LO switch's gate, and their widths were chosen for edges well inside the 150 ps bound below. Into the load of the Bounds paragraph, the pull-up gives a 101 ps rise at ss_cold and the pull-down a 72 ps fall at ss_hot (``tests/test_switch_column.py``, which prints every edge). A run of all seven corners with a similar load found these corners the slowest. A switch of 2.1 um / 0.21 um, the example in U1, nearly doubles the gate charge (3.42 fF against 1.88 fF at ss_hot), and the same deck then gives 117 ps and 85 ps. A narrower pull-up would load the LO tree less, but at 2 um the rise reaches 142 ps with the larger switch. Note that the unit's NOR uses one-high pull-downs, so the two-high NMOS size serves gates that need a series pull-down and shows an inner node brought out.
+The LO switch is 2.1 um / 0.15 um. The common-mode study sized it at 1.5 um, but at that width the extracted switch misses the bound derived below (see Bounds), mostly through its contact resistance. 2.1 um is the least width whose fifth the kit can still draw, which the narrow-switch fault needs (U1 in the design review), and it meets the bound. Its length follows ``comseg.blocks.sizing.UNIT``. The unit's sizes are settled again with this switch when the unit is drawn.
+
+The two-high columns drive the LO switch's gate, and their widths were chosen for edges well inside the 150 ps bound below. Into the load of the Bounds paragraph, the pull-up gives a 109 ps rise at ss_cold and the pull-down a 79 ps fall at ss_hot (``tests/test_switch_column.py``, which prints every edge). A run of all seven corners with the 1.5 um switch as load found these corners the slowest. A narrower pull-up would load the LO tree less, but at 1.75 um the rise already reaches 148 ps. Note that the unit's NOR uses one-high pull-downs, so the two-high NMOS size serves gates that need a series pull-down and shows an inner node brought out.
 
 The bench ``benches/switch_column.sp`` runs on the extracted cells with wire resistance (``parasitics = "rc"``). Each column is turned fully on (NMOS gates at VDD, PMOS gates at 0 V with S and the well at VDD) with 50 mV across it, and the bench prints the on-resistance as ``ron_n1_ohm``, ``ron_p2_ohm`` and ``ron_n2_ohm``. The figures below are from ``signoff run signoff/primitives.toml`` on this machine, in ohms.
 
@@ -368,13 +370,13 @@ The bench ``benches/switch_column.sp`` runs on the extracted cells with wire res
      - ff_cold
      - ff_hot
    * - switch_column_n1
-     - 738
-     - 629
-     - 906
-     - 680
-     - 1001
-     - 583
-     - 822
+     - 565
+     - 488
+     - 682
+     - 522
+     - 742
+     - 458
+     - 626
    * - switch_column_p2
      - 3029
      - 2977
@@ -392,9 +394,9 @@ The bench ``benches/switch_column.sp`` runs on the extracted cells with wire res
      - 1398
      - 2127
 
-The test suite runs the bench at ss_hot on the extracted cells and compares each figure with a deck of bare kit devices of the same sizes at 50 mV. The extracted cells read 1.24 (n1), 1.07 (p2) and 1.08 (n2) times the bare devices. Two bare 1 um devices in series read 1.98 times one of them, and the extracted n2 2.15 times.
+The test suite runs the bench at ss_hot on the extracted cells and compares each figure with a deck of bare kit devices of the same sizes at 50 mV. The extracted cells read 1.32 (n1), 1.07 (p2) and 1.08 (n2) times the bare devices. Two bare 1 um devices in series read 1.98 times one of them, and the extracted n2 2.15 times.
 
-Most of the difference is the contacts. Magic's extraction gives 97 ohm between each end strip of the LO switch and its port, 194 ohm in all, at every corner. About half of each is the four diffusion contacts, which the technology file rates at 185 ohm each (585 ohm on p+ diffusion). The kit's device model and the common-mode study, which simulates the schematic, leave this resistance out.
+Most of the difference is the diffusion contacts and the local interconnect above them. Magic's extraction puts 91 ohm between each end strip of the 2.1 um LO switch and its port, 183 ohm in all, at every corner, and 97 ohm (194 ohm in all) at 1.5 um. The technology file rates each diffusion contact at 185 ohm (585 ohm on p+ diffusion). The kit's device model and the common-mode study, which simulates the schematic, leave this resistance out.
 
 Bounds
 ~~~~~~
@@ -443,9 +445,9 @@ The LO switch's resistance degenerates the unit's stack, so it lowers the fundam
 
 ff_hot binds the wiring at 18.5 ohm. The extracted resistances do not change with the corner, so the same 18.5 ohm holds at every corner. The row is one bound at every corner, and the switch's own resistance is largest at ss_hot (809.6 ohm), so the bound is 809.6 + 18.5 = 828 ohm and ss_hot is the corner at which it binds. A narrower switch changes its whole characteristic, not only its resistance at 50 mV, so this sensitivity is on the high side and the bound errs on the tight side.
 
-The drawn LO switch misses this bound. It reads 1001 ohm at ss_hot and 906 ohm at tt_hot, because the 194 ohm of contact and metal resistance alone is ten times the allowance. At the sensitivity above it costs the unit about 0.08 mA of fundamental at ff_hot, more than twice the whole margin. The miss stands in ``signoff run signoff/primitives.toml`` and as an expected failure in the test suite. The wiring allowance is not widened to hide it. The unit's switch must be sized again with its contact resistance in the study, which the resizing for U1 and the recentring for U2 can take up.
+The study's 1.5 um switch misses this bound. Extracted, it reads 1001 ohm at ss_hot (``signoff run signoff/primitives.toml`` with the 1.5 um switch, before it was widened), because its 194 ohm of contact and metal resistance alone is ten times the allowance. At the sensitivity above it would cost the unit about 0.08 mA of fundamental at ff_hot, more than twice the whole margin. The wiring allowance is not widened to hide it. The test ``test_study_switch_meets_the_bound_at_ss_hot`` redraws the 1.5 um switch in a scratch copy, runs the bench on it at ss_hot and is listed as an expected failure. The drawn 2.1 um switch reads 742 ohm at ss_hot, 86 ohm under the bound. A wider switch also draws more current and loads the NOR more, so the unit's budgets must be checked again with it. The common-mode study is rerun with this switch and its contact resistance when the unit is settled (U1, U2), and the bound is derived again from that design point.
 
-The two-high columns drive the LO switch's gate. The design review found that LO edges slowed to 150 ps cost only 0.06 dB at ss_hot, so each column must give a 10-90 % edge of at most 150 ps at its slowest corner. The load is the gate of the unit's switch (1.88 fF, its gate charge per 1.8 V at ss_hot with drain and source at 0 V, from a transient of the bare kit device) and 5 fF allowed for the wire to it. The drain of an off device of the other type also sits on the node, half the pull-up's width for the rise and twice the pull-down's width for the fall. The rule 2.2 R C <= 150 ps then gives R <= 9.9 kohm, but the bench's resistance is taken at 50 mV, where the devices conduct best. During an edge they start in saturation and also charge their own drain junctions, and the transient below gave edges 1.7 to 2.2 times 2.2 R C. The bounds therefore come from that transient. The test deck draws each column at five widths, reads its resistance at 50 mV and its edge into the load, and finds where the edge reaches 150 ps.
+The two-high columns drive the LO switch's gate. The design review found that LO edges slowed to 150 ps cost only 0.06 dB at ss_hot, so each column must give a 10-90 % edge of at most 150 ps at its slowest corner. The load is the gate of the drawn LO switch (2.64 fF, its gate charge per 1.8 V at ss_hot with drain and source at 0 V, from a transient of the bare kit device, against 1.88 fF at 1.5 um) and 5 fF allowed for the wire to it. The drain of an off device of the other type also sits on the node, half the pull-up's width for the rise and twice the pull-down's width for the fall. The rule 2.2 R C <= 150 ps then gives R <= 8.9 kohm, but the bench's resistance is taken at 50 mV, where the devices conduct best. During an edge they start in saturation and also charge their own drain junctions, and the transient below gave edges 1.7 to 2.2 times 2.2 R C. The bounds therefore come from that transient. The test deck draws each column at five widths, reads its resistance at 50 mV and its edge into the load, and finds where the edge reaches 150 ps.
 
 .. list-table::
    :header-rows: 1
@@ -458,16 +460,16 @@ The two-high columns drive the LO switch's gate. The design review found that LO
      - Extracted, worst corner
    * - switch_column_p2
      - rise, ss_cold
-     - 5034 ohm
-     - 5000 ohm
+     - 4544 ohm
+     - 4500 ohm
      - 3365 ohm (ss_hot)
    * - switch_column_n2
      - fall, ss_hot
-     - 5815 ohm
-     - 5800 ohm
+     - 5310 ohm
+     - 5300 ohm
      - 2753 ohm (ss_hot)
 
-The pull-up's rise is slowest at ss_cold even though its resistance is highest at ss_hot, because at the cold corner the device carries less current in saturation for the same resistance at 50 mV. The row holds at every corner, so it keeps the ss_cold resistance under 5000 ohm, and the larger ss_hot resistance is held to the same number, tighter than the 5.7 kohm that ss_hot alone would allow. The test suite checks that the edge at the bound is between 140 ps and 150 ps and that the chosen sizes stay under 0.8 of both the bound and the 150 ps limit. The load follows ``UNIT``, so that test fails if the unit's switch is sized again and the bound no longer gives 150 ps.
+The pull-up's rise is slowest at ss_cold even though its resistance is highest at ss_hot, because at the cold corner the device carries less current in saturation for the same resistance at 50 mV. The row holds at every corner, so it keeps the ss_cold resistance under 4500 ohm, and the larger ss_hot resistance is held to the same number, which is tighter than ss_hot alone needs. The test suite checks that the edge at the bound is between 140 ps and 150 ps and that the chosen sizes stay under 0.8 of both the bound and the 150 ps limit. The load follows the drawn LO switch, so that test fails if the switch is sized again and the bound no longer gives 150 ps.
 
 Guard rings
 -----------

@@ -48,9 +48,13 @@ def labels(path):
 
 # sizes and schematics
 
-def test_switch_follows_the_unit():
-    switch = switch_column.sizes()["switch_column_n1"]
-    assert [(device.width, device.length) for device in switch.devices] == [(UNIT.switch_w, UNIT.switch_l)]
+def test_switch_is_the_least_width_whose_fifth_the_kit_draws():
+    switch = switch_column.sizes()["switch_column_n1"].devices
+    least = kit.device_limits(NFET)[0]
+    assert len(switch) == 1
+    assert switch[0].length == UNIT.switch_l
+    assert switch[0].width / 5 >= least - 1e-9
+    assert (switch[0].width - 0.005) / 5 < least
 
 
 def test_three_sizes_and_their_ports():
@@ -291,7 +295,9 @@ def test_two_high_is_twice_one_device(extracted_ss_hot, bare_ss_hot):
 
 def edge_deck(process, temperature, model, widths):
     """The column at several widths driving the LO switch gate and the wire allowance."""
-    length = switch_column.sizes()["switch_column_p2" if model == PFET else "switch_column_n2"].devices[0].length
+    table = switch_column.sizes()
+    length = table["switch_column_p2" if model == PFET else "switch_column_n2"].devices[0].length
+    switch = table["switch_column_n1"].devices[0]
     lines = [f"* column edges into the LO switch gate at {process} {temperature} C",
              corner_header(process, temperature)]
     if model == PFET:
@@ -322,7 +328,7 @@ def edge_deck(process, temperature, model, widths):
                       f"VR{index} r{index} 0 0.05"]
             resistances.append(f"let ron{index} = 0.05 / (-i(vr{index}))")
             probes.append(f"meas tran edge{index} trig v({out}) val=1.62 fall=1 targ v({out}) val=0.18 fall=1")
-        lines += [f"XS{index} x {out} 0 0 {NFET} W={UNIT.switch_w} L={UNIT.switch_l}",
+        lines += [f"XS{index} x {out} 0 0 {NFET} W={switch.width} L={switch.length}",
                   f"CW{index} {out} 0 {WIRE_FF}f"]
         resistances.append(f"echo ron{index} = $&ron{index}")
         probes += [f"let edge{index}_ps = 1e12 * edge{index}", f"echo edge{index}_ps = $&edge{index}_ps"]
@@ -356,9 +362,52 @@ def test_edge_meets_its_limit_at_the_bound(tmp_path, row, name, model, process, 
     assert 140.0 <= edge <= EDGE_LIMIT_PS
 
 
-@pytest.mark.xfail(strict=True, reason="Magic's extraction puts about 190 ohm of contact and metal resistance in "
-                   "series with the 1.5 um / 0.15 um switch, ten times the 18.5 ohm that the unit's margin leaves "
-                   "for it; the unit's switch must be sized again with it (U1, U2)")
 def test_switch_meets_its_bound_at_ss_hot(extracted_ss_hot):
     print(f"extracted {extracted_ss_hot['ron_n1_ohm']} ohm, bound {bound('column_n1_ron')} ohm")
     assert extracted_ss_hot["ron_n1_ohm"] <= bound("column_n1_ron")
+
+
+@pytest.fixture(scope="module")
+def study_switch_ss_hot(tmp_path_factory):
+    """The column bench at ss_hot with the LO switch at the common-mode study's 1.5 um, in a scratch copy."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    names = list(switch_column.sizes())
+    missing = [name for name in names if not (ROOT / "build" / "netlist" / f"{name}.spice").is_file()
+               or not (ROOT / "build" / "gds" / f"{name}.gds").is_file()]
+    if missing:
+        pytest.fail(f"no layout or netlist for {', '.join(missing)}; run make layouts netlists first")
+    project = tmp_path_factory.mktemp("study_switch")
+    for folder in ("signoff", "benches"):
+        shutil.copytree(ROOT / folder, project / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (project / "build" / "gds").mkdir(parents=True)
+    (project / "build" / "netlist").mkdir(parents=True)
+    for name in names[1:]:
+        for path in (ROOT / "build" / "gds").glob(f"{name}.*"):
+            shutil.copy(path, project / "build" / "gds" / path.name)
+        shutil.copy(ROOT / "build" / "netlist" / f"{name}.spice", project / "build" / "netlist")
+
+    # redraw the switch at the study's width and give its schematic the same width
+    drawn = switch_column.sizes()["switch_column_n1"]
+    study = Column(drawn.name, (Device("S", "G", "D", UNIT.switch_w, UNIT.switch_l, NFET),), drawn.body)
+    switch_column.build(study, project / "build" / "gds")
+    netlist = (ROOT / "build" / "netlist" / "switch_column_n1.spice").read_text()
+    width = f"W={drawn.devices[0].width:g} "
+    assert width in netlist, f"the switch schematic has no {width.strip()}"
+    (project / "build" / "netlist" / "switch_column_n1.spice").write_text(
+        netlist.replace(width, f"W={UNIT.switch_w:g} "))
+    print(f"running signoff sim on a {UNIT.switch_w} um switch at ss_hot in {project}")
+    result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "column", "--corner", "ss_hot"],
+                            cwd=project, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    figures = dict(re.findall(r"(ron_\w+_ohm)=([\d.]+)", result.stdout))
+    if "ron_n1_ohm" not in figures:
+        pytest.fail(f"signoff sim failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return float(figures["ron_n1_ohm"])
+
+
+@pytest.mark.xfail(strict=True, reason="Magic's extraction puts about 190 ohm of contact and metal resistance in "
+                   "series with the study's 1.5 um / 0.15 um switch, ten times the 18.5 ohm that the unit's margin "
+                   "leaves for it, so the switch is drawn at 2.1 um; the unit is sized again with it (U1, U2)")
+def test_study_switch_meets_the_bound_at_ss_hot(study_switch_ss_hot):
+    print(f"study switch extracted {study_switch_ss_hot} ohm, bound {bound('column_n1_ron')} ohm")
+    assert study_switch_ss_hot <= bound("column_n1_ron")

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {LO switch, one-high NMOS column, 1.5 um / 0.15 um} -160 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=M1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {LO switch, one-high NMOS column, 2.1 um / 0.15 um} -160 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=M1 L=0.15 W=2.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l1 lab=D}
 C {lab_pin.sym} -120 0 0 0 {name=l2 lab=G}
 C {lab_pin.sym} -80 30 0 1 {name=l3 lab=S}

@@ -54,10 +54,18 @@ class Column:
         return (self.devices[-1].drain, *gates, self.devices[0].source, *self.brought_out, self.body)
 
 
+def lo_switch_width():
+    """Least LO switch width whose fifth the kit can still draw, for the narrow-switch fault."""
+    return draw.snap_up(5 * kit.device_limits(NFET)[0])
+
+
 def sizes():
     """The three drawn sizes: the unit's LO switch, the NOR pull-up and a stacked pull-down."""
     from comseg.blocks.sizing import UNIT
-    switch = Column("switch_column_n1", (Device("S", "G", "D", UNIT.switch_w, UNIT.switch_l, NFET),), "VSS")
+
+    # The study's 1.5 um switch misses its bound once Magic extracts its contacts, so the
+    # switch is drawn at the least width that the U1 finding allows.
+    switch = Column("switch_column_n1", (Device("S", "G", "D", lo_switch_width(), UNIT.switch_l, NFET),), "VSS")
     pull_up = Column("switch_column_p2", (
         Device("S", "G1", "N1", *PULL_UP, PFET),
         Device("N1", "G2", "D", *PULL_UP, PFET)), "VDD")
