@@ -45,6 +45,19 @@ def rect(cell, name, x1, y1, x2, y2):
     return box
 
 
+def boxes(cell, name):
+    """Boxes (um) of every shape on a layer of cell and its children, labels left out."""
+    layout = cell.layout()
+    found = []
+    iterator = cell.begin_shapes_rec(layer(layout, name))
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if not shape.is_text():
+            found.append(shape.bbox().transformed(iterator.trans()).to_dtype(layout.dbu))
+        iterator.next()
+    return found
+
+
 def label(cell, name, text, x, y):
     cell.shapes(layer(cell.layout(), name)).insert(db.Text(text, db.Trans(to_dbu(x), to_dbu(y))))
 

@@ -117,8 +117,8 @@ def test_bench_places_every_size_with_all_its_ports():
                             Device("N1", "G1", "D", 1.0, 0.15)), "VSS"), "more than one strip"),
     (Column("column_test", Device("S", "G", "D", 1.0, 0.15), "VSS"), "list of Device entries"),
     (Column("column_test", (("S", "G", "D", 1.0, 0.15),), "VSS"), "list of Device entries"),
-    (one_high(width="1.0"), "must be numbers"),
-    (one_high(length=float("nan")), "must be numbers"),
+    (one_high(width="1.0"), "not a number"),
+    (one_high(length=float("nan")), "not a number"),
     (Column("column_test", (Device("S", "G", "D", 1.0, 0.15),), ""), "not a usable label"),
     (Column("column_test", (Device("S", "G 1", "D", 1.0, 0.15),), "VSS"), "not a usable label"),
 ])

@@ -3,11 +3,9 @@
 import math
 import numbers
 import sys
-import tempfile
 from dataclasses import dataclass
-from pathlib import Path
 
-from comseg import draw, kit, magic
+from comseg import draw
 from comseg.primitives import generator, guard_ring
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
@@ -105,59 +103,23 @@ def strip_nets(slots):
 
 
 def validate(size):
-    try:
-        kit.check_device(size.device)
-    except kit.KitError as error:
-        raise MirrorError(str(error)) from None
-    for what, value in (("finger width", size.finger_w), ("length", size.length)):
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-            raise MirrorError(f"{what} {value!r} is not a number of um")
-    width_min, length_min = kit.device_limits(size.device)
-    if size.finger_w < width_min - 1e-9:
-        raise MirrorError(f"finger width {size.finger_w} um is under the kit's minimum of {width_min} um")
-    if size.length < length_min - 1e-9:
-        raise MirrorError(f"length {size.length} um is under the kit's minimum of {length_min} um")
-    if abs(draw.snap(size.finger_w) - size.finger_w) > 1e-9 or abs(draw.snap(size.length) - size.length) > 1e-9:
-        raise MirrorError("finger width and length must lie on the 5 nm grid")
+    generator.check_size(size.device, size.finger_w, size.length, MirrorError)
     return slot_order(size.ratio, size.reference_units)
-
-
-def _shapes(layout, cell, name):
-    index = draw.layer(layout, name)
-    boxes = []
-    iterator = cell.begin_shapes_rec(index)
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if not shape.is_text():
-            boxes.append(shape.bbox().transformed(iterator.trans()).to_dtype(layout.dbu))
-        iterator.next()
-    return boxes
 
 
 def build(size, out_dir):
     """Draw one mirror into out_dir/NAME.gds and return its path. Nothing is written on bad input."""
     slots = validate(size)
     nets = strip_nets(slots)
-    with tempfile.TemporaryDirectory() as scratch:
-        device_gds = magic.draw_device(size.name, size.device, size.finger_w, size.length,
-                                       len(slots), Path(scratch) / "device.gds")
-        layout = draw.new_layout()
-        layout.read(str(device_gds))
-    top = layout.cell(size.name)
-    device_cell = [layout.cell(index) for index in top.each_child_cell()][0]
-    device_cell.name = f"{size.name}_nfet"
+    layout, top = generator.draw_fingers(size.name, size.device, size.finger_w, size.length,
+                                         len(slots), f"{size.name}_nfet")
     ring = _wire(layout, top, slots, nets, size)
     return generator.publish(layout, size.name, out_dir, [ring])
 
 
 def _wire(layout, top, slots, nets, size):
-    diffusion = _shapes(layout, top, "diff")
-    if len(diffusion) != 1:
-        raise MirrorError(f"the generator drew {len(diffusion)} diffusion regions, expected one")
-    diff = diffusion[0]
-    metal = _shapes(layout, top, "met1")
-    strips = sorted((box for box in metal if box.height() > 0.8 * size.finger_w), key=lambda box: box.left)
-    pads = sorted((box for box in metal if box.bottom > diff.top), key=lambda box: box.left)
+    diff, strips, pads = generator.finger_metal(top, size.finger_w)
+    pads = [box for box in pads if box.bottom > diff.top]
     if len(strips) != len(nets) or len(pads) != len(slots):
         raise MirrorError(
             f"the generator drew {len(strips)} strips and {len(pads)} gate pads, "

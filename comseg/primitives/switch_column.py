@@ -1,13 +1,10 @@
 """Series switch column"""
 
-import math
 import re
 import sys
-import tempfile
 from dataclasses import dataclass
-from pathlib import Path
 
-from comseg import draw, kit, magic
+from comseg import draw, kit
 from comseg.primitives import generator, guard_ring
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -96,27 +93,12 @@ def validate(column):
 
     # device type and size
     for index, device in enumerate(devices, 1):
-        try:
-            kit.check_device(device.model)
-        except kit.KitError as error:
-            raise ColumnError(f"{column.name}: device {index}: {error}") from None
+        generator.check_size(device.model, device.width, device.length, ColumnError,
+                             f"{column.name}: device {index}")
     models = sorted({device.model for device in devices})
     if len(models) > 1:
         raise ColumnError(f"{column.name}: mixed device types {', '.join(models)}; "
                           "one diffusion holds devices of one type")
-    for index, device in enumerate(devices, 1):
-        if not all(isinstance(value, (int, float)) and math.isfinite(value)
-                   for value in (device.width, device.length)):
-            raise ColumnError(f"{column.name}: device {index}: width and length must be numbers in um")
-        width_min, length_min = kit.device_limits(device.model)
-        if device.width < width_min - 1e-9:
-            raise ColumnError(f"{column.name}: device {index}: width {device.width} um is under "
-                              f"the kit's minimum of {width_min} um")
-        if device.length < length_min - 1e-9:
-            raise ColumnError(f"{column.name}: device {index}: length {device.length} um is under "
-                              f"the kit's minimum of {length_min} um")
-        if not (_on_grid(device.width) and _on_grid(device.length)):
-            raise ColumnError(f"{column.name}: device {index}: width and length must lie on the 5 nm grid")
 
     # nets along the diffusion
     for index, device in enumerate(devices, 1):
@@ -156,44 +138,20 @@ def validate(column):
     return chain, gates
 
 
-def _shapes(layout, cell, name):
-    index = draw.layer(layout, name)
-    boxes = []
-    iterator = cell.begin_shapes_rec(index)
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if not shape.is_text():
-            boxes.append(shape.bbox().transformed(iterator.trans()).to_dtype(layout.dbu))
-        iterator.next()
-    return boxes
-
-
 def build(column, out_dir):
     """Draw one column into out_dir/NAME.gds and return its path. Nothing is written on bad input."""
     chain, gates = validate(column)
     device = column.devices[0]
-    with tempfile.TemporaryDirectory() as scratch:
-        device_gds = magic.draw_device(column.name, device.model, device.width, device.length,
-                                       len(column.devices), Path(scratch) / "device.gds")
-        layout = draw.new_layout()
-        layout.read(str(device_gds))
-    top = layout.cell(column.name)
-    device_cell = [layout.cell(index) for index in top.each_child_cell()][0]
-    device_cell.name = f"{column.name}_{device.model.split('__')[1].split('_')[0]}"
+    layout, top = generator.draw_fingers(column.name, device.model, device.width, device.length,
+                                         len(column.devices),
+                                         f"{column.name}_{device.model.split('__')[1].split('_')[0]}")
     ring = _wire(layout, top, column, chain, gates)
     return generator.publish(layout, column.name, out_dir, [ring])
 
 
 def _wire(layout, top, column, chain, gates):
     width = column.devices[0].width
-    diffusion = _shapes(layout, top, "diff")
-    if len(diffusion) != 1:
-        raise ColumnError(f"the generator drew {len(diffusion)} diffusion regions, expected one")
-    diff = diffusion[0]
-    metal = _shapes(layout, top, "met1")
-    strips = sorted((box for box in metal if box.height() > 0.8 * width), key=lambda box: box.left)
-    pads = sorted((box for box in metal if box.bottom > diff.top or box.top < diff.bottom),
-                  key=lambda box: box.left)
+    diff, strips, pads = generator.finger_metal(top, width)
     if len(strips) != len(chain) or len(pads) != len(gates):
         raise ColumnError(f"the generator drew {len(strips)} strips and {len(pads)} gate pads, "
                           f"expected {len(chain)} and {len(gates)}")

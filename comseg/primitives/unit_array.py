@@ -2,13 +2,11 @@
 
 import math
 import sys
-import tempfile
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
-from comseg import declaration, draw, kit, magic
+from comseg import declaration, draw, kit
 from comseg.primitives import generator, guard_ring
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
@@ -171,35 +169,13 @@ def tile(parent, unit, columns, rows, order=None, dummy=None, ring=False, rings=
 
 
 def validate(size):
-    try:
-        kit.check_device(size.device)
-    except kit.KitError as error:
-        raise ArrayError(str(error)) from None
-    width_min, length_min = kit.device_limits(size.device)
-    if size.finger_w < width_min - 1e-9 or size.length < length_min - 1e-9:
-        raise ArrayError(f"the unit {size.finger_w} um / {size.length} um is under the kit's minimum "
-                         f"of {width_min} um / {length_min} um")
-    if any(abs(draw.snap(value) - value) > 1e-9 for value in (size.finger_w, size.length)):
-        raise ArrayError("finger width and length must lie on the 5 nm grid")
+    generator.check_size(size.device, size.finger_w, size.length, ArrayError)
     if size.fingers != 2:
         raise ArrayError("the unit is drawn with two fingers sharing one drain")
     _grid(size.columns, size.rows)
 
 
-def _shapes(cell, name):
-    layout = cell.layout()
-    index = draw.layer(layout, name)
-    boxes = []
-    iterator = cell.begin_shapes_rec(index)
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if not shape.is_text():
-            boxes.append(shape.bbox().transformed(iterator.trans()).to_dtype(layout.dbu))
-        iterator.next()
-    return boxes
-
-
-def _draw_unit(layout, device, name, active):
+def _draw_unit(layout, device, finger_w, name, active):
     """One unit: the device wired to rails that run edge to edge, in its own substrate ring.
 
     An active unit joins its drain to the D rails and its gates to the G rails. A dummy unit ties its
@@ -207,10 +183,8 @@ def _draw_unit(layout, device, name, active):
     """
     unit = layout.create_cell(name)
     unit.insert(db.CellInstArray(device.cell_index(), db.Trans()))
-    strips = sorted((box for box in _shapes(device, "met1") if box.height() > 0.5), key=lambda box: box.left)
-    diffusion = _shapes(device, "diff")
-    pads = sorted((box for box in _shapes(device, "met1") if box.bottom > diffusion[0].top),
-                  key=lambda box: box.left)
+    diff, strips, pads = generator.finger_metal(device, finger_w)
+    pads = [box for box in pads if box.bottom > diff.top]
     if len(strips) != 3 or len(pads) != 2:
         raise ArrayError(f"the device generator drew {len(strips)} strips and {len(pads)} gate pads, "
                          "expected 3 and 2")
@@ -269,20 +243,15 @@ def _draw_unit(layout, device, name, active):
 def build(size, out_dir):
     """Draw one array into out_dir/NAME.gds and return its path and placements."""
     validate(size)
-    with tempfile.TemporaryDirectory() as scratch:
-        device_gds = magic.draw_device(f"{size.name}_nfet", size.device, size.finger_w, size.length,
-                                       size.fingers, Path(scratch) / "device.gds")
-        layout = draw.new_layout()
-        layout.read(str(device_gds))
-    holder = layout.cell(f"{size.name}_nfet")
-    device = [layout.cell(index) for index in holder.each_child_cell()][0]
-    device.name = f"{size.name}_device"
+    layout, holder = generator.draw_fingers(f"{size.name}_nfet", size.device, size.finger_w, size.length,
+                                            size.fingers, f"{size.name}_device")
+    device = layout.cell(f"{size.name}_device")
     layout.delete_cell(holder.cell_index())
 
-    unit, ring, rails = _draw_unit(layout, device, f"{size.name}_unit", True)
+    unit, ring, rails = _draw_unit(layout, device, size.finger_w, f"{size.name}_unit", True)
     dummy = None
     if size.dummy_ring:
-        dummy, _, _ = _draw_unit(layout, device, f"{size.name}_dummy", False)
+        dummy, _, _ = _draw_unit(layout, device, size.finger_w, f"{size.name}_dummy", False)
     top = layout.create_cell(size.name)
     placements, rings = tile(top, unit, size.columns, size.rows, dummy=dummy,
                              ring=size.dummy_ring, rings=[ring])
