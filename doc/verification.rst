@@ -6,7 +6,7 @@ CI builds every layout, netlist and study from source, runs pytest and runs ever
 Steps of make test
 ------------------
 
-The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the guard rings and tap strips were added. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took 104 s of wall time and 4.3 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 165 s of wall time.
+The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the current mirror, the switch column and the unit array were added. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took WALL8 s of wall time. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took WALL2 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -17,44 +17,44 @@ The figures below were taken on a fresh clone of main with an empty HOME, on an 
      - CPU (s)
      - What it does
    * - ``make netlists``
-     - 1.2
-     - 1.2
-     - sixteen xschem netlists
+     - 1.9
+     - 1.9
+     - twenty-five xschem netlists
    * - ``make layouts``
-     - 9.1
-     - 9.1
-     - three pair layouts with Magic device generation, six rings and six strips, klayout.db wiring
+     - 20.9
+     - 21.0
+     - twenty-four layouts, of which twelve draw devices with Magic, and klayout.db wiring
    * - ``build/studies/segmented.csv``
-     - 8.2
-     - 9.2
+     - 10.4
+     - 11.3
      - the segmented-generation model
    * - ``build/studies/common_mode.csv``
-     - 35.3
-     - 109.0
+     - 36.5
+     - 112.9
      - the common-mode study, 7 ngspice runs, at most 4 at a time
    * - ``python3 -m pytest``
-     - 21.5
-     - 24.2
-     - 218 tests
+     - 73.9
+     - 78.0
+     - 382 tests, among them three ``signoff sim`` runs of the column bench and the mirror and edge decks
    * - ``make rings``
-     - 0.4
-     - 0.4
-     - the guard-ring check on fifteen layouts
+     - 0.8
+     - 0.8
+     - the guard-ring check on twenty-four layouts
    * - ``make tap-lvs``
-     - 8.7
-     - 8.7
+     - 8.2
+     - 8.2
      - Magic extraction and match of the twelve rings and strips
    * - ``signoff run signoff/primitives.toml``
-     - 17.9
-     - 88.4
-     - DRC, LVS and extraction of fifteen cells, 7 corner runs and 40 mismatch runs of the pair bench, and the missing_guard_ring fault
+     - 39.6
+     - 255.1
+     - DRC, LVS and extraction of twenty-four cells, the pair, mirror and column benches at 7 corners with 40 mismatch runs each for the pair and the three mirrors, and the missing_guard_ring fault
    * - ``signoff run signoff/mixer_array.toml``
-     - 1.3
-     - 2.2
+     - 1.1
+     - 1.8
      - the array's rows, all open
    * - Total
-     - 103.6
-     - 252.4
+     - 193.3
+     - 491.0
      -
 
 Every ngspice run spends about 8 to 14 s of CPU loading the kit's models before it simulates anything, so the number of runs matters as much as their length. The common-mode study runs many operating points inside each ngspice process for that reason.
@@ -82,15 +82,15 @@ The budget below is fixed from these figures. The array lines use the rules that
      - Budget (core-minutes)
      - Plan
    * - Build of all layouts, netlists and studies
-     - 2.1
+     - 2.5
      - 5
      - 5
    * - pytest
-     - 0.4
+     - 1.3
      - 2
      -
    * - Primitives, 24 cells, DRC, LVS and benches
-     - 1.6 for 15 cells, with make tap-lvs
+     - 4.4 for 24 cells, with make rings and make tap-lvs
      - 10
      - 10
    * - Unit, extraction and four benches at 7 corners

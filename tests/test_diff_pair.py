@@ -104,3 +104,12 @@ def test_sizes_follow_the_unit():
         UNIT.pair_finger_w, UNIT.pair_l, UNIT.pair_fingers_per_side)
     assert table["diff_pair_s"].finger_w * 2 == unit.finger_w
     assert table["diff_pair_l"].fingers_per_side == 2 * unit.fingers_per_side
+
+
+def test_pair_at_the_least_length_is_refused_without_gds(tmp_path):
+    # Magic puts every other gate contact below the diffusion at short lengths, where the
+    # pair's wiring cannot reach it, so the generator must stop rather than leave gates open.
+    size = PairSize("diff_pair_short", 4.0, 0.15, 2)
+    with pytest.raises(PairError, match="gate pads"):
+        diff_pair.build(size, tmp_path)
+    assert list(tmp_path.iterdir()) == []
