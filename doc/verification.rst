@@ -6,7 +6,7 @@ CI builds every layout, netlist and study from source, runs pytest and runs ever
 Steps of make test
 ------------------
 
-The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the current mirror, the switch column and the unit array were added. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took WALL8 s of wall time. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took WALL2 s of wall time.
+The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the current mirror, the switch column and the unit array were added. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took 250 s of wall time and 10.3 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 406 s of wall time.
 
 .. list-table::
    :header-rows: 1
