@@ -447,7 +447,7 @@ ff_hot binds the wiring at 18.5 ohm. The extracted resistances do not change wit
 
 The study's 1.5 um switch misses this bound. Extracted, it reads 1001 ohm at ss_hot (``signoff run signoff/primitives.toml`` with the 1.5 um switch, before it was widened), because its 194 ohm of contact and metal resistance alone is ten times the allowance. At the sensitivity above it would cost the unit about 0.08 mA of fundamental at ff_hot, more than twice the whole margin. The wiring allowance is not widened to hide it. The test ``test_study_switch_meets_the_bound_at_ss_hot`` redraws the 1.5 um switch in a scratch copy, runs the bench on it at ss_hot and is listed as an expected failure. The drawn 2.1 um switch reads 742 ohm at ss_hot, 86 ohm under the bound. A wider switch also draws more current and loads the NOR more, so the unit's budgets must be checked again with it. The common-mode study is rerun with this switch and its contact resistance when the unit is settled (U1, U2), and the bound is derived again from that design point.
 
-The two-high columns drive the LO switch's gate. The design review found that LO edges slowed to 150 ps cost only 0.06 dB at ss_hot, so each column must give a 10-90 % edge of at most 150 ps at its slowest corner. The load is the gate of the drawn LO switch (2.64 fF, its gate charge per 1.8 V at ss_hot with drain and source at 0 V, from a transient of the bare kit device, against 1.88 fF at 1.5 um) and 5 fF allowed for the wire to it. The drain of an off device of the other type also sits on the node, half the pull-up's width for the rise and twice the pull-down's width for the fall. The rule 2.2 R C <= 150 ps then gives R <= 8.9 kohm, but the bench's resistance is taken at 50 mV, where the devices conduct best. During an edge they start in saturation and also charge their own drain junctions, and the transient below gave edges 1.7 to 2.2 times 2.2 R C. The bounds therefore come from that transient. The test deck draws each column at five widths, reads its resistance at 50 mV and its edge into the load, and finds where the edge reaches 150 ps.
+The two-high columns drive the LO switch's gate. The design review found that LO edges slowed to 150 ps cost only 0.06 dB at ss_hot, so each column must give a 10-90 % edge of at most 150 ps at its slowest corner. The load is the gate of the drawn LO switch (2.64 fF, its gate charge per 1.8 V at ss_hot with drain and source at 0 V, from the transient of the bare kit device in ``test_switch_gate_charge_per_volt``, against 1.88 fF from the same deck run at 1.5 um) and 5 fF allowed for the wire to it. The drain of an off device of the other type also sits on the node, half the pull-up's width for the rise and twice the pull-down's width for the fall. The rule 2.2 R C <= 150 ps then gives R <= 8.9 kohm, but the bench's resistance is taken at 50 mV, where the devices conduct best. During an edge they start in saturation and also charge their own drain junctions, and the transient below gave edges 1.7 to 2.2 times 2.2 R C. The bounds therefore come from that transient. The test deck draws each column at five widths, reads its resistance at 50 mV and its edge into the load, and finds where the edge reaches 150 ps. The resistances in the table below are those that ``test_edge_meets_its_limit_at_the_bound`` in ``tests/test_switch_column.py`` prints.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +465,7 @@ The two-high columns drive the LO switch's gate. The design review found that LO
      - 3365 ohm (ss_hot)
    * - switch_column_n2
      - fall, ss_hot
-     - 5310 ohm
+     - 5303 ohm
      - 5300 ohm
      - 2753 ohm (ss_hot)
 
@@ -570,7 +570,7 @@ The three sizes tile one small matched NMOS unit, two fingers of 1 um / 0.5 um (
      - met1
      - sources, the rings and every dummy
 
-The unit's pitch is 3.21 um x 3.01 um. Areas are from ``signoff run signoff/primitives.toml`` on this machine (bounding box, implant included).
+The unit's pitch is 3.21 um x 3.01 um, read from the outline of the unit cell in ``build/gds/unit_array_4x4.gds``. Areas are from ``signoff run signoff/primitives.toml`` on this machine (bounding box, implant included).
 
 .. list-table::
    :header-rows: 1

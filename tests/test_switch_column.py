@@ -361,6 +361,29 @@ def test_edge_meets_its_limit_at_the_bound(tmp_path, row, name, model, process, 
     print(f"{name}: {edge:.1f} ps at the {limit} ohm bound")
     assert 140.0 <= edge <= EDGE_LIMIT_PS
 
+    # report the resistance at which the edge reaches 150 ps
+    slow = min(point for point in points if point[1] > EDGE_LIMIT_PS)
+    fast = max(point for point in points if point[1] <= EDGE_LIMIT_PS)
+    reach = fast[0] + (slow[0] - fast[0]) * (EDGE_LIMIT_PS - fast[1]) / (slow[1] - fast[1])
+    print(f"{name}: the edge reaches {EDGE_LIMIT_PS} ps at {reach:.0f} ohm")
+    assert limit <= reach
+
+
+def test_switch_gate_charge_per_volt(tmp_path):
+    switch = switch_column.sizes()["switch_column_n1"].devices[0]
+    deck = "\n".join([
+        "* LO switch gate charge per 1.8 V at ss_hot, drain and source at 0 V",
+        corner_header("ss", 125),
+        "VG g 0 pwl(0 0 1n 1.8)",
+        f"X1 0 g 0 0 {NFET} W={switch.width} L={switch.length}",
+        ".control", "set num_threads=1", "tran 1p 1n", "let charge = -integ(i(vg))",
+        "meas tran total find charge at=1n", "let gate_ff = 1e15 * total / 1.8",
+        "echo gate_ff = $&gate_ff", ".endc", ".end", ""])
+    values = run_ngspice(tmp_path, "gate", deck)
+
+    # the edge bounds were derived with this load; Cox W L alone is about 2.6 fF
+    assert values["gate_ff"] == pytest.approx(2.64, rel=0.03)
+
 
 def test_switch_meets_its_bound_at_ss_hot(extracted_ss_hot):
     print(f"extracted {extracted_ss_hot['ron_n1_ohm']} ohm, bound {bound('column_n1_ron')} ohm")
