@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1'
 
 PAIRS = diff_pair_s diff_pair_u diff_pair_l
-MIRRORS = current_mirror_1 current_mirror_4 current_mirror_8
+MIRRORS = current_mirror_1 current_mirror_4 current_mirror_8 current_mirror_p8
 RINGS = $(foreach kind,sub well,$(foreach size,s m l,guard_ring_$(kind)_$(size)))
 STRIPS = $(foreach kind,p n,$(foreach size,s m l,tap_strip_$(kind)_$(size)))
 COLUMNS = switch_column_n1 switch_column_p2 switch_column_n2

@@ -55,6 +55,14 @@ UNIT = UnitSizing(
     mirror_l=8.0,
 )
 
+# Finger of the bias cell's 1:8 PMOS mirror (W / L in um). IN sits a PMOS gate-source voltage
+# (about 1.4 V) below VDD and OUT at VCM, so the output's drain sees 0.5 to 0.8 V less than the
+# input's. The width keeps OUT in saturation for VCM up to 1.35 V, and the length holds the
+# mismatch spread near 0.4 %. The kit's model gives wider fingers more output conductance, so
+# the error grows again past about 6.5 um.
+PMOS_MIRROR_FINGER_W = 6.0
+PMOS_MIRROR_L = 5.5
+
 # Zero-baseband operating point of one pair with the replica's common mode, from the
 # common-mode study: tail_ma is the pair current while its switch is on, drain_v the
 # cascode source voltage and vcm_v the replica output.

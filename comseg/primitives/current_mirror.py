@@ -1,4 +1,4 @@
-"""Ratioed NMOS current mirror"""
+"""Ratioed current mirror"""
 
 import math
 import numbers
@@ -9,8 +9,12 @@ from comseg import draw
 from comseg.primitives import generator, guard_ring
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
+PMOS_DEVICE = "sky130_fd_pr__pfet_01v8"
 PORTS = ("IN", "OUT", "VSS")
 DRAIN_NETS = {"A": "IN", "B": "OUT"}
+
+# source rail net and guard ring type of each device
+FORMS = {DEVICE: ("VSS", "substrate"), PMOS_DEVICE: ("VDD", "well")}
 
 
 class MirrorError(ValueError):
@@ -30,15 +34,24 @@ class MirrorSize:
     def output_units(self):
         return self.ratio * self.reference_units
 
+    @property
+    def rail(self):
+        return FORMS[self.device][0]
+
+    @property
+    def ports(self):
+        return ("IN", "OUT", self.rail)
+
 
 def sizes():
-    """The three drawn ratios, all with the unit's mirror finger."""
-    from comseg.blocks.sizing import UNIT
+    """The three NMOS ratios with the unit's mirror finger, and the bias cell's 1:8 PMOS mirror."""
+    from comseg.blocks.sizing import PMOS_MIRROR_FINGER_W, PMOS_MIRROR_L, UNIT
     width, length = UNIT.mirror_finger_w, UNIT.mirror_l
     table = (
         MirrorSize("current_mirror_1", width, length, 1, 2),
         MirrorSize("current_mirror_4", width, length, 4, 1),
         MirrorSize("current_mirror_8", width, length, 8, 1),
+        MirrorSize("current_mirror_p8", PMOS_MIRROR_FINGER_W, PMOS_MIRROR_L, 8, 1, PMOS_DEVICE),
     )
     return {size.name: size for size in table}
 
@@ -84,16 +97,16 @@ def slot_order(ratio, reference_units):
     return ["D"] + [device for device in units for _ in range(2)] + ["D"]
 
 
-def strip_nets(slots):
+def strip_nets(slots, rail="VSS"):
     """Net of every diffusion strip; strip i lies left of slot i.
 
-    The two strips of each end dummy are VSS, so no dummy junction hangs on IN or OUT.
+    The two strips of each end dummy are on the source rail, so no dummy junction hangs on IN or OUT.
     """
     nets = []
     last = len(slots)
     for index in range(last + 1):
         if index in (0, last) or index % 2:
-            nets.append("VSS")
+            nets.append(rail)
             continue
         sides = {slots[index - 1], slots[index]}
         if len(sides) != 1 or "D" in sides:
@@ -104,15 +117,18 @@ def strip_nets(slots):
 
 def validate(size):
     generator.check_size(size.device, size.finger_w, size.length, MirrorError)
+    if size.device not in FORMS:
+        raise MirrorError(f"{size.device} has no mirror form; the forms are {', '.join(FORMS)}")
     return slot_order(size.ratio, size.reference_units)
 
 
 def build(size, out_dir):
     """Draw one mirror into out_dir/NAME.gds and return its path. Nothing is written on bad input."""
     slots = validate(size)
-    nets = strip_nets(slots)
+    nets = strip_nets(slots, size.rail)
+    kind = size.device.split("__")[1].split("_")[0]
     layout, top = generator.draw_fingers(size.name, size.device, size.finger_w, size.length,
-                                         len(slots), f"{size.name}_nfet")
+                                         len(slots), f"{size.name}_{kind}")
     ring = _wire(layout, top, slots, nets, size)
     return generator.publish(layout, size.name, out_dir, [ring])
 
@@ -134,7 +150,7 @@ def _wire(layout, top, slots, nets, size):
     left = min(box.left for box in strips)
     right = max(box.right for box in strips)
 
-    # lay the VSS rail on met1 under the strips, IN on met2 and OUT on met3 below it
+    # lay the source rail on met1 under the strips, IN on met2 and OUT on met3 below it
     source_top = strip_bottom - space
     source_bottom = source_top - source_rail
     in_top = source_bottom - space
@@ -162,7 +178,7 @@ def _wire(layout, top, slots, nets, size):
     via2_half = draw.via_pad("via2")
     for box, net in zip(strips, nets):
         centre = draw.snap(box.center().x)
-        if net == "VSS":
+        if net == size.rail:
             draw.rect(top, "met1", box.left, source_bottom, box.right, box.bottom + 0.1)
             continue
         draw.via1(top, centre, via_y)
@@ -174,12 +190,12 @@ def _wire(layout, top, slots, nets, size):
             draw.via2(top, centre, via2_y)
             draw.rect(top, "met3", centre - via2_half, out_bottom, centre + via2_half, via2_y)
 
-    # enclose everything in a substrate ring and tie the VSS rail and dummy gates to it
+    # enclose everything in the device's ring and tie the source rail and dummy gates to it
     bound = top.dbbox()
     clearance = 0.4
     inner = (draw.snap_down(bound.left - clearance), draw.snap_down(bound.bottom - clearance),
              draw.snap_up(bound.right + clearance), draw.snap_up(bound.top + clearance))
-    ring = guard_ring.make("substrate", *inner, net="VSS")
+    ring = guard_ring.make(FORMS[size.device][1], *inner, net=size.rail)
     guard_ring.place(top, ring, f"{size.name}_ring")
     ring_left = inner[0] - ring.width / 2
     ring_right = inner[2] + ring.width / 2
@@ -195,7 +211,7 @@ def _wire(layout, top, slots, nets, size):
 
     # label the ports in the middle of the rails, where the layout is symmetric
     middle = draw.snap((left + right) / 2)
-    draw.label(top, "met1_label", "VSS", middle, (source_bottom + source_top) / 2)
+    draw.label(top, "met1_label", size.rail, middle, (source_bottom + source_top) / 2)
     draw.label(top, "met2_label", "IN", middle, (in_bottom + in_top) / 2)
     draw.label(top, "met3_label", "OUT", middle, (out_bottom + out_top) / 2)
     return ring
