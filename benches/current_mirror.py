@@ -24,24 +24,49 @@ def output_voltage(corner):
     return PAIR_OPERATING_POINT[corner]["vcm_v"]
 
 
-def deck(size, header, netlist, vout):
+def figure_name(size):
+    """Name of the printed figure: error_8_pct for an NMOS mirror, error_p8_pct for a PMOS one."""
+    form = "p" if size.rail == "VDD" else ""
+    return f"error_{form}{size.ratio}_pct"
+
+
+def supply_voltage(text):
+    """The corner's supply from SIGNOFF_VDD, which must be a positive number of volts."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a number of volts") from None
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a positive number of volts")
+    return value
+
+
+def deck(size, header, netlist, vout, vdd=None):
+    """The design current flows into IN of an NMOS mirror, and out of IN to ground for a PMOS mirror."""
     iin = current_mirror.input_ua(size)
+    if size.rail == "VDD":
+        if vdd is None:
+            raise BenchError(f"{size.name} needs the supply voltage")
+        supply = f"VDD vdd 0 {vdd}\nIIN in 0 {iin}u"
+        output = "i(vout)"
+    else:
+        supply = f"VSS vss 0 0\nIIN 0 in {iin}u"
+        output = "-i(vout)"
     return f"""Current mirror ratio error of {size.name}
 .include {header}
 .include {netlist}
 .option reltol=1e-6 abstol=1e-15
 
-VSS vss 0 0
-IIN 0 in {iin}u
+{supply}
 VOUT out 0 {vout}
-X1 in out vss {size.name}
+X1 in out {size.rail.lower()} {size.name}
 
 .control
 set num_threads=1
 set numdgt=12
 op
 let iin = {iin}e-6
-let iout = -i(vout)
+let iout = {output}
 let vin = v(in)
 print iin
 print iout
@@ -70,12 +95,12 @@ def read_log(log, where):
     return values
 
 
-def simulate(size, header, netlist, vout, folder):
+def simulate(size, header, netlist, vout, folder, vdd=None):
     """Run the deck in folder and return what read_log reads from its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{size.name}.sp"
-    path.write_text(deck(size, Path(header).resolve(), Path(netlist).resolve(), vout))
+    path.write_text(deck(size, Path(header).resolve(), Path(netlist).resolve(), vout, vdd))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, timeout=300)
     log = result.stdout + result.stderr
@@ -99,19 +124,24 @@ def main(argv=None):
         return 2
     size = table[argv[0]]
     try:
-        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+        if size.rail == "VDD":
+            names.append("SIGNOFF_VDD")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
         corner = os.environ["SIGNOFF_CORNER"]
         vout = output_voltage(corner)
-        print(f"{size.name} at {corner}: {current_mirror.input_ua(size):g} uA in, OUT at {vout} V", flush=True)
+        vdd = supply_voltage(os.environ["SIGNOFF_VDD"]) if size.rail == "VDD" else None
+        supply = f", VDD at {vdd} V" if vdd is not None else ""
+        print(f"{size.name} at {corner}: {current_mirror.input_ua(size):g} uA in, OUT at {vout} V{supply}",
+              flush=True)
         values = simulate(size, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vout,
-                          os.environ["SIGNOFF_DIR"])
+                          os.environ["SIGNOFF_DIR"], vdd)
     except (BenchError, subprocess.TimeoutExpired) as error:
         print(f"current_mirror bench: {error}", file=sys.stderr)
         return 1
-    print(f"error_{size.ratio}_pct = {ratio_error_pct(size, values):.6g}")
+    print(f"{figure_name(size)} = {ratio_error_pct(size, values):.6g}")
     return 0
 
 
