@@ -17,10 +17,12 @@ class BenchError(RuntimeError):
     pass
 
 
-def output_voltage(corner):
-    """OUT is held at the replica's gate voltage (VCM) of the corner."""
+def output_voltage(corner, override=None):
+    """OUT is held at the replica's gate voltage (VCM) of the corner, or at override (V) when given."""
     if corner not in PAIR_OPERATING_POINT:
         raise BenchError(f"no operating point for corner {corner!r}; known: {', '.join(PAIR_OPERATING_POINT)}")
+    if override is not None:
+        return volts("SIGNOFF_VCM", override)
     return PAIR_OPERATING_POINT[corner]["vcm_v"]
 
 
@@ -30,14 +32,14 @@ def figure_name(size):
     return f"error_{form}{size.ratio}_pct"
 
 
-def supply_voltage(text):
-    """The corner's supply from SIGNOFF_VDD, which must be a positive number of volts."""
+def volts(name, text):
+    """A voltage given in the environment variable name, which must be a positive number."""
     try:
         value = float(text)
     except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a number of volts") from None
+        raise BenchError(f"{name} is {text!r}, not a number of volts") from None
     if not math.isfinite(value) or value <= 0:
-        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a positive number of volts")
+        raise BenchError(f"{name} is {text!r}, not a positive number of volts")
     return value
 
 
@@ -131,8 +133,8 @@ def main(argv=None):
         if missing:
             raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench")
         corner = os.environ["SIGNOFF_CORNER"]
-        vout = output_voltage(corner)
-        vdd = supply_voltage(os.environ["SIGNOFF_VDD"]) if size.rail == "VDD" else None
+        vout = output_voltage(corner, os.environ.get("SIGNOFF_VCM"))
+        vdd = volts("SIGNOFF_VDD", os.environ["SIGNOFF_VDD"]) if size.rail == "VDD" else None
         supply = f", VDD at {vdd} V" if vdd is not None else ""
         print(f"{size.name} at {corner}: {current_mirror.input_ua(size):g} uA in, OUT at {vout} V{supply}",
               flush=True)

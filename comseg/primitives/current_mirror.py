@@ -117,8 +117,6 @@ def strip_nets(slots, rail="VSS"):
 
 def validate(size):
     generator.check_size(size.device, size.finger_w, size.length, MirrorError)
-    if size.device not in FORMS:
-        raise MirrorError(f"{size.device} has no mirror form; the forms are {', '.join(FORMS)}")
     return slot_order(size.ratio, size.reference_units)
 
 
