@@ -87,7 +87,7 @@ Every corner of the imbalance row runs at the tt operating point (0.34 mA tail, 
 Current mirror
 --------------
 
-``comseg.primitives.current_mirror`` draws a ratioed NMOS mirror (sky130_fd_pr__nfet_01v8) in one diffusion. The reference device (A) and the output device (B) are built from units, each unit being two fingers that share one drain strip. The units are placed in a palindromic order, so the centroids of A and B both sit in the middle of the row. Every strip between two units is a source strip on VSS, so a drain strip only ever joins two fingers of one device. The end dummies have their gates and both of their strips on VSS, so no dummy junction hangs on IN or OUT. The reference is diode-connected inside the cell, because every IN drain strip also rises on met2 to the gate rail. A substrate guard ring, drawn by ``guard_ring`` in a child cell named ``CELL_ring``, encloses the mirror and is tied to the VSS rail at both ends.
+``comseg.primitives.current_mirror`` draws a ratioed NMOS mirror (sky130_fd_pr__nfet_01v8) in one diffusion. The reference device (A) and the output device (B) are built from units, each unit being two fingers that share one drain strip. The units are placed in a palindromic order, so the centroids of A and B both sit in the middle of the row. Every strip between two units is a source strip on VSS, so a drain strip only ever joins two fingers of one device. The end dummies have their gates and both of their strips on VSS, so no dummy junction hangs on IN or OUT. The reference is diode-connected inside the cell, because every IN drain strip also rises on met2 to the gate rail. A substrate guard ring, drawn by ``guard_ring`` in a child cell named ``CELL_ring``, encloses the mirror and is tied to the VSS rail at both ends. The same generator also draws a PMOS form, described under PMOS form below.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ Current mirror
      - met1
      - sources, dummies and substrate ring, labelled in the middle of the source rail
 
-The shared gate is not a port of its own. It is the IN net, and a second port would only put a second label on that net. A later form that needs the gate apart, such as a PMOS mirror or a cell with several outputs, can add it. The benches take VSS at the middle of the source rail. In a parent cell, connect VSS there or at both sides of the ring, so that the source return stays as symmetric as in the bench.
+The shared gate is not a port of its own. It is the IN net, and a second port would only put a second label on that net. A later form that needs the gate apart, such as a cell with several outputs, can add it. The benches take VSS at the middle of the source rail. In a parent cell, connect VSS there or at both sides of the ring, so that the source return stays as symmetric as in the bench.
 
 To draw a size, run ``python3 -m comseg.primitives.current_mirror --out build/gds CELL``. Every finger is 2 um / 8 um, from ``mirror_finger_w`` and ``mirror_l`` in ``comseg.blocks.sizing.UNIT``. The input current is the unit's 10 uA reference for every reference unit. A 1:1 mirror with one unit on each side would be AB, which has no palindromic order, so the 1:1 size has two units on each side and takes 20 uA.
 
@@ -253,6 +253,171 @@ The tightest margins in the study's design-point table are the stack current at 
 The measured sensitivities leave room that the bounds do not use. At ff_cold the spread is 1.24 times that at tt (table above), so a mirror at both bounds moves the ff_cold current by at most 0.60 x (1.5 + 3 x 1.24 x 0.5) = 2.0 %, inside the 2.95 % share. It moves the hot-corner fundamental by at most 0.69 x 3.0 = 2.1 %, inside half of 7.7 %. The rest is kept, because the unit review (U2) found that extraction takes most of the fundamental's margin.
 
 The same bounds hold for all three sizes. The budgets limit the relative error of whatever current a mirror sets, whatever its ratio, and all three sizes use the same finger at the same current density. The systematic error binds at ss_hot for every size (largest +0.264 %, current_mirror_4). The spread binds for current_mirror_4 (0.354 % against 0.5 %).
+
+PMOS form
+~~~~~~~~~
+
+The power-mixer unit's bias cell (mixer_bias) needs a 1:8 PMOS mirror. An external sink draws 10 uA out of IN, and OUT pushes 80 uA from VDD into a diode-connected NMOS replica whose gate and drain sit at VCM. When a size's device is sky130_fd_pr__pfet_01v8, the generator draws this form. The unit order, the end dummies and the rails are those of the NMOS form with VDD in place of VSS, so the sources, the dummies' gates and both strips of each dummy are on VDD. A well guard ring (n+ tap in n-well), drawn by ``guard_ring`` in the child cell ``CELL_ring`` and declared as the substrate ring is, encloses the mirror and is tied to the VDD rail at both ends. Its n-well covers the whole mirror and is the body of every finger. IN is diode-connected inside the cell, as in the NMOS form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Layer
+     - Description
+   * - IN
+     - met2
+     - reference drain and the shared gate, on a rail below the mirror. The design current is drawn out of it.
+   * - OUT
+     - met3
+     - output drain, on a rail below IN
+   * - VDD
+     - met1
+     - sources, dummies, well ring and body, labelled in the middle of the source rail
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 20 20 10 10 10
+
+   * - Cell
+     - Ratio
+     - Unit order
+     - Finger
+     - Input (uA)
+     - Output (uA)
+     - Area (um2)
+   * - current_mirror_p8
+     - 1:8
+     - BBBBABBBB
+     - 6 um / 5.5 um
+     - 10
+     - 80
+     - 1320.8
+
+The finger is ``PMOS_MIRROR_FINGER_W`` and ``PMOS_MIRROR_L`` in ``comseg.blocks.sizing``. The cell is 118.2 um x 11.2 um, n-well included (area from ``signoff run signoff/primitives.toml``).
+
+The PMOS mirror sees a much larger drain voltage difference than the NMOS one. IN sits a PMOS gate-source voltage (1.29 to 1.47 V) below VDD, at 0.33 to 0.51 V, while OUT sits at VCM. At the corners' VCM the output's source-drain voltage is therefore 0.5 to 0.8 V less than the input's, against at most 0.24 V in the NMOS mirror. The output's conductance times that difference sets the systematic error, which is always negative. At the top of the VCM range that the bias cell must allow (0.90 to 1.35 V), only 0.45 V is left across the output, so the output also needs a small overdrive to stay in saturation. The kit's PMOS threshold mismatch coefficient (5.856 mV um) is 1.7 times the NMOS one.
+
+The finger was chosen from a trial on bare kit devices, one reference and one output finger at 5 uA each, at all seven corners. The spread below is computed from each trial's simulated gm/ID and the kit's coefficient for one reference unit and eight output units. The kit varies only the threshold of a pfet_01v8, so this is the spread that many samples would approach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 31 31
+
+   * - W / L (um)
+     - Sigma at tt (%)
+     - Worst error at the corners' VCM (%)
+     - Worst error at VCM 1.35 V (%)
+   * - 8 / 4
+     - 0.55
+     - -0.67
+     - -0.99
+   * - 4 / 8
+     - 0.27
+     - -1.80
+     - -5.84
+   * - 5 / 6
+     - 0.37
+     - -0.70
+     - -1.73
+   * - 6 / 5
+     - 0.44
+     - -0.76
+     - -1.23
+   * - 6 / 5.5
+     - 0.40
+     - -0.79
+     - -1.34
+   * - 6 / 6
+     - 0.37
+     - -0.83
+     - -1.48
+   * - 8 / 6
+     - 0.37
+     - -1.06
+     - -1.59
+
+In strong inversion the spread falls with L alone, as for the NMOS mirror. Narrow long fingers leave the output too little headroom at ss_hot, and fingers wider than about 6.5 um gain output conductance in the kit's model, so their error grows at every VCM. 6 um / 5.5 um keeps both the spread and the error at 1.35 V inside the bounds with some margin. The 6 um / 6 um finger would lower the spread to about 0.37 % but leave only 0.02 points at 1.35 V before extraction.
+
+The PMOS size runs in the same bench as a command bench, ``python3 -m benches.current_mirror current_mirror_p8``. VDD is held at the corner's supply, an ideal sink draws the design current out of IN, OUT is held at the corner's VCM, and the bench prints ``error_p8_pct``. The figures below are from ``signoff run signoff/primitives.toml`` on this machine on 2026-12-20, with wire resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - OUT, VCM (V)
+     - IN (V)
+     - current_mirror_p8 (%)
+   * - tt
+     - 1.053
+     - 0.399
+     - -0.563
+   * - tt_cold
+     - 1.025
+     - 0.338
+     - -0.620
+   * - tt_hot
+     - 1.104
+     - 0.499
+     - -0.533
+   * - ss_cold
+     - 1.099
+     - 0.326
+     - -0.697
+   * - ss_hot
+     - 1.251
+     - 0.486
+     - -0.820
+   * - ff_cold
+     - 0.972
+     - 0.350
+     - -0.568
+   * - ff_hot
+     - 1.018
+     - 0.511
+     - -0.431
+   * - Bound
+     -
+     -
+     - within 1.5
+
+The same run gives a spread of 0.438 % over 40 fixed-seed mismatch samples at tt, against the bound of 0.5 %. ``signoff sim signoff/primitives.toml mirror_p8 --corner ff_cold -j 3`` gives 0.498 % at ff_cold, which is not a row. The schematic reads -0.532 % at tt, so extraction moves the error by 0.03 points.
+
+VCM will be settled again, so the error was also taken over the whole range that the bias cell must allow. With ``--at vcm=V``, the bench holds OUT at V instead of the corner's VCM. The run ``signoff sim signoff/primitives.toml mirror_p8 --at vcm=0.9,1.0,1.1,1.2,1.3,1.35 --samples 0 -j 3`` on the extracted cell gave the following, over all seven corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - VCM (V)
+     - Error, least to most (%)
+     - Worst corner
+   * - 0.90
+     - -0.32 to -0.50
+     - ff_cold
+   * - 1.00
+     - -0.41 to -0.60
+     - ff_cold
+   * - 1.10
+     - -0.53 to -0.71
+     - ff_cold
+   * - 1.20
+     - -0.69 to -0.84
+     - ff_cold
+   * - 1.30
+     - -0.98 to -1.03
+     - ff_cold
+   * - 1.35
+     - -1.17 to -1.38
+     - ss_hot
+
+From 0.90 V to 1.35 V the error therefore moves by about 0.7 points at the cold corners and 1.05 points at the hot ones. It stays inside 1.5 % everywhere, and it grows fastest above 1.3 V, where the output nears the edge of saturation at the hot corners. A VCM above 1.35 V needs a new finger.
+
+The PMOS form is held to the same bounds as the NMOS sizes, because the bias cell's budget limits the relative error of the current that it sets. At ff_cold its spread is 1.14 times that at tt, under the 1.24 that the bound derivation assumes. The spread binds (0.438 % against 0.5 %). The systematic error is largest at ss_hot (-0.820 %).
+
+``tests/test_current_mirror.py`` compares the schematic's figure at tt with the output conductance times OUT less IN. Because the conductance at OUT is about 1.4 times its value midway between the two drain voltages, the test takes it midway. The bench reads -0.532 % and the midway conductance gives -0.511 %, while the conductance at OUT would give -0.711 %. The test allows 10 %.
 
 Switch column
 -------------
