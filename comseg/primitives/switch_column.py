@@ -16,6 +16,10 @@ MOST_DEVICES = 3
 PULL_UP = (2.5, 0.15)
 PULL_DOWN = (1.0, 0.15)
 
+# NOR and enable inverter pull-downs, and the enable inverter pull-up
+NOR_PULL_DOWN = (0.6, 0.15)
+ENABLE_PULL_UP = (0.42, 0.15)
+
 
 class ColumnError(ValueError):
     pass
@@ -57,7 +61,7 @@ def lo_switch_width():
 
 
 def sizes():
-    """The three drawn sizes: the unit's LO switch, the NOR pull-up and a stacked pull-down."""
+    """The drawn sizes: the unit's LO switch, NOR, cascode and enable devices and a stacked pull-down."""
     from comseg.blocks.sizing import UNIT
 
     # The study's 1.5 um switch misses its bound once Magic extracts its contacts, so the
@@ -69,7 +73,11 @@ def sizes():
     pull_down = Column("switch_column_n2", (
         Device("S", "G1", "N1", *PULL_DOWN, NFET),
         Device("N1", "G2", "D", *PULL_DOWN, NFET)), "VSS", ("N1",))
-    return {column.name: column for column in (switch, pull_up, pull_down)}
+    cascode = Column("switch_column_nc", (Device("S", "G", "D", UNIT.cascode_w, UNIT.cascode_l, NFET),), "VSS")
+    nor_pull_down = Column("switch_column_nd", (Device("S", "G", "D", *NOR_PULL_DOWN, NFET),), "VSS")
+    enable_pull_up = Column("switch_column_pi", (Device("S", "G", "D", *ENABLE_PULL_UP, PFET),), "VDD")
+    columns = (switch, pull_up, pull_down, cascode, nor_pull_down, enable_pull_up)
+    return {column.name: column for column in columns}
 
 
 def _check_net(name, role):
