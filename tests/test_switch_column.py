@@ -18,6 +18,8 @@ from comseg.primitives.switch_column import NFET, PFET, Column, ColumnError, Dev
 ROOT = Path(__file__).resolve().parents[1]
 EDGE_LIMIT_PS = 150.0
 WIRE_FF = 5.0
+ENABLE_SETTLE_LIMIT_PS = 2000.0
+ENABLE_WIRE_FF = 10.0
 
 
 def one_high(width=1.0, length=0.15, model=NFET, body="VSS"):
@@ -57,12 +59,29 @@ def test_switch_is_the_least_width_whose_fifth_the_kit_draws():
     assert (switch[0].width - 0.005) / 5 < least
 
 
-def test_three_sizes_and_their_ports():
+def test_sizes_and_their_ports():
     table = switch_column.sizes()
+    assert list(table)[0] == "switch_column_n1"
     assert table["switch_column_n1"].ports == ("D", "G", "S", "VSS")
     assert table["switch_column_p2"].ports == ("D", "G1", "G2", "S", "VDD")
     assert table["switch_column_n2"].ports == ("D", "G1", "G2", "S", "N1", "VSS")
-    assert {device.model for device in table["switch_column_p2"].devices} == {PFET}
+    assert table["switch_column_nc"].ports == ("D", "G", "S", "VSS")
+    assert table["switch_column_nd"].ports == ("D", "G", "S", "VSS")
+    assert table["switch_column_pi"].ports == ("D", "G", "S", "VDD")
+    for name in ("switch_column_p2", "switch_column_pi"):
+        assert {device.model for device in table[name].devices} == {PFET}
+
+
+def test_cascode_follows_the_unit_sizing():
+    cascode = switch_column.sizes()["switch_column_nc"].devices
+    assert [(device.width, device.length, device.model) for device in cascode] == [
+        (UNIT.cascode_w, UNIT.cascode_l, NFET)]
+
+
+def test_enable_pull_up_is_the_least_pmos():
+    pull_up = switch_column.sizes()["switch_column_pi"].devices
+    assert len(pull_up) == 1
+    assert (pull_up[0].width, pull_up[0].length) == kit.device_limits(PFET)
 
 
 @pytest.mark.parametrize("name", list(switch_column.sizes()))
@@ -173,7 +192,8 @@ def test_three_high_column_has_three_gates_and_only_its_ports(tmp_path, length):
 
 
 @pytest.mark.parametrize("name, kind", [
-    ("switch_column_n1", "substrate"), ("switch_column_p2", "well"), ("switch_column_n2", "substrate")])
+    ("switch_column_n1", "substrate"), ("switch_column_p2", "well"), ("switch_column_n2", "substrate"),
+    ("switch_column_nc", "substrate"), ("switch_column_nd", "substrate"), ("switch_column_pi", "well")])
 def test_each_size_sits_in_a_declared_ring_of_its_type(tmp_path, name, kind):
     column = switch_column.sizes()[name]
     path = switch_column.build(column, tmp_path)
@@ -246,7 +266,7 @@ def extracted_ss_hot(tmp_path_factory):
 
     # a missed row also exits non-zero, so only the printed figures decide whether it ran
     figures = dict(re.findall(r"(ron_\w+_ohm)=([\d.]+)", result.stdout))
-    if len(figures) != 3:
+    if len(figures) != len(switch_column.sizes()):
         pytest.fail(f"signoff sim failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     print(figures)
     return {name: float(value) for name, value in figures.items()}
@@ -258,7 +278,8 @@ def bare_ss_hot(tmp_path_factory):
     table = switch_column.sizes()
     lines = [corner_header("ss", 125)]
     probes = []
-    for name, cell, count in (("n1", "n1", 1), ("p2", "p2", 2), ("n2", "n2", 2), ("n2_one", "n2", 1)):
+    for name, cell, count in (("n1", "n1", 1), ("p2", "p2", 2), ("n2", "n2", 2), ("n2_one", "n2", 1),
+                              ("nc", "nc", 1), ("nd", "nd", 1), ("pi", "pi", 1)):
         device = table[f"switch_column_{cell}"].devices[0]
         if device.model == NFET:
             lines += series(NFET, device.width, device.length, count, "vdd", "0", f"{name}_d", name)
@@ -274,7 +295,7 @@ def bare_ss_hot(tmp_path_factory):
     return run_ngspice(tmp_path_factory.mktemp("bare"), "bare", deck)
 
 
-@pytest.mark.parametrize("name", ["n1", "p2", "n2"])
+@pytest.mark.parametrize("name", ["n1", "p2", "n2", "nc", "nd", "pi"])
 def test_extracted_resistance_against_bare_devices(extracted_ss_hot, bare_ss_hot, name):
     extracted = extracted_ss_hot[f"ron_{name}_ohm"]
     bare = bare_ss_hot[name]
@@ -366,6 +387,270 @@ def test_edge_meets_its_limit_at_the_bound(tmp_path, row, name, model, process, 
     fast = max(point for point in points if point[1] <= EDGE_LIMIT_PS)
     reach = fast[0] + (slow[0] - fast[0]) * (EDGE_LIMIT_PS - fast[1]) / (slow[1] - fast[1])
     print(f"{name}: the edge reaches {EDGE_LIMIT_PS} ps at {reach:.0f} ohm")
+    assert limit <= reach
+
+
+def corners():
+    """Process and temperature of every corner in the locked limits file."""
+    limits = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
+    return {corner["name"]: (corner["process"], corner["temp"]) for corner in limits["corner"]}
+
+
+def with_series(name, drain, gate, source, body, model, width, length, resistance):
+    """One kit device, with the resistance split between its drain and source ends."""
+    if resistance <= 0:
+        return [f"X{name} {drain} {gate} {source} {body} {model} W={width} L={length}"]
+    return [f"X{name} {name}_d {gate} {name}_s {body} {model} W={width} L={length}",
+            f"R{name}_d {drain} {name}_d {resistance / 2:g}",
+            f"R{name}_s {name}_s {source} {resistance / 2:g}"]
+
+
+def resistance_probe(name, model, width, length, resistance):
+    """Lines that read one device's resistance at 50 mV into NAME_ron, as the column bench does."""
+    node = f"{name}_r"
+    if model == NFET:
+        lines = with_series(f"{name}r", node, "vdd", "0", "0", NFET, width, length, resistance)
+        lines.append(f"V{name}r {node} 0 0.05")
+        current = f"(-i(v{name}r))"
+    else:
+        lines = with_series(f"{name}r", node, "0", "vdd", "vdd", PFET, width, length, resistance)
+        lines.append(f"V{name}r {node} 0 1.75")
+        current = f"i(v{name}r)"
+    return lines, [f"let {name}_ron = 0.05 / {current}", f"echo {name}_ron = $&{name}_ron"]
+
+
+def measure(name, trigger, target):
+    """Time in ps from trigger to target, each a (node, level, rise or fall) crossing."""
+    (start, start_level, start_way), (end, end_level, end_way) = trigger, target
+    return [f"meas tran {name} trig v({start}) val={start_level} {start_way}=1 "
+            f"targ v({end}) val={end_level} {end_way}=1",
+            f"let {name}_ps = 1e12 * {name}", f"echo {name}_ps = $&{name}_ps"]
+
+
+def edges(name, node):
+    return (measure(f"{name}_rise", (node, 0.18, "rise"), (node, 1.62, "rise"))
+            + measure(f"{name}_fall", (node, 1.62, "fall"), (node, 0.18, "fall")))
+
+
+def settling(name, enable, enable_b):
+    """Time from EN's midpoint until EN_B is within 10 % of its final level, up and down."""
+    return (measure(f"{name}_up", (enable, 0.9, "fall"), (enable_b, 1.62, "rise"))
+            + measure(f"{name}_down", (enable, 0.9, "rise"), (enable_b, 0.18, "fall")))
+
+
+def nor_part(tag, points):
+    """One enabled NOR for each (width, series resistance) of its LO pull-down, into the LO switch gate."""
+    table = switch_column.sizes()
+    pull_up = table["switch_column_p2"].devices[0]
+    pull_down = table["switch_column_nd"].devices[0]
+    switch = table["switch_column_n1"].devices[0]
+    lo_b = f"{tag}_in"
+    lines = [f"V{tag} {lo_b} 0 pwl(0 1.8 1n 1.8 1.01n 0 3n 0 3.01n 1.8)"]
+    reads = []
+    probes = []
+    for index, (width, resistance) in enumerate(points):
+        name = f"{tag}{index}"
+        out, inner = f"{name}_o", f"{name}_m"
+
+        # EN_B low on the supply-side device and on the second pull-down
+        lines += [f"X{name}a {inner} 0 vdd vdd {PFET} W={pull_up.width} L={pull_up.length}",
+                  f"X{name}b {out} {lo_b} {inner} vdd {PFET} W={pull_up.width} L={pull_up.length}",
+                  *with_series(f"{name}c", out, lo_b, "0", "0", NFET, width, pull_down.length, resistance),
+                  f"X{name}e {out} 0 0 0 {NFET} W={pull_down.width} L={pull_down.length}",
+                  f"X{name}s x {out} 0 0 {NFET} W={switch.width} L={switch.length}",
+                  f"C{name}w {out} 0 {WIRE_FF}f"]
+        probe, read = resistance_probe(name, NFET, width, pull_down.length, resistance)
+        lines += probe
+        reads += read
+        probes += edges(name, out)
+    return lines, reads, probes
+
+
+def enable_part(tag, points):
+    """One enable inverter into both NORs' EN_B inputs for each (width, series resistance) of its pull-up.
+
+    EN falls at 1 ns, so EN_B rises through the pull-up, and rises at 5 ns, so EN_B falls through the
+    drawn pull-down. The two NORs sit in opposite LO phases.
+    """
+    table = switch_column.sizes()
+    pull_up = table["switch_column_p2"].devices[0]
+    pull_down = table["switch_column_nd"].devices[0]
+    enable = table["switch_column_pi"].devices[0]
+    switch = table["switch_column_n1"].devices[0]
+    en = f"{tag}_en"
+    lines = [f"V{tag} {en} 0 pwl(0 1.8 1n 1.8 1.01n 0 5n 0 5.01n 1.8)"]
+    reads = []
+    probes = []
+    for index, (width, resistance) in enumerate(points):
+        name = f"{tag}{index}"
+        enable_b = f"{name}_enb"
+        lines += [*with_series(f"{name}p", enable_b, en, "vdd", "vdd", PFET, width, enable.length, resistance),
+                  f"X{name}n {enable_b} {en} 0 0 {NFET} W={pull_down.width} L={pull_down.length}",
+                  f"C{name}w {enable_b} 0 {ENABLE_WIRE_FF}f"]
+        for phase, lo_b in enumerate(("0", "vdd")):
+            nor = f"{name}_{phase}"
+            out, inner = f"{nor}_o", f"{nor}_m"
+            lines += [f"X{nor}a {inner} {enable_b} vdd vdd {PFET} W={pull_up.width} L={pull_up.length}",
+                      f"X{nor}b {out} {lo_b} {inner} vdd {PFET} W={pull_up.width} L={pull_up.length}",
+                      f"X{nor}c {out} {lo_b} 0 0 {NFET} W={pull_down.width} L={pull_down.length}",
+                      f"X{nor}e {out} {enable_b} 0 0 {NFET} W={pull_down.width} L={pull_down.length}",
+                      f"X{nor}s x {out} 0 0 {NFET} W={switch.width} L={switch.length}",
+                      f"C{nor}w {out} 0 {WIRE_FF}f"]
+        probe, read = resistance_probe(name, PFET, width, enable.length, resistance)
+        lines += probe
+        reads += read
+        probes += edges(name, enable_b) + settling(name, en, enable_b)
+    return lines, reads, probes
+
+
+def extracted_part(tag):
+    """The enabled NOR and the enable inverter into both NORs, built from the extracted columns."""
+    lo_b, out, en, enable_b = f"{tag}_in", f"{tag}_o", f"{tag}_en", f"{tag}_enb"
+    lines = [f"V{tag}in {lo_b} 0 pwl(0 1.8 1n 1.8 1.01n 0 3n 0 3.01n 1.8)",
+             f"X{tag}u {out} 0 {lo_b} vdd vdd switch_column_p2",
+             f"X{tag}a {out} {lo_b} 0 0 switch_column_nd",
+             f"X{tag}b {out} 0 0 0 switch_column_nd",
+             f"X{tag}s x {out} 0 0 switch_column_n1",
+             f"C{tag}w {out} 0 {WIRE_FF}f",
+             f"V{tag}en {en} 0 pwl(0 1.8 1n 1.8 1.01n 0 5n 0 5.01n 1.8)",
+             f"X{tag}p {enable_b} {en} vdd vdd switch_column_pi",
+             f"X{tag}n {enable_b} {en} 0 0 switch_column_nd",
+             f"C{tag}e {enable_b} 0 {ENABLE_WIRE_FF}f"]
+    for phase, lo_b_level in enumerate(("0", "vdd")):
+        nor = f"{tag}{phase}"
+        lines += [f"X{nor}u {nor}_o {lo_b_level} {enable_b} vdd vdd switch_column_p2",
+                  f"X{nor}a {nor}_o {lo_b_level} 0 0 switch_column_nd",
+                  f"X{nor}b {nor}_o {enable_b} 0 0 switch_column_nd",
+                  f"X{nor}s x {nor}_o 0 0 switch_column_n1",
+                  f"C{nor}w {nor}_o 0 {WIRE_FF}f"]
+    return lines, [], edges(tag, out) + settling(tag, en, enable_b)
+
+
+def assemble(title, process, temperature, parts, includes=()):
+    lines, reads, probes = [], [], []
+    for part_lines, part_reads, part_probes in parts:
+        lines += part_lines
+        reads += part_reads
+        probes += part_probes
+    return "\n".join([f"* {title} at {process} {temperature} C", corner_header(process, temperature),
+                      *includes, "VX x 0 0.3", *lines, ".control", "set num_threads=1", "op", *reads,
+                      "tran 1p 8n", *probes, ".endc", ".end", ""])
+
+
+def value_at(points, x):
+    """Linear interpolation of y at x through points sorted by x."""
+    below = max(point for point in points if point[0] <= x)
+    above = min(point for point in points if point[0] > x)
+    return below[1] + (above[1] - below[1]) * (x - below[0]) / (above[0] - below[0])
+
+
+def where_reached(points, y):
+    """The x at which y, rising with x, reaches the given value."""
+    fast = max(point for point in points if point[1] <= y)
+    slow = min(point for point in points if point[1] > y)
+    return fast[0] + (slow[0] - fast[0]) * (y - fast[1]) / (slow[1] - fast[1])
+
+
+@pytest.fixture(scope="module")
+def extracted_cells(tmp_path_factory):
+    """Netlists of the NOR and enable columns as signoff extracts them, wire resistance included."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    names = ["switch_column_n1", "switch_column_p2", "switch_column_nd", "switch_column_pi"]
+    missing = [name for name in names if not (ROOT / "build" / "gds" / f"{name}.gds").is_file()]
+    if missing:
+        pytest.fail(f"no layout for {', '.join(missing)}; run make layouts netlists first")
+    folder = tmp_path_factory.mktemp("extracted")
+    print(f"running signoff extract on {', '.join(names)}")
+    result = subprocess.run(["signoff", "extract", "signoff/primitives.toml", *names, "-j", "1",
+                             "--out", str(folder / "logs"), "--to", str(folder)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=300, stdin=subprocess.DEVNULL)
+    paths = [folder / f"{name}.spice" for name in names]
+    if result.returncode != 0 or not all(path.is_file() for path in paths):
+        pytest.fail(f"signoff extract failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return paths
+
+
+@pytest.fixture(scope="module")
+def corner_edges(tmp_path_factory, extracted_cells):
+    """NOR and EN_B edges at every corner, from kit devices of the drawn sizes and from the extracted columns."""
+    table = switch_column.sizes()
+    nor = [(table["switch_column_nd"].devices[0].width, 0)]
+    enable = [(table["switch_column_pi"].devices[0].width, 0)]
+    includes = [f'.include "{path}"' for path in extracted_cells]
+    folder = tmp_path_factory.mktemp("corner_edges")
+    values = {}
+    for corner, (process, temperature) in corners().items():
+        parts = [nor_part("nor", nor), enable_part("en", enable), extracted_part("ex")]
+        values[corner] = run_ngspice(folder, f"edges_{corner}",
+                                     assemble("NOR and EN_B edges", process, temperature, parts, includes))
+    return values
+
+
+def test_nor_fall_is_no_slower_than_its_rise(corner_edges):
+    for corner, values in corner_edges.items():
+        print(f"{corner}: rise {values['nor0_rise_ps']:.1f} ps, fall {values['nor0_fall_ps']:.1f} ps")
+        assert values["nor0_fall_ps"] <= values["nor0_rise_ps"]
+    assert max(values["nor0_fall_ps"] for values in corner_edges.values()) < 0.8 * EDGE_LIMIT_PS
+
+
+def test_enable_settles_well_within_start_up(corner_edges):
+    for corner, values in corner_edges.items():
+        print(f"{corner}: EN_B rise {values['en0_rise_ps']:.0f} ps, settled {values['en0_up_ps']:.0f} ps after EN; "
+              f"fall {values['en0_fall_ps']:.0f} ps, settled {values['en0_down_ps']:.0f} ps after EN")
+        assert values["en0_up_ps"] < 0.8 * ENABLE_SETTLE_LIMIT_PS
+        assert values["en0_down_ps"] < 0.8 * ENABLE_SETTLE_LIMIT_PS
+
+
+def test_extracted_nor_and_enable_edges(corner_edges):
+    for corner, values in corner_edges.items():
+        print(f"{corner}: NOR rise {values['ex_rise_ps']:.0f} ps, fall {values['ex_fall_ps']:.0f} ps; "
+              f"EN_B settled {values['ex_up_ps']:.0f} ps (rise) and {values['ex_down_ps']:.0f} ps (fall) after EN")
+        assert values["ex_fall_ps"] <= values["ex_rise_ps"]
+        assert values["ex_fall_ps"] <= EDGE_LIMIT_PS
+        assert max(values["ex_up_ps"], values["ex_down_ps"]) < 0.8 * ENABLE_SETTLE_LIMIT_PS
+
+
+def test_nor_pull_down_edge_meets_its_limit_at_the_bound(tmp_path):
+    chosen = switch_column.sizes()["switch_column_nd"].devices[0].width
+    least = kit.device_limits(NFET)[0]
+    points = [(chosen, 0)] + [(least, resistance) for resistance in (0, 500, 1000, 1500, 2000, 2500)]
+    values = run_ngspice(tmp_path, "nor_bound", assemble("NOR pull-down sweep", "ss", 125, [nor_part("nor", points)]))
+    curve = sorted((values[f"nor{index}_ron"], values[f"nor{index}_fall_ps"]) for index in range(1, len(points)))
+    limit = bound("column_nd_ron")
+
+    # the chosen size is well inside both the bound and the edge limit
+    assert values["nor0_ron"] < 0.8 * limit
+    assert values["nor0_fall_ps"] < 0.8 * EDGE_LIMIT_PS
+
+    # the least width with resistance in series reaches 150 ps close to the bound, on the fast side
+    edge = value_at(curve, limit)
+    print(f"switch_column_nd: {edge:.1f} ps at the {limit} ohm bound")
+    assert 140.0 <= edge <= EDGE_LIMIT_PS
+    reach = where_reached(curve, EDGE_LIMIT_PS)
+    print(f"switch_column_nd: the fall reaches {EDGE_LIMIT_PS} ps at {reach:.0f} ohm")
+    assert limit <= reach
+
+
+def test_enable_pull_up_settles_within_its_limit_at_the_bound(tmp_path):
+    chosen = switch_column.sizes()["switch_column_pi"].devices[0].width
+    least = kit.device_limits(PFET)[0]
+    points = [(chosen, 0)] + [(least, resistance) for resistance in (0, 10000, 20000, 30000, 35000, 40000, 45000)]
+    values = run_ngspice(tmp_path, "enable_bound",
+                         assemble("enable pull-up sweep", "ss", -40, [enable_part("en", points)]))
+    curve = sorted((values[f"en{index}_ron"], values[f"en{index}_up_ps"]) for index in range(1, len(points)))
+    limit = bound("column_pi_ron")
+
+    # the chosen size is well inside both the bound and the settling limit
+    assert values["en0_ron"] < 0.8 * limit
+    assert values["en0_up_ps"] < 0.8 * ENABLE_SETTLE_LIMIT_PS
+
+    # EN_B settles in 2 ns close to the bound, on the fast side
+    settled = value_at(curve, limit)
+    print(f"switch_column_pi: EN_B settles {settled:.0f} ps after EN at the {limit} ohm bound")
+    assert 0.93 * ENABLE_SETTLE_LIMIT_PS <= settled <= ENABLE_SETTLE_LIMIT_PS
+    reach = where_reached(curve, ENABLE_SETTLE_LIMIT_PS)
+    print(f"switch_column_pi: settling reaches {ENABLE_SETTLE_LIMIT_PS:.0f} ps at {reach:.0f} ohm")
     assert limit <= reach
 
 
