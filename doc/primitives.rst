@@ -327,6 +327,22 @@ To draw the sizes, run ``python3 -m comseg.primitives.switch_column --out build/
      - VSS
      - met1
      - substrate ring and body
+   * - switch_column_nc, switch_column_nd
+     - G
+     - met1
+     - gate, above the column
+   * -
+     - VSS
+     - met1
+     - substrate ring and body
+   * - switch_column_pi
+     - G
+     - met1
+     - gate, above the column
+   * -
+     - VDD
+     - met1
+     - well ring and body. S is a separate port, which the cell above ties to VDD.
 
 The areas are from ``signoff run signoff/primitives.toml`` on this machine.
 
@@ -350,12 +366,79 @@ The areas are from ``signoff run signoff/primitives.toml`` on this machine.
      - two nfet_01v8 in series, 1 um / 0.15 um each
      - 15.24
      - a stacked pull-down into the same gate, with its inner node brought out
+   * - switch_column_nc
+     - one nfet_01v8, 8 um / 0.15 um
+     - 32.71
+     - the unit's cascode, gate at VDD
+   * - switch_column_nd
+     - one nfet_01v8, 0.6 um / 0.15 um
+     - 9.77
+     - the NOR pull-downs (gates LO_B and EN_B) and the enable inverter's pull-down
+   * - switch_column_pi
+     - one pfet_01v8, 0.42 um / 0.15 um
+     - 10.61
+     - the enable inverter's pull-up, from EN to EN_B
 
 The LO switch is 2.1 um / 0.15 um. The common-mode study sized it at 1.5 um, but at that width the extracted switch misses the bound derived below (see Bounds), mostly through its contact resistance. 2.1 um is the least width whose fifth the kit can still draw, which the narrow-switch fault needs (U1 in the design review), and it meets the bound. Its length follows ``comseg.blocks.sizing.UNIT``. The unit's sizes are settled again with this switch when the unit is drawn.
 
 The two-high columns drive the LO switch's gate, and their widths were chosen for edges well inside the 150 ps bound below. Into the load of the Bounds paragraph, the pull-up gives a 109 ps rise at ss_cold and the pull-down a 79 ps fall at ss_hot (``tests/test_switch_column.py``, which prints every edge). A run of all seven corners with the 1.5 um switch as load found these corners the slowest. A narrower pull-up would load the LO tree less, but at 1.75 um the rise already reaches 148 ps. Note that the unit's NOR uses one-high pull-downs, so the two-high NMOS size serves gates that need a series pull-down and shows an inner node brought out.
 
-The bench ``benches/switch_column.sp`` runs on the extracted cells with wire resistance (``parasitics = "rc"``). Each column is turned fully on (NMOS gates at VDD, PMOS gates at 0 V with S and the well at VDD) with 50 mV across it, and the bench prints the on-resistance as ``ron_n1_ohm``, ``ron_p2_ohm`` and ``ron_n2_ohm``. The figures below are from ``signoff run signoff/primitives.toml`` on this machine, in ohms.
+The cascode takes its size from ``comseg.blocks.sizing.UNIT`` (cascode_w and cascode_l), so it follows the unit's sizes.
+
+The unit's NOR gate is NOR(LO_B, EN_B). switch_column_p2 pulls the output up from VDD with EN_B on G1, and two switch_column_nd in parallel pull it down to VSS, one with LO_B on its gate and one with EN_B. While the unit is enabled, the LO_B pull-down alone discharges the LO switch's gate, so its width sets the fall. At 0.6 um the fall is faster than the pull-up's rise at every corner, into the load of the Bounds paragraph (80 ps against 103 ps at ss_hot, its slowest corner). At 0.5 um the ss_hot fall (99 ps) only just beats the rise (102 ps), and the contacts of the extracted cell add more resistance in proportion to a narrow device, so 0.6 um was chosen. The two pull-downs put 1.2 um of NMOS drain on the output, close to the 1.25 um that the pull-up's bound assumes. A wider pull-down would load the LO tree more, although the pull-up's 2.5 um gate dominates that load. On a full step at tt, one NOR's LO_B input draws 3.74 fF of charge per volt with 0.6 um pull-downs, 3.59 fF with 0.5 um and 3.47 fF with 0.42 um.
+
+The enable inverter turns the unit's EN input (active high) into EN_B, which drives G1 of both NOR pull-ups and the gates of both EN_B pull-downs. Its pull-up is switch_column_pi at the kit's least PMOS width, which loads EN least, and its pull-down is switch_column_nd. Into that load and 10 fF of wire, EN_B settles to within 10 % of its final level at most 699 ps after EN crosses half VDD, against the unit's 20 ns start-up budget, so a wider pull-up is not needed.
+
+The edges of both gates are listed below for every corner. The kit-device figures are from ``test_nor_fall_is_no_slower_than_its_rise`` and ``test_enable_settles_well_within_start_up``, with the loads given under Bounds. The extracted figures are from ``test_extracted_nor_and_enable_edges``, which builds the same gates from the netlists that ``signoff extract`` writes for switch_column_n1, _p2, _nd and _pi. EN_B settling is timed from EN crossing half VDD until EN_B is within 10 % of its final level. All times are in ps, and each pair gives the kit devices first and the extracted cells second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - NOR rise (p2)
+     - NOR fall (nd)
+     - EN_B settling, rise (pi)
+     - EN_B settling, fall (nd)
+   * - tt
+     - 94, 127
+     - 57, 86
+     - 558, 656
+     - 132, 152
+   * - tt_cold
+     - 96, 129
+     - 50, 76
+     - 577, 685
+     - 114, 135
+   * - tt_hot
+     - 92, 124
+     - 68, 101
+     - 538, 624
+     - 161, 178
+   * - ss_cold
+     - 109, 147
+     - 59, 88
+     - 699, 820
+     - 132, 155
+   * - ss_hot
+     - 103, 139
+     - 80, 119
+     - 652, 750
+     - 188, 207
+   * - ff_cold
+     - 86, 116
+     - 43, 65
+     - 474, 570
+     - 98, 118
+   * - ff_hot
+     - 85, 113
+     - 57, 85
+     - 449, 527
+     - 136, 153
+
+The plan asks for edges of about 50 ps on the LO switch's gate. Only the fall at the cold corners comes near it, and the pull-up's rise takes about twice as long. The extracted cells are slower than the kit devices because they add their drain junctions and the resistance of their contacts, gates and wires, which the kit devices of the bound derivation leave out. Note that with the extracted cells the pull-up's rise reaches 147 ps at ss_cold, only 3 ps inside the 150 ps limit below.
+
+The bench ``benches/switch_column.sp`` runs on the extracted cells with wire resistance (``parasitics = "rc"``). Each column is turned fully on (NMOS gates at VDD, PMOS gates at 0 V with S and the well at VDD) with 50 mV across it, and the bench prints the on-resistance of each size as ``ron_n1_ohm``, ``ron_p2_ohm``, ``ron_n2_ohm``, ``ron_nc_ohm``, ``ron_nd_ohm`` and ``ron_pi_ohm``. The figures below are from ``signoff run signoff/primitives.toml`` on this machine, in ohms.
 
 .. list-table::
    :header-rows: 1
@@ -393,8 +476,32 @@ The bench ``benches/switch_column.sp`` runs on the extracted cells with wire res
      - 2753
      - 1398
      - 2127
+   * - switch_column_nc
+     - 120
+     - 98
+     - 146
+     - 109
+     - 159
+     - 78
+     - 146
+   * - switch_column_nd
+     - 2069
+     - 1755
+     - 2537
+     - 1982
+     - 2937
+     - 1573
+     - 2213
+   * - switch_column_pi
+     - 10608
+     - 10599
+     - 10521
+     - 12083
+     - 12238
+     - 9259
+     - 9153
 
-The test suite runs the bench at ss_hot on the extracted cells and compares each figure with a deck of bare kit devices of the same sizes at 50 mV. The extracted cells read 1.32 (n1), 1.07 (p2) and 1.08 (n2) times the bare devices. Two bare 1 um devices in series read 1.98 times one of them, and the extracted n2 2.15 times.
+The test suite runs the bench at ss_hot on the extracted cells and compares each figure with a deck of bare kit devices of the same sizes at 50 mV. The extracted cells read 1.32 (n1), 1.07 (p2), 1.08 (n2), 1.16 (nc), 1.18 (nd) and 1.12 (pi) times the bare devices. Two bare 1 um devices in series read 1.98 times one of them, and the extracted n2 2.15 times.
 
 Most of the difference is the diffusion contacts and the local interconnect above them. Magic's extraction puts 91 ohm between each end strip of the 2.1 um LO switch and its port, 183 ohm in all, at every corner, and 97 ohm (194 ohm in all) at 1.5 um. The technology file rates each diffusion contact at 185 ohm (585 ohm on p+ diffusion). The kit's device model and the common-mode study, which simulates the schematic, leave this resistance out.
 
@@ -447,7 +554,51 @@ ff_hot binds the wiring at 18.5 ohm. The extracted resistances do not change wit
 
 The study's 1.5 um switch misses this bound. Extracted, it reads 1001 ohm at ss_hot (``signoff run signoff/primitives.toml`` with the 1.5 um switch, before it was widened), because its 194 ohm of contact and metal resistance alone is ten times the allowance. At the sensitivity above it would cost the unit about 0.08 mA of fundamental at ff_hot, more than twice the whole margin. The wiring allowance is not widened to hide it. The test ``test_study_switch_meets_the_bound_at_ss_hot`` redraws the 1.5 um switch in a scratch copy, runs the bench on it at ss_hot and is listed as an expected failure. The drawn 2.1 um switch reads 742 ohm at ss_hot, 86 ohm under the bound. A wider switch also draws more current and loads the NOR more, so the unit's budgets must be checked again with it. The common-mode study is rerun with this switch and its contact resistance when the unit is settled (U1, U2), and the bound is derived again from that design point.
 
-The two-high columns drive the LO switch's gate. The design review found that LO edges slowed to 150 ps cost only 0.06 dB at ss_hot, so each column must give a 10-90 % edge of at most 150 ps at its slowest corner. The load is the gate of the drawn LO switch (2.64 fF, its gate charge per 1.8 V at ss_hot with drain and source at 0 V, from the transient of the bare kit device in ``test_switch_gate_charge_per_volt``, against 1.88 fF from the same deck run at 1.5 um) and 5 fF allowed for the wire to it. The drain of an off device of the other type also sits on the node, half the pull-up's width for the rise and twice the pull-down's width for the fall. The rule 2.2 R C <= 150 ps then gives R <= 8.9 kohm, but the bench's resistance is taken at 50 mV, where the devices conduct best. During an edge they start in saturation and also charge their own drain junctions, and the transient below gave edges 1.7 to 2.2 times 2.2 R C. The bounds therefore come from that transient. The test deck draws each column at five widths, reads its resistance at 50 mV and its edge into the load, and finds where the edge reaches 150 ps. The resistances in the table below are those that ``test_edge_meets_its_limit_at_the_bound`` in ``tests/test_switch_column.py`` prints.
+The cascode's resistance also costs fundamental, and it is bounded in the same way. The study was run with the cascode alone made 10 % narrower:
+
+.. code-block:: sh
+
+   python3 -m comseg.studies.common_mode --csv build/work/cascode_7.2.csv --runs build/work/cascode_7.2_runs \
+       --corners tt_hot ff_hot ss_hot --jobs 3 --set cascode_w=7.2
+
+The run without ``--set`` gives the fundamentals at 8 um. The study prints four digits, which is too coarse for these differences, so the fundamentals below were read again from the run folders with ``comseg.studies.common_mode.collect``. The resistances are those of the bare kit device at 50 mV, from a deck of the bare device at both widths. The cascode's wiring is given a further quarter of the margin, so together with the switch's quarter, half of the margin is left for the rest of the unit's layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Fundamental at 8 um, 7.2 um (mA)
+     - Cascode at 8 um, 7.2 um (ohm)
+     - Sensitivity (uA/ohm)
+     - Margin (mA)
+     - A quarter (uA)
+     - Wiring allowed (ohm)
+   * - tt_hot
+     - 0.42027, 0.41975
+     - 124.9, 138.9
+     - 0.037
+     - 0.0303
+     - 7.6
+     - 205
+   * - ff_hot
+     - 0.41971, 0.41936
+     - 124.8, 138.7
+     - 0.026
+     - 0.0297
+     - 7.4
+     - 289
+   * - ss_hot
+     - 0.43275, 0.43092
+     - 137.0, 152.4
+     - 0.118
+     - 0.0428
+     - 10.7
+     - 90.2
+
+Unlike the switch, the cascode weighs most at ss_hot, so ss_hot binds the wiring at 90.2 ohm. The cascode's own resistance is also largest at ss_hot (137.0 ohm), so the bound is 137.0 + 90.2 = 227 ohm at every corner. A narrower cascode also needs more gate-source voltage, which lowers the pair's drain voltage (by 15 mV at ss_hot), so this sensitivity is on the high side and the bound errs on the tight side. A copy of the stack netlist with 25 ohm in series with each end of both cascodes, run through the study's functions at the same corners, lost only 1.18 uA of fundamental at ss_hot, or 0.024 uA/ohm, which is a fifth of the sensitivity above. The cascode made 10 % wider (``--set cascode_w=8.8``) gives 0.107 uA/ohm at ss_hot. The extracted cascode reads 159 ohm at ss_hot, 68 ohm under the bound. At the sensitivity above, its 21.5 ohm of contact and metal resistance costs about 2.5 uA of the 42.8 uA margin at ss_hot. The study's sizes change when the unit is settled (U1, U2), and this bound is then derived again from the new design point.
+
+The two-high columns drive the LO switch's gate. The design review found that LO edges slowed to 150 ps cost only 0.06 dB at ss_hot, so each column must give a 10-90 % edge of at most 150 ps at its slowest corner. The load is the gate of the drawn LO switch (2.64 fF, its gate charge per 1.8 V at ss_hot with drain and source at 0 V, from the transient of the bare kit device in ``test_switch_gate_charge_per_volt``, against 1.88 fF from the same deck run at 1.5 um) and 5 fF allowed for the wire to it. The drain of an off device of the other type also sits on the node, half the pull-up's width for the rise and twice the pull-down's width for the fall. The rule 2.2 R C <= 150 ps then gives R <= 8.9 kohm, but the bench's resistance is taken at 50 mV, where the devices conduct best. During an edge they start in saturation and also charge their own drain junctions, and the transient below gave edges 1.7 to 2.2 times 2.2 R C. The bounds therefore come from that transient. The test deck draws each column at five widths, reads its resistance at 50 mV and its edge into the load, and finds where the edge reaches 150 ps. The resistances in the table below are those that ``test_edge_meets_its_limit_at_the_bound`` in ``tests/test_switch_column.py`` prints, and for the one-high NOR and enable columns those of the tests named below.
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +606,7 @@ The two-high columns drive the LO switch's gate. The design review found that LO
 
    * - Cell
      - Slowest edge
-     - Resistance at 150 ps
+     - Resistance at the limit
      - Bound
      - Extracted, worst corner
    * - switch_column_p2
@@ -468,8 +619,22 @@ The two-high columns drive the LO switch's gate. The design review found that LO
      - 5303 ohm
      - 5300 ohm
      - 2753 ohm (ss_hot)
+   * - switch_column_nd
+     - fall, ss_hot
+     - 5369 ohm
+     - 5300 ohm
+     - 2937 ohm (ss_hot)
+   * - switch_column_pi
+     - EN_B settling, ss_cold
+     - 41542 ohm (at 2 ns)
+     - 41000 ohm
+     - 12238 ohm (ss_hot)
 
 The pull-up's rise is slowest at ss_cold even though its resistance is highest at ss_hot, because at the cold corner the device carries less current in saturation for the same resistance at 50 mV. The row holds at every corner, so it keeps the ss_cold resistance under 4500 ohm, and the larger ss_hot resistance is held to the same number, which is tighter than ss_hot alone needs. The test suite checks that the edge at the bound is between 140 ps and 150 ps and that the chosen sizes stay under 0.8 of both the bound and the 150 ps limit. The load follows the drawn LO switch, so that test fails if the switch is sized again and the bound no longer gives 150 ps.
+
+The NOR pull-down is held to the same 150 ps limit on its fall, in the NOR as the unit builds it: the drawn pull-up with its LO device turning off, the EN_B pull-down off, and the load above. A narrower device cannot reach the limit, because even at the kit's least width (0.42 um) the fall takes only 123 ps at ss_hot. The test deck therefore adds resistance in series with the least-width device, split between its two ends, and finds where the fall reaches 150 ps. At equal resistance the least-width device is the slower one (about 3770 ohm gives 123 ps at 0.42 um, and 102 ps at 0.6 um with resistance added), so the bound errs on the tight side. The fall is slowest at ss_hot. ``test_nor_pull_down_edge_meets_its_limit_at_the_bound`` checks the bound as the two-high test does.
+
+The enable pull-up is bounded by the unit's 20 ns start-up budget, of which EN_B is given a tenth. After EN crosses half VDD, EN_B must be within 10 % of its final level within 2 ns. The load is what the enable inverter drives in the unit: the G1 gates of both NOR pull-ups and the gates of both EN_B pull-downs, with each NOR's output on an LO switch gate and 5 fF, the inverter's own pull-down, and 10 fF of wire on EN_B, twice the LO gate's allowance because EN_B reaches both NORs. The two NORs are held in opposite LO phases. The pull-up is drawn at the kit's least width, so resistance is added in series as for the NOR pull-down. Settling is slowest at ss_cold, where it reaches 2 ns at 41542 ohm. ``test_enable_pull_up_settles_within_its_limit_at_the_bound`` checks that EN_B settles in 1860 ps to 2000 ps at the bound and that the drawn size stays under 0.8 of the bound and of 2 ns. EN_B falls through switch_column_nd. With that column at its bound (the least width with 1700 ohm in series), EN_B still settles in 361 ps at ss_hot, so the NOR's fall sets the tighter bound.
 
 Guard rings
 -----------

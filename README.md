@@ -36,7 +36,7 @@ CI runs `.ci/run`, which installs the Python packages, checks that the tools are
 |---|---|---|
 | diff_pair | diff_pair_s, diff_pair_u (the unit's pair), diff_pair_l | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
 | current_mirror | current_mirror_1, current_mirror_4, current_mirror_8 (NMOS, 1:1, 1:4 and 1:8 in common centroid, 2 um / 8 um fingers) | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
-| switch_column | switch_column_n1 (the LO switch), switch_column_p2 (the NOR pull-up, two PMOS in series) and switch_column_n2 (two NMOS in series, inner node brought out) | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
+| switch_column | switch_column_n1 (the LO switch), switch_column_p2 (the NOR pull-up, two PMOS in series), switch_column_n2 (two NMOS in series, inner node brought out), switch_column_nc (the cascode), switch_column_nd (the NOR and enable pull-down) and switch_column_pi (the enable pull-up) | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
 | guard_ring | guard_ring_sub_s, _m, _l (p+ substrate ring) and guard_ring_well_s, _m, _l (n+ ring in n-well) | DRC and extraction in `signoff/primitives.toml`; LVS by `make tap-lvs`, open in `signoff/pending` because signoff's lvs refuses a cell without devices |
 | tap_strip | tap_strip_p_s, _m, _l and tap_strip_n_s, _m, _l | as guard_ring |
 | unit_array | unit_array_2x2, unit_array_4x4 (no dummy ring) and unit_array_2x8 (inside a ring of dummy units), each tiling a small NMOS unit in common-centroid order | DRC, LVS and extraction pass in `signoff/primitives.toml` |
