@@ -26,7 +26,7 @@ First review
      - A switch and a cascode stacked in one diffusion column shared the diffusion between them, which shorted node X to the cascode source and bypassed the pair.
      - high
      - switch_column draws one to three series devices of one type and shares diffusion only between devices in series. The LO switch and the cascode are separate one-high NMOS columns.
-     - ``comseg.primitives.switch_column`` refuses, and writes no GDS for, any column in which one device's drain and the next device's source are different nets. The test ``test_switch_and_cascode_in_one_column_name_both_nets`` in ``tests/test_switch_column.py`` describes the failing case (switch drain X, cascode source AP) and the refusal names both nets. The three column sizes, among them the one-high NMOS and the two-high PMOS, pass DRC and LVS in ``signoff run signoff/primitives.toml``. LVS of the unit against its schematic and the hierarchy check come with the unit.
+     - ``comseg.primitives.switch_column`` refuses, and writes no GDS for, any column in which one device's drain and the next device's source are different nets. The test ``test_switch_and_cascode_in_one_column_name_both_nets`` in ``tests/test_switch_column.py`` describes the failing case (switch drain X, cascode source AP) and the refusal names both nets. The six column sizes, among them the LO switch (switch_column_n1) and the cascode (switch_column_nc) as separate one-high NMOS columns, pass DRC and LVS in ``signoff run signoff/primitives.toml``. LVS of the unit against its schematic and the hierarchy check come with the unit.
      - open, until the unit passes LVS
    * - R3
      - The model comparison printed segment_error_lsb, but no row bounded it, so a model with double the unit amplitude passed.
