@@ -20,6 +20,8 @@ EDGE_LIMIT_PS = 150.0
 WIRE_FF = 5.0
 ENABLE_SETTLE_LIMIT_PS = 2000.0
 ENABLE_WIRE_FF = 10.0
+# the LO switch width that the first common-mode study chose
+FIRST_SWITCH_W = 1.5
 
 
 def one_high(width=1.0, length=0.15, model=NFET, body="VSS"):
@@ -676,8 +678,8 @@ def test_switch_meets_its_bound_at_ss_hot(extracted_ss_hot):
 
 
 @pytest.fixture(scope="module")
-def study_switch_ss_hot(tmp_path_factory):
-    """The column bench at ss_hot with the LO switch at the common-mode study's 1.5 um, in a scratch copy."""
+def first_switch_ss_hot(tmp_path_factory):
+    """The column bench at ss_hot with the LO switch at the first common-mode study's 1.5 um, in a scratch copy."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     names = list(switch_column.sizes())
@@ -685,7 +687,7 @@ def study_switch_ss_hot(tmp_path_factory):
                or not (ROOT / "build" / "gds" / f"{name}.gds").is_file()]
     if missing:
         pytest.fail(f"no layout or netlist for {', '.join(missing)}; run make layouts netlists first")
-    project = tmp_path_factory.mktemp("study_switch")
+    project = tmp_path_factory.mktemp("first_switch")
     for folder in ("signoff", "benches"):
         shutil.copytree(ROOT / folder, project / folder, ignore=shutil.ignore_patterns("__pycache__"))
     (project / "build" / "gds").mkdir(parents=True)
@@ -695,16 +697,16 @@ def study_switch_ss_hot(tmp_path_factory):
             shutil.copy(path, project / "build" / "gds" / path.name)
         shutil.copy(ROOT / "build" / "netlist" / f"{name}.spice", project / "build" / "netlist")
 
-    # redraw the switch at the study's width and give its schematic the same width
+    # redraw the switch at the first study's width and give its schematic the same width
     drawn = switch_column.sizes()["switch_column_n1"]
-    study = Column(drawn.name, (Device("S", "G", "D", UNIT.switch_w, UNIT.switch_l, NFET),), drawn.body)
-    switch_column.build(study, project / "build" / "gds")
+    first = Column(drawn.name, (Device("S", "G", "D", FIRST_SWITCH_W, UNIT.switch_l, NFET),), drawn.body)
+    switch_column.build(first, project / "build" / "gds")
     netlist = (ROOT / "build" / "netlist" / "switch_column_n1.spice").read_text()
     width = f"W={drawn.devices[0].width:g} "
     assert width in netlist, f"the switch schematic has no {width.strip()}"
     (project / "build" / "netlist" / "switch_column_n1.spice").write_text(
-        netlist.replace(width, f"W={UNIT.switch_w:g} "))
-    print(f"running signoff sim on a {UNIT.switch_w} um switch at ss_hot in {project}")
+        netlist.replace(width, f"W={FIRST_SWITCH_W:g} "))
+    print(f"running signoff sim on a {FIRST_SWITCH_W} um switch at ss_hot in {project}")
     result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "column", "--corner", "ss_hot"],
                             cwd=project, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
     figures = dict(re.findall(r"(ron_\w+_ohm)=([\d.]+)", result.stdout))
@@ -714,8 +716,8 @@ def study_switch_ss_hot(tmp_path_factory):
 
 
 @pytest.mark.xfail(strict=True, reason="Magic's extraction puts about 190 ohm of contact and metal resistance in "
-                   "series with the study's 1.5 um / 0.15 um switch, ten times the 18.5 ohm that the unit's margin "
-                   "leaves for it, so the switch is drawn at 2.1 um; the unit is sized again with it (U1, U2)")
-def test_study_switch_meets_the_bound_at_ss_hot(study_switch_ss_hot):
-    print(f"study switch extracted {study_switch_ss_hot} ohm, bound {bound('column_n1_ron')} ohm")
-    assert study_switch_ss_hot <= bound("column_n1_ron")
+                   "series with the first study's 1.5 um / 0.15 um switch, ten times the 18.5 ohm that the unit's "
+                   "margin left for it; the unit now uses the 2.1 um switch, whose fifth is also a legal device (U1)")
+def test_first_study_switch_meets_the_bound_at_ss_hot(first_switch_ss_hot):
+    print(f"1.5 um switch extracted {first_switch_ss_hot} ohm, bound {bound('column_n1_ron')} ohm")
+    assert first_switch_ss_hot <= bound("column_n1_ron")

@@ -64,9 +64,7 @@ def sizes():
     """The drawn sizes: the unit's LO switch, NOR, cascode and enable devices and a stacked pull-down."""
     from comseg.blocks.sizing import UNIT
 
-    # The study's 1.5 um switch misses its bound once Magic extracts its contacts, so the
-    # switch is drawn at the least width that the U1 finding allows.
-    switch = Column("switch_column_n1", (Device("S", "G", "D", lo_switch_width(), UNIT.switch_l, NFET),), "VSS")
+    switch = Column("switch_column_n1", (Device("S", "G", "D", UNIT.switch_w, UNIT.switch_l, NFET),), "VSS")
     pull_up = Column("switch_column_p2", (
         Device("S", "G1", "N1", *PULL_UP, PFET),
         Device("N1", "G2", "D", *PULL_UP, PFET)), "VDD")
