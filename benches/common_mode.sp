@@ -21,12 +21,12 @@ VOUTN loadn outn 0
 * replicas fed from their own supply so that idd is the stack alone
 VREP vrep 0 1.8
 
-* copy of the zero-baseband state, switch held on and both pair sides
-IZERO vrep repzero @replica_ua@u
-XZS zsw vrep 0 0 sky130_fd_pr__nfet_01v8 W=@zero_switch_w@ L=@switch_l@
-XZP repzero repzero zsw 0 sky130_fd_pr__nfet_01v8 W=@zero_pair_w@ L=@pair_l@
+* bias cell from an ideal reference sink: mirror and copy of the zero-baseband state
+IREF iref 0 @iref_ua@u
+XBIAS vrep 0 iref repzero mixer_bias
 
-* copy of the full-scale state, switch held on and the conducting pair side
+* copy of the full-scale state from an ideal current, switch held on and the conducting pair
+* side, for comparison with the bias cell's form
 IFULL vrep repfull @replica_ua@u
 XFS fsw vrep 0 0 sky130_fd_pr__nfet_01v8 W=@full_switch_w@ L=@switch_l@
 XFP repfull repfull fsw 0 sky130_fd_pr__nfet_01v8 W=@full_pair_w@ L=@pair_l@

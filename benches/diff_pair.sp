@@ -1,5 +1,5 @@
 * Differential pair current imbalance and input offset
-.param vdrain=0.89 vcm=1.05 itail=0.34m
+.param vdrain=0.878 vcm=0.993 itail=0.3685m
 
 * shared bias
 VSS vss 0 0

@@ -13,9 +13,12 @@ from comseg.studies import common_mode as study
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    path = tmp_path_factory.mktemp("netlist") / "mixer_stack.spice"
-    print(f"netlisting the stack into {path}")
-    return study.ensure_netlist(path)
+    folder = tmp_path_factory.mktemp("netlist")
+    print(f"netlisting the stack and the bias cell into {folder}")
+    texts = {cell: study.ensure_netlist(cell, folder).read_text() for cell in ("mixer_stack", "mixer_bias")}
+    path = folder / "stack_and_bias.spice"
+    path.write_text(study.compose(texts))
+    return path
 
 
 def fourier_line(log):
@@ -36,14 +39,72 @@ def log_block(index, **values):
 
 def test_schematic_netlists_with_the_unit_sizes(netlist):
     text = netlist.read_text()
-    assert text.splitlines()[1].split()[:2] == [".subckt", "mixer_stack"]
+    assert text.splitlines()[0].split()[:2] == [".subckt", "mixer_stack"]
     study.check_netlist(text, UNIT)
 
 
-def test_netlist_with_other_sizes_is_refused(netlist):
-    altered = netlist.read_text().replace("W=8 nf=1 m=2", "W=8 nf=1 m=1", 1)
-    with pytest.raises(study.StudyError, match="XMP1"):
+@pytest.mark.parametrize("old, new, message", [
+    ("W=0.575 ", "W=0.42 ", "mixer_bias XMRS"),
+    ("L=0.5 W=16 nf=2", "L=0.5 W=8 nf=2", "diff_pair_u XMA"),
+])
+def test_netlist_with_other_sizes_is_refused(netlist, old, new, message):
+    altered = netlist.read_text().replace(old, new, 1)
+    assert altered != netlist.read_text()
+    with pytest.raises(study.StudyError, match=re.escape(message)):
         study.check_netlist(altered, UNIT)
+
+
+def test_trial_replica_is_resized(netlist):
+    trial = study.override(UNIT, ["replica_ratio=5"])
+    text = study.resize_replica(netlist.read_text(), trial)
+    study.check_netlist(text, trial)
+    assert "W=0.42 " in text
+    with pytest.raises(study.StudyError, match="mixer_bias XMRS"):
+        study.check_netlist(text, UNIT)
+
+
+def test_trial_of_a_drawn_size_is_refused():
+    with pytest.raises(study.StudyError, match="cannot apply 'switch_w=1.5'"):
+        study.override(UNIT, ["switch_w=1.5"])
+
+
+def test_other_wiring_swaps_the_second_pair(netlist):
+    text = netlist.read_text()
+    assert study.rewire(text, "crossed") == text
+    other = study.rewire(text, "same")
+    assert "XP2 AN AP BBP BBN X2 VSS diff_pair_u" in other
+    assert "XP2 AP AN BBN BBP X2 VSS diff_pair_u" not in other
+    with pytest.raises(study.StudyError, match="exactly once"):
+        study.rewire(other, "same")
+    with pytest.raises(study.StudyError, match="unknown pair wiring"):
+        study.rewire(text, "nokit")
+
+
+def test_extracted_cell_replaces_its_schematic(netlist):
+    extracted = ".subckt diff_pair_u DA DB GA GB S VSS\nX0 DA GA S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5\n.ends\n"
+    text = study.compose({"netlist": netlist.read_text()}, {"diff_pair_u": extracted})
+    assert study.subcircuits(text)["diff_pair_u"] == extracted
+    assert text.count(".subckt diff_pair_u") == 1
+    with pytest.raises(study.StudyError, match="no schematic uses the extracted switch_column_nx"):
+        study.compose({"netlist": netlist.read_text()}, {"switch_column_nx": extracted})
+
+
+def test_differing_copies_of_a_cell_are_refused(netlist):
+    text = netlist.read_text()
+    changed = text.replace("W=0.575 ", "W=0.6 ", 1)
+    with pytest.raises(study.StudyError, match="differs"):
+        study.compose({"first": text, "second": changed})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing\n", "no .subckt"),
+    (".subckt a x\nR1 x 0 1\n", "no .ends"),
+    (".subckt a x\n.subckt b y\n.ends\n", "opens inside a"),
+    (".subckt a x\n.ends\n.subckt a x\n.ends\n", "appears twice"),
+])
+def test_garbled_netlist_is_refused(text, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.subcircuits(text)
 
 
 def test_missing_netlist_is_an_error(tmp_path):
@@ -55,7 +116,7 @@ def test_missing_netlist_is_an_error(tmp_path):
 def test_missing_xschem_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(study.StudyError, match="xschem is not on PATH"):
-        study.ensure_netlist(tmp_path / "mixer_stack.spice")
+        study.ensure_netlist("mixer_stack", tmp_path)
 
 
 def test_missing_pdk_root_is_an_error(monkeypatch):
@@ -83,9 +144,13 @@ def test_command_line_refuses_unknown_corner(tmp_path, capsys):
 def test_plan_holds_every_recorded_corner():
     assert set(PAIR_OPERATING_POINT) == set(study.CORNERS)
     runs = study.plan(UNIT, list(study.CORNERS))
-    assert len(runs) == len(study.CORNERS)
-    sweep = [point for point in runs["tt"][1] if point.label == "sweep"]
+    assert len(runs) == len(study.CORNERS) + len(study.SWEEP_CORNERS)
+    assert {runs[corner][2] for corner in study.CORNERS} == {"design"}
+    sweep = runs["tt_sweep"][1]
+    assert runs["tt_sweep"][2] == "sweep"
+    assert {point.label for point in sweep} == {"sweep"}
     assert len(sweep) == len(study.VCM_GRID) * len(study.VBB_GRID)
+    assert not any(point.label == "sweep" for point in runs["tt"][1])
 
 
 # deck fields
@@ -208,27 +273,40 @@ def test_fundamental_matches_ngspice_fourier(tmp_path, netlist):
 
 
 # budget and operating-point checks
-def budget_figures(fundamental, current):
-    return {"replica_fundamental_ss_hot_ma": fundamental, "replica_idd_ff_cold_ma": current}
+def budget_figures(fundamental=0.45, current=0.45, **corners):
+    figures = {}
+    for corner in study.CORNERS:
+        figures[f"fundamental_fs_ma_{corner}"], figures[f"idd_fs_ma_{corner}"] = corners.get(
+            corner, (fundamental, current))
+    return figures
 
 
 def test_budgets_met_just_inside_both_limits():
     study.check_budgets(budget_figures(study.FUNDAMENTAL_MIN_MA + 1e-4, study.STACK_IDD_MAX_MA - 1e-4))
 
 
-@pytest.mark.parametrize("fundamental, current, message", [
-    (study.FUNDAMENTAL_MIN_MA - 1e-4, study.STACK_IDD_MAX_MA - 1e-4, "fundamental at ss_hot"),
-    (study.FUNDAMENTAL_MIN_MA + 1e-4, study.STACK_IDD_MAX_MA + 1e-4, "stack current at ff_cold"),
-    (math.nan, 0.4, "fundamental at ss_hot"),
+@pytest.mark.parametrize("corner, values, message", [
+    ("tt_hot", (study.FUNDAMENTAL_MIN_MA - 1e-4, 0.4), "fundamental at tt_hot"),
+    ("ss_cold", (0.45, study.STACK_IDD_MAX_MA + 1e-4), "stack current at ss_cold"),
+    ("ff_hot", (math.nan, 0.4), "fundamental at ff_hot"),
 ])
-def test_budget_just_past_a_limit_fails(fundamental, current, message):
+def test_budget_just_past_a_limit_fails(corner, values, message):
     with pytest.raises(study.StudyError, match=message):
-        study.check_budgets(budget_figures(fundamental, current))
+        study.check_budgets(budget_figures(**{corner: values}))
 
 
 def test_budget_without_figures_fails():
-    with pytest.raises(study.StudyError, match="no replica-biased figures"):
+    with pytest.raises(study.StudyError, match="no replica-biased figures at tt"):
         study.check_budgets({})
+
+
+@pytest.mark.parametrize("first, second", [("tt_hot", "ff_hot"), ("ff_hot", "tt_hot")])
+def test_binding_corner_is_the_worst_in_either_order(first, second):
+    figures = budget_figures(**{first: (0.41, 0.50), second: (0.42, 0.51)})
+    assert study.binding(figures, "fundamental") == (first, 0.41)
+    assert study.binding(figures, "idd") == (second, 0.51)
+    with pytest.raises(study.StudyError, match="no fundamental_fs_ma"):
+        study.binding({}, "fundamental")
 
 
 def operating_figures(tail, drain, vcm):
@@ -249,3 +327,20 @@ def test_stale_operating_point_fails(figures):
     record = {"tt": {"tail_ma": 0.34, "drain_v": 0.89, "vcm_v": 1.05}}
     with pytest.raises(study.StudyError, match="stale"):
         study.check_operating_points(figures, record)
+
+
+def test_replica_switch_takes_series_resistance(netlist):
+    text = study.degenerate_replica(netlist.read_text(), 333)
+    assert "XMRS RX_INNER VDD VSS_INNER VSS" in text
+    assert "RMRSD RX RX_INNER 333" in text and "RMRSS VSS_INNER VSS 333" in text
+    with pytest.raises(study.StudyError, match="lacks the line XMRS"):
+        study.degenerate_replica(text, 333)
+    with pytest.raises(study.StudyError, match="negative"):
+        study.degenerate_replica(netlist.read_text(), -1)
+
+
+def test_sweep_without_a_table_is_refused(capsys):
+    with pytest.raises(SystemExit) as stop:
+        study.main(["--corners", "tt"])
+    assert stop.value.code == 2
+    assert "--csv is needed" in capsys.readouterr().err

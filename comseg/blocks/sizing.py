@@ -2,6 +2,13 @@
 
 from dataclasses import dataclass
 
+GRID_UM = 0.005
+
+
+def snap(value):
+    """Nearest point of the 5 nm manufacturing grid, in um."""
+    return round(round(value / GRID_UM) * GRID_UM, 3)
+
 
 @dataclass(frozen=True)
 class UnitSizing:
@@ -16,8 +23,7 @@ class UnitSizing:
     vbb_fs: float
     replica_state: str
     replica_ratio: float
-    replica_switch_w: float
-    replica_pair_w: float
+    replica_fingers: int
     iref_ua: float
     mirror_ratio: int
     mirror_finger_w: float
@@ -28,16 +34,25 @@ class UnitSizing:
         return self.pair_finger_w * self.pair_fingers_per_side
 
     @property
+    def replica_switch_w(self):
+        return snap(self.switch_w / self.replica_ratio)
+
+    @property
+    def replica_pair_w(self):
+        """Total replica pair width, both sides, in equal fingers."""
+        return self.replica_fingers * snap(2 * self.pair_side_w / self.replica_ratio / self.replica_fingers)
+
+    @property
     def replica_ua(self):
         return self.iref_ua * self.mirror_ratio
 
 
 # The replica copies one switch and both pair sides at zero baseband, each scaled down by
-# replica_ratio; replica_pair_w is the total of both sides. The 0.42 um replica switch is the
-# kit's narrowest nfet_01v8 and sets the ratio. The mirror's long fingers keep its mismatch
-# small, and its gate-source voltage sits near VCM, so its two drains see nearly one voltage.
+# replica_ratio, and the bias cell feeds it 8 x 10 uA through its PMOS mirror. The LO switch
+# is the least width whose fifth the kit can draw. The mirror's long fingers keep its
+# mismatch small.
 UNIT = UnitSizing(
-    switch_w=1.5,
+    switch_w=2.1,
     switch_l=0.15,
     pair_finger_w=8.0,
     pair_fingers_per_side=2,
@@ -46,9 +61,8 @@ UNIT = UnitSizing(
     cascode_l=0.15,
     vbb_fs=0.38,
     replica_state="zero",
-    replica_ratio=1.5 / 0.42,
-    replica_switch_w=0.42,
-    replica_pair_w=8.96,
+    replica_ratio=3.65,
+    replica_fingers=4,
     iref_ua=10.0,
     mirror_ratio=8,
     mirror_finger_w=2.0,
@@ -67,11 +81,11 @@ PMOS_MIRROR_L = 5.5
 # common-mode study: tail_ma is the pair current while its switch is on, drain_v the
 # cascode source voltage and vcm_v the replica output.
 PAIR_OPERATING_POINT = {
-    "tt": {"tail_ma": 0.3406, "drain_v": 0.887, "vcm_v": 1.053},
-    "tt_cold": {"tail_ma": 0.3451, "drain_v": 0.8641, "vcm_v": 1.025},
-    "tt_hot": {"tail_ma": 0.3341, "drain_v": 0.9225, "vcm_v": 1.104},
-    "ss_cold": {"tail_ma": 0.3703, "drain_v": 0.8096, "vcm_v": 1.099},
-    "ss_hot": {"tail_ma": 0.3677, "drain_v": 0.8642, "vcm_v": 1.251},
-    "ff_cold": {"tail_ma": 0.3334, "drain_v": 0.9281, "vcm_v": 0.972},
-    "ff_hot": {"tail_ma": 0.3203, "drain_v": 0.9714, "vcm_v": 1.018},
+    "tt": {"tail_ma": 0.3685, "drain_v": 0.8777, "vcm_v": 0.993},
+    "tt_cold": {"tail_ma": 0.3734, "drain_v": 0.8559, "vcm_v": 0.9795},
+    "tt_hot": {"tail_ma": 0.3627, "drain_v": 0.9117, "vcm_v": 1.022},
+    "ss_cold": {"tail_ma": 0.3916, "drain_v": 0.8028, "vcm_v": 1.03},
+    "ss_hot": {"tail_ma": 0.3804, "drain_v": 0.8584, "vcm_v": 1.1},
+    "ff_cold": {"tail_ma": 0.3587, "drain_v": 0.9209, "vcm_v": 0.9357},
+    "ff_hot": {"tail_ma": 0.3478, "drain_v": 0.9605, "vcm_v": 0.9571},
 }

@@ -22,11 +22,16 @@ from comseg.blocks.sizing import PAIR_OPERATING_POINT, UNIT
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "common_mode.sp"
-SCHEMATIC = ROOT / "xschem" / "mixer_stack.sch"
-NETLIST = ROOT / "build" / "netlist" / "mixer_stack.spice"
+SCHEMATICS = ROOT / "xschem"
+NETLISTS = ROOT / "build" / "netlist"
+EXTRACTED = ROOT / "build" / "extracted"
+PRIMITIVES = ROOT / "signoff" / "primitives.toml"
 RUNS = ROOT / "build" / "studies" / "common_mode_runs"
 KIT_LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 XSCHEMRC = Path("sky130A", "libs.tech", "xschem", "xschemrc")
+
+# primitives whose extracted netlists replace their schematics in the stack and bias cell
+EXTRACTED_CELLS = ("diff_pair_u", "switch_column_nc", "current_mirror_p8")
 
 LO_HZ = 915e6
 SETTLE_PERIODS = 4
@@ -50,13 +55,19 @@ VBB_GRID = (0.0, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0)
 # fixed common mode of design review R10, the replica value at tt in the probe
 R10_VCM = 0.956
 
-# unit budgets, leaving about 0.1 mA of the 0.56 mA at ff_cold for the NOR drivers
+# Unit budgets. The stack's share of the unit's 0.56 mA leaves 40 uA for the NOR drivers
+# and the enable inverter, which drew about 16 uA in the conversion-gain bench.
 FUNDAMENTAL_MIN_MA = 0.39
-STACK_IDD_MAX_MA = 0.46
+STACK_IDD_MAX_MA = 0.52
+
+# pair on x2: gate A on BBN puts both drain-A strips on AP; gate A on BBP was the first plan's
+WIRINGS = {
+    "crossed": "XP2 AP AN BBN BBP X2 VSS diff_pair_u",
+    "same": "XP2 AN AP BBP BBN X2 VSS diff_pair_u",
+}
 
 CSV_COLUMNS = ("corner", "vcm", "vbb", "vx", "idd", "fundamental", "gain")
 REPORTED = ("vcm", "vbb", "idd", "vx", "vap", "tail")
-DEVICES = ("XMS1", "XMS2", "XMP1", "XMP2", "XMP3", "XMP4", "XMC1", "XMC2")
 
 
 class StudyError(RuntimeError):
@@ -117,92 +128,184 @@ def require_tool(name):
     return path
 
 
-def ensure_netlist(netlist=NETLIST):
-    """Netlist the stack schematic with xschem unless the netlist already exists."""
-    netlist = Path(netlist)
+def ensure_netlist(cell, folder=NETLISTS):
+    """Netlist xschem/CELL.sch with its primitives unless the netlist already exists."""
+    netlist = Path(folder) / f"{cell}.spice"
     if netlist.is_file():
         return netlist
     xschem = require_tool("xschem")
     rcfile = pdk_root() / XSCHEMRC
+    schematic = SCHEMATICS / f"{cell}.sch"
     netlist.parent.mkdir(parents=True, exist_ok=True)
-    print(f"netlisting {SCHEMATIC.relative_to(ROOT)}", flush=True)
+    print(f"netlisting {schematic.relative_to(ROOT)}", flush=True)
     command = [
         xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-        "--tcl", "set lvs_netlist 1; set top_subckt 1",
-        "-o", str(netlist.parent), "-N", netlist.name, str(SCHEMATIC),
+        "--tcl", f"set lvs_netlist 1; set top_subckt 1; append XSCHEM_LIBRARY_PATH :{SCHEMATICS}",
+        "-o", str(netlist.parent), "-N", netlist.name, str(schematic),
     ]
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if completed.returncode != 0 or not netlist.is_file():
         raise StudyError(f"xschem did not write {netlist}:\n{completed.stdout}{completed.stderr}")
+    if "IS MISSING" in netlist.read_text():
+        raise StudyError(f"{netlist}: xschem found no schematic for a symbol")
     return netlist
 
 
-def device_sizes(text):
-    """Return {instance: (W, L, m)} for the stack devices of a netlist."""
-    sizes = {}
+def subcircuits(text, source="netlist"):
+    """Every .subckt block of a netlist by name, in order."""
+    blocks = {}
+    current = None
     for line in text.splitlines():
         fields = line.split()
-        if not fields or fields[0].upper() not in DEVICES:
+        if fields and fields[0].lower() == ".subckt":
+            if current is not None:
+                raise StudyError(f"{source}: .subckt {fields[1]} opens inside {current[0]}")
+            current = (fields[1], [line])
+        elif current is not None:
+            current[1].append(line)
+            if fields and fields[0].lower() == ".ends":
+                name, lines = current
+                if name in blocks:
+                    raise StudyError(f"{source}: .subckt {name} appears twice")
+                blocks[name] = "\n".join(lines) + "\n"
+                current = None
+    if current is not None:
+        raise StudyError(f"{source}: .subckt {current[0]} has no .ends")
+    if not blocks:
+        raise StudyError(f"{source}: no .subckt found")
+    return blocks
+
+
+def extract(cells=EXTRACTED_CELLS, folder=EXTRACTED):
+    """Magic netlists of the drawn primitives, from signoff's extraction of the built layouts."""
+    signoff = require_tool("signoff")
+    print(f"extracting {', '.join(cells)}", flush=True)
+    completed = subprocess.run([signoff, "extract", str(PRIMITIVES.relative_to(ROOT)), *cells],
+                               cwd=ROOT, capture_output=True, text=True)
+    if completed.returncode != 0:
+        raise StudyError(f"signoff extract failed; build the layouts first (make layouts):\n"
+                         f"{completed.stdout}{completed.stderr}")
+    texts = {}
+    for cell in cells:
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise StudyError(f"signoff extract wrote no {path}")
+        blocks = subcircuits(path.read_text(), str(path))
+        if cell not in blocks:
+            raise StudyError(f"{path} holds no .subckt {cell}")
+        texts[cell] = blocks[cell]
+    return texts
+
+
+def compose(texts, extracted=None):
+    """One netlist of the named schematic netlists, with extracted primitives in place of theirs."""
+    extracted = extracted or {}
+    blocks = {}
+    for source, text in texts.items():
+        for name, block in subcircuits(text, source).items():
+            if name in blocks and blocks[name] != block:
+                raise StudyError(f"{source}: .subckt {name} differs from an earlier netlist's")
+            blocks[name] = block
+    unused = set(extracted) - set(blocks)
+    if unused:
+        raise StudyError(f"no schematic uses the extracted {', '.join(sorted(unused))}")
+    blocks.update(extracted)
+    return "\n".join(blocks.values())
+
+
+def device_sizes(block):
+    """Return {instance: (W, L)} for every device line of a .subckt block."""
+    sizes = {}
+    for line in block.splitlines()[1:]:
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X") or "=" not in line:
             continue
-        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
+        values = {name.upper(): value for name, value in values.items()}
         try:
-            sizes[fields[0].upper()] = (float(values["W"]), float(values["L"]), int(values.get("m", 1)))
+            sizes[fields[0].upper()] = (float(values["W"]), float(values["L"]))
         except (KeyError, ValueError):
             raise StudyError(f"cannot read the size of {fields[0]} from {line!r}") from None
-    missing = [name for name in DEVICES if name not in sizes]
-    if missing:
-        raise StudyError(f"the netlist lacks {', '.join(missing)}")
     return sizes
 
 
 def expected_sizes(unit):
-    switch = (unit.switch_w, unit.switch_l, 1)
-    pair = (unit.pair_finger_w, unit.pair_l, unit.pair_fingers_per_side)
-    cascode = (unit.cascode_w, unit.cascode_l, 1)
-    return {
-        "XMS1": switch, "XMS2": switch,
-        "XMP1": pair, "XMP2": pair, "XMP3": pair, "XMP4": pair,
-        "XMC1": cascode, "XMC2": cascode,
+    """(cell, instance): (W, L) of every device that the unit sizing fixes."""
+    replica_finger = unit.replica_pair_w / unit.replica_fingers
+    expected = {
+        ("switch_column_n1", "XM1"): (unit.switch_w, unit.switch_l),
+        ("switch_column_nc", "XM1"): (unit.cascode_w, unit.cascode_l),
+        ("diff_pair_u", "XMA"): (unit.pair_side_w, unit.pair_l),
+        ("diff_pair_u", "XMB"): (unit.pair_side_w, unit.pair_l),
+        ("mixer_bias", "XMRS"): (unit.replica_switch_w, unit.switch_l),
     }
+    for finger in range(unit.replica_fingers):
+        expected[("mixer_bias", f"XMRP[{finger}]")] = (replica_finger, unit.pair_l)
+    return expected
 
 
 def check_netlist(text, unit):
-    found = device_sizes(text)
-    for name, size in expected_sizes(unit).items():
-        if any(abs(a - b) > 1e-9 for a, b in zip(found[name], size)):
+    """Fail when a schematic size differs from the unit sizing."""
+    blocks = subcircuits(text)
+    for (cell, instance), size in expected_sizes(unit).items():
+        if cell not in blocks:
+            raise StudyError(f"the netlist lacks .subckt {cell}")
+        found = device_sizes(blocks[cell])
+        if instance not in found:
+            raise StudyError(f"{cell} has no device {instance}")
+        if any(abs(a - b) > 1e-9 for a, b in zip(found[instance], size)):
             raise StudyError(
-                f"{name} is W={found[name][0]} L={found[name][1]} m={found[name][2]} in the netlist "
-                f"but W={size[0]} L={size[1]} m={size[2]} in the unit sizing; "
+                f"{cell} {instance} is W={found[instance][0]:g} L={found[instance][1]:g} in the netlist "
+                f"but W={size[0]:g} L={size[1]:g} in the unit sizing; "
                 "netlist the schematic again or correct comseg/blocks/sizing.py")
 
 
-def resize_netlist(text, unit):
-    """Rewrite the stack device sizes, for trying sizes other than the committed ones."""
-    sizes = expected_sizes(unit)
+def resize_replica(text, unit):
+    """Rewrite the bias cell's replica widths, for trying other replica ratios."""
+    blocks = subcircuits(text)
+    if "mixer_bias" not in blocks:
+        raise StudyError("the netlist lacks .subckt mixer_bias")
+    widths = {instance: size[0] for (cell, instance), size in expected_sizes(unit).items()
+              if cell == "mixer_bias"}
     lines = []
-    for line in text.splitlines():
+    for line in blocks["mixer_bias"].splitlines():
         fields = line.split()
-        if fields and fields[0].upper() in sizes:
-            width, length, count = sizes[fields[0].upper()]
-            line = re.sub(r"\bW=\S+", f"W={width:g}", line)
-            line = re.sub(r"\bL=\S+", f"L={length:g}", line)
-            line = re.sub(r"\bm=\S+", f"m={count}", line)
+        if fields and fields[0].upper() in widths:
+            line = re.sub(r"\bW=\S+", f"W={widths.pop(fields[0].upper()):.4g}", line)
         lines.append(line)
-    return "\n".join(lines) + "\n"
+    if widths:
+        raise StudyError(f"mixer_bias lacks {', '.join(sorted(widths))}")
+    return text.replace(blocks["mixer_bias"], "\n".join(lines) + "\n")
+
+
+def degenerate_replica(text, ohms):
+    """Put a resistor at the replica switch's drain and at its source, for the extracted switch's trial."""
+    if ohms < 0:
+        raise StudyError(f"negative replica series resistance {ohms}")
+    line = re.search(r"^XMRS RX VDD VSS VSS (.*)$", text, re.MULTILINE)
+    if line is None:
+        raise StudyError("mixer_bias lacks the line XMRS RX VDD VSS VSS ...")
+    replaced = (f"XMRS RX_INNER VDD VSS_INNER VSS {line.group(1)}\n"
+                f"RMRSD RX RX_INNER {ohms:g}\nRMRSS VSS_INNER VSS {ohms:g}")
+    return text.replace(line.group(0), replaced)
+
+
+def rewire(text, wiring):
+    """The stack with the pair on x2 wired as committed or with gate A on BBP, as the first plan had it."""
+    if wiring not in WIRINGS:
+        raise StudyError(f"unknown pair wiring {wiring!r}; known: {', '.join(WIRINGS)}")
+    committed = WIRINGS["crossed"]
+    if len(re.findall(re.escape(committed), text)) != 1:
+        raise StudyError(f"the stack netlist lacks the line {committed!r} exactly once")
+    return text.replace(committed, WIRINGS[wiring])
 
 
 def replica_widths(unit):
-    """Switch and pair widths of both replica forms; the chosen form keeps its drawn widths."""
-    if unit.replica_state not in ("zero", "full_scale"):
-        raise StudyError(f"unknown replica state {unit.replica_state!r}")
+    """Switch and pair widths of the ideal full-scale copy that the bias cell's form is compared with."""
+    if unit.replica_state != "zero":
+        raise StudyError(f"the bias cell copies the zero-baseband state, not {unit.replica_state!r}")
     ratio = unit.replica_ratio
-    widths = {
-        "zero": (unit.switch_w / ratio, 2 * unit.pair_side_w / ratio),
-        "full": (unit.switch_w / ratio, unit.pair_side_w / ratio),
-    }
-    chosen = "zero" if unit.replica_state == "zero" else "full"
-    widths[chosen] = (unit.replica_switch_w, unit.replica_pair_w)
-    return widths
+    return {"full": (unit.switch_w / ratio, unit.pair_side_w / ratio)}
 
 
 def fill(template, fields):
@@ -245,8 +348,7 @@ def write_run(folder, corner, points, unit, netlist, template=None):
         "netlist": Path(netlist).resolve(),
         "replica_ua": f"{unit.replica_ua:g}",
         "full_shift": f"{unit.vbb_fs / 2:g}",
-        "zero_switch_w": f"{widths['zero'][0]:.4g}",
-        "zero_pair_w": f"{widths['zero'][1]:.4g}",
+        "iref_ua": f"{unit.iref_ua:g}",
         "full_switch_w": f"{widths['full'][0]:.4g}",
         "full_pair_w": f"{widths['full'][1]:.4g}",
         "switch_l": f"{unit.switch_l:g}",
@@ -367,14 +469,20 @@ def collect(folder, corner, points):
     return results
 
 
-def simulate(jobs_by_name, unit, netlist, runs=RUNS, jobs=MAX_JOBS):
-    """Write, run and read a set of decks; jobs_by_name maps a run name to (corner, points)."""
+def simulate(jobs_by_name, unit, netlists, runs=RUNS, jobs=MAX_JOBS):
+    """Write, run and read a set of decks and gather the results of each corner.
+
+    jobs_by_name maps a run name to (corner, points, stage), and netlists maps each stage to its netlist.
+    """
     folders = {}
-    for name, (corner, points) in jobs_by_name.items():
-        folders[name] = write_run(Path(runs) / name, corner, points, unit, netlist)
+    for name, (corner, points, stage) in jobs_by_name.items():
+        if stage not in netlists:
+            raise StudyError(f"run {name} asks for the {stage} netlist, which the study has not written")
+        folders[name] = write_run(Path(runs) / name, corner, points, unit, netlists[stage])
     cpu = run_all(list(folders.values()), jobs)
-    results = {name: collect(folders[name], corner, points)
-               for name, (corner, points) in jobs_by_name.items()}
+    results = {}
+    for name, (corner, points, _) in jobs_by_name.items():
+        results.setdefault(corner, []).extend(collect(folders[name], corner, points))
     return results, cpu
 
 
@@ -444,23 +552,28 @@ def replica_point(unit, form, vbb, label):
     raise StudyError(f"unknown replica state {form!r}")
 
 
-def plan(unit, corners, recorded_vcm=None):
-    """Points of every run; the run count is one for each corner."""
+def plan(unit, corners, recorded_vcm=None, sweep=True):
+    """Points of every run: one design run for each corner, and a sweep run at each sweep corner.
+
+    The design runs use the netlist with the extracted primitives. The fixed common-mode sweep only
+    maps the gain and runs on the schematics, which is several times faster.
+    """
     other = "full_scale" if unit.replica_state == "zero" else "zero"
     runs = {}
     for corner in corners:
         corner_setting(corner)
         points = []
         amplitudes = {0.0, unit.vbb_fs}
-        if corner in SWEEP_CORNERS:
-            points += [Point(0, 0, vcm, vbb) for vcm in VCM_GRID for vbb in VBB_GRID]
+        if sweep and corner in SWEEP_CORNERS:
+            grid = [Point(0, 0, vcm, vbb) for vcm in VCM_GRID for vbb in VBB_GRID]
+            runs[f"{corner}_sweep"] = (corner, grid, "sweep")
             amplitudes |= {vbb for vbb in VBB_GRID if vbb < unit.vbb_fs}
         points += [replica_point(unit, unit.replica_state, vbb, "replica") for vbb in sorted(amplitudes)]
         points += [Point(0, 0, R10_VCM, vbb, "fixed") for vbb in (0.0, unit.vbb_fs)]
         if recorded_vcm is not None:
             points += [Point(0, 0, recorded_vcm, vbb, "fixed_tt") for vbb in (0.0, unit.vbb_fs)]
         points += [replica_point(unit, other, vbb, "other_form") for vbb in (0.0, unit.vbb_fs)]
-        runs[corner] = (corner, points)
+        runs[corner] = (corner, points, "design")
     return runs
 
 
@@ -493,9 +606,9 @@ def analyse(results, unit):
         figures[f"tail_ma_{corner}"] = zero.tail_ma
         figures[f"drain_v_{corner}"] = zero.vap
     for corner, rows in results.items():
-        if corner not in SWEEP_CORNERS:
-            continue
         sweep = [row for row in rows if row.label == "sweep"]
+        if not sweep:
+            continue
         level, spread = flattest_common_mode(sweep)
         nearest = min({row.vcm for row in sweep}, key=lambda value: abs(value - level))
         curve = sorted((row.vbb, row.gain) for row in sweep if row.vcm == nearest and row.vbb > 0)
@@ -504,18 +617,21 @@ def analyse(results, unit):
         figures[f"vbb_flattest_{corner}"] = flattest(*zip(*curve))
         design = sorted((row for row in rows if row.label == "replica" and row.vbb > 0), key=lambda row: row.vbb)
         figures[f"gain_spread_pct_{corner}"] = 100 * gain_spread([row.gain for row in design])
-    if "ss_hot" in results and "ff_cold" in results:
-        hot, cold = results["ss_hot"], results["ff_cold"]
-        for label in ("replica", "fixed", "fixed_tt", "other_form"):
-            if not any(row.label == label for row in hot):
-                continue
-            fundamental = pick(hot, label, fs).fundamental_ma
-            current = pick(cold, label, fs).idd_ma
-            figures[f"{label}_fundamental_ss_hot_ma"] = fundamental
-            figures[f"{label}_idd_ff_cold_ma"] = current
-            figures[f"{label}_merit"] = fundamental / current
-        figures["margin_fundamental_pct"] = 100 * (figures["replica_fundamental_ss_hot_ma"] / FUNDAMENTAL_MIN_MA - 1)
-        figures["margin_idd_pct"] = 100 * (1 - figures["replica_idd_ff_cold_ma"] / STACK_IDD_MAX_MA)
+    for corner, rows in results.items():
+        zero = pick(rows, "replica", 0.0)
+        full = pick(rows, "replica", fs)
+        figures[f"leak_zero_dbc_{corner}"] = spectrum.dbc(zero.fundamental_ma, full.fundamental_ma)
+    for label in ("replica", "fixed", "fixed_tt", "other_form"):
+        if not all(any(row.label == label for row in rows) for rows in results.values()):
+            continue
+        fundamental = min(pick(rows, label, fs).fundamental_ma for rows in results.values())
+        current = max(pick(rows, label, fs).idd_ma for rows in results.values())
+        figures[f"{label}_fundamental_min_ma"] = fundamental
+        figures[f"{label}_idd_max_ma"] = current
+        figures[f"{label}_merit"] = fundamental / current
+    if "replica_fundamental_min_ma" in figures:
+        figures["margin_fundamental_pct"] = 100 * (figures["replica_fundamental_min_ma"] / FUNDAMENTAL_MIN_MA - 1)
+        figures["margin_idd_pct"] = 100 * (1 - figures["replica_idd_max_ma"] / STACK_IDD_MAX_MA)
     return figures
 
 
@@ -545,24 +661,36 @@ def check_operating_points(figures, recorded=None):
         raise StudyError("the recorded pair operating points are stale: " + "; ".join(stale))
 
 
+def binding(figures, name):
+    """Corner and value of the least fundamental or the greatest current among per-corner figures."""
+    prefix = {"fundamental": "fundamental_fs_ma_", "idd": "idd_fs_ma_"}[name]
+    values = {key[len(prefix):]: value for key, value in figures.items() if key.startswith(prefix)}
+    if not values:
+        raise StudyError(f"the run gives no {prefix}* figures")
+    pick_worst = min if name == "fundamental" else max
+    corner = pick_worst(values, key=values.get)
+    return corner, values[corner]
+
+
 def check_budgets(figures):
-    """Fail when the committed sizes miss either unit budget with the replica's common mode."""
+    """Fail when the committed sizes miss either unit budget at any corner."""
     missed = []
-    fundamental = figures.get("replica_fundamental_ss_hot_ma")
-    current = figures.get("replica_idd_ff_cold_ma")
-    if fundamental is None or current is None:
-        raise StudyError("the run gives no replica-biased figures at ss_hot and ff_cold")
-    if not fundamental >= FUNDAMENTAL_MIN_MA:
-        missed.append(f"fundamental at ss_hot {fundamental:.4g} mA is under {FUNDAMENTAL_MIN_MA} mA")
-    if not current <= STACK_IDD_MAX_MA:
-        missed.append(f"stack current at ff_cold {current:.4g} mA is over {STACK_IDD_MAX_MA} mA")
+    for corner in CORNERS:
+        fundamental = figures.get(f"fundamental_fs_ma_{corner}")
+        current = figures.get(f"idd_fs_ma_{corner}")
+        if fundamental is None or current is None:
+            raise StudyError(f"the run gives no replica-biased figures at {corner}")
+        if not fundamental >= FUNDAMENTAL_MIN_MA:
+            missed.append(f"fundamental at {corner} {fundamental:.4g} mA is under {FUNDAMENTAL_MIN_MA} mA")
+        if not current <= STACK_IDD_MAX_MA:
+            missed.append(f"stack current at {corner} {current:.4g} mA is over {STACK_IDD_MAX_MA} mA")
     if missed:
         raise StudyError("the unit sizes miss their budget: " + "; ".join(missed))
 
 
 def override(unit, settings):
     """Copy of the sizing with NAME=VALUE settings applied."""
-    types = {field.name: field.type for field in dataclasses.fields(unit)}
+    types = {field.name: field.type for field in dataclasses.fields(unit) if field.name in TRIAL_FIELDS}
     changes = {}
     for setting in settings:
         name, _, text = setting.partition("=")
@@ -575,48 +703,75 @@ def override(unit, settings):
     return dataclasses.replace(unit, **changes)
 
 
+# fields that a trial may set; the device sizes are drawn in the primitives
+TRIAL_FIELDS = ("vbb_fs", "iref_ua", "replica_ratio")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m comseg.studies.common_mode",
                                      description="Sweep the baseband common mode of one power-mixer stack.")
-    parser.add_argument("--csv", required=True, help="where to write the sweep table")
+    parser.add_argument("--csv", help="where to write the sweep table; needed unless --no-sweep")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), help="corners to run")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel ngspice runs, at most {MAX_JOBS}")
     parser.add_argument("--runs", default=str(RUNS), help="run folder")
+    parser.add_argument("--schematic", action="store_true",
+                        help="use the primitives' schematics instead of their extracted netlists")
+    parser.add_argument("--extract", nargs="+", default=list(EXTRACTED_CELLS), metavar="CELL",
+                        help="primitives whose extracted netlists replace their schematics")
+    parser.add_argument("--wiring", default="crossed", choices=sorted(WIRINGS),
+                        help="gate A of the pair on x2 on BBN (crossed, as drawn) or on BBP (same)")
+    parser.add_argument("--replica-series", type=float, default=0.0, metavar="OHMS",
+                        help="resistance at the replica switch's drain and source, for trials")
+    parser.add_argument("--no-sweep", action="store_true",
+                        help="leave out the fixed common-mode sweep, for quick trials")
     parser.add_argument("--set", nargs="+", default=[], metavar="NAME=VALUE",
-                        help="try other sizes than the committed ones")
+                        help=f"try other values of {', '.join(TRIAL_FIELDS)}")
     arguments = parser.parse_args(argv)
+    if not arguments.no_sweep and not arguments.csv:
+        parser.error("--csv is needed unless --no-sweep is given")
     try:
 
-        # check the corners, tools and netlist
+        # check the corners, tools and netlists
         for corner in arguments.corners:
             corner_setting(corner)
         unit = override(UNIT, arguments.set)
         pdk_root()
         require_tool("ngspice")
-        netlist = ensure_netlist()
-        check_netlist(netlist.read_text(), UNIT)
+        texts = {str(path): path.read_text() for path in (ensure_netlist("mixer_stack"), ensure_netlist("mixer_bias"))}
+        schematic = compose(texts)
+        check_netlist(schematic, UNIT)
         recorded_vcm = PAIR_OPERATING_POINT.get("tt", {}).get("vcm_v")
 
-        # resize a copy of the netlist when trying other sizes
+        # write the design netlist with the extracted primitives and the sweep netlist without
+        netlists = {}
+        stages = {"design": None if arguments.schematic else extract(arguments.extract), "sweep": None}
+        for stage, extracted in stages.items():
+            text = compose(texts, extracted)
+            if unit != UNIT:
+                text = resize_replica(text, unit)
+            if arguments.replica_series:
+                text = degenerate_replica(text, arguments.replica_series)
+            netlists[stage] = Path(arguments.runs) / f"{stage}.spice"
+            netlists[stage].parent.mkdir(parents=True, exist_ok=True)
+            netlists[stage].write_text(rewire(text, arguments.wiring))
         if unit != UNIT:
-            trial = Path(arguments.runs) / "mixer_stack.spice"
-            trial.parent.mkdir(parents=True, exist_ok=True)
-            trial.write_text(resize_netlist(netlist.read_text(), unit))
-            netlist, recorded_vcm = trial, None
-
+            recorded_vcm = None
+        committed = (unit == UNIT and not arguments.schematic and arguments.wiring == "crossed"
+                     and set(arguments.extract) == set(EXTRACTED_CELLS) and not arguments.replica_series)
 
         # run every corner
-        runs = plan(unit, arguments.corners, recorded_vcm)
-        count = sum(len(points) for _, points in runs.values())
+        runs = plan(unit, arguments.corners, recorded_vcm, sweep=not arguments.no_sweep)
+        count = sum(len(points) for _, points, _ in runs.values())
         print(f"running {count} points in {len(runs)} ngspice runs, {min(arguments.jobs, MAX_JOBS)} at a time",
               flush=True)
         started = time.monotonic()
-        results, cpu = simulate(runs, unit, netlist, runs=arguments.runs, jobs=arguments.jobs)
+        results, cpu = simulate(runs, unit, netlists, runs=arguments.runs, jobs=arguments.jobs)
         elapsed = time.monotonic() - started
 
         # write the sweep and report the figures
-        written = write_csv(arguments.csv, results)
-        print(f"wrote {written} sweep rows to {arguments.csv}")
+        if arguments.csv:
+            written = write_csv(arguments.csv, results)
+            print(f"wrote {written} sweep rows to {arguments.csv}")
         figures = analyse(results, unit)
         for name, value in figures.items():
             print(f"{name} = {value:.4g}")
@@ -629,9 +784,12 @@ def main(argv=None):
         print(f"points = {count}")
         print(f"ngspice_cpu_s = {cpu:.1f}")
         print(f"elapsed_s = {elapsed:.1f}")
-        if unit == UNIT:
+        for name, words in (("fundamental", "least fundamental"), ("idd", "greatest stack current")):
+            corner, value = binding(figures, name)
+            print(f"{words} at {corner}: {value:.4g} mA")
+        if committed:
             check_operating_points(figures)
-            if set(arguments.corners) >= {"ss_hot", "ff_cold"}:
+            if set(arguments.corners) == set(CORNERS):
                 check_budgets(figures)
     except (StudyError, spectrum.SpectrumError) as error:
         print(f"common_mode: error: {error}", file=sys.stderr)
