@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1'
+XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 PAIRS = diff_pair_s diff_pair_u diff_pair_l
 MIRRORS = current_mirror_1 current_mirror_4 current_mirror_8 current_mirror_p8
@@ -13,11 +13,12 @@ STRIPS = $(foreach kind,p n,$(foreach size,s m l,tap_strip_$(kind)_$(size)))
 COLUMNS = switch_column_n1 switch_column_p2 switch_column_n2 switch_column_nc switch_column_nd switch_column_pi
 ARRAYS = unit_array_2x2 unit_array_4x4 unit_array_2x8
 CELLS = $(PAIRS) $(MIRRORS) $(COLUMNS) $(RINGS) $(STRIPS) $(ARRAYS)
-SCHEMATICS = $(CELLS) mixer_stack
+BLOCKS = mixer_stack mixer_unit mixer_bias
+SCHEMATICS = $(CELLS) $(BLOCKS)
 LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/generator.py comseg/primitives/guard_ring.py
-CONFIGS = primitives mixer_array
+CONFIGS = primitives mixer_unit mixer_array
 
-.PHONY: all netlists layouts studies plots test pytest rings tap-lvs signoff pending clean
+.PHONY: all netlists layouts studies sweep plots test pytest rings tap-lvs hierarchy signoff pending clean
 
 all: netlists layouts studies
 
@@ -28,6 +29,9 @@ build/netlist/%.spice: xschem/%.sch | $(HOME)/.xschem
 	@mkdir -p build/netlist
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# a block's netlist holds its primitives' schematics
+$(BLOCKS:%=build/netlist/%.spice): $(wildcard xschem/*.sch xschem/*.sym)
 
 # xschem exits without a netlist when this folder is missing
 $(HOME)/.xschem:
@@ -54,14 +58,27 @@ build/gds/tap_strip_%.gds: comseg/primitives/tap_strip.py $(LIBRARY)
 build/gds/unit_array_%.gds: comseg/primitives/unit_array.py $(LIBRARY)
 	$(PYTHON) -m comseg.primitives.unit_array --out build/gds unit_array_$*
 
-# studies
-studies: build/studies/segmented.csv build/studies/common_mode.csv
+# studies; the common-mode sweep maps the gain over fixed common modes and runs on demand
+studies: build/studies/segmented.csv build/studies/common_mode.txt
 
 build/studies/segmented.csv: comseg/studies/segmented.py comseg/spectrum.py
 	@mkdir -p build/studies
 	$(PYTHON) -m comseg.studies.segmented --csv $@
 
-build/studies/common_mode.csv: comseg/studies/common_mode.py comseg/spectrum.py benches/common_mode.sp build/netlist/mixer_stack.spice
+COMMON_MODE_INPUTS = comseg/studies/common_mode.py comseg/spectrum.py comseg/blocks/sizing.py benches/common_mode.sp \
+	build/netlist/mixer_stack.spice build/netlist/mixer_bias.spice \
+	build/gds/diff_pair_u.gds build/gds/switch_column_nc.gds build/gds/current_mirror_p8.gds
+
+# the design point at every corner, which fails when a unit budget is missed
+build/studies/common_mode.txt: $(COMMON_MODE_INPUTS)
+	@mkdir -p build/studies
+	$(PYTHON) -m comseg.studies.common_mode --no-sweep > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+	@grep -E "^(least|greatest)" $@
+
+sweep: build/studies/common_mode.csv
+
+build/studies/common_mode.csv: $(COMMON_MODE_INPUTS)
 	@mkdir -p build/studies
 	$(PYTHON) -m comseg.studies.common_mode --csv $@
 
@@ -72,7 +89,7 @@ plots:
 # tests and sign-off
 test: all
 	$(PYTHON) -m pytest -q
-	$(MAKE) --no-print-directory rings tap-lvs
+	$(MAKE) --no-print-directory rings tap-lvs hierarchy
 	$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 
@@ -83,6 +100,10 @@ rings: layouts
 # signoff's lvs refuses a schematic without devices, so rings and strips are matched here
 tap-lvs: layouts netlists
 	$(PYTHON) -m comseg.checks.tap_lvs $(RINGS) $(STRIPS)
+
+# the unit's own level holds primitive cells only
+hierarchy: build/netlist/mixer_unit.spice
+	$(PYTHON) -m comseg.checks.hierarchy build/netlist/mixer_unit.spice mixer_unit
 
 signoff: $(CONFIGS:%=signoff-%)
 

@@ -20,13 +20,13 @@ First review
      - One finger removed from one side of one pair in one unit of sixteen gave -44.7 dBc at tt, -43.1 dBc at ss_hot and -46.3 dBc at ff_cold in a lumped probe, all inside the -40 dBc row, so the planned fault could not fail the row. A unit draws only 0.54 to 0.75 of its full-scale current at zero baseband, and the narrowed side draws less.
      - high
      - The unbalanced-pair fault is planted in the unit cell, which the array places sixteen times. The unit gets its own zero-baseband leakage row of -40 dBc of unit full scale. The one-unit case is recorded and not planted.
-     - The unbalanced_pair fault on the unit and on the array, and the one-unit case rerun on the schematic when the unit is drawn. The ratio of zero-baseband to full-scale current that the hand estimate needs is printed by the common-mode study for each corner. With the study's sizes it is 0.74 to 0.93, above the review's 0.54 to 0.75, so a pair imbalance leaks more at zero baseband than the review assumed. The pair primitive's imbalance and offset bounds are derived with these ratios (common-mode study, Bounds for the differential pair).
+     - The unbalanced_pair fault on the unit and on the array, and the one-unit case rerun on the schematic when the unit is drawn. The ratio of zero-baseband to full-scale current that the hand estimate needs is printed by the common-mode study for each corner. At the present design point it is 0.71 to 0.88, above the review's 0.54 to 0.75, so a pair imbalance leaks more at zero baseband than the review assumed. The pair primitive's imbalance and offset bounds are derived with these ratios (common-mode study, Bounds for the differential pair).
      - open
    * - R2
      - A switch and a cascode stacked in one diffusion column shared the diffusion between them, which shorted node X to the cascode source and bypassed the pair.
      - high
      - switch_column draws one to three series devices of one type and shares diffusion only between devices in series. The LO switch and the cascode are separate one-high NMOS columns.
-     - ``comseg.primitives.switch_column`` refuses, and writes no GDS for, any column in which one device's drain and the next device's source are different nets. The test ``test_switch_and_cascode_in_one_column_name_both_nets`` in ``tests/test_switch_column.py`` describes the failing case (switch drain X, cascode source AP) and the refusal names both nets. The six column sizes, among them the LO switch (switch_column_n1) and the cascode (switch_column_nc) as separate one-high NMOS columns, pass DRC and LVS in ``signoff run signoff/primitives.toml``. LVS of the unit against its schematic and the hierarchy check come with the unit.
+     - ``comseg.primitives.switch_column`` refuses, and writes no GDS for, any column in which one device's drain and the next device's source are different nets. The test ``test_switch_and_cascode_in_one_column_name_both_nets`` in ``tests/test_switch_column.py`` describes the failing case (switch drain X, cascode source AP) and the refusal names both nets. The six column sizes, among them the LO switch (switch_column_n1) and the cascode (switch_column_nc) as separate one-high NMOS columns, pass DRC and LVS in ``signoff run signoff/primitives.toml``. The unit's schematic uses the separate columns (``xschem/mixer_unit.sch``), and ``make hierarchy`` checks that its netlist holds primitive cells only. LVS of the unit against its schematic comes with its layout.
      - open, until the unit passes LVS
    * - R3
      - The model comparison printed segment_error_lsb, but no row bounded it, so a model with double the unit amplitude passed.
@@ -74,8 +74,8 @@ First review
      - With the common mode fixed at 0.956 V, one unit gave 0.441 mA of fundamental at ss_hot and drew 0.689 mA at ff_cold with its NOR drivers, so the two unit budgets could not both hold.
      - medium
      - The replica and mirror are a cell of their own, mixer_bias, which the unit benches instantiate with an ideal 10 uA IREF.
-     - The conversion-gain bench at ss_hot and ff_cold. The fixed and replica common modes are compared on the schematic stack by the common-mode study.
-     - open
+     - The conversion-gain bench (``benches/conversion_gain.sp``) instantiates mixer_bias from an ideal 10 uA sink. In ``signoff run signoff/mixer_unit.toml`` on the schematic it gave 0.4582 mA of fundamental at ff_hot, the least of the seven corners, and 0.5183 mA of supply at ff_cold, the most (Power-mixer unit, Budgets). The common-mode study compares the fixed and replica common modes on the stack with the extracted pair (common-mode study, Fixed common mode).
+     - closed on the schematic. The extracted unit comes with its layout.
 
 Second review
 -------------
@@ -96,3 +96,43 @@ These cases were raised by reading the plan and the specification. Each was run 
      - A schematic approximant of the array (``tests/cases/budget_probe``) at tt. With 3+3 windows and a 2 ps step, the array benches came to 158 core-minutes, so the case holds for the plan as written. With 1+1 windows and a 5 ps step they came to 44, or 30 with one shared transient per corner, and the 1+1 figures matched 10+20 windows within 1e-7 of their margins.
      - The window rules and the fixed budget on the verification page: 1+1 windows from the operating point, a 5 ps step, one shared transient per corner with code 0 first. The run times are measured again on the extracted array before its layout is signed off.
      - open, with the array (comseg:cell:mixer_array in signoff/pending)
+
+Review of the unit
+------------------
+
+One reviewer read the plan, the common-mode study and the landed pair, and ran short stack simulations with the kit's models before the unit was drawn. The findings and what was done about each are below. The figures come from the common-mode study's runs named on its page (common-mode study, Design point and Extraction) and from ``signoff run signoff/mixer_unit.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 30 28 10
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - The study sized the LO switch at 1.5 um / 0.15 um. One fifth of that is 0.3 um, under the kit's 0.42 um, so the narrow_switches fault could not be drawn.
+     - The LO switch is 2.1 um / 0.15 um, the least width whose fifth the kit can draw, in ``comseg.blocks.sizing.UNIT`` and in switch_column_n1. The replica switch is 0.575 um, 2.1 um over the replica ratio of 3.65.
+     - ``test_fifth_of_the_switch_is_a_legal_device`` in ``tests/test_mixer_unit.py`` divides the committed width by five and passes it through the generators' size check (kit minimum and 5 nm grid), and a width 5 nm narrower fails it. The 1.5 um switch stays in as the strict expected failure ``test_first_study_switch_meets_the_bound_at_ss_hot`` in ``tests/test_switch_column.py``: extracted, it reads about 1000 ohm at ss_hot against the column's 828 ohm bound. The narrow_switches fault itself comes with the array.
+     - closed
+   * - U2
+     - The study named ss_hot as binding, but tt_hot and ff_hot were lower. With the extracted pair the fundamental fell to 0.396 mA at tt_hot and ff_hot, and with a PMOS 1:8 mirror in place of the ideal 80 uA the unit read 0.384 mA.
+     - The study was run again with the extracted diff_pair_u, switch_column_nc and current_mirror_p8 in the stack and the bias cell. The replica ratio went from 3.571 to 3.65 with the 2.1 um switch. The fundamental binds at the three hot corners (0.4432 mA at ff_hot, 13.6 % over 0.39 mA) and the stack current at ff_cold (0.485 mA).
+     - The common-mode study at all seven corners (``make studies``, which fails when either budget is missed), and the conversion-gain bench at all seven corners on the schematic, with mixer_bias built from current_mirror_p8. The extracted LO switch carries 91 ohm at its drain and at its source. With that in the unit alone the fundamental falls to 0.371 mA at ff_hot. With the replica switch given the same resistance scaled by the replica ratio, it is 0.422 mA.
+     - open until the conversion-gain bench passes on the extracted unit and bias cell
+   * - U3
+     - Gate A of both pairs on BBP put unequal charge from x1 and x2 into AP and AN in antiphase. The stack leaked -46.2 dBc at tt and -43.8 dBc at ss_hot at zero baseband.
+     - Gate A of the pair on x1 goes to BBP and gate A of the pair on x2 to BBN, so both drain A strips land on AP (``xschem/mixer_unit.sch``). The primitives guide was corrected.
+     - ``test_both_drain_a_strips_land_on_ap`` in ``tests/test_mixer_unit.py``. The study's stack with the extracted pair leaked -44.6 dBc at ss_hot and -46.8 dBc at tt with the old wiring, and under -210 dBc at every corner with the new one, at a cost of 0.03 dB of full scale at ss_hot (common-mode study, Pair wiring). The unit's zero-baseband leakage row comes with the LO feedthrough bench, and on the extracted unit with its layout.
+     - open until the leakage row passes on the extracted unit
+   * - U4
+     - A disabled NOR took 4.0 uA per phase from whatever drove LO_b, and the bias cell on the unit's supply added at least 90 uA to every unit figure.
+     - The unit benches drive LO_b and EN through reference inverters on a supply of their own and run mixer_bias on a third supply.
+     - The conversion-gain bench already does so. The disabled-unit row and the 1 pF test on LO_b come with the LO feedthrough bench.
+     - open
+   * - U5
+     - Faults that rerun their row at every corner would burst the CI budget.
+     - A fault that costs more than its line becomes a command fault that runs one bench at one corner.
+     - The timed fault runs, with the unit's first fault and again with the array.
+     - open

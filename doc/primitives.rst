@@ -63,26 +63,26 @@ The bench ``benches/diff_pair.sp`` runs on the extracted cells with wire resista
      - Offset, worst of 40 at tt
      - Bound
    * - diff_pair_s
-     - 0.0075 % (ff_cold)
+     - 0.0076 % (ff_cold)
      - 0.09 %
-     - 7.58 mV
+     - 7.57 mV
      - 14.9 mV
    * - diff_pair_u
-     - 0.0116 % (ff_hot)
+     - 0.0118 % (ff_cold)
      - 0.09 %
-     - 5.54 mV
+     - 5.53 mV
      - 10.5 mV
    * - diff_pair_l
-     - 0.0077 % (ff_hot)
+     - 0.0079 % (ff_cold)
      - 0.09 %
      - 2.71 mV
      - 7.4 mV
 
 The imbalance comes from the wire resistance of the routing. With capacitance-only extraction the same bench read at most 2e-5 % (a run of the same configuration with ``parasitics = "c"``).
 
-Note that the layout is not mirror-symmetric between the sides. Drain A has two strips at the ends, next to the dummies, and drain B has one shared strip in the middle, so drain A carries more junction capacitance and the leakage of the two off dummies. The ABBA order cancels linear gradients but not this difference, and the bench above measures DC only. In the power-mixer unit, connect GA of both pairs to BBP. Node AP then carries drain A of one pair and drain B of the other, and AN the reverse, so the two output nodes see the same capacitance.
+Note that the layout is not mirror-symmetric between the sides. Drain A has two strips at the ends, next to the dummies, and drain B has one shared strip in the middle, so drain A carries more junction capacitance and the leakage of the two off dummies. The ABBA order cancels linear gradients but not this difference, and the bench above measures DC only. In the power-mixer unit, connect GA of the pair on x1 to BBP and GA of the pair on x2 to BBN, so that both drain A strips land on AP. Node X of each pair swings at the LO rate and couples to drain A through 3.39 fF and to drain B through 1.69 fF, and with this wiring the charge that x1 and x2 inject into AP cancels, as does the charge into AN. Do not connect GA of both pairs to BBP. That balances the capacitance of AP and AN, but x1 and x2 then inject unequal charge into each node in antiphase, and the stack leaked -44.6 dBc at ss_hot at zero baseband against under -200 dBc with the wiring above (common-mode study, Pair wiring).
 
-Every corner of the imbalance row runs at the tt operating point (0.34 mA tail, drains at 0.89 V, gates at 1.05 V). The operating point of the unit moves with the corner (0.32 to 0.37 mA of tail), and the bench does not follow it.
+Every corner of the imbalance row runs at the tt operating point (0.3685 mA tail, drains at 0.878 V, gates at 0.993 V). The operating point of the unit moves with the corner (0.35 to 0.39 mA of tail), and the bench does not follow it.
 
 Current mirror
 --------------
@@ -146,7 +146,7 @@ The generator refuses a ratio or reference unit count that is not a whole number
 Choice of size
 ~~~~~~~~~~~~~~
 
-In strong inversion and at a fixed current, gm/ID scales as the square root of W/L and the threshold spread as the inverse square root of WL, so the mismatch of the ratio scales with 1/L alone. L is therefore chosen for mismatch and W for the input voltage. The kit's threshold mismatch coefficient (3.356 mV um for one device) and the simulated gm/ID at 5 uA per finger give a spread of about 0.6 % for 1:4 at 2 um / 4 um. A schematic trial with one device per finger and 40 mismatch samples at tt gave 0.35 % at 2 um / 8 um. At that length the gate-source voltage at 2 um is 0.93 to 1.01 V over the corners, close to VCM (0.97 to 1.25 V), so the two drains see nearly the same voltage and the systematic error stays small. A 1.5 um finger moved the input to 0.99 to 1.12 V with the same spread (0.36 %), and leaves less headroom for whatever drives IREF.
+In strong inversion and at a fixed current, gm/ID scales as the square root of W/L and the threshold spread as the inverse square root of WL, so the mismatch of the ratio scales with 1/L alone. L is therefore chosen for mismatch and W for the input voltage. The kit's threshold mismatch coefficient (3.356 mV um for one device) and the simulated gm/ID at 5 uA per finger give a spread of about 0.6 % for 1:4 at 2 um / 4 um. A schematic trial with one device per finger and 40 mismatch samples at tt gave 0.35 % at 2 um / 8 um. At that length the gate-source voltage at 2 um is 0.93 to 1.01 V over the corners, close to VCM (0.94 to 1.10 V at the present design point), so the two drains see nearly the same voltage and the systematic error stays small. A 1.5 um finger moved the input to 0.99 to 1.12 V with the same spread (0.36 %), and leaves less headroom for whatever drives IREF.
 
 Bench
 ~~~~~
@@ -166,47 +166,47 @@ The figures below are from ``signoff run signoff/primitives.toml`` on this machi
      - current_mirror_4 (%)
      - current_mirror_8 (%)
    * - tt
-     - 1.053
+     - 0.993
      - 0.964
-     - +0.072
-     - +0.126
-     - +0.067
+     - -0.004
+     - +0.050
+     - -0.009
    * - tt_cold
-     - 1.025
+     - 0.980
      - 0.947
-     - +0.066
-     - +0.133
-     - +0.061
+     - -0.002
+     - +0.065
+     - -0.008
    * - tt_hot
-     - 1.104
+     - 1.022
      - 0.989
-     - +0.098
-     - +0.141
-     - +0.094
+     - +0.006
+     - +0.049
+     - +0.003
    * - ss_cold
-     - 1.099
+     - 1.030
      - 0.969
-     - +0.142
-     - +0.207
-     - +0.136
+     - +0.041
+     - +0.106
+     - +0.035
    * - ss_hot
-     - 1.251
+     - 1.100
      - 1.013
-     - +0.222
-     - +0.264
-     - +0.218
+     - +0.065
+     - +0.107
+     - +0.061
    * - ff_cold
-     - 0.972
+     - 0.936
      - 0.925
-     - +0.020
-     - +0.087
-     - +0.014
-   * - ff_hot
-     - 1.018
-     - 0.964
+     - -0.036
      - +0.031
-     - +0.074
-     - +0.027
+     - -0.042
+   * - ff_hot
+     - 0.957
+     - 0.964
+     - -0.042
+     - +0.001
+     - -0.046
    * - Bound
      -
      -
@@ -214,7 +214,7 @@ The figures below are from ``signoff run signoff/primitives.toml`` on this machi
      - within 1.5
      - within 1.5
 
-The error follows OUT less IN, which is largest at ss_hot (0.24 V) and smallest at ff_cold (0.05 V). On the schematic every size reads +0.114 % at tt. The extracted cells differ from that by -0.05 to +0.01 points, and the cause of that spread among the sizes (wire resistance or the drawn junctions) was not isolated.
+The error follows OUT less IN, which is largest at ss_hot (0.09 V) and smallest at ff_cold (0.01 V). The table is from the run after the common-mode study settled VCM at 0.94 to 1.10 V. At the first design point's VCM (0.97 to 1.25 V) the errors were +0.01 to +0.26 %, with the same cells. On the schematic every size read +0.114 % at tt at that first VCM, and the extracted cells differed from that by -0.05 to +0.01 points. The cause of that spread among the sizes (wire resistance or the drawn junctions) was not isolated.
 
 The spread over 40 fixed-seed mismatch samples at tt, from the same run, is listed below. The ff_cold column is from ``signoff sim signoff/primitives.toml mirror_N --corner ff_cold`` and is not a row.
 
@@ -241,7 +241,7 @@ The spread over 40 fixed-seed mismatch samples at tt, from the same run, is list
 
 current_mirror_4 has the largest spread because the sum of the inverse gate areas of its two sides is the largest (2 reference and 8 output fingers). In the schematics every finger is its own device (``MA[1:0]``, ``MB[15:0]``). Note that one kit nfet_01v8 instance with several fingers (W = 16 um, nf = 8) does not simulate as that many separate 2 um fingers. Written that way, the 1:4 and 1:8 schematics read +12.5 % at tt, while the 1:1 schematic, whose two sides had equal W and nf, read correctly. With ``m`` instead, the systematic figure is right, but one mismatch sample is copied into every finger, and the 1:4 schematic read a spread of 0.73 %.
 
-``tests/test_current_mirror.py`` compares each size's bench figure at tt on the schematic with the output conductance times OUT less IN, where the conductance comes from two more runs 20 mV either side of VCM. The two read +0.114 % and +0.112 %, and the test allows 10 %. Another test holds the 1:8 output current between 7.6 and 8.4 times the input.
+``tests/test_current_mirror.py`` compares each size's bench figure at tt on the schematic with the output conductance times OUT less IN, where the conductance comes from two more runs 20 mV either side of VCM. At the first design point's VCM the two read +0.114 % and +0.112 %, and the test allows 10 %. Another test holds the 1:8 output current between 7.6 and 8.4 times the input.
 
 Bounds
 ~~~~~~
@@ -351,41 +351,41 @@ The PMOS size runs in the same bench as a command bench, ``python3 -m benches.cu
      - IN (V)
      - current_mirror_p8 (%)
    * - tt
-     - 1.053
+     - 0.993
      - 0.399
-     - -0.563
+     - -0.501
    * - tt_cold
-     - 1.025
+     - 0.980
      - 0.338
-     - -0.620
+     - -0.573
    * - tt_hot
-     - 1.104
+     - 1.022
      - 0.499
-     - -0.533
+     - -0.437
    * - ss_cold
-     - 1.099
+     - 1.030
      - 0.326
-     - -0.697
+     - -0.621
    * - ss_hot
-     - 1.251
+     - 1.100
      - 0.486
-     - -0.820
+     - -0.529
    * - ff_cold
-     - 0.972
+     - 0.936
      - 0.350
-     - -0.568
+     - -0.532
    * - ff_hot
-     - 1.018
+     - 0.957
      - 0.511
-     - -0.431
+     - -0.370
    * - Bound
      -
      -
      - within 1.5
 
-The same run gives a spread of 0.438 % over 40 fixed-seed mismatch samples at tt, against the bound of 0.5 %. ``signoff sim signoff/primitives.toml mirror_p8 --corner ff_cold -j 3`` gives 0.498 % at ff_cold, which is not a row. The schematic reads -0.532 % at tt, so extraction moves the error by 0.03 points.
+The same run gives a spread of 0.439 % over 40 fixed-seed mismatch samples at tt, against the bound of 0.5 %. ``signoff sim signoff/primitives.toml mirror_p8 --corner ff_cold -j 3`` gives 0.498 % at ff_cold, which is not a row. At the first design point's VCM (1.053 V at tt) the schematic read -0.532 % and the extracted cell -0.563 %, so extraction moves the error by 0.03 points.
 
-VCM will be settled again, so the error was also taken over the whole range that the bias cell must allow. With ``--at vcm=V``, the bench holds OUT at V instead of the corner's VCM. The run ``signoff sim signoff/primitives.toml mirror_p8 --at vcm=0.9,1.0,1.1,1.2,1.3,1.35 --samples 0 -j 3`` on the extracted cell gave the following, over all seven corners:
+VCM moves whenever the unit is sized again, so the error was also taken over the whole range that the bias cell must allow. With ``--at vcm=V``, the bench holds OUT at V instead of the corner's VCM. The run ``signoff sim signoff/primitives.toml mirror_p8 --at vcm=0.9,1.0,1.1,1.2,1.3,1.35 --samples 0 -j 3`` on the extracted cell gave the following, over all seven corners:
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,209 @@
+Power-mixer unit
+================
+
+The power-mixer unit is one segment of the array. It follows Fig. 12 of the power-mixer-array paper with 1.8 V devices: two LO switches, two cross-coupled baseband pairs on the switch drains, two cascodes with their gates at VDD, and a gated NOR driver for each switch. The unit has no tail current source. Its current is set by the baseband common mode, which the bias cell mixer_bias derives from a replica of the unit (common-mode study).
+
+The schematic ``xschem/mixer_unit.sch`` instantiates primitive cells only, so every device of the unit is drawn by a primitive generator and signed off on its own in ``signoff/primitives.toml``. The unit is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+   * - LOP_B, LON_B
+     - input
+     - inverted LO phases from the LO tree
+   * - EN
+     - input
+     - unit enable, active high
+   * - BBP, BBN
+     - input
+     - baseband, common mode from mixer_bias
+   * - OUTP, OUTN
+     - output
+     - output currents, loaded outside the unit
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 58
+
+   * - Instances
+     - Cell
+     - Connection
+   * - XS1, XS2
+     - switch_column_n1
+     - LO switches, 2.1 um / 0.15 um, gates GP and GN, drains x1 and x2
+   * - XP1
+     - diff_pair_u
+     - pair on x1: GA on BBP, GB on BBN, DA on AP, DB on AN
+   * - XP2
+     - diff_pair_u
+     - pair on x2: GA on BBN, GB on BBP, DA on AP, DB on AN
+   * - XC1, XC2
+     - switch_column_nc
+     - cascodes, 8 um / 0.15 um, gates at VDD, from AP and AN to OUTP and OUTN
+   * - XNPU, XNNU
+     - switch_column_p2
+     - NOR pull-ups, G1 on ENB at the supply end and G2 on LOP_B or LON_B
+   * - XNPL, XNNL
+     - switch_column_nd
+     - NOR pull-downs on LOP_B and LON_B
+   * - XNPE, XNNE
+     - switch_column_nd
+     - NOR pull-downs on ENB, which hold both switches off in a disabled unit
+   * - XEP, XEN
+     - switch_column_pi, switch_column_nd
+     - enable inverter, EN to ENB
+
+Gate A of the pair on x1 goes to BBP and gate A of the pair on x2 to BBN, so both drain A strips of the pairs land on AP. The pair's drain A carries two strips and both dummies, and with this wiring the charge that x1 and x2 inject through them cancels at zero baseband (common-mode study, Pair wiring).
+
+Each NOR gate gives NOR(LO_b, EN_b). With EN high, GP follows LOP and GN follows LON. With EN low, both outputs are held low, so both switches are off and the unit draws no current. The enable device sits at the supply end of each NOR's PMOS stack, so the inner node of the stack does not follow the LO in a disabled unit.
+
+The check ``python3 -m comseg.checks.hierarchy build/netlist/mixer_unit.spice mixer_unit`` (``make hierarchy``) fails if anything but a primitive cell of ``signoff/primitives.toml`` sits at the unit's own level.
+
+Bias cell
+---------
+
+``xschem/mixer_bias.sch`` holds the replica bias. The 1:8 PMOS mirror current_mirror_p8 takes the reference current out of IREF and pushes eight times that from VDD into a diode-connected copy of one unit at zero baseband: a switch held on and four pair fingers, each scaled down by the replica ratio of 3.65. The replica's gate is VCM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+   * - IREF
+     - input
+     - 10 uA reference current, drawn out of the port by the reference
+   * - VCM
+     - output
+     - baseband common mode for the baseband driver
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Device
+     - Size
+     - Scaled from
+   * - Replica switch (MRS)
+     - 0.575 um / 0.15 um
+     - 2.1 um / 3.65
+   * - Replica pair (MRP, four fingers)
+     - 4 x 2.19 um / 0.5 um
+     - both sides, 4 x 8 um / 3.65
+   * - Mirror
+     - current_mirror_p8, 1:8
+     - 80 uA from 10 uA
+
+The replica devices are kit devices in the schematic. When the bias cell is drawn, its replica switch must be drawn like the LO switch, with the same contacts per unit width, so that its contact resistance scales with the replica ratio and VCM tracks the drawn unit (common-mode study, Extraction).
+
+Conversion-gain bench
+---------------------
+
+``benches/conversion_gain.sp`` holds one unit in the arrangement of every unit bench. mixer_bias runs from an ideal 10 uA sink on a supply of its own. LOP_B and LON_B come from reference inverters of the LO tree's leaf size (30 um / 60 um) driven by an ideal 915 MHz square wave, and EN from a smaller inverter, all on a third supply. Each output has 800 ohm to VDD, which is the 50 ohm of the array's load times 16. The unit's supply current is therefore the stack and its NOR drivers, and the charge that the NOR inputs take belongs to the driver supply.
+
+The baseband is DC, at BBP = VCM + vbb / 2 and BBN = VCM - vbb / 2, with VCM taken from mixer_bias. It steps through 0, 20, 100, 200 and 300 mV, vbb_fs (0.38 V) and 1.2 times vbb_fs, each held for four LO periods and the first for six, in one transient from the operating point. The post script ``benches/conversion_gain.py`` measures each level over its last two LO periods with ``comseg.spectrum`` and prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - fund_fs_ma
+     - mA
+     - peak 915 MHz component of i(OUTP) - i(OUTN) at vbb_fs
+   * - idd_fs_ma
+     - mA
+     - the unit's own supply current at vbb_fs, load current included
+   * - gain_ss_ms, gain_fs_ms
+     - mS
+     - fundamental over vbb at 20 mV and at vbb_fs
+   * - compression_db
+     - dB
+     - gain at vbb_fs over the gain at 20 mV, negative when the gain falls
+   * - fund_zero_ua
+     - uA
+     - fundamental at zero baseband
+
+Run it with ``signoff sim signoff/mixer_unit.toml conversion_gain --corner CORNER --schematic``.
+
+Budgets
+-------
+
+``signoff/mixer_unit.toml`` holds the unit budgets of the architecture at all seven corners. Until the unit and its bias cell are drawn, each row's layout item is open, and its schematic item (ROW/schematic) is judged on the schematic.
+
+The figures below are from ``signoff run signoff/mixer_unit.toml`` on the schematic, on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16 20
+
+   * - Corner
+     - fund_fs_ma (at least 0.39)
+     - idd_fs_ma (at most 0.56)
+     - gain_ss_ms
+     - gain_fs_ms
+     - compression_db
+   * - tt
+     - 0.532
+     - 0.467
+     - 1.837
+     - 1.400
+     - -2.36
+   * - tt_cold
+     - 0.603
+     - 0.512
+     - 2.226
+     - 1.586
+     - -2.95
+   * - tt_hot
+     - 0.459
+     - 0.428
+     - 1.490
+     - 1.209
+     - -1.82
+   * - ss_cold
+     - 0.601
+     - 0.507
+     - 2.236
+     - 1.581
+     - -3.01
+   * - ss_hot
+     - 0.462
+     - 0.431
+     - 1.488
+     - 1.215
+     - -1.76
+   * - ff_cold
+     - 0.609
+     - 0.518
+     - 2.227
+     - 1.603
+     - -2.86
+   * - ff_hot
+     - 0.458
+     - 0.426
+     - 1.490
+     - 1.206
+     - -1.84
+
+The fundamental binds at the hot corners, least at ff_hot (0.458 mA, 17.5 % over the budget), and the supply current at the cold ones, greatest at ff_cold (0.518 mA, 7.4 % under). Of the unit's supply, the NOR drivers and the enable inverter took 16.4 uA at tt and 16.2 uA at ff_cold, read as the current into the unit's VDD port in a copy of the deck. The zero-baseband fundamental is under 1 nA at every corner. Mismatch is not simulated here.
+
+At tt the bench's 0.532 mA agrees within 0.1 % with the common-mode study's schematic stack at the same common mode (0.5315 mA), which has an ideal square wave on the switch gates instead of the NOR drivers. The post script's fundamental is checked against ngspice's ``fourier`` in ``tests/test_conversion_gain.py``.
+
+The remaining budgets (disabled supply, LO feedthrough, zero-baseband leakage and start-up) have their rows in the configuration and stay open in ``signoff/pending`` until their benches are written.
