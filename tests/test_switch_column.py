@@ -440,27 +440,35 @@ def settling(name, enable, enable_b):
             + measure(f"{name}_down", (enable, 0.9, "rise"), (enable_b, 0.18, "fall")))
 
 
-def nor_part(tag, points):
-    """One enabled NOR for each (width, series resistance) of its LO pull-down, into the LO switch gate."""
+def nor_lines(nor, out, lo_b, enable_b, lo_pull_down):
+    """One NOR of kit devices into the LO switch gate and its wire, with the LO pull-down given."""
     table = switch_column.sizes()
     pull_up = table["switch_column_p2"].devices[0]
     pull_down = table["switch_column_nd"].devices[0]
     switch = table["switch_column_n1"].devices[0]
+    inner = f"{nor}_m"
+    return [f"X{nor}a {inner} {enable_b} vdd vdd {PFET} W={pull_up.width} L={pull_up.length}",
+            f"X{nor}b {out} {lo_b} {inner} vdd {PFET} W={pull_up.width} L={pull_up.length}",
+            *lo_pull_down,
+            f"X{nor}e {out} {enable_b} 0 0 {NFET} W={pull_down.width} L={pull_down.length}",
+            f"X{nor}s x {out} 0 0 {NFET} W={switch.width} L={switch.length}",
+            f"C{nor}w {out} 0 {WIRE_FF}f"]
+
+
+def nor_part(tag, points):
+    """One enabled NOR for each (width, series resistance) of its LO pull-down, into the LO switch gate."""
+    pull_down = switch_column.sizes()["switch_column_nd"].devices[0]
     lo_b = f"{tag}_in"
     lines = [f"V{tag} {lo_b} 0 pwl(0 1.8 1n 1.8 1.01n 0 3n 0 3.01n 1.8)"]
     reads = []
     probes = []
     for index, (width, resistance) in enumerate(points):
         name = f"{tag}{index}"
-        out, inner = f"{name}_o", f"{name}_m"
+        out = f"{name}_o"
 
         # EN_B low on the supply-side device and on the second pull-down
-        lines += [f"X{name}a {inner} 0 vdd vdd {PFET} W={pull_up.width} L={pull_up.length}",
-                  f"X{name}b {out} {lo_b} {inner} vdd {PFET} W={pull_up.width} L={pull_up.length}",
-                  *with_series(f"{name}c", out, lo_b, "0", "0", NFET, width, pull_down.length, resistance),
-                  f"X{name}e {out} 0 0 0 {NFET} W={pull_down.width} L={pull_down.length}",
-                  f"X{name}s x {out} 0 0 {NFET} W={switch.width} L={switch.length}",
-                  f"C{name}w {out} 0 {WIRE_FF}f"]
+        lines += nor_lines(name, out, lo_b, "0",
+                           with_series(f"{name}c", out, lo_b, "0", "0", NFET, width, pull_down.length, resistance))
         probe, read = resistance_probe(name, NFET, width, pull_down.length, resistance)
         lines += probe
         reads += read
@@ -475,10 +483,8 @@ def enable_part(tag, points):
     drawn pull-down. The two NORs sit in opposite LO phases.
     """
     table = switch_column.sizes()
-    pull_up = table["switch_column_p2"].devices[0]
     pull_down = table["switch_column_nd"].devices[0]
     enable = table["switch_column_pi"].devices[0]
-    switch = table["switch_column_n1"].devices[0]
     en = f"{tag}_en"
     lines = [f"V{tag} {en} 0 pwl(0 1.8 1n 1.8 1.01n 0 5n 0 5.01n 1.8)"]
     reads = []
@@ -491,13 +497,9 @@ def enable_part(tag, points):
                   f"C{name}w {enable_b} 0 {ENABLE_WIRE_FF}f"]
         for phase, lo_b in enumerate(("0", "vdd")):
             nor = f"{name}_{phase}"
-            out, inner = f"{nor}_o", f"{nor}_m"
-            lines += [f"X{nor}a {inner} {enable_b} vdd vdd {PFET} W={pull_up.width} L={pull_up.length}",
-                      f"X{nor}b {out} {lo_b} {inner} vdd {PFET} W={pull_up.width} L={pull_up.length}",
-                      f"X{nor}c {out} {lo_b} 0 0 {NFET} W={pull_down.width} L={pull_down.length}",
-                      f"X{nor}e {out} {enable_b} 0 0 {NFET} W={pull_down.width} L={pull_down.length}",
-                      f"X{nor}s x {out} 0 0 {NFET} W={switch.width} L={switch.length}",
-                      f"C{nor}w {out} 0 {WIRE_FF}f"]
+            out = f"{nor}_o"
+            lines += nor_lines(nor, out, lo_b, enable_b,
+                               [f"X{nor}c {out} {lo_b} 0 0 {NFET} W={pull_down.width} L={pull_down.length}"])
         probe, read = resistance_probe(name, PFET, width, enable.length, resistance)
         lines += probe
         reads += read
