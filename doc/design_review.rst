@@ -115,7 +115,7 @@ One reviewer read the plan, the common-mode study and the landed pair, and ran s
      - The study sized the LO switch at 1.5 um / 0.15 um. One fifth of that is 0.3 um, under the kit's 0.42 um, so the narrow_switches fault could not be drawn.
      - The LO switch is 2.1 um / 0.15 um, the least width whose fifth the kit can draw, in ``comseg.blocks.sizing.UNIT`` and in switch_column_n1. The replica switch is 0.575 um, 2.1 um over the replica ratio of 3.65.
      - ``test_fifth_of_the_switch_is_a_legal_device`` in ``tests/test_mixer_unit.py`` divides the committed width by five and passes it through the generators' size check (kit minimum and 5 nm grid), and a width 5 nm narrower fails it. The 1.5 um switch stays in as the strict expected failure ``test_first_study_switch_meets_the_bound_at_ss_hot`` in ``tests/test_switch_column.py``: extracted, it reads about 1000 ohm at ss_hot against the column's 828 ohm bound. The narrow_switches fault itself comes with the array.
-     - closed
+     - open until the narrow_switches fault lands with the array
    * - U2
      - The study named ss_hot as binding, but tt_hot and ff_hot were lower. With the extracted pair the fundamental fell to 0.396 mA at tt_hot and ff_hot, and with a PMOS 1:8 mirror in place of the ideal 80 uA the unit read 0.384 mA.
      - The study was run again with the extracted diff_pair_u, switch_column_nc and current_mirror_p8 in the stack and the bias cell. The replica ratio went from 3.571 to 3.65 with the 2.1 um switch. The fundamental binds at the three hot corners (0.4432 mA at ff_hot, 13.6 % over 0.39 mA) and the stack current at ff_cold (0.485 mA).
