@@ -108,6 +108,45 @@ Bias cell
      - current_mirror_p8, 1:8
      - 80 uA from 10 uA
 
+The bench ``benches/mixer_bias.sp`` runs the cell on its own supply from an ideal 10 uA sink and prints ``vcm_v`` and the supply current ``bias_idd_ua``, IREF included. The array budgets 0.3 mA for the bias cell (row bias_idd), and a stretch row prints VCM against the range over which current_mirror_p8 is characterised (0.90 to 1.35 V). The figures below are from ``signoff run signoff/mixer_unit.toml`` on the schematic, beside the common-mode study's VCM from the same bias cell with the extracted mirror (common-mode study, Pair operating point). ``test_bias_cell_gives_the_study_common_mode_at_tt`` in ``tests/test_mixer_unit.py`` holds the two within 5 mV at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - VCM, bias bench (V)
+     - VCM, study (V)
+     - bias_idd_ua
+   * - tt
+     - 0.993
+     - 0.993
+     - 89.6
+   * - tt_cold
+     - 0.980
+     - 0.980
+     - 89.6
+   * - tt_hot
+     - 1.022
+     - 1.022
+     - 89.7
+   * - ss_cold
+     - 1.029
+     - 1.030
+     - 89.5
+   * - ss_hot
+     - 1.099
+     - 1.100
+     - 89.6
+   * - ff_cold
+     - 0.937
+     - 0.936
+     - 89.6
+   * - ff_hot
+     - 0.958
+     - 0.957
+     - 89.7
+
 The replica devices are kit devices in the schematic. When the bias cell is drawn, its replica switch must be drawn like the LO switch, with the same contacts per unit width, so that its contact resistance scales with the replica ratio and VCM tracks the drawn unit (common-mode study, Extraction).
 
 Conversion-gain bench

@@ -1,11 +1,13 @@
 """Power-mixer unit and bias cell schematics"""
 
 import re
+import shutil
+import subprocess
 
 import pytest
 
 from comseg import symbols
-from comseg.blocks.sizing import UNIT
+from comseg.blocks.sizing import PAIR_OPERATING_POINT, UNIT
 from comseg.checks import hierarchy
 from comseg.primitives import generator, switch_column
 from comseg.studies import common_mode as study
@@ -164,3 +166,25 @@ def test_conversion_gain_deck_takes_the_unit_full_scale():
     deck = (study.ROOT / "benches" / "conversion_gain.sp").read_text()
     match = re.search(r"^\.param vbb_fs=(\S+)$", deck, re.MULTILINE)
     assert match and float(match.group(1)) == pytest.approx(UNIT.vbb_fs, abs=1e-9)
+
+
+# bias cell bench against the study
+
+def test_bias_cell_gives_the_study_common_mode_at_tt():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    for cell in ("mixer_bias", "current_mirror_p8"):
+        if not (study.ROOT / "build" / "netlist" / f"{cell}.spice").is_file():
+            pytest.fail(f"no netlist of {cell}; run make netlists first")
+    print("running the bias bench at tt on the schematic")
+    result = subprocess.run(["signoff", "sim", "signoff/mixer_unit.toml", "bias", "--corner", "tt", "--schematic"],
+                            cwd=study.ROOT, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    figures = {name: float(value) for name, value in re.findall(r"(vcm_v|bias_idd_ua)=([-\d.e+]+)", result.stdout)}
+    if set(figures) != {"vcm_v", "bias_idd_ua"}:
+        pytest.fail(f"signoff sim failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    recorded = PAIR_OPERATING_POINT["tt"]["vcm_v"]
+    print(f"VCM {figures['vcm_v']:.4f} V against the study's {recorded} V; supply {figures['bias_idd_ua']:.2f} uA")
+    assert figures["vcm_v"] == pytest.approx(recorded, abs=0.005)
+
+    # IREF plus the mirrored 80 uA, less the PMOS mirror's error of under 1.5 %
+    assert 10 + 80 * 0.985 <= figures["bias_idd_ua"] <= 90.0
