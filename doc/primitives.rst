@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-Every primitive is a Python generator that draws its transistors with Magic's sky130 device generators, places and wires them with klayout.db, and writes one GDS cell into ``build/gds``. Beside each GDS it writes ``CELL.rings.json``, which declares the type and box of every guard ring that the cell draws, and which the guard-ring check reads. Each size has its own xschem schematic in ``xschem/``, and ``signoff/primitives.toml`` signs every size off for DRC, LVS and its bench on the extracted cell. Bad input (an unknown device, a size under the kit's minimum, a size off the 5 nm grid or a finger count that the placement cannot balance) stops the generator with a message, and no GDS is written.
+Every primitive is a Python generator that draws its transistors with Magic's sky130 device generators, places and wires them with klayout.db, and writes one GDS cell into ``build/gds``. Beside each GDS it writes ``CELL.rings.json``, which declares the type and box of every guard ring that the cell draws, and which the guard-ring check reads. Each size has its own xschem schematic in ``xschem/``, and ``signoff/primitives.toml`` signs every size off for DRC, LVS and its bench on the extracted cell. A size that a block's schematic places also has a symbol, ``xschem/CELL.sym``, which ``python3 -m comseg.symbols CELL`` writes from the schematic's ports in their netlist order. Write it again whenever the ports change, because a test compares every committed symbol with its schematic. Bad input (an unknown device, a size under the kit's minimum, a size off the 5 nm grid or a finger count that the placement cannot balance) stops the generator with a message, and no GDS is written.
 
 Differential pair
 -----------------
