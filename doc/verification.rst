@@ -6,7 +6,7 @@ CI builds every layout, netlist and study from source, runs pytest and runs ever
 Steps of make test
 ------------------
 
-The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the current mirror, the switch column and the unit array were added. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took 250 s of wall time and 10.3 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 406 s of wall time.
+The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the power-mixer unit's schematic, its bias cell, the PMOS mirror and three more switch columns were added. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took 398 s of wall time and 14.7 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 590 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -17,45 +17,55 @@ The figures below were taken on a fresh clone of main with an empty HOME, on an 
      - CPU (s)
      - What it does
    * - ``make netlists``
-     - 1.9
-     - 1.9
-     - twenty-five xschem netlists
+     - 2.9
+     - 2.9
+     - thirty-one xschem netlists, among them the unit, the bias cell and the study's stack
    * - ``make layouts``
-     - 20.9
-     - 21.0
-     - twenty-four layouts, of which twelve draw devices with Magic, and klayout.db wiring
+     - 30.4
+     - 29.9
+     - twenty-eight layouts, of which sixteen draw devices with Magic, and klayout.db wiring
    * - ``build/studies/segmented.csv``
-     - 10.4
+     - 10.5
      - 11.3
      - the segmented-generation model
-   * - ``build/studies/common_mode.csv``
-     - 36.5
-     - 112.9
-     - the common-mode study, 7 ngspice runs, at most 4 at a time
+   * - ``build/studies/common_mode.txt``
+     - 69.2
+     - 225.2
+     - the common-mode study's design point, 7 ngspice runs on the extracted pair, cascode and mirror, at most 4 at a time
    * - ``python3 -m pytest``
-     - 73.9
-     - 78.0
-     - 382 tests, among them three ``signoff sim`` runs of the column bench and the mirror and edge decks
+     - 215.9
+     - 224.9
+     - 512 tests, among them the seven-corner NOR and enable edge decks (82 s), four ``signoff sim`` runs and the mirror, pair and edge decks
    * - ``make rings``
      - 0.8
      - 0.8
-     - the guard-ring check on twenty-four layouts
+     - the guard-ring check on twenty-eight layouts
    * - ``make tap-lvs``
-     - 8.2
-     - 8.2
+     - 8.9
+     - 8.9
      - Magic extraction and match of the twelve rings and strips
+   * - ``make hierarchy``
+     - 0.2
+     - 0.2
+     - the unit's netlist holds primitive cells only
    * - ``signoff run signoff/primitives.toml``
+     - 45.4
+     - 300.8
+     - DRC, LVS and extraction of twenty-eight cells, the pair, mirror and column benches at 7 corners with 40 mismatch runs each for the pair and the four mirrors, and the missing_guard_ring fault
+   * - ``signoff run signoff/mixer_unit.toml``
+     - 8.6
      - 39.6
-     - 255.1
-     - DRC, LVS and extraction of twenty-four cells, the pair, mirror and column benches at 7 corners with 40 mismatch runs each for the pair and the three mirrors, and the missing_guard_ring fault
+     - the conversion-gain and bias benches at 7 corners on the schematic
    * - ``signoff run signoff/mixer_array.toml``
-     - 1.1
-     - 1.8
+     - 1.6
+     - 2.5
      - the array's rows, all open
    * - Total
-     - 193.3
-     - 491.0
+     - 394.4
+     - 847.0
      -
+
+The common-mode study's sweep over fixed common modes (``make sweep``) is not part of ``make test``. It adds three runs on the schematics and took 436 CPU-seconds for the whole study with the sweep.
 
 Every ngspice run spends about 8 to 14 s of CPU loading the kit's models before it simulates anything, so the number of runs matters as much as their length. The common-mode study runs many operating points inside each ngspice process for that reason.
 
@@ -82,19 +92,19 @@ The budget below is fixed from these figures. The array lines use the rules that
      - Budget (core-minutes)
      - Plan
    * - Build of all layouts, netlists and studies
-     - 2.5
+     - 4.5
      - 5
      - 5
    * - pytest
-     - 1.3
+     - 3.7, over its line (below)
      - 2
      -
-   * - Primitives, 24 cells, DRC, LVS and benches
-     - 4.4 for 24 cells, with make rings and make tap-lvs
+   * - Primitives, 28 cells, DRC, LVS and benches
+     - 5.2 for 28 cells, with make rings and make tap-lvs
      - 10
      - 10
    * - Unit, extraction and four benches at 7 corners
-     - not built
+     - 0.7 for the conversion-gain and bias benches on the schematic, with make hierarchy
      - 15
      - 15
    * - Array, extraction and benches at 7 corners, model bench included
@@ -117,6 +127,8 @@ The budget below is fixed from these figures. The array lines use the rules that
      -
      - 92
      - 100
+
+pytest is over its line by 1.7 core-minutes. Most of the growth is the switch columns' edge tests, which run one ngspice process for each of the seven corners (82 s) and two bound sweeps (27 s), and every ngspice process spends 8 to 14 s of CPU loading the kit's models. The whole run stays far inside the 100 core-minutes, so the line is left as it is and the overrun is recorded here. The unit's line holds only the schematic benches so far, and its four benches on the extracted unit must be timed again when the unit is drawn.
 
 The array benches must keep to these rules:
 
