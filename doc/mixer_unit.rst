@@ -246,3 +246,10 @@ The fundamental binds at the hot corners, least at ff_hot (0.458 mA, 17.5 % over
 At tt the bench's 0.532 mA agrees within 0.1 % with the common-mode study's schematic stack at the same common mode (0.5315 mA), which has an ideal square wave on the switch gates instead of the NOR drivers. The post script's fundamental is checked against ngspice's ``fourier`` in ``tests/test_conversion_gain.py``.
 
 The remaining budgets (disabled supply, LO feedthrough, zero-baseband leakage and start-up) have their rows in the configuration and stay open in ``signoff/pending`` until their benches are written.
+
+Open points
+-----------
+
+- The LO edges on the switch gates are not the 50 ps that the plan asks for. With the drawn columns the NOR output rises in 113 to 147 ps and falls in 65 to 119 ps (primitives guide, Switch column). The rise at ss_cold is 3 ps inside the 150 ps that the column bounds allow. The conversion-gain figures above include these edges.
+- IREF is drawn out of mixer_bias by the reference, because the replica needs current pushed from VDD. The array's IREF port is described as a current into the block, so the array needs an NMOS input mirror (current_mirror_1) ahead of mixer_bias, or the port's direction must be settled when the array is drawn.
+- The replica is a schematic of kit devices. When mixer_bias is drawn, its replica switch must carry the LO switch's contact resistance scaled by the replica ratio (common-mode study, Extraction).
