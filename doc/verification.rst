@@ -6,7 +6,7 @@ CI builds every layout, netlist and study from source, runs pytest and runs ever
 Steps of make test
 ------------------
 
-The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the power-mixer unit's schematic, its bias cell, the PMOS mirror and three more switch columns were added. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took 398 s of wall time and 14.7 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 590 s of wall time.
+The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the power-mixer unit's schematic, its bias cell, the PMOS mirror and three more switch columns were added. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took 368 s of wall time and 13.9 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 590 s of wall time.
 
 .. list-table::
    :header-rows: 1
