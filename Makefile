@@ -18,7 +18,7 @@ SCHEMATICS = $(CELLS) $(BLOCKS)
 LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/generator.py comseg/primitives/guard_ring.py
 CONFIGS = primitives mixer_unit mixer_array
 
-.PHONY: all netlists layouts studies sweep plots test pytest rings tap-lvs hierarchy signoff pending clean
+.PHONY: all netlists layouts studies sweep unbalanced-pair plots test pytest rings tap-lvs hierarchy signoff pending clean
 
 all: netlists layouts studies
 
@@ -81,6 +81,24 @@ sweep: build/studies/common_mode.csv
 build/studies/common_mode.csv: $(COMMON_MODE_INPUTS)
 	@mkdir -p build/studies
 	$(PYTHON) -m comseg.studies.common_mode --csv $@
+
+# the unbalanced-pair case of the design review: a copy of the project with one finger fewer on
+# one side of XP1, and the LO feedthrough bench at the corners the review records
+UNBALANCED = build/unbalanced_pair
+UNBALANCED_CORNERS = tt ss_hot
+
+unbalanced-pair:
+	rm -rf $(UNBALANCED)
+	mkdir -p $(UNBALANCED)
+	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(UNBALANCED)
+	patch -d $(UNBALANCED) -p1 --quiet < tests/faults/unbalanced_pair.patch
+	$(MAKE) --no-print-directory -C $(UNBALANCED) netlists
+	@# signoff sim exits 1 on the missed row that the case exists to show, so the figures line decides
+	cd $(UNBALANCED) && for corner in $(UNBALANCED_CORNERS); do \
+		signoff sim signoff/mixer_unit.toml lo_feedthrough --corner $$corner --schematic --samples 0 \
+			> $$corner.log 2>&1; cat $$corner.log; \
+		grep -q "^lo_feedthrough $$corner: .*leak_zero_dbc=" $$corner.log || exit 1; \
+	done
 
 # the committed plots are made by the study modules
 plots:

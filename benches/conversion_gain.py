@@ -141,8 +141,8 @@ def measure(time, iout, idd, plateau):
     start, stop = plateau.window
     points = max(64 * WINDOW_PERIODS, 1024)
     phasor = spectrum.tone(time, iout, LO_HZ, start, stop, points)
-    supply = spectrum.resample(time, idd, start, stop, points)
-    return Measurement(plateau, 1e3 * phasor, 1e3 * float(np.mean(supply)))
+    supply = spectrum.piecewise_mean(time, idd, start, stop)
+    return Measurement(plateau, 1e3 * phasor, 1e3 * supply)
 
 
 def matching(measurements, level, what):

@@ -55,6 +55,55 @@ def resample(time, value, start, stop, points):
     return np.interp(grid, time, value)
 
 
+def clip(time, value, start, stop):
+    """The simulator's own points inside [start, stop], with both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not stop > start:
+        raise SpectrumError(f"the window {start:.4g} to {stop:.4g} s is empty")
+    ends = resample(time, value, start, stop, 1)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate((ends, value[inside], np.interp([stop], time, value)))
+    return points, values
+
+
+def piecewise_mean(time, value, start, stop):
+    """Mean over [start, stop] of the waveform taken as straight between its points.
+
+    A uniform resampling misses or hits narrow spikes, which matters when a tiny mean sits under
+    large switching currents.
+    """
+    points, values = clip(time, value, start, stop)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
+    return float(area / (stop - start))
+
+
+def piecewise_tone(time, value, frequency, start, stop):
+    """Complex peak phasor of one tone, integrated exactly over the waveform's straight pieces.
+
+    The window must hold whole periods of the tone. Like piecewise_mean, it does not alias the
+    switching spikes, so it suits a tone far below them.
+    """
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise SpectrumError(f"the window holds {cycles:.6g} periods of {frequency:.6g} Hz, not a whole number")
+    points, values = clip(time, value, start, stop)
+
+    # integrate (v0 + slope (t - t0)) exp(-j w t) over each piece, in time relative to the window
+    omega = 2 * math.pi * frequency
+    left = points[:-1] - start
+    width = np.diff(points)
+    slope = np.diff(values) / width
+    rotation = np.exp(-1j * omega * start)
+    first = np.exp(-1j * omega * left)
+    last = np.exp(-1j * omega * (left + width))
+    flat = 1j * (last - first) / omega
+    ramp = (last - first) / omega ** 2 + 1j * width * last / omega
+    integral = np.sum(values[:-1] * flat + slope * ramp)
+    return 2.0 * rotation * integral / (stop - start)
+
+
 def phasors(time, value, fundamental, start, periods, harmonics=(1,), points_per_period=64):
     """Complex peak phasors of the given harmonics of `fundamental` over whole periods.
 
