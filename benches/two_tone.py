@@ -42,7 +42,6 @@ TONE_FRACTION = 0.01
 RESIDUAL_FRACTION = 1e-3
 
 VBB_POINTS_PER_PERIOD = 16
-IOUT_POINTS_PER_PERIOD = 256
 
 
 class TwoToneError(ValueError):
@@ -186,31 +185,19 @@ def find_tones(time, vbb, first, last):
     return Tones(low, high, float(2 * abs(bins[found[0]])), float(2 * abs(bins[found[1]])), float(bins[0].real))
 
 
-def mean(time, value, first, last):
-    """Time average over LO periods first to last.
-
-    The trapezoid rule runs on the simulator's own steps, because the spikes at the driver edges
-    are narrower than a resampling step and a resampled mean moved by up to 0.6 %.
-    """
-    start, stop = first / LO_HZ, last / LO_HZ
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    samples = np.interp(grid, time, value)
-    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))
-
-
 def measure(time, iout, idd, tones, reference_stop, first, last):
     """Full-scale fundamental, sideband amplitudes and mean idd, all in mA."""
     fund = spectrum.tone(time, iout, LO_HZ, (reference_stop - REFERENCE_WINDOW_PERIODS) / LO_HZ,
                          reference_stop / LO_HZ, max(64 * REFERENCE_WINDOW_PERIODS, 1024))
-    points = IOUT_POINTS_PER_PERIOD * (last - first)
 
+    # integrate over the simulator's own points, which aliases none of the driver spikes
     def sideband(offset):
         frequency = LO_HZ + offset * TONE_STEP_HZ
-        return 1e3 * float(abs(spectrum.tone(time, iout, frequency, first / LO_HZ, last / LO_HZ, points)))
+        return 1e3 * float(abs(spectrum.piecewise_tone(time, iout, frequency, first / LO_HZ, last / LO_HZ)))
 
+    supply = spectrum.piecewise_mean(time, idd, first / LO_HZ, last / LO_HZ)
     return Measurement(1e3 * float(abs(fund)), {offset: sideband(offset) for offset in tones.main},
-                       {offset: sideband(offset) for offset in tones.im3}, 1e3 * mean(time, idd, first, last))
+                       {offset: sideband(offset) for offset in tones.im3}, 1e3 * supply)
 
 
 def figures(measurement):
@@ -223,7 +210,7 @@ def figures(measurement):
         raise TwoToneError("iout holds no 915 MHz fundamental in the full-scale reference")
     result = {
         "imd3_dbc": spectrum.dbc(strongest, weakest),
-        "backoff_db": 20 * math.log10(sum(measurement.main_ma.values()) / measurement.fund_fs_ma),
+        "backoff_db": 20 * math.log10(measurement.fund_fs_ma / sum(measurement.main_ma.values())),
         "main_min_ma": weakest,
         "im3_max_ua": 1e3 * strongest,
         "fund_fs_ma": measurement.fund_fs_ma,

@@ -3,6 +3,7 @@ Power-mixer unit two-tone IMD3
 .param tlo={1/915e6}
 .param tone_step={915e6/128}
 .param vbb_fs=0.38
+.param vbb_tone=0.0733
 .param edge=5p
 
 * unit supply, loads and the driver and bias supplies
@@ -31,13 +32,15 @@ XENP en enb vdrv vdrv sky130_fd_pr__pfet_01v8 W=8 L=0.15
 
 * differential baseband about the bias cell's VCM
 * Full scale is held for 2 LO periods to settle and 2 to measure. vbb then steps to zero on
-* the edge of period 4, where both tones start from zero phase. Each tone is vbb_fs / 4, so
-* the peak envelope is half of full scale. Tones 4 and 5 steps of 915 MHz / 128 put 2f1-f2
-* and 2f2-f1 on steps 3 and 6, which DC, the harmonics and the second-order products miss.
-* The nearest other product on those steps is of sixth order (tones 3 and 4 would give fourth).
+* the edge of period 4, where both tones start from zero phase. Each tone is vbb_tone, which
+* puts the output's peak envelope 6 dB under the full-scale fundamental at tt (backoff_db
+* 6.00). The gain falls towards full scale, so tones of vbb_fs / 4 gave only 3.9 dB. Tones 4
+* and 5 steps of 915 MHz / 128 put 2f1-f2 and 2f2-f1 on steps 3 and 6, which DC, the harmonics
+* and the second-order products miss. The nearest other product on those steps is of sixth
+* order (tones 3 and 4 would give fourth).
 VFS vfs 0 pwl(0 {vbb_fs} {4*tlo-edge} {vbb_fs} {4*tlo+edge} 0)
-VTONE1 tone1 vfs sin(0 {vbb_fs/4} {4*tone_step} {4*tlo} 0 0)
-VTONE2 vbb tone1 sin(0 {vbb_fs/4} {5*tone_step} {4*tlo} 0 0)
+VTONE1 tone1 vfs sin(0 {vbb_tone} {4*tone_step} {4*tlo} 0 0)
+VTONE2 vbb tone1 sin(0 {vbb_tone} {5*tone_step} {4*tlo} 0 0)
 EBBP bbp 0 vol='v(vcm) + v(vbb) / 2'
 EBBN bbn 0 vol='v(vcm) - v(vbb) / 2'
 

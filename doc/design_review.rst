@@ -20,8 +20,8 @@ First review
      - One finger removed from one side of one pair in one unit of sixteen gave -44.7 dBc at tt, -43.1 dBc at ss_hot and -46.3 dBc at ff_cold in a lumped probe, all inside the -40 dBc row, so the planned fault could not fail the row. A unit draws only 0.54 to 0.75 of its full-scale current at zero baseband, and the narrowed side draws less.
      - high
      - The unbalanced-pair fault is planted in the unit cell, which the array places sixteen times. The unit gets its own zero-baseband leakage row of -40 dBc of unit full scale. The one-unit case is recorded and not planted.
-     - The unbalanced_pair fault on the unit and on the array, and the one-unit case rerun on the schematic when the unit is drawn. The ratio of zero-baseband to full-scale current that the hand estimate needs is printed by the common-mode study for each corner. At the present design point it is 0.71 to 0.88, above the review's 0.54 to 0.75, so a pair imbalance leaks more at zero baseband than the review assumed. The pair primitive's imbalance and offset bounds are derived with these ratios (common-mode study, Bounds for the differential pair).
-     - open
+     - The unbalanced_pair fault on the unit and on the array, and the one-unit case rerun on the schematic when the unit is drawn. The ratio of zero-baseband to full-scale current that the hand estimate needs is printed by the common-mode study for each corner. At the present design point it is 0.71 to 0.88, above the review's 0.54 to 0.75, so a pair imbalance leaks more at zero baseband than the review assumed. The pair primitive's imbalance and offset bounds are derived with these ratios (common-mode study, Bounds for the differential pair). The one-finger-fewer case on the unit's schematic is ``tests/faults/unbalanced_pair.patch``, which gives side A of XP1 one finger of 8 um in a copy of the project. ``make unbalanced-pair`` applies it and runs the LO feedthrough bench, and gave leak_zero_dbc of -17.0 dBc at tt and -15.2 dBc at ss_hot against the faulty unit's own full scale of 0.445 mA and 0.375 mA, where the lumped probe had -20.6 dBc. The faulty unit's full scale at ss_hot is also under the 0.39 mA budget. The patch becomes the unit's unbalanced_pair fault when the unit is drawn.
+     - open until the fault runs on the unit and the array
    * - R2
      - A switch and a cascode stacked in one diffusion column shared the diffusion between them, which shorted node X to the cascode source and bypassed the pair.
      - high
@@ -44,14 +44,14 @@ First review
      - An ideal source driving a gate returns its charge every period, so sixteen NOR inputs and 100 fF of wire took 0.55 mA per phase while the source's average current read 3.2 uA.
      - medium
      - The benches drive LOP, LON and T[15:0] through fixed reference inverters supplied from the measured VDD.
-     - A test that hangs 1 pF on LOP and must see idd_ma rise by 1.65 mA within 10%. It comes with the fullscale bench.
-     - open
+     - A test that hangs 1 pF on LOP and must see idd_ma rise by 1.65 mA within 10%. It comes with the fullscale bench. On the unit, ``test_lo_load_is_drawn_from_the_driver_supply_alone`` in ``tests/test_lo_feedthrough.py`` hangs 1 pF on LOP_B in a copy of the LO feedthrough bench at tt. The reference inverters' supply rose by 1.689 mA against C V f = 1.647 mA, and the unit's own supply moved by 8.9 uA at full scale and by 0.014 uA when disabled, against the test's bound of 1 % of C V f.
+     - open until the array's test lands; the unit's part is closed
    * - R6
      - A cross-coupled pair on the NOR outputs fought every disabled unit, whose outputs are both low, and drew 0.27 to 0.37 mA per disabled unit.
      - medium
      - The cross-coupled pair sits on the inverted LO lines at the tree's leaves, and the enable device sits at the top of the NOR's PMOS stack.
-     - The unit bench with EN low, which must show under 1 uA at all seven corners.
-     - open
+     - The unit bench with EN low, which must show under 1 uA at all seven corners. The LO feedthrough bench (``benches/lo_feedthrough.sp``) measures idd_off_ua 16 LO periods after EN falls. In ``signoff run signoff/mixer_unit.toml`` on the schematic it read 0.161 uA at tt and 0.416 uA at ff_hot, the most (Power-mixer unit, Budgets).
+     - closed on the schematic. The extracted unit comes with its layout.
    * - R7
      - A ring of dummy units around the 4 x 4 grid made 6 x 6 sites and about 23700 um2 with the periphery, against 15000 um2.
      - high
@@ -62,8 +62,8 @@ First review
      - With baseband tones at multiples of 915 MHz / 128, a window of a whole number of LO periods that is not a multiple of 128 cuts the tones and smears IMD3.
      - medium
      - With baseband tones present, the window is a whole multiple of 128 LO periods.
-     - A test of the two-tone post script with a synthetic signal whose IMD3 is known. The DFT that the post script will use already has that test, with tones 2 and 3 steps of 915 MHz / 128 above the LO in a 128-period window, and refuses a window that cuts a tone (tests/test_spectrum.py). The post script itself comes with the imd3 bench.
-     - open
+     - A test of the two-tone post script with a synthetic signal whose IMD3 is known. ``tests/test_two_tone.py`` checks ``benches/two_tone.py`` on synthetic sidebands and on a cubic nonlinearity against the hand formula, refuses a window that cuts a tone or that is not a whole multiple of 128 LO periods (129, 192, 255 and 257 periods), and compares the figure with ngspice's ``fourier`` on a small deck within 0.01 dB. The unit's two-tone bench measures one window of 128 LO periods, and printed imd3_dbc of -41.6 to -51.3 dBc over the seven corners in ``signoff run signoff/mixer_unit.toml`` on the schematic.
+     - closed
    * - R9
      - A check that only asks whether each device lies inside some closed ring passes a unit whose pair has lost its own ring.
      - medium
@@ -124,13 +124,13 @@ One reviewer read the plan, the common-mode study and the landed pair, and ran s
    * - U3
      - Gate A of both pairs on BBP put unequal charge from x1 and x2 into AP and AN in antiphase. The stack leaked -46.2 dBc at tt and -43.8 dBc at ss_hot at zero baseband.
      - Gate A of the pair on x1 goes to BBP and gate A of the pair on x2 to BBN, so both drain A strips land on AP (``xschem/mixer_unit.sch``). The primitives guide was corrected.
-     - ``test_both_drain_a_strips_land_on_ap`` in ``tests/test_mixer_unit.py``. The study's stack with the extracted pair leaked -44.6 dBc at ss_hot and -46.8 dBc at tt with the old wiring, and under -210 dBc at every corner with the new one, at a cost of 0.03 dB of full scale at ss_hot (common-mode study, Pair wiring). The unit's zero-baseband leakage row comes with the LO feedthrough bench, and on the extracted unit with its layout.
+     - ``test_both_drain_a_strips_land_on_ap`` in ``tests/test_mixer_unit.py``. The study's stack with the extracted pair leaked -44.6 dBc at ss_hot and -46.8 dBc at tt with the old wiring, and under -210 dBc at every corner with the new one, at a cost of 0.03 dB of full scale at ss_hot (common-mode study, Pair wiring). On the unit's schematic, without mismatch, the LO feedthrough bench read leak_zero_dbc at about -235 dBc at every corner, the simulator's floor, in ``signoff run signoff/mixer_unit.toml``.
      - open until the leakage row passes on the extracted unit
    * - U4
      - A disabled NOR took 4.0 uA per phase from whatever drove LO_b, and the bias cell on the unit's supply added at least 90 uA to every unit figure.
      - The unit benches drive LO_b and EN through reference inverters on a supply of their own and run mixer_bias on a third supply.
-     - The conversion-gain bench already does so. The disabled-unit row and the 1 pF test on LO_b come with the LO feedthrough bench.
-     - open
+     - The conversion-gain, LO feedthrough, two-tone and start-up benches all do so. The disabled-unit row (idd_off) read 0.161 to 0.416 uA over the seven corners on the schematic, the most at ff_hot, in ``signoff run signoff/mixer_unit.toml``. The feedthrough bench opens with an EN-high window at full scale, which is the reference of its dBc figures. The 1 pF test on LOP_B (R5) saw the driver supply rise by 1.689 mA against C V f = 1.647 mA and the unit's own supply move by 8.9 uA at most.
+     - closed on the schematic
    * - U5
      - Faults that rerun their row at every corner would burst the CI budget.
      - A fault that costs more than its line becomes a command fault that runs one bench at one corner.

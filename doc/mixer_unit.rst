@@ -181,6 +181,82 @@ The baseband is DC, at BBP = VCM + vbb / 2 and BBN = VCM - vbb / 2, with VCM tak
 
 Run it with ``signoff sim signoff/mixer_unit.toml conversion_gain --corner CORNER --schematic``.
 
+LO feedthrough bench
+--------------------
+
+``benches/lo_feedthrough.sp`` holds the unit in the same arrangement and runs one transient of 28 LO periods in three segments, each starting on an LO edge. EN and the baseband step in 10 ps from the first edge of a segment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 18 34
+
+   * - Segment
+     - LO periods
+     - EN
+     - Baseband
+     - Measured over
+   * - reference
+     - 0 to 4
+     - high
+     - vbb_fs
+     - periods 2 to 4
+   * - gated
+     - 4 to 24
+     - low
+     - vbb_fs
+     - periods 20 to 24
+   * - zero baseband
+     - 24 to 28
+     - high
+     - zero
+     - periods 26 to 28
+
+The post script ``benches/lo_feedthrough.py`` checks that EN and the baseband hold the levels of each segment, and refuses the run otherwise. It prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - feedthrough_dbc
+     - dBc
+     - 915 MHz output of the gated segment against the reference segment's
+   * - leak_zero_dbc
+     - dBc
+     - 915 MHz output of the zero-baseband segment against the reference segment's
+   * - idd_off_ua
+     - uA
+     - the unit's own supply in the gated segment
+   * - fund_ref_ma, idd_ref_ma
+     - mA
+     - fundamental and the unit's supply in the reference segment, equal to fund_fs_ma and idd_fs_ma
+   * - idrv_ref_ma
+     - mA
+     - the reference inverters' supply in the reference segment
+   * - idd_zero_ma
+     - mA
+     - the unit's supply in the zero-baseband segment
+
+A disabled unit draws a fraction of a microampere under switching spikes of milliamperes, because the LO still drives the NOR inputs. A mean of the waveform resampled on a uniform grid aliases those spikes, and at tt it read 0.47 uA where the true mean is 0.16 uA. The post script therefore integrates every figure over the simulator's own time points (``comseg.spectrum.piecewise_mean`` and ``piecewise_tone``), and ``tests/test_lo_feedthrough.py`` compares its supply means with ngspice's ``meas avg`` over the same windows at tt.
+
+The gated segment settles for 16 LO periods before its supply is measured. When EN falls, the pair's sources and drains charge up through subthreshold current that decays about as 1/t. At ff_hot the unit drew 1.35 uA over the fifth period after the edge, 0.73 uA over the ninth and 0.40 uA over the twentieth.
+
+The test ``test_lo_load_is_drawn_from_the_driver_supply_alone`` hangs 1 pF on LOP_B in a copy of the deck and runs both copies at tt. The reference inverters' supply must rise by C V f (1.647 mA) within 10 %, and each of the unit's supply figures must move by less than 1 % of that. The LO load's charge is then drawn from the driver supply and none of it reaches the unit's figures. The slower LOP_B edge still moves the unit a little, and it unbalances the two LO phases, which shows as zero-baseband leakage (Open points).
+
+Start-up bench
+--------------
+
+``benches/startup.sp`` holds the unit with the LO running and the baseband at vbb_fs from t = 0, and EN low at the operating point, so the unit starts from the state of one that has been off for a long time. EN steps high on the fourth LO edge, and the run continues for 36 LO periods after it. The post script ``benches/startup.py`` takes the envelope of i(OUTP) - i(OUTN) as the magnitude of its 915 MHz phasor over a sliding window of one LO period, stamped at the window's end every 1/32 period. ``startup_ns`` runs from EN crossing half its swing to the envelope's last entry into 1 dB of its final amplitude, which is the mean envelope of the last four periods. The figure therefore includes up to one period of window lag. The output current itself reached 90 % of its first half-cycle level 170 ps after the edge at ff_cold, 217 ps at tt and 271 ps at ss_hot, read from the bench's waveforms. The post script refuses a run whose envelope is still drifting over its last eight periods, or which enters the band less than 12 periods before the run ends.
+
+Two-tone bench
+--------------
+
+``benches/two_tone.sp`` holds the unit in the same arrangement. The baseband is at vbb_fs for four LO periods, which give the full-scale reference over periods 2 to 4. It then steps to zero on the fourth LO edge, where two tones of 73.3 mV each start from zero phase at 4 and 5 steps of 915 MHz / 128 (28.6 and 35.7 MHz). Their third-order products fall on steps 3 and 6, which DC, the harmonics and the second-order products miss. After four periods to settle, one window of 128 LO periods (periods 8 to 136) holds whole cycles of every tone and product, and the run ends with it. A copy run for two windows gave the same figures in the second to five digits. The largest time step is 10 ps to keep the long window affordable, and against 2 ps it moved imd3_dbc by less than 0.04 dB at tt, ff_hot and ss_cold.
+
+The post script ``benches/two_tone.py`` finds the two tones in a DFT of the baseband over the window, and refuses the run when the window cuts a tone, when the baseband is not DC plus exactly two tones on the 915 MHz / 128 grid, or when the window is not a whole multiple of 128 LO periods. It prints ``imd3_dbc``, the largest of the four third-order sidebands (LO +/- (2 f1 - f2) and LO +/- (2 f2 - f1)) against the weakest of the four main sidebands, and ``backoff_db``, the full-scale fundamental over the sum of the four main sidebands, which is the output's peak envelope. The tone amplitude gives 6.00 dB of back-off at tt. The gain falls towards full scale (compression_db), so tones of vbb_fs / 4, whose peak is half of full scale at the input, gave only 3.9 dB at the output. ``test_deck_gives_six_db_of_back_off_at_tt`` in ``tests/test_two_tone.py`` holds the tt back-off within 0.1 dB of 6 dB. The same amplitude gives 5.4 to 6.6 dB at the other corners.
+
 Budgets
 -------
 
@@ -245,7 +321,72 @@ The fundamental binds at the hot corners, least at ff_hot (0.458 mA, 17.5 % over
 
 At tt the bench's 0.532 mA agrees within 0.1 % with the common-mode study's schematic stack at the same common mode (0.5315 mA), which has an ideal square wave on the switch gates instead of the NOR drivers. The post script's fundamental is checked against ngspice's ``fourier`` in ``tests/test_conversion_gain.py``.
 
-The remaining budgets (disabled supply, LO feedthrough, zero-baseband leakage and start-up) have their rows in the configuration and stay open in ``signoff/pending`` until their benches are written.
+The other budgets come from the LO feedthrough and start-up benches, and the two-tone bench prints the stretch row imd3. The figures below are from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 16 14 12 12
+
+   * - Corner
+     - feedthrough_dbc (at most -50)
+     - leak_zero_dbc (at most -40)
+     - idd_off_ua (under 1)
+     - startup_ns (at most 20)
+     - imd3_dbc (stretch)
+     - backoff_db
+   * - tt
+     - -125.0
+     - -236.9
+     - 0.161
+     - 1.045
+     - -46.4
+     - 6.00
+   * - tt_cold
+     - -126.7
+     - -239.7
+     - 0.168
+     - 1.033
+     - -42.0
+     - 5.49
+   * - tt_hot
+     - -122.2
+     - -237.1
+     - 0.255
+     - 1.054
+     - -49.8
+     - 6.52
+   * - ss_cold
+     - -127.7
+     - -239.7
+     - 0.188
+     - 1.048
+     - -42.7
+     - 5.41
+   * - ss_hot
+     - -122.2
+     - -235.2
+     - 0.242
+     - 1.074
+     - -51.3
+     - 6.56
+   * - ff_cold
+     - -125.4
+     - -249.5
+     - 0.202
+     - 1.019
+     - -41.6
+     - 5.59
+   * - ff_hot
+     - -122.0
+     - -236.3
+     - 0.416
+     - 1.037
+     - -48.7
+     - 6.51
+
+Every row is met on the schematic. The disabled supply binds at ff_hot (0.416 uA, 0.584 uA under the budget), the feedthrough also at ff_hot (-122.0 dBc, 72 dB under) and the start-up at ss_hot (1.074 ns, 18.9 ns under). Without mismatch the two pairs cancel at zero baseband, and leak_zero_dbc reads the simulator's floor of about -235 dBc. IMD3 is worst at the cold corners, least at ff_cold (-41.6 dBc).
+
+The stretch row leak_zero_mc runs the LO feedthrough bench over 20 fixed-seed mismatch samples at tt. In the same run, leak_zero_dbc ranged from -74.2 to -38.9 dBc (sample 2), with a median of -48.0 dBc and an rms amplitude of -45.9 dBc of unit full scale. The rms is computed from the 20 values in ``spec/values.csv``. The row has no limit, because the specification holds mismatch in the array's leakage rows, where 16 units and 32 pairs average.
 
 Open points
 -----------
@@ -253,3 +394,4 @@ Open points
 - The LO edges on the switch gates are not the 50 ps that the plan asks for. With the drawn columns the NOR output rises in 113 to 147 ps and falls in 65 to 119 ps (primitives guide, Switch column). The rise at ss_cold is 3 ps inside the 150 ps that the column bounds allow. The conversion-gain figures above include these edges.
 - IREF is drawn out of mixer_bias by the reference, because the replica needs current pushed from VDD. The array's IREF port is described as a current into the block, so the array needs an NMOS input mirror (current_mirror_1) ahead of mixer_bias, or the port's direction must be settled when the array is drawn.
 - The replica is a schematic of kit devices. When mixer_bias is drawn, its replica switch must carry the LO switch's contact resistance scaled by the replica ratio (common-mode study, Extraction).
+- The zero-baseband leakage depends on the balance of the two LO phases. With 1 pF on LOP_B alone, in the LO load test at tt, leak_zero_dbc rose from the simulator's floor to -46.5 dBc and the full-scale fundamental fell from 0.532 to 0.506 mA. The cause was not isolated. The pair's drain A carries both dummies, so its capacitance differs from drain B's, which is one candidate. The LO tree must load both phases alike.

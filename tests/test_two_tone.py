@@ -136,7 +136,7 @@ def expected(sidebands_ua=None, fund_fs_ma=FUND_FS_MA):
     im3 = [amplitude for offset, amplitude in sidebands_ua.items() if abs(offset) in (3, 6)]
     return {
         "imd3_dbc": 20 * math.log10(max(im3) / min(main)),
-        "backoff_db": 20 * math.log10(1e-3 * sum(main) / fund_fs_ma),
+        "backoff_db": 20 * math.log10(fund_fs_ma / (1e-3 * sum(main))),
         "main_min_ma": 1e-3 * min(main),
         "im3_max_ua": max(im3),
         "fund_fs_ma": fund_fs_ma,
@@ -175,7 +175,7 @@ def test_cubic_matches_the_hand_formula():
     full = c1 * FS + c3 * FS ** 3
     print(f"hand formula: main {main / 2 * 1e6:.4f} uA, IM3 {im3 / 2 * 1e6:.5f} uA, full scale {full * 1e3:.5f} mA")
     assert figures["imd3_dbc"] == pytest.approx(20 * math.log10(im3 / main), abs=0.01)
-    assert figures["backoff_db"] == pytest.approx(20 * math.log10(2 * main / full), abs=0.01)
+    assert figures["backoff_db"] == pytest.approx(20 * math.log10(full / (2 * main)), abs=0.01)
     assert figures["main_min_ma"] == pytest.approx(1e3 * main / 2, rel=1e-3)
     assert figures["im3_max_ua"] == pytest.approx(1e6 * im3 / 2, rel=1e-3)
     assert figures["fund_fs_ma"] == pytest.approx(1e3 * full, rel=1e-3)
@@ -183,7 +183,7 @@ def test_cubic_matches_the_hand_formula():
 
 def test_linear_output_is_backed_off_by_six_db():
     figures = evaluated(cubic=(1.8e-3, 0.0))
-    assert figures["backoff_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert figures["backoff_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
     assert figures["im3_max_ua"] < 1e-3
 
 
@@ -549,6 +549,27 @@ fourier {STEP} iout
     # the fourier table covers only the window, so the back-off is held to the hand formula
     main = c1 * TONE_V + 2.25 * c3 * TONE_V ** 3
     full = c1 * FS + c3 * FS ** 3
-    assert figures["backoff_db"] == pytest.approx(20 * math.log10(2 * main / full), abs=0.01)
+    assert figures["backoff_db"] == pytest.approx(20 * math.log10(full / (2 * main)), abs=0.01)
     assert figures["fund_fs_ma"] == pytest.approx(1e3 * full, rel=0.002)
     assert figures["idd_ma"] == pytest.approx(1e3 * 1.8 / 4.7e3, rel=1e-6)
+
+
+# the deck on the schematic at tt
+
+def test_deck_gives_six_db_of_back_off_at_tt():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    for cell in ("mixer_unit", "mixer_bias"):
+        if not (ROOT / "build" / "netlist" / f"{cell}.spice").is_file():
+            pytest.fail(f"no netlist of {cell}; run make netlists first")
+    print("running the two-tone bench at tt on the schematic", flush=True)
+    result = subprocess.run(["signoff", "sim", "signoff/mixer_unit.toml", "two_tone", "--corner", "tt", "--schematic"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    line = re.search(r"^two_tone tt: (.*)$", result.stdout, re.MULTILINE)
+    if not line:
+        pytest.fail(f"signoff sim failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    figures = {name: float(value) for name, value in re.findall(r"(\w+)=([-\d.e+]+)", line.group(1))}
+    print(f"back-off {figures['backoff_db']:.3f} dB, IMD3 {figures['imd3_dbc']:.2f} dBc")
+
+    # vbb_tone is set for 6 dB at tt, so a change of the unit's gain curve shows here
+    assert figures["backoff_db"] == pytest.approx(6.0, abs=0.1)
