@@ -1,7 +1,6 @@
 """Unit conversion gain"""
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,13 +13,14 @@ if str(ROOT) not in sys.path:
 
 import numpy as np
 
-from comseg import spectrum
+from comseg import bench, spectrum
 from comseg.blocks.sizing import UNIT
 
 LO_HZ = 915e6
 SETTLE_PERIODS = 2
 WINDOW_PERIODS = 2
 DATA_FILE = "conversion_gain.txt"
+COLUMNS = ("iout", "idd", "vbb")
 
 # A sample joins a plateau while it stays this close to the plateau's first sample.
 PLATEAU_TOLERANCE_V = 50e-6
@@ -33,7 +33,7 @@ LEVEL_MATCH_V = 1e-3
 MINIMUM_LEVELS = 3
 
 
-class GainError(ValueError):
+class GainError(bench.BenchError):
     pass
 
 
@@ -69,12 +69,8 @@ class Measurement:
 
 def read(path):
     """Time and the iout, idd and vbb columns of the bench's wrdata file."""
-    time, (iout, idd, vbb) = spectrum.read_wrdata(path, 3)
-    for name, values in (("time", time), ("iout", iout), ("idd", idd), ("vbb", vbb)):
-        bad = np.flatnonzero(~np.isfinite(values))
-        if bad.size:
-            raise GainError(f"{path}: {name} is {values[bad[0]]} at sample {bad[0] + 1}")
-    return time, iout, idd, vbb
+    time, columns = bench.read_columns(path, COLUMNS)
+    return time, *columns.values()
 
 
 def on_grid(time, edge):
@@ -189,45 +185,27 @@ def figures(measurements, full_scale_v=None):
     return result
 
 
-def data_path(argv):
-    if len(argv) > 1:
-        raise GainError("usage: python3 benches/conversion_gain.py [WAVEFORM_FILE_OR_FOLDER]")
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        raise GainError("SIGNOFF_DIR is not set and no waveform file was given")
-    return path / DATA_FILE if path.is_dir() else path
+def evaluate(path):
+    """Figures of one run, printing every level on the way."""
+
+    # read the waveforms and find the levels
+    time, iout, idd, vbb = read(path)
+    found = plateaus(time, vbb)
+    print(f"{len(found)} baseband levels in {path}, each measured over its last "
+          f"{WINDOW_PERIODS} LO periods", flush=True)
+
+    # measure every level
+    measurements = []
+    for plateau in found:
+        item = measure(time, iout, idd, plateau)
+        measurements.append(item)
+        print(f"level {item.level_v:.4f} V over periods {plateau.start_period} to {plateau.stop_period}: "
+              f"fundamental {item.fundamental_ma:.5f} mA, idd {item.idd_ma:.5f} mA", flush=True)
+    return figures(measurements)
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-
-        # read the waveforms and find the levels
-        path = data_path(argv)
-        time, iout, idd, vbb = read(path)
-        found = plateaus(time, vbb)
-        print(f"{len(found)} baseband levels in {path}, each measured over its last "
-              f"{WINDOW_PERIODS} LO periods", flush=True)
-
-        # measure every level
-        measurements = []
-        for plateau in found:
-            item = measure(time, iout, idd, plateau)
-            measurements.append(item)
-            print(f"level {item.level_v:.4f} V over periods {plateau.start_period} to {plateau.stop_period}: "
-                  f"fundamental {item.fundamental_ma:.5f} mA, idd {item.idd_ma:.5f} mA", flush=True)
-
-        result = figures(measurements)
-    except (GainError, spectrum.SpectrumError, OSError, UnicodeDecodeError) as error:
-        print(f"conversion_gain: error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.run("conversion_gain", DATA_FILE, evaluate, argv)
 
 
 if __name__ == "__main__":

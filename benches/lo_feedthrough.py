@@ -1,7 +1,6 @@
 """Unit LO feedthrough"""
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +13,7 @@ if str(ROOT) not in sys.path:
 
 import numpy as np
 
-from comseg import spectrum
+from comseg import bench, spectrum
 from comseg.blocks.sizing import UNIT
 
 LO_HZ = 915e6
@@ -31,7 +30,7 @@ EN_FRACTION = 0.9
 LEVEL_MATCH_V = 1e-3
 
 
-class FeedthroughError(ValueError):
+class FeedthroughError(bench.BenchError):
     pass
 
 
@@ -58,13 +57,7 @@ SEGMENTS = (REFERENCE, GATED, ZERO)
 
 def read(path):
     """Time and the named columns of the bench's wrdata file."""
-    time, values = spectrum.read_wrdata(path, len(COLUMNS))
-    columns = dict(zip(COLUMNS, values))
-    for name, data in columns.items():
-        bad = np.flatnonzero(~np.isfinite(data))
-        if bad.size:
-            raise FeedthroughError(f"{path}: {name} is {data[bad[0]]} at sample {bad[0] + 1}")
-    return time, columns
+    return bench.read_columns(path, COLUMNS)
 
 
 def check_segment(time, columns, segment, full_scale_v):
@@ -148,34 +141,16 @@ def figures(time, columns, full_scale_v=None):
     return result
 
 
-def data_path(argv):
-    if len(argv) > 1:
-        raise FeedthroughError("usage: python3 benches/lo_feedthrough.py [WAVEFORM_FILE_OR_FOLDER]")
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        raise FeedthroughError("SIGNOFF_DIR is not set and no waveform file was given")
-    return path / DATA_FILE if path.is_dir() else path
+def evaluate(path):
+    time, columns = read(path)
+    print(f"three segments in {path}: " + ", ".join(
+        f"{item.name} measured over LO periods {item.stop_period - item.window_periods} to {item.stop_period}"
+        for item in SEGMENTS), flush=True)
+    return figures(time, columns)
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        path = data_path(argv)
-        time, columns = read(path)
-        print(f"three segments in {path}: " + ", ".join(
-            f"{item.name} measured over LO periods {item.stop_period - item.window_periods} to {item.stop_period}"
-            for item in SEGMENTS), flush=True)
-        result = figures(time, columns)
-    except (FeedthroughError, spectrum.SpectrumError, OSError, UnicodeDecodeError) as error:
-        print(f"lo_feedthrough: error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.run("lo_feedthrough", DATA_FILE, evaluate, argv)
 
 
 if __name__ == "__main__":

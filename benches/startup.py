@@ -1,7 +1,6 @@
 """Unit start-up time"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -13,11 +12,12 @@ if str(ROOT) not in sys.path:
 
 import numpy as np
 
-from comseg import spectrum
+from comseg import bench, spectrum
 
 LO_HZ = 915e6
 PERIOD = 1 / LO_HZ
 DATA_FILE = "startup.txt"
+COLUMNS = ("iout", "en")
 
 STAMPS_PER_PERIOD = 32
 
@@ -44,18 +44,14 @@ MINIMUM_SWING_V = 0.5
 ZERO_FRACTION = 1e-3
 
 
-class StartupError(ValueError):
+class StartupError(bench.BenchError):
     pass
 
 
 def read(path):
     """Time and the iout and en columns of the bench's wrdata file."""
-    time, (iout, en) = spectrum.read_wrdata(path, 2)
-    for name, values in (("time", time), ("iout", iout), ("en", en)):
-        bad = np.flatnonzero(~np.isfinite(values))
-        if bad.size:
-            raise StartupError(f"{path}: {name} is {values[bad[0]]} at sample {bad[0] + 1}")
-    return time, iout, en
+    time, columns = bench.read_columns(path, COLUMNS)
+    return time, *columns.values()
 
 
 def enable_edge(time, en):
@@ -159,53 +155,37 @@ def settling(stamps, values, final):
     return instant, held
 
 
-def data_path(argv):
-    if len(argv) > 1:
-        raise StartupError("usage: python3 benches/startup.py [WAVEFORM_FILE_OR_FOLDER]")
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        raise StartupError("SIGNOFF_DIR is not set and no waveform file was given")
-    return path / DATA_FILE if path.is_dir() else path
-
-
-def main(argv=None):
-    """Print startup_ns, from EN crossing half its swing to the envelope's last entry into the band.
+def evaluate(path):
+    """startup_ns, from EN crossing half its swing to the envelope's last entry into the band.
 
     Every envelope stamp lies at the end of its one-period window, so the figure includes up to
     one LO period of window lag. A step in amplitude reads 0.74 to 0.95 of a period late,
     depending on where in the LO cycle it falls.
     """
-    argv = sys.argv[1:] if argv is None else argv
-    try:
 
-        # read the waveforms and find the edge
-        path = data_path(argv)
-        time, iout, en = read(path)
-        edge, half = enable_edge(time, en)
-        print(f"EN rises through {half:.4f} V at {edge * 1e9:.4f} ns in {path}", flush=True)
+    # read the waveforms and find the edge
+    time, iout, en = read(path)
+    edge, half = enable_edge(time, en)
+    print(f"EN rises through {half:.4f} V at {edge * 1e9:.4f} ns in {path}", flush=True)
 
-        # take the envelope and its final amplitude
-        stamps, values = envelope(time, iout, edge)
-        final, spread = final_amplitude(values)
-        print(f"final amplitude {final * 1e3:.5f} mA over the last {FINAL_PERIODS} LO periods, steady "
-              f"within {spread:.4f} dB over the last {STEADY_PERIODS}", flush=True)
+    # take the envelope and its final amplitude
+    stamps, values = envelope(time, iout, edge)
+    final, spread = final_amplitude(values)
+    print(f"final amplitude {final * 1e3:.5f} mA over the last {FINAL_PERIODS} LO periods, steady "
+          f"within {spread:.4f} dB over the last {STEADY_PERIODS}", flush=True)
 
-        # find the last entry into the band
-        instant, held = settling(stamps, values, final)
-        startup_ns = (instant - edge) * 1e9
-        print(f"the envelope last enters the {BAND_DB} dB band at {instant * 1e9:.4f} ns and stays in it "
-              f"for the remaining {held:.2f} LO periods", flush=True)
-        if not math.isfinite(startup_ns) or startup_ns <= 0:
-            raise StartupError(f"startup_ns is {startup_ns}")
-    except (StartupError, spectrum.SpectrumError, OSError, UnicodeDecodeError) as error:
-        print(f"startup: error: {error}", file=sys.stderr)
-        return 1
+    # find the last entry into the band
+    instant, held = settling(stamps, values, final)
+    startup_ns = (instant - edge) * 1e9
+    print(f"the envelope last enters the {BAND_DB} dB band at {instant * 1e9:.4f} ns and stays in it "
+          f"for the remaining {held:.2f} LO periods", flush=True)
+    if not math.isfinite(startup_ns) or startup_ns <= 0:
+        raise StartupError(f"startup_ns is {startup_ns}")
+    return {"startup_ns": startup_ns}
 
-    print(f"startup_ns = {startup_ns:.6g}")
-    return 0
+
+def main(argv=None):
+    return bench.run("startup", DATA_FILE, evaluate, argv)
 
 
 if __name__ == "__main__":

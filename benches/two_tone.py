@@ -1,7 +1,6 @@
 """Unit two-tone IMD3"""
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +13,7 @@ if str(ROOT) not in sys.path:
 
 import numpy as np
 
-from comseg import spectrum
+from comseg import bench, spectrum
 from comseg.blocks.sizing import UNIT
 
 LO_HZ = 915e6
@@ -24,6 +23,7 @@ REFERENCE_SETTLE_PERIODS = 2
 REFERENCE_WINDOW_PERIODS = 2
 SETTLE_PERIODS = 4
 DATA_FILE = "two_tone.txt"
+COLUMNS = ("iout", "idd", "vbb")
 
 # The full-scale reference lasts while vbb stays this close to its first sample.
 PLATEAU_TOLERANCE_V = 50e-6
@@ -44,7 +44,7 @@ RESIDUAL_FRACTION = 1e-3
 VBB_POINTS_PER_PERIOD = 16
 
 
-class TwoToneError(ValueError):
+class TwoToneError(bench.BenchError):
     pass
 
 
@@ -77,12 +77,8 @@ class Measurement:
 
 def read(path):
     """Time and the iout, idd and vbb columns of the bench's wrdata file."""
-    time, (iout, idd, vbb) = spectrum.read_wrdata(path, 3)
-    for name, values in (("time", time), ("iout", iout), ("idd", idd), ("vbb", vbb)):
-        bad = np.flatnonzero(~np.isfinite(values))
-        if bad.size:
-            raise TwoToneError(f"{path}: {name} is {values[bad[0]]} at sample {bad[0] + 1}")
-    return time, iout, idd, vbb
+    time, columns = bench.read_columns(path, COLUMNS)
+    return time, *columns.values()
 
 
 def on_grid(time, edge):
@@ -222,18 +218,6 @@ def figures(measurement):
     return result
 
 
-def data_path(argv):
-    if len(argv) > 1:
-        raise TwoToneError("usage: python3 benches/two_tone.py [WAVEFORM_FILE_OR_FOLDER]")
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        raise TwoToneError("SIGNOFF_DIR is not set and no waveform file was given")
-    return path / DATA_FILE if path.is_dir() else path
-
-
 def label(offset):
     return f"LO {'+' if offset > 0 else '-'} {abs(offset)} ({(LO_HZ + offset * TONE_STEP_HZ) / 1e6:.3f} MHz)"
 
@@ -262,18 +246,7 @@ def evaluate(time, iout, idd, vbb):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        path = data_path(argv)
-        print(f"reading {path}", flush=True)
-        result = evaluate(*read(path))
-    except (TwoToneError, spectrum.SpectrumError, OSError, UnicodeDecodeError) as error:
-        print(f"two_tone: error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.run("two_tone", DATA_FILE, lambda path: evaluate(*read(path)), argv)
 
 
 if __name__ == "__main__":

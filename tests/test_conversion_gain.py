@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +12,8 @@ import pytest
 
 from benches import conversion_gain as post
 from comseg.blocks.sizing import UNIT
+
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LO = post.LO_HZ
@@ -145,14 +146,6 @@ def test_signoff_dir_is_read_without_an_argument(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main([]) == 0
     assert "fund_fs_ma = " in capsys.readouterr().out
-
-
-def test_no_signoff_dir_and_no_argument_is_refused(capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert post.main([]) != 0
-    captured = capsys.readouterr()
-    assert "SIGNOFF_DIR" in captured.err
-    assert FIGURE.findall(captured.out) == []
 
 
 def test_phasor_phase_follows_the_output_sign():
@@ -309,51 +302,9 @@ def test_small_signal_without_fundamental_is_refused():
         post.figures(measured)
 
 
-# broken files
-
-def test_missing_file_is_refused(tmp_path, capsys):
-    refused(capsys, tmp_path / post.DATA_FILE, "no such waveform file")
-
-
-def test_empty_file_is_refused(tmp_path, capsys):
-    path = tmp_path / post.DATA_FILE
-    path.write_text("")
-    refused(capsys, path, "fewer than two samples")
-
-
-def test_garbled_line_is_refused(tmp_path, capsys):
-    path = write(tmp_path, *sweep())
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    refused(capsys, path, ":101: unparsed line")
-
-
-def test_too_few_columns_are_refused(tmp_path, capsys):
-    time, iout, idd, vbb = sweep()
-    path = tmp_path / post.DATA_FILE
-    np.savetxt(path, np.column_stack([time, iout, time, idd]), fmt="% .10e")
-    refused(capsys, path, "4 fields, expected 6")
-
-
-def test_unreadable_file_is_refused(tmp_path, capsys):
-    path = tmp_path / post.DATA_FILE
-    path.write_bytes(b"\xff\xfe\x00 0.0 1.0\n")
-    refused(capsys, path, "can't decode")
-
-
-@pytest.mark.parametrize("column", ["time", "iout", "idd", "vbb"])
-def test_value_that_is_not_finite_is_refused(tmp_path, capsys, column):
-    values = dict(zip(["time", "iout", "idd", "vbb"], sweep()))
-    values[column][2000] = math.nan
-    refused(capsys, write(tmp_path, *values.values()), f"{column} is nan at sample 2001")
-
-
 # against ngspice
 
 def test_fundamental_matches_ngspice_fourier(tmp_path, capsys):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     levels = [0.0, 0.02, FS]
     edges = [4 * index * PERIOD for index in range(len(levels) + 1)]
     corners = [f"{edges[0]:.12e} {levels[0]}"]
@@ -380,15 +331,7 @@ fourier 915e6 iout
 .endc
 .end
 """
-    (tmp_path / "fourier.sp").write_text(deck)
-    print(f"running ngspice in {tmp_path}")
-    result = subprocess.run(["ngspice", "-b", "fourier.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, timeout=60)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
-    match = re.search(r"^\s*1\s+9\.15e\+0?8\s+(\S+)", log, re.MULTILINE)
-    assert match, "no first harmonic in the fourier table"
-    fourier_ma = 1e3 * float(match.group(1))
+    fourier_ma = 1e3 * spice.first_harmonic(spice.run(tmp_path, "fourier.sp", deck))
 
     # ngspice takes its fourier table over the last period, which lies in the last window
     code, figures, captured = run_main(capsys, tmp_path / post.DATA_FILE)

@@ -153,12 +153,6 @@ def test_script_runs_as_signoff_runs_it(tmp_path):
     assert [name for name, _ in FIGURE.findall(result.stdout)] == NAMES
 
 
-def test_no_signoff_dir_and_no_argument_is_refused(capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert post.main([]) == 1
-    assert "SIGNOFF_DIR" in capsys.readouterr().err
-
-
 @pytest.mark.parametrize("en, baseband, message", [
     ((True, True, True), (FS, FS, 0.0), "EN rises to"),
     ((True, False, False), (FS, FS, 0.0), "EN falls to"),
@@ -186,42 +180,6 @@ def test_zero_amplitude_is_refused_rather_than_read_as_minus_infinity(tmp_path, 
     code, figures, captured = run(write(tmp_path / "run.txt", time, iout, idd, idrv, ven, vbb), capsys)
     assert code == 1 and not figures
     assert "zero-baseband amplitude is exactly 0" in captured.err
-
-
-def test_missing_file_is_refused(tmp_path, capsys):
-    assert post.main([str(tmp_path / "none.txt")]) == 1
-    assert "no such waveform file" in capsys.readouterr().err
-
-
-def test_empty_file_is_refused(tmp_path, capsys):
-    (tmp_path / "run.txt").write_text("")
-    assert post.main([str(tmp_path / "run.txt")]) == 1
-    assert "fewer than two samples" in capsys.readouterr().err
-
-
-def test_garbled_line_is_refused(tmp_path, capsys):
-    path = write(tmp_path / "run.txt", *waveforms())
-    lines = path.read_text().splitlines()
-    lines[40] = lines[40].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    assert post.main([str(path)]) == 1
-    assert "unparsed line" in capsys.readouterr().err
-
-
-def test_too_few_columns_are_refused(tmp_path, capsys):
-    time, iout, idd, idrv, ven, _ = waveforms()
-    path = write(tmp_path / "run.txt", time, iout, idd, idrv, ven)
-    assert post.main([str(path)]) == 1
-    assert "fields, expected 10" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("column", range(5))
-def test_value_that_is_not_finite_is_refused(tmp_path, capsys, column):
-    columns = list(waveforms())
-    columns[column + 1] = columns[column + 1].copy()
-    columns[column + 1][200] = math.nan
-    assert post.main([str(write(tmp_path / "run.txt", *columns))]) == 1
-    assert f"{post.COLUMNS[column]} is nan" in capsys.readouterr().err
 
 
 # the deck itself, on the schematic at tt

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +12,8 @@ import pytest
 
 from benches import startup as post
 from comseg import spectrum
+
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LO = post.LO_HZ
@@ -364,68 +365,9 @@ def test_script_exits_non_zero_on_a_refusal(tmp_path):
     assert "not steady" in result.stderr
 
 
-def test_no_signoff_dir_and_no_argument_is_refused(capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert post.main([]) != 0
-    captured = capsys.readouterr()
-    assert "SIGNOFF_DIR" in captured.err
-    assert FIGURE.findall(captured.out) == []
-
-
-def test_two_arguments_are_refused(tmp_path, capsys):
-    assert post.main([str(tmp_path), str(tmp_path)]) != 0
-    assert "usage" in capsys.readouterr().err
-
-
-# broken files
-
-def test_missing_file_is_refused(tmp_path, capsys):
-    refused(capsys, tmp_path / post.DATA_FILE, "no such waveform file")
-
-
-def test_empty_file_is_refused(tmp_path, capsys):
-    path = tmp_path / post.DATA_FILE
-    path.write_text("")
-    refused(capsys, path, "fewer than two samples")
-
-
-def test_garbled_line_is_refused(tmp_path, capsys):
-    path = write(tmp_path, *record(step(0.3e-9)))
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    refused(capsys, path, ":101: unparsed line")
-
-
-def test_wrong_column_count_is_refused(tmp_path, capsys):
-    time, iout, en = record(step(0.3e-9))
-    path = tmp_path / post.DATA_FILE
-    np.savetxt(path, np.column_stack([time, iout, time, en, time, en]), fmt="% .10e")
-    refused(capsys, path, "6 fields, expected 4")
-
-
-def test_unreadable_file_is_refused(tmp_path, capsys):
-    path = tmp_path / post.DATA_FILE
-    path.write_bytes(b"\xff\xfe\x00 0.0 1.0\n")
-    refused(capsys, path, "can't decode")
-
-
-@pytest.mark.parametrize("column", ["time", "iout", "en"])
-@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
-def test_value_that_is_not_finite_is_refused(tmp_path, capsys, column, value):
-    values = dict(zip(["time", "iout", "en"], record(step(0.3e-9))))
-    values[column][2000] = value
-
-    # an infinite time breaks the order of the samples before it is read as a value
-    message = "time does not increase" if column == "time" and math.isinf(value) else f"{column} is {value} at sample 2001"
-    refused(capsys, write(tmp_path, *values.values()), message)
-
-
 # against ngspice
 
 def test_figure_matches_an_ngspice_waveform(tmp_path, capsys):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     delay, tau = 0.2e-9, 3e-9
     deck = f"""Start-up post script against ngspice
 VEN en 0 pwl(0 0 {EDGE - EN_RISE / 2:.12e} 0 {EDGE + EN_RISE / 2:.12e} 1.8)
@@ -445,15 +387,7 @@ fourier 915e6 iout
 .endc
 .end
 """
-    (tmp_path / "startup.sp").write_text(deck)
-    print(f"running ngspice in {tmp_path}")
-    result = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, timeout=60)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
-    match = re.search(r"^\s*1\s+9\.15e\+0?8\s+(\S+)", log, re.MULTILINE)
-    assert match, "no first harmonic in the fourier table"
-    fourier = float(match.group(1))
+    fourier = spice.first_harmonic(spice.run(tmp_path, "startup.sp", deck))
 
     # ngspice takes its fourier table over the last period, which lies in the final window
     time, iout, en = post.read(tmp_path / post.DATA_FILE)

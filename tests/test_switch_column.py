@@ -15,6 +15,8 @@ from comseg.checks import guard_ring as check
 from comseg.primitives import switch_column
 from comseg.primitives.switch_column import NFET, PFET, Column, ColumnError, Device
 
+import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 EDGE_LIMIT_PS = 150.0
 WIRE_FF = 5.0
@@ -218,16 +220,7 @@ def test_inner_node_left_internal_carries_no_label(tmp_path):
 # simulations with the kit's models
 
 def run_ngspice(folder, name, deck):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    print(f"running ngspice on {path}")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            timeout=120, stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted", log, re.MULTILINE | re.IGNORECASE):
-        pytest.fail(f"ngspice failed on {name}:\n{log[-2000:]}")
+    log = spice.run(folder, f"{name}.sp", deck, timeout=120)
     values = {key: float(value) for key, value in re.findall(r"^(\w+) = ([-+\d.eE]+)\s*$", log, re.MULTILINE)}
     print(", ".join(f"{key} = {value:.4g}" for key, value in values.items()))
     return values

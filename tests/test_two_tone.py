@@ -14,6 +14,8 @@ import pytest
 from benches import two_tone as post
 from comseg.blocks.sizing import UNIT
 
+import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 LO = post.LO_HZ
 PERIOD = 1 / LO
@@ -105,14 +107,6 @@ def run_main(capsys, path):
     print(captured.out, end="")
     figures = {name: float(value) for name, value in FIGURE.findall(captured.out)}
     return code, figures, captured
-
-
-def refused(capsys, path, message):
-    code, figures, captured = run_main(capsys, path)
-    print(captured.err, end="")
-    assert code != 0
-    assert figures == {}
-    assert re.search(message, captured.err), captured.err
 
 
 def evaluated(**options):
@@ -437,68 +431,9 @@ def test_signoff_dir_is_read_without_an_argument(tmp_path, capsys, monkeypatch):
     assert "imd3_dbc = " in capsys.readouterr().out
 
 
-def test_no_signoff_dir_and_no_argument_is_refused(capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert post.main([]) != 0
-    captured = capsys.readouterr()
-    assert "SIGNOFF_DIR" in captured.err
-    assert FIGURE.findall(captured.out) == []
-
-
-def test_two_arguments_are_refused(capsys):
-    assert post.main(["one", "two"]) != 0
-    assert "usage:" in capsys.readouterr().err
-
-
-# broken files
-
-def test_missing_file_is_refused(tmp_path, capsys):
-    refused(capsys, tmp_path / post.DATA_FILE, "no such waveform file")
-
-
-def test_empty_file_is_refused(tmp_path, capsys):
-    path = tmp_path / post.DATA_FILE
-    path.write_text("")
-    refused(capsys, path, "fewer than two samples")
-
-
-def test_garbled_line_is_refused(tmp_path, capsys):
-    path = write(tmp_path, *run())
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    refused(capsys, path, ":101: unparsed line")
-
-
-def test_too_few_columns_are_refused(tmp_path, capsys):
-    time, iout, idd, vbb = run()
-    path = tmp_path / post.DATA_FILE
-    np.savetxt(path, np.column_stack([time, iout, time, idd]), fmt="% .10e")
-    refused(capsys, path, "4 fields, expected 6")
-
-
-def test_unreadable_file_is_refused(tmp_path, capsys):
-    path = tmp_path / post.DATA_FILE
-    path.write_bytes(b"\xff\xfe\x00 0.0 1.0\n")
-    refused(capsys, path, "can't decode")
-
-
-@pytest.mark.parametrize("column", ["time", "iout", "idd", "vbb"])
-@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf], ids=str)
-def test_value_that_is_not_finite_is_refused(tmp_path, capsys, column, bad):
-    values = dict(zip(["time", "iout", "idd", "vbb"], run()))
-    values[column][2000] = bad
-
-    # an infinite time is caught first as time that does not increase
-    message = "time does not increase" if column == "time" and math.isinf(bad) else f"{column} is {bad} at sample 2001"
-    refused(capsys, write(tmp_path, *values.values()), message)
-
-
 # against ngspice
 
 def test_figures_match_ngspice_fourier(tmp_path, capsys):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     c1, c3 = 1.8e-3, -2.7e-3
     deck = f"""Two-tone post script against ngspice fourier
 .param tlo={{1/915e6}}
@@ -524,12 +459,7 @@ fourier {STEP} iout
 .endc
 .end
 """
-    (tmp_path / "fourier.sp").write_text(deck)
-    print(f"running ngspice in {tmp_path}")
-    result = subprocess.run(["ngspice", "-b", "fourier.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, timeout=60)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
+    log = spice.run(tmp_path, "fourier.sp", deck)
 
     # ngspice takes its table over the last period of 915 MHz / 128, which is the post's window
     table = {int(number): float(magnitude) for number, magnitude
