@@ -74,13 +74,7 @@ def read(path):
 
 
 def on_grid(time, edge):
-    """Nearest whole LO period to a plateau edge; an edge off the grid raises."""
-    periods = time * LO_HZ
-    nearest = round(periods)
-    if abs(periods - nearest) > GRID_TOLERANCE_PERIODS:
-        raise GainError(f"the plateau {edge} at {time * 1e9:.4f} ns, {periods:.4f} LO periods, "
-                        f"which is off the whole-period grid by more than {GRID_TOLERANCE_PERIODS} period")
-    return nearest
+    return bench.on_lo_grid(time, f"the plateau {edge}", LO_HZ, GRID_TOLERANCE_PERIODS, GainError)
 
 
 def runs(vbb):

@@ -82,13 +82,7 @@ def read(path):
 
 
 def on_grid(time, edge):
-    """Nearest whole LO period to an edge; an edge off the grid raises."""
-    periods = time * LO_HZ
-    nearest = round(periods)
-    if abs(periods - nearest) > GRID_TOLERANCE_PERIODS:
-        raise TwoToneError(f"{edge} at {time * 1e9:.4f} ns, {periods:.4f} LO periods, which is off the "
-                           f"whole-period grid by more than {GRID_TOLERANCE_PERIODS} period")
-    return nearest
+    return bench.on_lo_grid(time, edge, LO_HZ, GRID_TOLERANCE_PERIODS, TwoToneError)
 
 
 def reference(time, vbb, full_scale_v=None):

@@ -25,6 +25,16 @@ def read_columns(path, names):
     return time, columns
 
 
+def on_lo_grid(time, what, frequency, tolerance, error=BenchError):
+    """Nearest whole LO period to an edge at `time`; an edge further off than `tolerance` periods is refused."""
+    periods = time * frequency
+    nearest = round(periods)
+    if abs(periods - nearest) > tolerance:
+        raise error(f"{what} at {time * 1e9:.4f} ns, {periods:.4f} LO periods, which is off the "
+                    f"whole-period grid by more than {tolerance} period")
+    return nearest
+
+
 def waveform_path(argv, data_file, script):
     """The waveform file given on the command line, or the bench's file in $SIGNOFF_DIR."""
     if len(argv) > 1:

@@ -12,6 +12,8 @@ import pytest
 from benches import conversion_gain, lo_feedthrough, startup, two_tone
 from comseg import bench
 
+import posts
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPTS = {module.__name__.split(".")[-1]: module for module in (conversion_gain, lo_feedthrough, two_tone, startup)}
 
@@ -23,53 +25,40 @@ def table(columns, samples=400, seed=1):
     return time, [rng.normal(size=samples) for _ in columns]
 
 
-def write(path, time, values):
-    np.savetxt(path, np.column_stack([item for value in values for item in (time, value)]), fmt="% .10e")
-    return path
-
-
-def refused(capsys, module, path, message):
-    code = module.main([str(path)])
-    captured = capsys.readouterr()
-    print(captured.err.strip())
-    assert code == 1
-    assert message in captured.err
-    assert " = " not in captured.out
-
-
 @pytest.fixture(params=sorted(SCRIPTS))
 def script(request):
     return SCRIPTS[request.param]
 
 
 def test_missing_file_is_refused(tmp_path, capsys, script):
-    refused(capsys, script, tmp_path / script.DATA_FILE, "no such waveform file")
+    posts.refused(script, capsys, tmp_path / script.DATA_FILE, "no such waveform file")
 
 
 def test_empty_file_is_refused(tmp_path, capsys, script):
     path = tmp_path / script.DATA_FILE
     path.write_text("")
-    refused(capsys, script, path, "fewer than two samples")
+    posts.refused(script, capsys, path, "fewer than two samples")
 
 
 def test_garbled_line_is_refused(tmp_path, capsys, script):
-    path = write(tmp_path / script.DATA_FILE, *table(script.COLUMNS))
+    time, values = table(script.COLUMNS)
+    path = posts.write(tmp_path / script.DATA_FILE, time, *values)
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    refused(capsys, script, path, ":101: unparsed line")
+    posts.refused(script, capsys, path, ":101: unparsed line")
 
 
 def test_too_few_columns_are_refused(tmp_path, capsys, script):
     time, values = table(script.COLUMNS)
-    path = write(tmp_path / script.DATA_FILE, time, values[:-1])
-    refused(capsys, script, path, f"{2 * len(values) - 2} fields, expected {2 * len(values)}")
+    path = posts.write(tmp_path / script.DATA_FILE, time, *values[:-1])
+    posts.refused(script, capsys, path, f"{2 * len(values) - 2} fields, expected {2 * len(values)}")
 
 
 def test_undecodable_file_is_refused(tmp_path, capsys, script):
     path = tmp_path / script.DATA_FILE
     path.write_bytes(b"\xff\xfe\x00 0.0 1.0\n")
-    refused(capsys, script, path, "can't decode")
+    posts.refused(script, capsys, path, "can't decode")
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf], ids=str)
@@ -77,13 +66,13 @@ def test_value_that_is_not_finite_is_refused(tmp_path, capsys, script, bad):
     for index, column in enumerate(script.COLUMNS):
         time, values = table(script.COLUMNS)
         values[index][200] = bad
-        refused(capsys, script, write(tmp_path / script.DATA_FILE, time, values), f"{column} is {bad} at sample 201")
+        posts.refused(script, capsys, posts.write(tmp_path / script.DATA_FILE, time, *values), f"{column} is {bad} at sample 201")
 
 
 def test_time_that_is_not_finite_is_refused(tmp_path, capsys, script):
     time, values = table(script.COLUMNS)
     time[-1] = math.nan
-    refused(capsys, script, write(tmp_path / script.DATA_FILE, time, values), "time is nan at sample 400")
+    posts.refused(script, capsys, posts.write(tmp_path / script.DATA_FILE, time, *values), "time is nan at sample 400")
 
 
 def test_no_signoff_dir_and_no_argument_is_refused(capsys, monkeypatch, script):
@@ -129,5 +118,16 @@ def test_figures_print_in_order(tmp_path, capsys):
 
 def test_too_many_columns_are_refused(tmp_path, capsys, script):
     time, values = table(script.COLUMNS)
-    path = write(tmp_path / script.DATA_FILE, time, values + values[:1])
-    refused(capsys, script, path, f"{2 * len(values) + 2} fields, expected {2 * len(values)}")
+    path = posts.write(tmp_path / script.DATA_FILE, time, *values, values[0])
+    posts.refused(script, capsys, path, f"{2 * len(values) + 2} fields, expected {2 * len(values)}")
+
+
+@pytest.mark.parametrize("periods, expected", [(12.0, 12), (12.019, 12), (11.981, 12), (0.01, 0)])
+def test_edge_near_an_lo_edge_takes_its_period(periods, expected):
+    assert bench.on_lo_grid(periods / 915e6, "the edge", 915e6, 0.02) == expected
+
+
+@pytest.mark.parametrize("periods", [12.021, 11.979, 12.5])
+def test_edge_off_the_lo_grid_is_refused(periods):
+    with pytest.raises(bench.BenchError, match="the edge at .* off the whole-period grid by more than 0.02"):
+        bench.on_lo_grid(periods / 915e6, "the edge", 915e6, 0.02)

@@ -13,6 +13,7 @@ import pytest
 from benches import conversion_gain as post
 from comseg.blocks.sizing import UNIT
 
+import posts
 import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +25,6 @@ AMPLITUDES_MA = [0.004, 0.15, 0.74, 1.42, 2.4, 2.6]
 IDD_MA = [0.40, 0.41, 0.45, 0.52, 0.66, 0.75]
 PHASE = 0.7
 RAMP = 1e-12
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 NAMES = ["fund_fs_ma", "idd_fs_ma", "gain_ss_ms", "gain_fs_ms", "compression_db", "fund_zero_ua"]
 
 
@@ -69,21 +69,6 @@ def sweep(levels=LEVELS, amplitudes_ma=AMPLITUDES_MA, idd_ma=IDD_MA, periods=5, 
     return tuple(np.concatenate(column) for column in zip(*pieces))
 
 
-def write(folder, time, iout, idd, vbb):
-    path = Path(folder) / post.DATA_FILE
-    rows = np.column_stack([time, iout, time, idd, time, vbb])
-    np.savetxt(path, rows, fmt="% .10e")
-    return path
-
-
-def run_main(capsys, path):
-    code = post.main([str(path)])
-    captured = capsys.readouterr()
-    print(captured.out, end="")
-    figures = {name: float(value) for name, value in FIGURE.findall(captured.out)}
-    return code, figures, captured
-
-
 def expected(levels=LEVELS, amplitudes_ma=AMPLITUDES_MA, idd_ma=IDD_MA, full_scale=FS):
     full = min(range(len(levels)), key=lambda index: abs(levels[index] - full_scale))
     small = min((index for index in range(len(levels)) if abs(levels[index]) > post.LEVEL_MATCH_V),
@@ -109,19 +94,11 @@ def check_figures(figures, wanted):
             assert figures[name] == pytest.approx(wanted[name], rel=1e-3), name
 
 
-def refused(capsys, path, message):
-    code, figures, captured = run_main(capsys, path)
-    print(captured.err, end="")
-    assert code != 0
-    assert figures == {}
-    assert re.search(message, captured.err), captured.err
-
-
 # figures of a known sweep
 
 def test_figures_of_a_known_sweep(tmp_path, capsys):
-    path = write(tmp_path, *sweep())
-    code, figures, captured = run_main(capsys, path)
+    path = posts.write(tmp_path / post.DATA_FILE, *sweep())
+    code, figures, captured = posts.run(post, capsys, path)
     assert code == 0, captured.err
     check_figures(figures, expected())
     assert figures["compression_db"] < 0
@@ -129,7 +106,7 @@ def test_figures_of_a_known_sweep(tmp_path, capsys):
 
 
 def test_script_runs_as_signoff_runs_it(tmp_path):
-    write(tmp_path, *sweep())
+    posts.write(tmp_path / post.DATA_FILE, *sweep())
     environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
     environment["SIGNOFF_DIR"] = str(tmp_path)
     print(f"running benches/conversion_gain.py with SIGNOFF_DIR={tmp_path}")
@@ -137,12 +114,12 @@ def test_script_runs_as_signoff_runs_it(tmp_path):
                             capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    figures = {name: float(value) for name, value in posts.FIGURE.findall(result.stdout)}
     check_figures(figures, expected())
 
 
 def test_signoff_dir_is_read_without_an_argument(tmp_path, capsys, monkeypatch):
-    write(tmp_path, *sweep())
+    posts.write(tmp_path / post.DATA_FILE, *sweep())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main([]) == 0
     assert "fund_fs_ma = " in capsys.readouterr().out
@@ -194,7 +171,7 @@ def test_settle_and_window_lengths_can_be_changed(monkeypatch):
     [0.004, 0.90, 0.60, 1.30, 2.4, 2.6],
 ], ids=["gain falls", "gain rises", "fundamental dips"])
 def test_small_signal_level_is_the_smallest_whichever_way_the_gain_goes(tmp_path, capsys, amplitudes_ma):
-    code, figures, captured = run_main(capsys, write(tmp_path, *sweep(amplitudes_ma=amplitudes_ma)))
+    code, figures, captured = posts.run(post, capsys, posts.write(tmp_path / post.DATA_FILE, *sweep(amplitudes_ma=amplitudes_ma)))
     assert code == 0, captured.err
     wanted = expected(amplitudes_ma=amplitudes_ma)
     check_figures(figures, wanted)
@@ -210,7 +187,7 @@ def test_full_scale_level_is_picked_between_close_neighbours(tmp_path, capsys, a
     levels = [0.0, 0.05 * FS, FS - 0.01, FS, FS + 0.01]
     idd_ma = [0.4, 0.41, 0.6, 0.65, 0.7] if amplitudes_ma[2] < amplitudes_ma[4] else [0.4, 0.41, 0.7, 0.65, 0.6]
     time, iout, idd, vbb = sweep(levels, amplitudes_ma, idd_ma)
-    code, figures, captured = run_main(capsys, write(tmp_path, time, iout, idd, vbb))
+    code, figures, captured = posts.run(post, capsys, posts.write(tmp_path / post.DATA_FILE, time, iout, idd, vbb))
     assert code == 0, captured.err
     assert figures["fund_fs_ma"] == pytest.approx(2.0, rel=1e-3)
     assert figures["idd_fs_ma"] == pytest.approx(0.65, rel=1e-3)
@@ -219,7 +196,7 @@ def test_full_scale_level_is_picked_between_close_neighbours(tmp_path, capsys, a
 
 def test_three_levels_are_enough(tmp_path, capsys):
     levels, amplitudes_ma, idd_ma = [0.0, 0.1 * FS, FS], [0.002, 0.3, 2.4], [0.4, 0.45, 0.66]
-    code, figures, captured = run_main(capsys, write(tmp_path, *sweep(levels, amplitudes_ma, idd_ma)))
+    code, figures, captured = posts.run(post, capsys, posts.write(tmp_path / post.DATA_FILE, *sweep(levels, amplitudes_ma, idd_ma)))
     assert code == 0, captured.err
     check_figures(figures, expected(levels, amplitudes_ma, idd_ma))
 
@@ -230,11 +207,11 @@ def test_three_levels_are_enough(tmp_path, capsys):
 def test_level_one_period_too_short_is_refused(tmp_path, capsys, short):
     length = post.SETTLE_PERIODS + post.WINDOW_PERIODS
     edges = list(np.cumsum([0, 5, 5, length - short, 5, 5, 5]))
-    path = write(tmp_path, *sweep(edges=edges))
+    path = posts.write(tmp_path / post.DATA_FILE, *sweep(edges=edges))
     if short:
-        refused(capsys, path, f"holds {length - 1} LO periods")
+        posts.refused(post, capsys, path, f"holds {length - 1} LO periods")
     else:
-        code, figures, captured = run_main(capsys, path)
+        code, figures, captured = posts.run(post, capsys, path)
         assert code == 0, captured.err
         check_figures(figures, expected())
 
@@ -244,13 +221,13 @@ def test_level_one_period_too_short_is_refused(tmp_path, capsys, short):
 def test_edge_off_the_period_grid_is_refused(tmp_path, capsys, edge, shift):
     edges = [0, 5, 10, 15, 20, 25, 30]
     edges[edge] += shift * post.GRID_TOLERANCE_PERIODS
-    path = write(tmp_path, *sweep(edges=edges))
+    path = posts.write(tmp_path / post.DATA_FILE, *sweep(edges=edges))
     if abs(shift) > 1:
-        refused(capsys, path, "off the whole-period grid")
+        posts.refused(post, capsys, path, "off the whole-period grid")
     elif edge == len(edges) - 1 and shift < 0:
-        refused(capsys, path, "before the end of its last LO period")
+        posts.refused(post, capsys, path, "before the end of its last LO period")
     else:
-        code, figures, captured = run_main(capsys, path)
+        code, figures, captured = posts.run(post, capsys, path)
         assert code == 0, captured.err
         assert list(figures) == NAMES
 
@@ -268,11 +245,11 @@ def test_step_that_spans_a_period_is_refused():
 def test_full_scale_level_within_one_millivolt(tmp_path, capsys, offset_mv):
     levels = list(LEVELS)
     levels[LEVELS.index(FS)] = FS + offset_mv * 1e-3
-    path = write(tmp_path, *sweep(levels))
+    path = posts.write(tmp_path / post.DATA_FILE, *sweep(levels))
     if abs(offset_mv) > 1:
-        refused(capsys, path, "no full-scale level within 1 mV")
+        posts.refused(post, capsys, path, "no full-scale level within 1 mV")
     else:
-        code, figures, captured = run_main(capsys, path)
+        code, figures, captured = posts.run(post, capsys, path)
         assert code == 0, captured.err
         check_figures(figures, expected(levels, full_scale=levels[LEVELS.index(FS)]))
 
@@ -290,7 +267,7 @@ def test_full_scale_level_within_one_millivolt(tmp_path, capsys, offset_mv):
 def test_sweep_without_the_needed_levels_is_refused(tmp_path, capsys, levels, message):
     amplitudes_ma = [0.01 + 2 * level for level in levels]
     idd_ma = [0.4 + level for level in levels]
-    refused(capsys, write(tmp_path, *sweep(levels, amplitudes_ma, idd_ma)), message)
+    posts.refused(post, capsys, posts.write(tmp_path / post.DATA_FILE, *sweep(levels, amplitudes_ma, idd_ma)), message)
 
 
 def test_small_signal_without_fundamental_is_refused():
@@ -334,7 +311,7 @@ fourier 915e6 iout
     fourier_ma = 1e3 * spice.first_harmonic(spice.run(tmp_path, "fourier.sp", deck))
 
     # ngspice takes its fourier table over the last period, which lies in the last window
-    code, figures, captured = run_main(capsys, tmp_path / post.DATA_FILE)
+    code, figures, captured = posts.run(post, capsys, tmp_path / post.DATA_FILE)
     assert code == 0, captured.err
     print(f"script {figures['fund_fs_ma']:.6f} mA, ngspice fourier {fourier_ma:.6f} mA")
     assert figures["fund_fs_ma"] == pytest.approx(fourier_ma, rel=0.01)

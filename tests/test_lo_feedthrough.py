@@ -14,12 +14,13 @@ import pytest
 from benches import lo_feedthrough as post
 from comseg.blocks.sizing import UNIT
 
+import posts
+
 ROOT = Path(__file__).resolve().parent.parent
 LO = post.LO_HZ
 PERIOD = 1 / LO
 FS = UNIT.vbb_fs
 VDD = 1.8
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 NAMES = ["fund_ref_ma", "idd_ref_ma", "idrv_ref_ma", "feedthrough_dbc", "idd_off_ua", "leak_zero_dbc", "idd_zero_ma"]
 
 # amplitudes of iout and means of idd in A for the reference, gated and zero-baseband segments
@@ -84,20 +85,8 @@ def waveforms(amplitudes=AMPLITUDES, idd=IDD, en=(True, False, True), baseband=(
     return time, iout, supply + switching, IDRV + 0.5 * switching, ven, vbb
 
 
-def write(path, time, *columns):
-    table = np.column_stack([value for column in columns for value in (time, column)])
-    np.savetxt(path, table, fmt="%.15e")
-    return path
-
-
-def run(path, capsys):
-    code = post.main([str(path)])
-    captured = capsys.readouterr()
-    return code, dict((name, float(value)) for name, value in FIGURE.findall(captured.out)), captured
-
-
 def test_figures_of_a_known_run(tmp_path, capsys):
-    code, figures, _ = run(write(tmp_path / "run.txt", *waveforms()), capsys)
+    code, figures, _ = posts.run(post, capsys, posts.write(tmp_path / "run.txt", *waveforms()))
     assert code == 0
     assert list(figures) == NAMES
     print(f"feedthrough {figures['feedthrough_dbc']:.3f} dBc, leakage {figures['leak_zero_dbc']:.3f} dBc, "
@@ -128,7 +117,7 @@ def test_spikes_alone_would_swamp_a_resampled_mean(tmp_path):
 def test_leakage_just_past_its_row(tmp_path, capsys, name, index, value, limit):
     amplitudes = list(AMPLITUDES)
     amplitudes[index] = value
-    code, figures, _ = run(write(tmp_path / "run.txt", *waveforms(amplitudes=amplitudes)), capsys)
+    code, figures, _ = posts.run(post, capsys, posts.write(tmp_path / "run.txt", *waveforms(amplitudes=amplitudes)))
     assert code == 0
     print(f"{name} {figures[name]:.4f} against at most {limit}")
     assert limit < figures[name] < limit + 0.2
@@ -137,20 +126,20 @@ def test_leakage_just_past_its_row(tmp_path, capsys, name, index, value, limit):
 def test_disabled_supply_just_past_its_row(tmp_path, capsys):
     idd = list(IDD)
     idd[1] = 1.01e-6
-    code, figures, _ = run(write(tmp_path / "run.txt", *waveforms(idd=idd)), capsys)
+    code, figures, _ = posts.run(post, capsys, posts.write(tmp_path / "run.txt", *waveforms(idd=idd)))
     assert code == 0
     print(f"idd_off_ua {figures['idd_off_ua']:.5f} against under 1")
     assert 1.0 < figures["idd_off_ua"] < 1.02
 
 
 def test_script_runs_as_signoff_runs_it(tmp_path):
-    write(tmp_path / post.DATA_FILE, *waveforms())
+    posts.write(tmp_path / post.DATA_FILE, *waveforms())
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "benches/lo_feedthrough.py"], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert [name for name, _ in FIGURE.findall(result.stdout)] == NAMES
+    assert [name for name, _ in posts.FIGURE.findall(result.stdout)] == NAMES
 
 
 @pytest.mark.parametrize("en, baseband, message", [
@@ -162,13 +151,13 @@ def test_script_runs_as_signoff_runs_it(tmp_path):
     ((True, False, True), (0.5 * FS, FS, 0.0), "during the reference segment"),
 ])
 def test_segment_that_breaks_the_deck_is_refused(tmp_path, capsys, en, baseband, message):
-    code, figures, captured = run(write(tmp_path / "run.txt", *waveforms(en=en, baseband=baseband)), capsys)
+    code, figures, captured = posts.run(post, capsys, posts.write(tmp_path / "run.txt", *waveforms(en=en, baseband=baseband)))
     assert code == 1 and not figures
     assert message in captured.err
 
 
 def test_run_that_stops_early_is_refused(tmp_path, capsys):
-    code, _, captured = run(write(tmp_path / "run.txt", *waveforms(stop_period=27)), capsys)
+    code, _, captured = posts.run(post, capsys, posts.write(tmp_path / "run.txt", *waveforms(stop_period=27)))
     assert code == 1
     assert "before the end of the zero baseband segment" in captured.err
 
@@ -177,7 +166,7 @@ def test_zero_amplitude_is_refused_rather_than_read_as_minus_infinity(tmp_path, 
     time, iout, idd, idrv, ven, vbb = waveforms()
     start, _ = post.ZERO.window
     iout = np.where(time >= start - 0.1 * PERIOD, 0.0, iout)
-    code, figures, captured = run(write(tmp_path / "run.txt", time, iout, idd, idrv, ven, vbb), capsys)
+    code, figures, captured = posts.run(post, capsys, posts.write(tmp_path / "run.txt", time, iout, idd, idrv, ven, vbb))
     assert code == 1 and not figures
     assert "zero-baseband amplitude is exactly 0" in captured.err
 

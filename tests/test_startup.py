@@ -13,6 +13,7 @@ import pytest
 from benches import startup as post
 from comseg import spectrum
 
+import posts
 import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,7 +26,6 @@ RUN = 40 * PERIOD
 EDGE = 4 * PERIOD + 8e-12
 EN_RISE = 40e-12
 FEEDTHROUGH = 1e-6
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def step(delay):
@@ -82,12 +82,6 @@ def record(amplitude, run=RUN, edges=(EDGE,), swing=1.8, seed=5):
     return time, signal(amplitude, time), enable(time, edges, swing)
 
 
-def write(folder, time, iout, en):
-    path = Path(folder) / post.DATA_FILE
-    np.savetxt(path, np.column_stack([time, iout, time, en]), fmt="% .10e")
-    return path
-
-
 def reference_envelope(amplitude, stamps, points=256):
     """Envelope at each stamp from a numpy FFT of the exact waveform over the period before it.
 
@@ -116,27 +110,11 @@ def reference_startup(amplitude, run=RUN):
     return entry(entries[0]), entry(np.flatnonzero(outside)[-1])
 
 
-def run_main(capsys, path):
-    code = post.main([str(path)])
-    captured = capsys.readouterr()
-    print(captured.out, end="")
-    figures = {name: float(value) for name, value in FIGURE.findall(captured.out)}
-    return code, figures, captured
-
-
 def measured(capsys, tmp_path, amplitude, **options):
-    code, figures, captured = run_main(capsys, write(tmp_path, *record(amplitude, **options)))
+    code, figures, captured = posts.run(post, capsys, posts.write(tmp_path / post.DATA_FILE, *record(amplitude, **options)))
     assert code == 0, captured.err
     assert list(figures) == ["startup_ns"]
     return figures["startup_ns"]
-
-
-def refused(capsys, path, message):
-    code, figures, captured = run_main(capsys, path)
-    print(captured.err, end="")
-    assert code != 0
-    assert figures == {}
-    assert re.search(message, captured.err), captured.err
 
 
 # settling of known envelopes
@@ -200,7 +178,7 @@ def test_envelope_is_stamped_at_the_end_of_its_window():
 def test_output_sign_does_not_matter(tmp_path, capsys, sign):
     time, iout, en = record(exponential(0.2e-9, 3e-9))
     first, last = reference_startup(exponential(0.2e-9, 3e-9))
-    code, figures, captured = run_main(capsys, write(tmp_path, time, sign * (iout - 0.3e-3), en))
+    code, figures, captured = posts.run(post, capsys, posts.write(tmp_path / post.DATA_FILE, time, sign * (iout - 0.3e-3), en))
     assert code == 0, captured.err
     assert figures["startup_ns"] == pytest.approx(last, abs=0.01)
 
@@ -265,13 +243,13 @@ def test_unequal_overshoot_and_undershoot(tmp_path, capsys, outside, inside, wro
     bumps((0.2, 35e-9, 6e-9)),
 ], ids=["ramp", "slow drift", "late bump"])
 def test_output_still_moving_at_the_end_is_refused(tmp_path, capsys, amplitude):
-    refused(capsys, write(tmp_path, *record(amplitude)), "not steady")
+    posts.refused(post, capsys, posts.write(tmp_path / post.DATA_FILE, *record(amplitude)), "not steady")
 
 
 def test_dip_too_late_to_confirm_is_refused(tmp_path, capsys):
     centre = RUN - EDGE - 10.5 * PERIOD
     amplitude = bumps((-0.5, centre, PERIOD))
-    refused(capsys, write(tmp_path, *record(amplitude)), "too late to confirm")
+    posts.refused(post, capsys, posts.write(tmp_path / post.DATA_FILE, *record(amplitude)), "too late to confirm")
 
 
 def test_dip_that_leaves_enough_periods_is_accepted(tmp_path, capsys):
@@ -284,30 +262,30 @@ def test_dip_that_leaves_enough_periods_is_accepted(tmp_path, capsys):
 
 def test_output_that_turns_off_is_refused(tmp_path, capsys):
     amplitude = lambda x: np.where((x > 0.2e-9) & (x < 20e-9), FULL, 0.0)
-    refused(capsys, write(tmp_path, *record(amplitude)), "final amplitude is zero")
+    posts.refused(post, capsys, posts.write(tmp_path / post.DATA_FILE, *record(amplitude)), "final amplitude is zero")
 
 
 def test_silent_output_is_refused(tmp_path, capsys):
     time, iout, en = record(step(0.3e-9))
-    refused(capsys, write(tmp_path, time, np.zeros_like(iout), en), "final amplitude is zero")
+    posts.refused(post, capsys, posts.write(tmp_path / post.DATA_FILE, time, np.zeros_like(iout), en), "final amplitude is zero")
 
 
 def test_output_with_no_fundamental_is_refused(tmp_path, capsys):
-    refused(capsys, write(tmp_path, *record(lambda x: np.zeros_like(x))), "not steady|final amplitude is zero")
+    posts.refused(post, capsys, posts.write(tmp_path / post.DATA_FILE, *record(lambda x: np.zeros_like(x))), "not steady|final amplitude is zero")
 
 
 def test_output_already_on_at_the_edge_is_refused(tmp_path, capsys):
-    refused(capsys, write(tmp_path, *record(lambda x: np.full_like(x, FULL))), "already within 1.0 dB")
+    posts.refused(post, capsys, posts.write(tmp_path / post.DATA_FILE, *record(lambda x: np.full_like(x, FULL))), "already within 1.0 dB")
 
 
 def test_run_too_short_after_the_edge_is_refused(tmp_path, capsys):
-    path = write(tmp_path, *record(step(0.3e-9), run=EDGE + 11.9 * PERIOD))
-    refused(capsys, path, "more than the 12 needed")
+    path = posts.write(tmp_path / post.DATA_FILE, *record(step(0.3e-9), run=EDGE + 11.9 * PERIOD))
+    posts.refused(post, capsys, path, "more than the 12 needed")
 
 
 def test_edge_in_the_first_period_is_refused(tmp_path, capsys):
-    path = write(tmp_path, *record(step(0.3e-9), edges=(0.5 * PERIOD,)))
-    refused(capsys, path, "less than one LO period")
+    path = posts.write(tmp_path / post.DATA_FILE, *record(step(0.3e-9), edges=(0.5 * PERIOD,)))
+    posts.refused(post, capsys, path, "less than one LO period")
 
 
 # EN edges
@@ -320,7 +298,7 @@ def test_edge_in_the_first_period_is_refused(tmp_path, capsys):
     ((EDGE,), 0.4, "no EN edge"),
 ], ids=["flat", "rise and fall", "two rising edges", "falling edge", "small swing"])
 def test_enable_without_one_rising_edge_is_refused(tmp_path, capsys, edges, swing, message):
-    refused(capsys, write(tmp_path, *record(step(0.3e-9), edges=edges, swing=swing)), message)
+    posts.refused(post, capsys, posts.write(tmp_path / post.DATA_FILE, *record(step(0.3e-9), edges=edges, swing=swing)), message)
 
 
 def test_two_rising_edges_are_listed():
@@ -336,7 +314,7 @@ def test_two_rising_edges_are_listed():
 @pytest.mark.parametrize("how", ["SIGNOFF_DIR", "file argument", "folder argument"])
 def test_script_runs_as_signoff_runs_it(tmp_path, how):
     amplitude = exponential(0.2e-9, 3e-9)
-    path = write(tmp_path, *record(amplitude))
+    path = posts.write(tmp_path / post.DATA_FILE, *record(amplitude))
     environment = {key: value for key, value in os.environ.items() if key not in ("PYTHONPATH", "SIGNOFF_DIR")}
     command = [sys.executable, "benches/startup.py"]
     if how == "SIGNOFF_DIR":
@@ -347,13 +325,13 @@ def test_script_runs_as_signoff_runs_it(tmp_path, how):
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    figures = {name: float(value) for name, value in posts.FIGURE.findall(result.stdout)}
     assert list(figures) == ["startup_ns"]
     assert figures["startup_ns"] == pytest.approx(reference_startup(amplitude)[1], abs=0.01)
 
 
 def test_script_exits_non_zero_on_a_refusal(tmp_path):
-    write(tmp_path, *record(lambda x: FULL * np.clip(x / (RUN - EDGE), 1e-3, 1)))
+    posts.write(tmp_path / post.DATA_FILE, *record(lambda x: FULL * np.clip(x / (RUN - EDGE), 1e-3, 1)))
     environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
     environment["SIGNOFF_DIR"] = str(tmp_path)
     print(f"running benches/startup.py on a ramp with SIGNOFF_DIR={tmp_path}")
@@ -361,7 +339,7 @@ def test_script_exits_non_zero_on_a_refusal(tmp_path):
                             capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     assert result.returncode == 1
-    assert FIGURE.findall(result.stdout) == []
+    assert posts.FIGURE.findall(result.stdout) == []
     assert "not steady" in result.stderr
 
 
@@ -398,7 +376,7 @@ fourier 915e6 iout
     assert final == pytest.approx(fourier, rel=1e-3)
     assert final == pytest.approx(FULL, rel=1e-3)
 
-    code, figures, captured = run_main(capsys, tmp_path / post.DATA_FILE)
+    code, figures, captured = posts.run(post, capsys, tmp_path / post.DATA_FILE)
     assert code == 0, captured.err
     hand = (delay + tau * math.log(tau * (math.exp(PERIOD / tau) - 1) / ((1 - post.BAND_LOW) * PERIOD))) * 1e9
     print(f"startup: script {figures['startup_ns']:.4f} ns, one-period mean {hand:.4f} ns")

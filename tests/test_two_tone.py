@@ -14,6 +14,7 @@ import pytest
 from benches import two_tone as post
 from comseg.blocks.sizing import UNIT
 
+import posts
 import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +29,6 @@ RAMP = 1e-12
 PHASE = 0.7
 MAIN_UA = {-5: 85.4, -4: 85.3, 4: 85.2, 5: 85.1}
 IM3_UA = {-6: 0.85, -3: 0.86, 3: 0.87, 6: 0.88}
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 NAMES = ["imd3_dbc", "backoff_db", "main_min_ma", "im3_max_ua", "fund_fs_ma", "idd_ma"]
 
 
@@ -95,20 +95,6 @@ def run(sidebands_ua=None, tones=(4, 5), tone_v=(TONE_V, TONE_V), reference_v=FS
     return time, iout, idd, vbb
 
 
-def write(folder, time, iout, idd, vbb):
-    path = Path(folder) / post.DATA_FILE
-    np.savetxt(path, np.column_stack([time, iout, time, idd, time, vbb]), fmt="% .10e")
-    return path
-
-
-def run_main(capsys, path):
-    code = post.main([str(path)])
-    captured = capsys.readouterr()
-    print(captured.out, end="")
-    figures = {name: float(value) for name, value in FIGURE.findall(captured.out)}
-    return code, figures, captured
-
-
 def evaluated(**options):
     """Figures of a synthetic run, taken without a file."""
     figures = post.evaluate(*run(**options))
@@ -150,7 +136,7 @@ def check_figures(figures, wanted):
 # figures of known runs
 
 def test_figures_of_known_sidebands(tmp_path, capsys):
-    code, figures, captured = run_main(capsys, write(tmp_path, *run()))
+    code, figures, captured = posts.run(post, capsys, posts.write(tmp_path / post.DATA_FILE, *run()))
     assert code == 0, captured.err
     check_figures(figures, expected())
     assert figures["imd3_dbc"] == pytest.approx(20 * math.log10(0.88 / 85.1), abs=0.01)
@@ -391,7 +377,7 @@ def test_baseband_that_never_leaves_full_scale_is_refused():
 # how the script is run
 
 def test_script_runs_as_signoff_runs_it(tmp_path):
-    write(tmp_path, *run())
+    posts.write(tmp_path / post.DATA_FILE, *run())
     environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
     environment["SIGNOFF_DIR"] = str(tmp_path)
     print(f"running benches/two_tone.py with SIGNOFF_DIR={tmp_path}")
@@ -399,33 +385,33 @@ def test_script_runs_as_signoff_runs_it(tmp_path):
                             capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    check_figures({name: float(value) for name, value in FIGURE.findall(result.stdout)}, expected())
+    check_figures({name: float(value) for name, value in posts.FIGURE.findall(result.stdout)}, expected())
 
 
 def test_script_runs_with_a_file_argument(tmp_path):
-    path = write(tmp_path, *run())
+    path = posts.write(tmp_path / post.DATA_FILE, *run())
     environment = {key: value for key, value in os.environ.items() if key not in ("PYTHONPATH", "SIGNOFF_DIR")}
     print(f"running benches/two_tone.py {path}")
     result = subprocess.run([sys.executable, "benches/two_tone.py", str(path)], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    check_figures({name: float(value) for name, value in FIGURE.findall(result.stdout)}, expected())
+    check_figures({name: float(value) for name, value in posts.FIGURE.findall(result.stdout)}, expected())
 
 
 def test_script_exits_nonzero_on_a_bad_run(tmp_path):
-    path = write(tmp_path, *run(end_periods=137))
+    path = posts.write(tmp_path / post.DATA_FILE, *run(end_periods=137))
     print("running benches/two_tone.py on a 129-period window")
     result = subprocess.run([sys.executable, "benches/two_tone.py", str(path)], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     assert result.returncode == 1
-    assert FIGURE.findall(result.stdout) == []
+    assert posts.FIGURE.findall(result.stdout) == []
     assert "two_tone: error: the window after 4 LO periods of settling holds 129" in result.stderr
 
 
 def test_signoff_dir_is_read_without_an_argument(tmp_path, capsys, monkeypatch):
-    write(tmp_path, *run())
+    posts.write(tmp_path / post.DATA_FILE, *run())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main([]) == 0
     assert "imd3_dbc = " in capsys.readouterr().out
@@ -467,7 +453,7 @@ fourier {STEP} iout
     main_ua = [1e6 * table[128 + offset] for offset in (-5, -4, 4, 5)]
     im3_ua = [1e6 * table[128 + offset] for offset in (-6, -3, 3, 6)]
     fourier_dbc = 20 * math.log10(max(im3_ua) / min(main_ua))
-    code, figures, captured = run_main(capsys, tmp_path / post.DATA_FILE)
+    code, figures, captured = posts.run(post, capsys, tmp_path / post.DATA_FILE)
     assert code == 0, captured.err
     print(f"script {figures['imd3_dbc']:.4f} dBc, main {figures['main_min_ma'] * 1e3:.4f} uA, "
           f"IM3 {figures['im3_max_ua']:.5f} uA")
