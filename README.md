@@ -26,7 +26,7 @@ make test   # runs pytest, the layout checks and every signoff configuration, th
 
 `signoff` is a required tool. A configuration is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is still on the list of open items in `signoff/pending`, which `make test` prints at the end.
 
-`make studies` runs the segmented-generation model and the common-mode study's design point at every corner, `make sweep` runs the common-mode study with its fixed common-mode sweep, and `make plots` makes the committed plots of the segmented-generation model again. The common-mode study needs the layouts, because it simulates the unit's stack with the extracted primitives. `make rings` runs the guard-ring check on every built layout, `make tap-lvs` matches the rings and strips to their schematics, and `make hierarchy` checks that the power-mixer unit's netlist holds primitive cells only. `make test` runs all three.
+`make studies` runs the segmented-generation model and the common-mode study's design point at every corner, `make sweep` runs the common-mode study with its fixed common-mode sweep, and `make plots` makes the committed plots of the segmented-generation model again. The common-mode study needs the layouts, because it simulates the unit's stack with the extracted primitives. `make rings` runs the guard-ring check on every built layout, `make tap-lvs` matches the rings and strips to their schematics, and `make hierarchy` checks that the power-mixer unit's netlist holds primitive cells only. `make test` runs all three. `make unbalanced-pair` applies `tests/faults/unbalanced_pair.patch` to a copy of the project, which gives one side of one of the unit's pairs one finger fewer, and runs the LO feedthrough bench on it at tt and ss_hot (design review, R1).
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and calls `make test`.
 
@@ -45,7 +45,7 @@ Blocks built from the primitives:
 
 | Block | What it is | Status |
 |---|---|---|
-| mixer_unit | one power-mixer unit: two LO switches, two pairs, two cascodes and two gated NOR drivers, from primitive cells only (`xschem/mixer_unit.sch`) | schematic; the conversion-gain rows pass on it in `signoff/mixer_unit.toml`, the layout is not drawn |
+| mixer_unit | one power-mixer unit: two LO switches, two pairs, two cascodes and two gated NOR drivers, from primitive cells only (`xschem/mixer_unit.sch`) | schematic; the conversion-gain, LO feedthrough and start-up rows pass on it and the two-tone bench prints IMD3 in `signoff/mixer_unit.toml`, the layout is not drawn |
 | mixer_bias | the replica bias: current_mirror_p8 into a scaled copy of one unit, giving VCM (`xschem/mixer_bias.sch`) | schematic only |
 
 The array configuration, `signoff/mixer_array.toml`, lists every row of the specification from the start, and `signoff/mixer_unit.toml` every unit budget. Rows that cannot be met yet are printed and stay open.
@@ -59,12 +59,13 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | `comseg/symbols.py` | writes the xschem symbol of a primitive from its schematic's ports (`python3 -m comseg.symbols CELL`) |
 | `comseg/studies/` | the segmented-generation model and the common-mode study |
 | `comseg/spectrum.py` | the coherent DFT that every post script and study uses |
+| `comseg/bench.py` | how a post script finds and reads its waveform file and prints its figures |
 | `xschem/` | schematics |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/studies/` | the segmented-generation model and the common-mode study, which sets the unit's sizes |
 | `doc/primitives.rst` | how each primitive is drawn, its ports, sizes and bench figures |
-| `doc/mixer_unit.rst` | the power-mixer unit, its bias cell, the conversion-gain bench and its figures |
+| `doc/mixer_unit.rst` | the power-mixer unit, its bias cell, its four benches and their figures |
 | `doc/design_review.rst` | every review finding with its fix and the test or run that covers it |
 | `doc/verification.rst` | what each step of `make test` costs and the budget that CI must fit |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
