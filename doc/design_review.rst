@@ -62,7 +62,7 @@ First review
      - With baseband tones at multiples of 915 MHz / 128, a window of a whole number of LO periods that is not a multiple of 128 cuts the tones and smears IMD3.
      - medium
      - With baseband tones present, the window is a whole multiple of 128 LO periods.
-     - A test of the two-tone post script with a synthetic signal whose IMD3 is known. ``tests/test_two_tone.py`` checks ``benches/two_tone.py`` on synthetic sidebands and on a cubic nonlinearity against the hand formula, refuses a window that cuts a tone or that is not a whole multiple of 128 LO periods (129, 192, 255 and 257 periods), and compares the figure with ngspice's ``fourier`` on a small deck within 0.01 dB. The unit's two-tone bench measures one window of 128 LO periods, and printed imd3_dbc of -41.6 to -51.3 dBc over the seven corners in ``signoff run signoff/mixer_unit.toml`` on the schematic.
+     - A test of the two-tone post script with a synthetic signal whose IMD3 is known. ``tests/test_two_tone.py`` checks ``benches/two_tone.py`` on synthetic sidebands and on a cubic nonlinearity against its closed form, refuses a window that cuts a tone or that is not a whole multiple of 128 LO periods (129, 192, 255 and 257 periods), and compares the figure with ngspice's ``fourier`` on a small deck within 0.01 dB. The unit's two-tone bench measures one window of 128 LO periods, and printed imd3_dbc of -41.6 to -51.3 dBc over the seven corners in ``signoff run signoff/mixer_unit.toml`` on the schematic.
      - closed
    * - R9
      - A check that only asks whether each device lies inside some closed ring passes a unit whose pair has lost its own ring.

@@ -6,7 +6,7 @@ CI builds every layout, netlist and study from source, runs pytest and runs ever
 Steps of make test
 ------------------
 
-The figures below were taken on a fresh clone of main with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the power-mixer unit's schematic, its bias cell, the PMOS mirror and three more switch columns were added. CPU time includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took 368 s of wall time and 13.9 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 590 s of wall time.
+The figures below were taken on a fresh clone of main (commit be19a5a) with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the unit's LO feedthrough, two-tone and start-up benches were added. CPU time is user and system time, and includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took CI_WALL s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -17,52 +17,94 @@ The figures below were taken on a fresh clone of main with an empty HOME, on an 
      - CPU (s)
      - What it does
    * - ``make netlists``
-     - 2.9
-     - 2.9
+     - 4.4
+     - 3.3
      - thirty-one xschem netlists, among them the unit, the bias cell and the study's stack
    * - ``make layouts``
-     - 30.4
-     - 29.9
+     - 33.8
+     - 31.2
      - twenty-eight layouts, of which sixteen draw devices with Magic, and klayout.db wiring
    * - ``build/studies/segmented.csv``
-     - 10.5
-     - 11.3
+     - 12.7
+     - 12.6
      - the segmented-generation model
    * - ``build/studies/common_mode.txt``
-     - 69.2
-     - 225.2
+     - 82.9
+     - 258.1
      - the common-mode study's design point, 7 ngspice runs on the extracted pair, cascode and mirror, at most 4 at a time
    * - ``python3 -m pytest``
-     - 215.9
-     - 224.9
-     - 512 tests, among them the seven-corner NOR and enable edge decks (82 s), four ``signoff sim`` runs and the mirror, pair and edge decks
+     - 327.0
+     - 331.9
+     - 686 tests, among them the seven-corner NOR and enable edge decks (110 s), seven ``signoff sim`` runs and the mirror, pair and edge decks
    * - ``make rings``
-     - 0.8
-     - 0.8
+     - 0.9
+     - 0.9
      - the guard-ring check on twenty-eight layouts
    * - ``make tap-lvs``
-     - 8.9
-     - 8.9
+     - 11.6
+     - 11.2
      - Magic extraction and match of the twelve rings and strips
    * - ``make hierarchy``
-     - 0.2
-     - 0.2
+     - 0.4
+     - 0.3
      - the unit's netlist holds primitive cells only
    * - ``signoff run signoff/primitives.toml``
-     - 45.4
-     - 300.8
+     - 80.9
+     - 394.5
      - DRC, LVS and extraction of twenty-eight cells, the pair, mirror and column benches at 7 corners with 40 mismatch runs each for the pair and the four mirrors, and the missing_guard_ring fault
    * - ``signoff run signoff/mixer_unit.toml``
-     - 8.6
-     - 39.6
-     - the conversion-gain and bias benches at 7 corners on the schematic
+     - 65.0
+     - 386.0
+     - the unit's four benches and the bias bench at 7 corners on the schematic, and the LO feedthrough bench over 20 mismatch samples at tt
    * - ``signoff run signoff/mixer_array.toml``
-     - 1.6
-     - 2.5
+     - 1.5
+     - 2.0
      - the array's rows, all open
    * - Total
-     - 394.4
-     - 847.0
+     - 621.1
+     - 1432.0
+     -
+
+The unit's sign-off splits by bench as below, from ``signoff sim signoff/mixer_unit.toml BENCH --schematic`` for each bench in turn at the same commit. The operating point of the bias bench costs 0.8 s a run with the kit's models loaded, so almost all of the other runs' time is their transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 30
+
+   * - Bench
+     - Runs
+     - CPU (s)
+     - CPU a run (s)
+     - Transient
+   * - conversion_gain
+     - 7
+     - 48.6
+     - 6.9
+     - 30 LO periods, 5 ps largest step
+   * - bias
+     - 7
+     - 5.8
+     - 0.8
+     - operating point
+   * - lo_feedthrough
+     - 27
+     - 178.3
+     - 6.6
+     - 28 LO periods, 5 ps largest step, 7 corners and 20 mismatch samples
+   * - two_tone
+     - 7
+     - 115.5
+     - 16.5
+     - 136 LO periods, 10 ps largest step
+   * - startup
+     - 7
+     - 63.7
+     - 9.1
+     - 40 LO periods, 5 ps largest step
+   * - Total
+     - 55
+     - 411.9
+     -
      -
 
 The common-mode study's sweep over fixed common modes (``make sweep``) is not part of ``make test``. It adds three runs on the schematics and took 436 CPU-seconds for the whole study with the sweep.
@@ -92,19 +134,19 @@ The budget below is fixed from these figures. The array lines use the rules that
      - Budget (core-minutes)
      - Plan
    * - Build of all layouts, netlists and studies
-     - 4.5
+     - 5.1, over its line (below)
      - 5
      - 5
    * - pytest
-     - 3.7, over its line (below)
+     - 5.5, over its line (below)
      - 2
      -
    * - Primitives, 28 cells, DRC, LVS and benches
-     - 5.2 for 28 cells, with make rings and make tap-lvs
+     - 6.8 for 28 cells, with make rings and make tap-lvs
      - 10
      - 10
    * - Unit, extraction and four benches at 7 corners
-     - 0.7 for the conversion-gain and bias benches on the schematic, with make hierarchy
+     - 6.4 for the four benches and the bias bench on the schematic, 20 mismatch samples included, with make hierarchy
      - 15
      - 15
    * - Array, extraction and benches at 7 corners, model bench included
@@ -128,7 +170,9 @@ The budget below is fixed from these figures. The array lines use the rules that
      - 92
      - 100
 
-pytest is over its line by 1.7 core-minutes. Most of the growth is the switch columns' edge tests, which run one ngspice process for each of the seven corners (82 s) and two bound sweeps (27 s), and every ngspice process spends 8 to 14 s of CPU loading the kit's models. The whole run stays far inside the 100 core-minutes, so the line is left as it is and the overrun is recorded here. The unit's line holds only the schematic benches so far, and its four benches on the extracted unit must be timed again when the unit is drawn.
+pytest is over its line by 3.5 core-minutes. The switch columns' edge tests run one ngspice process for each of the seven corners (110 s) and two bound sweeps, and the unit's benches add three ``signoff sim`` runs at tt: the LO feedthrough bench with and without 1 pF on LOP_B, and the two-tone bench's back-off. The build is over its line by 0.1 core-minutes. Its common-mode study took 258 and 264 CPU-seconds in two runs at this commit. The whole run stays far inside the 100 core-minutes, so both lines are left as they are and the overruns are recorded here.
+
+The unit's line holds its four benches and the bias bench on the schematic, 6.4 of its 15 core-minutes. The plan measured one unit bench at 17.7 CPU-s on the rc netlist against 6.2 s on the schematic. If every transient here slowed by that factor, the unit would need about 18 core-minutes, so the benches must be timed again on the extracted unit when it is drawn. Most of the cost is the 20 mismatch samples of the LO feedthrough bench (132 s) and the two-tone bench's 136 LO periods at seven corners (116 s).
 
 The array benches must keep to these rules:
 

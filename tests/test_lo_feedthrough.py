@@ -105,7 +105,7 @@ def test_spikes_alone_would_swamp_a_resampled_mean(tmp_path):
     start, stop = post.GATED.window
     resampled = float(np.mean(np.interp(start + (stop - start) * np.arange(1024) / 1024, time, idd)))
     exact = IDD[1]
-    print(f"resampled {1e6 * resampled:.4f} uA against the hand mean {1e6 * exact:.4f} uA")
+    print(f"resampled {1e6 * resampled:.4f} uA against the true mean {1e6 * exact:.4f} uA")
     assert abs(resampled - exact) > 0.1 * exact
     assert post.spectrum.piecewise_mean(time, idd, start, stop) == pytest.approx(exact, rel=1e-3)
 

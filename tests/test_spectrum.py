@@ -154,7 +154,7 @@ def test_piecewise_mean_keeps_a_narrow_spike_that_resampling_loses():
 
     # one triangle of 1 mA and 2 ps over one period: 1e-3 x 1e-12 / T above the 0.1 uA floor
     expected = 1e-7 + 1e-3 * 1e-12 / period
-    print(f"mean {spectrum.piecewise_mean(time, value, 0, period):.6e} A against {expected:.6e} A by hand")
+    print(f"mean {spectrum.piecewise_mean(time, value, 0, period):.6e} A against {expected:.6e} A in closed form")
     assert spectrum.piecewise_mean(time, value, 0, period) == pytest.approx(expected, rel=1e-9)
     assert float(np.mean(spectrum.resample(time, value, 0, period, 64))) == pytest.approx(1e-7, rel=1e-9)
 

@@ -145,7 +145,7 @@ def test_figures_of_known_sidebands(tmp_path, capsys):
     assert len(re.findall(r"^(main|IM3) sideband ", captured.out, re.MULTILINE)) == 8
 
 
-def test_cubic_matches_the_hand_formula():
+def test_cubic_matches_its_closed_form():
     c1, c3 = 1.8e-3, -2.7e-3
     figures = evaluated(cubic=(c1, c3))
 
@@ -153,7 +153,7 @@ def test_cubic_matches_the_hand_formula():
     main = c1 * TONE_V + 2.25 * c3 * TONE_V ** 3
     im3 = 0.75 * abs(c3) * TONE_V ** 3
     full = c1 * FS + c3 * FS ** 3
-    print(f"hand formula: main {main / 2 * 1e6:.4f} uA, IM3 {im3 / 2 * 1e6:.5f} uA, full scale {full * 1e3:.5f} mA")
+    print(f"closed form: main {main / 2 * 1e6:.4f} uA, IM3 {im3 / 2 * 1e6:.5f} uA, full scale {full * 1e3:.5f} mA")
     assert figures["imd3_dbc"] == pytest.approx(20 * math.log10(im3 / main), abs=0.01)
     assert figures["backoff_db"] == pytest.approx(20 * math.log10(full / (2 * main)), abs=0.01)
     assert figures["main_min_ma"] == pytest.approx(1e3 * main / 2, rel=1e-3)
@@ -462,7 +462,7 @@ fourier {STEP} iout
     assert figures["main_min_ma"] * 1e3 == pytest.approx(min(main_ua), rel=0.002)
     assert figures["im3_max_ua"] == pytest.approx(max(im3_ua), rel=0.005)
 
-    # the fourier table covers only the window, so the back-off is held to the hand formula
+    # the fourier table covers only the window, so the back-off is held to the closed form
     main = c1 * TONE_V + 2.25 * c3 * TONE_V ** 3
     full = c1 * FS + c3 * FS ** 3
     assert figures["backoff_db"] == pytest.approx(20 * math.log10(full / (2 * main)), abs=0.01)
