@@ -50,7 +50,8 @@ XDUT vdd 0 lop_b lon_b en bbp bbn outp outn mixer_unit
 set num_threads=1
 * Stop on the 136th LO period: 4 at full scale, 4 to settle the tones and 128 to measure.
 * The largest step is 10 ps, twice the conversion-gain bench's, to keep the long window
-* affordable. Against 2 ps it moved imd3_dbc by less than 0.04 dB at tt, ff_hot and ss_cold.
+* affordable. Against 2 ps it moved imd3_dbc by 0.07 dB at tt, 0.04 dB at ff_cold and
+* 0.02 dB at ss_cold.
 tran 2p 1.4863387978142076e-07 0 10p
 let iout = i(voutp) - i(voutn)
 let idd = -i(vdd)

@@ -248,12 +248,12 @@ The test ``test_lo_load_is_drawn_from_the_driver_supply_alone`` hangs 1 pF on LO
 Start-up bench
 --------------
 
-``benches/startup.sp`` holds the unit with the LO running and the baseband at vbb_fs from t = 0, and EN low at the operating point, so the unit starts from the state of one that has been off for a long time. EN steps high on the fourth LO edge, and the run continues for 36 LO periods after it. The post script ``benches/startup.py`` takes the envelope of i(OUTP) - i(OUTN) as the magnitude of its 915 MHz phasor over a sliding window of one LO period, stamped at the window's end every 1/32 period. ``startup_ns`` runs from EN crossing half its swing to the envelope's last entry into 1 dB of its final amplitude, which is the mean envelope of the last four periods. The figure therefore includes up to one period of window lag. The output current itself reached 90 % of its first half-cycle level 170 ps after the edge at ff_cold, 217 ps at tt and 271 ps at ss_hot, read from the bench's waveforms. The post script refuses a run whose envelope is still drifting over its last eight periods, or which enters the band less than 12 periods before the run ends.
+``benches/startup.sp`` holds the unit with the LO running and the baseband at vbb_fs from t = 0, and EN low at the operating point, so the unit starts from the state of one that has been off for a long time. EN steps high at 4 LO periods, on an LO edge, and the run continues for 36 LO periods after it. The post script ``benches/startup.py`` takes the envelope of i(OUTP) - i(OUTN) as the magnitude of its 915 MHz phasor over a sliding window of one LO period, stamped at the window's end every 1/32 period. ``startup_ns`` runs from EN crossing half its swing to the envelope's last entry into 1 dB of its final amplitude, which is the mean envelope of the last four periods. The figure therefore includes up to one period of window lag. The output current itself reached 90 % of its first half-cycle level 170 ps after the edge at ff_cold, 217 ps at tt and 271 ps at ss_hot, read from the bench's waveforms. The post script refuses a run whose envelope is still drifting over its last eight periods, or which enters the band less than 12 periods before the run ends.
 
 Two-tone bench
 --------------
 
-``benches/two_tone.sp`` holds the unit in the same arrangement. The baseband is at vbb_fs for four LO periods, which give the full-scale reference over periods 2 to 4. It then steps to zero on the fourth LO edge, where two tones of 73.3 mV each start from zero phase at 4 and 5 steps of 915 MHz / 128 (28.6 and 35.7 MHz). Their third-order products fall on steps 3 and 6, which DC, the harmonics and the second-order products miss. After four periods to settle, one window of 128 LO periods (periods 8 to 136) holds whole cycles of every tone and product, and the run ends with it. A copy run for two windows gave the same figures in the second to five digits. The largest time step is 10 ps to keep the long window affordable, and against 2 ps it moved imd3_dbc by less than 0.04 dB at tt, ff_hot and ss_cold.
+``benches/two_tone.sp`` holds the unit in the same arrangement. The baseband is at vbb_fs for four LO periods, which give the full-scale reference over periods 2 to 4. It then steps to zero at 4 LO periods, where two tones of 73.3 mV each start from zero phase at 4 and 5 steps of 915 MHz / 128 (28.6 and 35.7 MHz). Their third-order products fall on steps 3 and 6, which DC, the harmonics and the second-order products miss. After four periods to settle, one window of 128 LO periods (periods 8 to 136) holds whole cycles of every tone and product, and the run ends with it. The largest time step is 10 ps to keep the long window affordable. Against a copy of the deck with a 2 ps step, run with ``signoff sim`` at tt, ff_cold and ss_cold, it moved imd3_dbc by 0.07, 0.04 and 0.02 dB and backoff_db by at most 0.002 dB. With tones of vbb_fs / 4, before the amplitude was set, a copy of the run with two windows gave the same figures in the second window to five digits.
 
 The post script ``benches/two_tone.py`` finds the two tones in a DFT of the baseband over the window, and refuses the run when the window cuts a tone, when the baseband is not DC plus exactly two tones on the 915 MHz / 128 grid, or when the window is not a whole multiple of 128 LO periods. It prints ``imd3_dbc``, the largest of the four third-order sidebands (LO +/- (2 f1 - f2) and LO +/- (2 f2 - f1)) against the weakest of the four main sidebands, and ``backoff_db``, the full-scale fundamental over the sum of the four main sidebands, which is the output's peak envelope. The tone amplitude gives 6.00 dB of back-off at tt. The gain falls towards full scale (compression_db), so tones of vbb_fs / 4, whose peak is half of full scale at the input, gave only 3.9 dB at the output. ``test_deck_gives_six_db_of_back_off_at_tt`` in ``tests/test_two_tone.py`` holds the tt back-off within 0.1 dB of 6 dB. The same amplitude gives 5.4 to 6.6 dB at the other corners.
 
