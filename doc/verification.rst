@@ -6,7 +6,7 @@ CI builds every layout, netlist and study from source, runs pytest and runs ever
 Steps of make test
 ------------------
 
-The figures below were taken on a fresh clone of main (commit be19a5a) with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the unit's LO feedthrough, two-tone and start-up benches were added. CPU time is user and system time, and includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took 592 s of wall time and 23.5 minutes of CPU.
+The figures below were taken on a fresh clone of main (commit be19a5a) with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the unit's LO feedthrough, two-tone and start-up benches were added. CPU time is user and system time, and includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took 592 s of wall time and 23.5 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 945 s of wall time.
 
 .. list-table::
    :header-rows: 1
