@@ -239,16 +239,16 @@ The post script ``benches/lo_feedthrough.py`` checks that EN and the baseband ho
      - mA
      - the unit's supply in the zero-baseband segment
 
-A disabled unit draws a fraction of a microampere under switching spikes of milliamperes, because the LO still drives the NOR inputs. A mean of the waveform resampled on a uniform grid aliases those spikes, and at tt it read 0.47 uA where the true mean is 0.16 uA. The post script therefore integrates every figure over the simulator's own time points (``comseg.spectrum.piecewise_mean`` and ``piecewise_tone``), and ``tests/test_lo_feedthrough.py`` compares its supply means with ngspice's ``meas avg`` over the same windows at tt.
+A disabled unit draws a fraction of a microampere under switching spikes of milliamperes, because the LO still drives the NOR inputs. A mean of the waveform resampled on a uniform grid aliases those spikes. On the waveforms of ``signoff sim signoff/mixer_unit.toml lo_feedthrough --corner tt --schematic``, 1024 uniform points over the gated window read 0.47 uA where the integral over the simulator's points gives 0.16 uA. The post script therefore integrates every figure over the simulator's own time points (``comseg.spectrum.piecewise_mean`` and ``piecewise_tone``), and ``tests/test_lo_feedthrough.py`` compares its supply means with ngspice's ``meas avg`` over the same windows at tt.
 
-The gated segment settles for 16 LO periods before its supply is measured. When EN falls, the pair's sources and drains charge up through subthreshold current that decays about as 1/t. At ff_hot the unit drew 1.35 uA over the fifth period after the edge, 0.73 uA over the ninth and 0.40 uA over the twentieth.
+The gated segment settles for 16 LO periods before its supply is measured. When EN falls, the pair's sources and drains charge up through subthreshold current that decays about as 1/t. At ff_hot the unit drew 1.35 uA over the fifth period after the edge, 0.73 uA over the ninth and 0.40 uA over the twentieth, taken with ``piecewise_mean`` period by period from the waveforms of the same bench run at ff_hot.
 
 The test ``test_lo_load_is_drawn_from_the_driver_supply_alone`` hangs 1 pF on LOP_B in a copy of the deck and runs both copies at tt. The reference inverters' supply must rise by C V f (1.647 mA) within 10 %, and each of the unit's supply figures must move by less than 1 % of that. The LO load's charge is then drawn from the driver supply and none of it reaches the unit's figures. The slower LOP_B edge still moves the unit a little, and it unbalances the two LO phases, which shows as zero-baseband leakage (Open points).
 
 Start-up bench
 --------------
 
-``benches/startup.sp`` holds the unit with the LO running and the baseband at vbb_fs from t = 0, and EN low at the operating point, so the unit starts from the state of one that has been off for a long time. EN steps high at 4 LO periods, on an LO edge, and the run continues for 36 LO periods after it. The post script ``benches/startup.py`` takes the envelope of i(OUTP) - i(OUTN) as the magnitude of its 915 MHz phasor over a sliding window of one LO period, stamped at the window's end every 1/32 period. ``startup_ns`` runs from EN crossing half its swing to the envelope's last entry into 1 dB of its final amplitude, which is the mean envelope of the last four periods. The figure therefore includes up to one period of window lag. The output current itself reached 90 % of its first half-cycle level 170 ps after the edge at ff_cold, 217 ps at tt and 271 ps at ss_hot, read from the bench's waveforms. The post script refuses a run whose envelope is still drifting over its last eight periods, or which enters the band less than 12 periods before the run ends.
+``benches/startup.sp`` holds the unit with the LO running and the baseband at vbb_fs from t = 0, and EN low at the operating point, so the unit starts from the state of one that has been off for a long time. EN steps high at 4 LO periods, on an LO edge, and the run continues for 36 LO periods after it. The post script ``benches/startup.py`` takes the envelope of i(OUTP) - i(OUTN) as the magnitude of its 915 MHz phasor over a sliding window of one LO period, stamped at the window's end every 1/32 period. ``startup_ns`` runs from EN crossing half its swing to the envelope's last entry into 1 dB of its final amplitude, which is the mean envelope of the last four periods. The figure therefore includes up to one period of window lag. The output current itself reached 90 % of its first half-cycle level 170 ps after the edge at ff_cold, 217 ps at tt and 271 ps at ss_hot, read from the waveforms of ``signoff sim signoff/mixer_unit.toml startup --schematic`` at those corners. The post script refuses a run whose envelope is still drifting over its last eight periods, or which enters the band less than 12 periods before the run ends.
 
 Two-tone bench
 --------------
