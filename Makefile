@@ -1,6 +1,14 @@
 # comseg build and test
 
-PYTHON ?= python3
+# Python: a project environment made from the python3 on PATH, holding requirements.txt.
+# Every Python step runs its interpreter, and the post scripts that signoff starts find it
+# first on PATH. The python3 to make it from is looked up before that PATH is set.
+VENV ?= .venv
+VENV_DIR := $(abspath $(VENV))
+VENV_READY := $(VENV_DIR)/comseg-requirements.txt
+HOST_PYTHON := $(shell PATH='$(subst $(VENV_DIR)/bin:,,$(PATH))' command -v python3)
+PYTHON := $(VENV_DIR)/bin/python
+export PATH := $(VENV_DIR)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -18,9 +26,31 @@ SCHEMATICS = $(CELLS) $(BLOCKS)
 LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/generator.py comseg/primitives/guard_ring.py
 CONFIGS = primitives mixer_unit mixer_array
 
-.PHONY: all netlists layouts studies sweep unbalanced-pair plots test pytest rings tap-lvs hierarchy signoff pending clean
+.PHONY: all venv netlists layouts studies sweep unbalanced-pair plots test pytest rings tap-lvs hierarchy signoff pending clean distclean
 
 all: netlists layouts studies
+
+# the project environment; made again when requirements.txt changes, and a failed attempt
+# removes what it made and stops with one line that names the missing piece
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	@test -n "$(HOST_PYTHON)" || { echo "make: no python3 on PATH to make $(VENV) from" >&2; exit 1; }
+	@$(HOST_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { \
+		echo "make: $(HOST_PYTHON) is older than Python 3.11, which comseg needs" >&2; exit 1; }
+	@$(HOST_PYTHON) -c 'import venv, ensurepip' 2>/dev/null || { \
+		echo "make: $(HOST_PYTHON) has no venv module with ensurepip, so $(VENV) can't be made" >&2; exit 1; }
+	@echo "making $(VENV) from $(HOST_PYTHON) and installing requirements.txt into it (log: $(VENV_DIR).log)"
+	@rm -rf $(VENV_DIR) && mkdir -p $(dir $(VENV_DIR))
+	@$(HOST_PYTHON) -m venv $(VENV_DIR) > $(VENV_DIR).log 2>&1 || { \
+		echo "make: $(HOST_PYTHON) -m venv failed: $$(tail -n 1 $(VENV_DIR).log)" >&2; rm -rf $(VENV_DIR); exit 1; }
+	@$(PYTHON) -m pip install --disable-pip-version-check --no-input -r requirements.txt >> $(VENV_DIR).log 2>&1 || { \
+		missing=$$(sed -n 's/^ERROR: No matching distribution found for //p' $(VENV_DIR).log | head -n 1); \
+		reason=$$(grep '^ERROR' $(VENV_DIR).log | tail -n 1); \
+		if [ -n "$$missing" ]; then echo "make: the registry did not serve $$missing, so $(VENV) was removed" >&2; \
+		else echo "make: pip could not install requirements.txt, so $(VENV) was removed: $${reason:-see $(VENV_DIR).log}" >&2; fi; \
+		rm -rf $(VENV_DIR); exit 1; }
+	@cp requirements.txt $@
 
 # schematics
 netlists: $(SCHEMATICS:%=build/netlist/%.spice)
@@ -40,28 +70,28 @@ $(HOME)/.xschem:
 # layouts
 layouts: $(CELLS:%=build/gds/%.gds)
 
-build/gds/diff_pair_%.gds: comseg/primitives/diff_pair.py $(LIBRARY)
+build/gds/diff_pair_%.gds: comseg/primitives/diff_pair.py $(LIBRARY) | $(VENV_READY)
 	$(PYTHON) -m comseg.primitives.diff_pair --out build/gds diff_pair_$*
 
-build/gds/current_mirror_%.gds: comseg/primitives/current_mirror.py $(LIBRARY)
+build/gds/current_mirror_%.gds: comseg/primitives/current_mirror.py $(LIBRARY) | $(VENV_READY)
 	$(PYTHON) -m comseg.primitives.current_mirror --out build/gds current_mirror_$*
 
-build/gds/switch_column_%.gds: comseg/primitives/switch_column.py $(LIBRARY)
+build/gds/switch_column_%.gds: comseg/primitives/switch_column.py $(LIBRARY) | $(VENV_READY)
 	$(PYTHON) -m comseg.primitives.switch_column --out build/gds switch_column_$*
 
-build/gds/guard_ring_%.gds: $(LIBRARY)
+build/gds/guard_ring_%.gds: $(LIBRARY) | $(VENV_READY)
 	$(PYTHON) -m comseg.primitives.guard_ring --out build/gds guard_ring_$*
 
-build/gds/tap_strip_%.gds: comseg/primitives/tap_strip.py $(LIBRARY)
+build/gds/tap_strip_%.gds: comseg/primitives/tap_strip.py $(LIBRARY) | $(VENV_READY)
 	$(PYTHON) -m comseg.primitives.tap_strip --out build/gds tap_strip_$*
 
-build/gds/unit_array_%.gds: comseg/primitives/unit_array.py $(LIBRARY)
+build/gds/unit_array_%.gds: comseg/primitives/unit_array.py $(LIBRARY) | $(VENV_READY)
 	$(PYTHON) -m comseg.primitives.unit_array --out build/gds unit_array_$*
 
 # studies; the common-mode sweep maps the gain over fixed common modes and runs on demand
 studies: build/studies/segmented.csv build/studies/common_mode.txt
 
-build/studies/segmented.csv: comseg/studies/segmented.py comseg/spectrum.py
+build/studies/segmented.csv: comseg/studies/segmented.py comseg/spectrum.py | $(VENV_READY)
 	@mkdir -p build/studies
 	$(PYTHON) -m comseg.studies.segmented --csv $@
 
@@ -70,7 +100,7 @@ COMMON_MODE_INPUTS = comseg/studies/common_mode.py comseg/spectrum.py comseg/blo
 	build/gds/diff_pair_u.gds build/gds/switch_column_nc.gds build/gds/current_mirror_p8.gds
 
 # the design point at every corner, which fails when a unit budget is missed
-build/studies/common_mode.txt: $(COMMON_MODE_INPUTS)
+build/studies/common_mode.txt: $(COMMON_MODE_INPUTS) | $(VENV_READY)
 	@mkdir -p build/studies
 	$(PYTHON) -m comseg.studies.common_mode --no-sweep > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
@@ -78,7 +108,7 @@ build/studies/common_mode.txt: $(COMMON_MODE_INPUTS)
 
 sweep: build/studies/common_mode.csv
 
-build/studies/common_mode.csv: $(COMMON_MODE_INPUTS)
+build/studies/common_mode.csv: $(COMMON_MODE_INPUTS) | $(VENV_READY)
 	@mkdir -p build/studies
 	$(PYTHON) -m comseg.studies.common_mode --csv $@
 
@@ -87,7 +117,7 @@ build/studies/common_mode.csv: $(COMMON_MODE_INPUTS)
 UNBALANCED = build/unbalanced_pair
 UNBALANCED_CORNERS = tt ss_hot
 
-unbalanced-pair:
+unbalanced-pair: | $(VENV_READY)
 	rm -rf $(UNBALANCED)
 	mkdir -p $(UNBALANCED)
 	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(UNBALANCED)
@@ -101,31 +131,31 @@ unbalanced-pair:
 	done
 
 # the committed plots are made by the study modules
-plots:
+plots: | $(VENV_READY)
 	$(PYTHON) -m comseg.studies.segmented --plots doc/studies
 
 # tests and sign-off
-test: all
+test: all | $(VENV_READY)
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory rings tap-lvs hierarchy
 	$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 
 # guard-ring check on every built layout
-rings: layouts
+rings: layouts | $(VENV_READY)
 	$(PYTHON) -m comseg.checks.guard_ring $(CELLS:%=build/gds/%.gds)
 
 # signoff's lvs refuses a schematic without devices, so rings and strips are matched here
-tap-lvs: layouts netlists
+tap-lvs: layouts netlists | $(VENV_READY)
 	$(PYTHON) -m comseg.checks.tap_lvs $(RINGS) $(STRIPS)
 
 # the unit's own level holds primitive cells only
-hierarchy: build/netlist/mixer_unit.spice
+hierarchy: build/netlist/mixer_unit.spice | $(VENV_READY)
 	$(PYTHON) -m comseg.checks.hierarchy build/netlist/mixer_unit.spice mixer_unit
 
 signoff: $(CONFIGS:%=signoff-%)
 
-signoff-%: all
+signoff-%: all | $(VENV_READY)
 	signoff run signoff/$*.toml
 
 pending:
@@ -134,3 +164,6 @@ pending:
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV_DIR) $(VENV_DIR).log
