@@ -6,16 +6,18 @@ Every cell is drawn by comseg itself. Magic's sky130 device generators draw the 
 
 ## Getting started
 
-You need a machine with the sky130A PDK under `$PDK_ROOT` and these tools on `PATH`:
+These must already be on the machine, because no Python registry serves them:
 
 | Tool | Used for |
 |---|---|
+| the sky130A PDK, in the folder that `$PDK_ROOT` names | models, device generators, DRC and extraction rules |
 | xschem | schematics and their netlists |
 | Magic 8.3 | device generation, extraction |
 | netgen | LVS |
 | ngspice | benches and studies |
 | signoff | the project's sign-off: DRC, LVS, extraction and the specification benches |
-| Python 3.11 with numpy, scipy, matplotlib, klayout and pytest | the library, the studies and the tests |
+| Python 3.11 or newer as `python3`, with its `venv` module | the interpreter that the project's environment is made from |
+| make, git and patch | the build, the fresh-clone test and the fault patches |
 
 Two commands do all set-up on a fresh machine:
 
@@ -24,11 +26,24 @@ make        # builds every layout, netlist and study into build/
 make test   # runs pytest, the layout checks and every signoff configuration, then prints signoff/pending
 ```
 
+The first Python step of either command makes the project's environment, `.venv` in the repository (ignored by git), from the `python3` on `PATH`, and installs into it the packages of `requirements.txt`: numpy, matplotlib, klayout and pytest, and the packages that they pull in, each at a pinned version. Nothing is installed anywhere else; a virtual environment that is active when you call `make` is left as it is. The output of the set-up goes to `.venv.log`. `make` makes `.venv` again whenever `requirements.txt` changes, and `make venv` makes only the environment.
+
+Where the set-up can't be done, `make` stops with one line that names what is missing and leaves no half-made environment behind:
+
+- `make: no python3 on PATH to make .venv from`
+- `make: /usr/bin/python3 is older than Python 3.11, which comseg needs`
+- `make: /usr/bin/python3 has no venv module with ensurepip, so .venv can't be made` (on Debian, install python3-venv)
+- `make: the registry did not serve numpy==2.4.6, so .venv was removed`
+
+After that line, make adds its own `make: *** [...] Error 1`.
+
+Every Python step of the Makefile runs `.venv/bin/python`, and `make` puts `.venv/bin` first on `PATH`, so the post scripts that `signoff` starts run in the same environment. To run a module, pytest or `signoff run` yourself, activate it first with `. .venv/bin/activate`. `make distclean` removes the environment as well as build/.
+
 `signoff` is a required tool. A configuration is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is still on the list of open items in `signoff/pending`, which `make test` prints at the end.
 
 `make studies` runs the segmented-generation model and the common-mode study's design point at every corner, `make sweep` runs the common-mode study with its fixed common-mode sweep, and `make plots` makes the committed plots of the segmented-generation model again. The common-mode study needs the layouts, because it simulates the unit's stack with the extracted primitives. `make rings` runs the guard-ring check on every built layout, `make tap-lvs` matches the rings and strips to their schematics, and `make hierarchy` checks that the power-mixer unit's netlist holds primitive cells only. `make test` runs all three. `make unbalanced-pair` applies `tests/faults/unbalanced_pair.patch` to a copy of the project, which gives one side of one of the unit's pairs one finger fewer, and runs the LO feedthrough bench on it at tt and ss_hot (design review, R1).
 
-CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and calls `make test`.
+CI runs `.ci/run`, which installs make, git and patch (and python3 with its venv module) from Debian's packages when they are missing, checks that the other tools and the PDK are present, and calls `make test`, which makes the environment as above.
 
 ## What is in the library
 
@@ -54,7 +69,7 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 
 | Path | Contents |
 |---|---|
-| `comseg/primitives/` | one generator for each primitive, runnable with `python3 -m comseg.primitives.NAME` |
+| `comseg/primitives/` | one generator for each primitive, runnable with `python3 -m comseg.primitives.NAME` in the activated environment |
 | `comseg/checks/` | the guard-ring check, the layout-against-schematic match for cells without devices and the unit's hierarchy check |
 | `comseg/symbols.py` | writes the xschem symbol of a primitive from its schematic's ports (`python3 -m comseg.symbols CELL`) |
 | `comseg/studies/` | the segmented-generation model and the common-mode study |
@@ -68,4 +83,5 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | `doc/mixer_unit.rst` | the power-mixer unit, its bias cell, its four benches and their figures |
 | `doc/design_review.rst` | every review finding with its fix and the test or run that covers it |
 | `doc/verification.rst` | what each step of `make test` costs and the budget that CI must fit |
-| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/`; `tests/test_environment.py` checks the pinned list and the set-up, and builds the layouts of a fresh clone |
+| `requirements.txt` | the pinned Python packages that `make` installs into `.venv` |
