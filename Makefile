@@ -136,10 +136,13 @@ plots: | $(VENV_READY)
 
 # tests and sign-off
 test: all | $(VENV_READY)
-	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory rings tap-lvs hierarchy
 	$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
+
+pytest: all | $(VENV_READY)
+	$(PYTHON) -m pytest -q
 
 # guard-ring check on every built layout
 rings: layouts | $(VENV_READY)
