@@ -6,7 +6,7 @@ CI builds every layout, netlist and study from source, runs pytest and runs ever
 Steps of make test
 ------------------
 
-The figures below were taken on a fresh clone of main (commit be19a5a) with an empty HOME, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make test`` in turn under ``/usr/bin/time``, after the unit's LO feedthrough, two-tone and start-up benches were added. CPU time is user and system time, and includes the children that each step waits for. The whole of ``.ci/run`` on another fresh clone took 592 s of wall time and 23.5 minutes of CPU. Held to two cores with ``taskset -c 0,1``, as on the smallest CI machine, it took 945 s of wall time.
+The figures below were taken on a fresh clone of main (commit f553d53) with an empty HOME and a fresh, empty virtual environment first on ``PATH``, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make`` and ``make test`` in turn under ``/usr/bin/time`` (``make venv``, ``make netlists`` and so on). CPU time is user and system time, and includes the children that each step waits for. The empty HOME means that pip had no cache, so ``make venv`` downloaded every package. The whole of ``.ci/run`` at the earlier commit be19a5a took 592 s of wall time and 23.5 minutes of CPU, and 945 s of wall time held to two cores with ``taskset -c 0,1``, as on the smallest CI machine.
 
 .. list-table::
    :header-rows: 1
@@ -16,56 +16,60 @@ The figures below were taken on a fresh clone of main (commit be19a5a) with an e
      - Wall (s)
      - CPU (s)
      - What it does
+   * - ``make venv``
+     - 34.7
+     - 34.2
+     - makes .venv from the python3 on PATH and installs the sixteen pinned packages of requirements.txt into it, downloading each
    * - ``make netlists``
-     - 4.4
-     - 3.3
+     - 2.9
+     - 2.9
      - thirty-one xschem netlists, among them the unit, the bias cell and the study's stack
    * - ``make layouts``
-     - 33.8
-     - 31.2
+     - 22.9
+     - 22.7
      - twenty-eight layouts, of which sixteen draw devices with Magic, and klayout.db wiring
    * - ``build/studies/segmented.csv``
-     - 12.7
-     - 12.6
+     - 10.7
+     - 11.5
      - the segmented-generation model
    * - ``build/studies/common_mode.txt``
-     - 82.9
-     - 258.1
+     - 65.5
+     - 215.5
      - the common-mode study's design point, 7 ngspice runs on the extracted pair, cascode and mirror, at most 4 at a time
-   * - ``python3 -m pytest``
-     - 327.0
-     - 331.9
-     - 686 tests, among them the seven-corner NOR and enable edge decks (110 s), seven ``signoff sim`` runs and the mirror, pair and edge decks
+   * - ``make pytest``
+     - 374.9
+     - 379.2
+     - 699 tests, among them the seven-corner NOR and enable edge decks (110 s at be19a5a), seven ``signoff sim`` runs, the mirror, pair and edge decks, and the fresh-clone test, which took 65 s of wall time in a run of ``tests/test_environment.py`` alone with ``--durations`` in the same clone
    * - ``make rings``
-     - 0.9
-     - 0.9
+     - 0.7
+     - 0.7
      - the guard-ring check on twenty-eight layouts
    * - ``make tap-lvs``
-     - 11.6
-     - 11.2
+     - 10.2
+     - 9.9
      - Magic extraction and match of the twelve rings and strips
    * - ``make hierarchy``
-     - 0.4
-     - 0.3
+     - 0.1
+     - 0.1
      - the unit's netlist holds primitive cells only
    * - ``signoff run signoff/primitives.toml``
-     - 80.9
-     - 394.5
+     - 74.3
+     - 346.6
      - DRC, LVS and extraction of twenty-eight cells, the pair, mirror and column benches at 7 corners with 40 mismatch runs each for the pair and the four mirrors, and the missing_guard_ring fault
    * - ``signoff run signoff/mixer_unit.toml``
-     - 65.0
-     - 386.0
+     - 53.1
+     - 351.2
      - the unit's four benches and the bias bench at 7 corners on the schematic, and the LO feedthrough bench over 20 mismatch samples at tt
    * - ``signoff run signoff/mixer_array.toml``
-     - 1.5
-     - 2.0
+     - 1.3
+     - 1.9
      - the array's rows, all open
    * - Total
-     - 621.1
-     - 1432.0
+     - 651.2
+     - 1376.4
      -
 
-The unit's sign-off splits by bench as below, from ``signoff sim signoff/mixer_unit.toml BENCH --schematic`` for each bench in turn at the same commit. The operating point of the bias bench costs 0.8 s a run with the kit's models loaded, so almost all of the other runs' time is their transient.
+The unit's sign-off splits by bench as below, from ``signoff sim signoff/mixer_unit.toml BENCH --schematic`` for each bench in turn at commit be19a5a. The operating point of the bias bench costs 0.8 s a run with the kit's models loaded, so almost all of the other runs' time is their transient.
 
 .. list-table::
    :header-rows: 1
@@ -133,20 +137,20 @@ The budget below is fixed from these figures. The array lines use the rules that
      - Measured (core-minutes)
      - Budget (core-minutes)
      - Plan
-   * - Build of all layouts, netlists and studies
-     - 5.1, over its line (below)
+   * - Build of the environment and all layouts, netlists and studies
+     - 4.8, of which 0.6 is the environment
      - 5
      - 5
    * - pytest
-     - 5.5, over its line (below)
+     - 6.3, over its line (below)
      - 2
      -
    * - Primitives, 28 cells, DRC, LVS and benches
-     - 6.8 for 28 cells, with make rings and make tap-lvs
+     - 6.0 for 28 cells, with make rings and make tap-lvs
      - 10
      - 10
    * - Unit, extraction and four benches at 7 corners
-     - 6.4 for the four benches and the bias bench on the schematic, 20 mismatch samples included, with make hierarchy
+     - 5.9 for the four benches and the bias bench on the schematic, 20 mismatch samples included, with make hierarchy
      - 15
      - 15
    * - Array, extraction and benches at 7 corners, model bench included
@@ -170,9 +174,9 @@ The budget below is fixed from these figures. The array lines use the rules that
      - 92
      - 100
 
-pytest is over its line by 3.5 core-minutes. The switch columns' edge tests run one ngspice process for each of the seven corners (110 s) and two bound sweeps, and the unit's benches add three ``signoff sim`` runs at tt: the LO feedthrough bench with and without 1 pF on LOP_B, and the two-tone bench's back-off. The build is over its line by 0.1 core-minutes. Its common-mode study took 258 and 264 CPU-seconds in two runs at this commit. The whole run stays far inside the 100 core-minutes, so both lines are left as they are and the overruns are recorded here.
+pytest is over its line by 4.3 core-minutes. The switch columns' edge tests run one ngspice process for each of the seven corners (110 s at be19a5a) and two bound sweeps, and the unit's benches add three ``signoff sim`` runs at tt: the LO feedthrough bench with and without 1 pF on LOP_B, and the two-tone bench's back-off. The fresh-clone test adds about 1.1 core-minutes: it makes a second project environment in a clone, from pip's cache when ``make venv`` has filled it, and draws the twenty-eight layouts there. The build, with the environment now in it, is under its line at f553d53 (4.8), but its common-mode study took 258 and 264 CPU-seconds in two runs at be19a5a against 216 here, so it can go over. The whole run stays far inside the 100 core-minutes, so the lines are left as they are and the overruns are recorded here.
 
-The unit's line holds its four benches and the bias bench on the schematic, 6.4 of its 15 core-minutes. The plan measured one unit bench at 17.7 CPU-s on the rc netlist against 6.2 s on the schematic. If every transient here slowed by that factor, the unit would need about 18 core-minutes, so the benches must be timed again on the extracted unit when it is drawn. Most of the cost is the 20 mismatch samples of the LO feedthrough bench (132 s) and the two-tone bench's 136 LO periods at seven corners (116 s).
+The unit's line holds its four benches and the bias bench on the schematic, 5.9 of its 15 core-minutes at f553d53 (6.4 at be19a5a). The plan measured one unit bench at 17.7 CPU-s on the rc netlist against 6.2 s on the schematic. If every transient here slowed by that factor, the unit would need about 18 core-minutes, so the benches must be timed again on the extracted unit when it is drawn. Most of the cost at be19a5a was the 20 mismatch samples of the LO feedthrough bench (132 s) and the two-tone bench's 136 LO periods at seven corners (116 s).
 
 The array benches must keep to these rules:
 
