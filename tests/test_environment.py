@@ -97,24 +97,15 @@ def test_the_environment_holds_exactly_the_pinned_list():
     assert not extra, f"the environment holds packages that requirements.txt does not pin: {sorted(extra)}"
 
 
-def test_pins_refuses_a_loose_line(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("# fine\nnumpy==2.4.6\nscipy>=1.0\n", "line 3 is not an exact pin"),
+    ("Pillow==13.0.0\npillow==12.0.0\n", "pins pillow twice"),
+    ("# nothing\n", "pins nothing"),
+], ids=["loose", "twice", "empty"])
+def test_pins_refuses_a_broken_list(tmp_path, text, message):
     path = tmp_path / "requirements.txt"
-    path.write_text("# fine\nnumpy==2.4.6\nscipy>=1.0\n")
-    with pytest.raises(AssertionError, match="line 3 is not an exact pin"):
-        pins(path)
-
-
-def test_pins_refuses_a_package_twice(tmp_path):
-    path = tmp_path / "requirements.txt"
-    path.write_text("Pillow==13.0.0\npillow==12.0.0\n")
-    with pytest.raises(AssertionError, match="pins pillow twice"):
-        pins(path)
-
-
-def test_pins_refuses_an_empty_list(tmp_path):
-    path = tmp_path / "requirements.txt"
-    path.write_text("# nothing\n")
-    with pytest.raises(AssertionError, match="pins nothing"):
+    path.write_text(text)
+    with pytest.raises(AssertionError, match=message):
         pins(path)
 
 
