@@ -1,8 +1,14 @@
 """Post-script test helpers"""
 
+import os
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -28,3 +34,17 @@ def refused(module, capsys, path, message):
     assert code == 1
     assert figures == {}
     assert re.search(message, captured.err), captured.err
+
+
+def script(name, folder=None, argument=None):
+    """Run benches/NAME.py in a process of its own from the project's root, as signoff runs it:
+    without PYTHONPATH, with SIGNOFF_DIR set to folder when one is given, and with one argument
+    when one is given. Return the finished process."""
+    environment = {key: value for key, value in os.environ.items() if key not in ("PYTHONPATH", "SIGNOFF_DIR")}
+    command = [sys.executable, f"benches/{name}.py"] + ([] if argument is None else [str(argument)])
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    print(f"running {' '.join(command[1:])}" + ("" if folder is None else f" with SIGNOFF_DIR={folder}"))
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr)
+    return result

@@ -1,10 +1,6 @@
 """Post scripts on broken input"""
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,7 +10,6 @@ from comseg import bench
 
 import posts
 
-ROOT = Path(__file__).resolve().parent.parent
 SCRIPTS = {module.__name__.split(".")[-1]: module for module in (conversion_gain, lo_feedthrough, two_tone, startup)}
 
 
@@ -88,10 +83,7 @@ def test_two_arguments_are_refused(tmp_path, capsys, script):
 
 def test_refusal_exits_one_when_run_as_signoff_runs_it(tmp_path, script):
     name = script.__name__.split(".")[-1]
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, f"benches/{name}.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stderr.strip())
+    result = posts.script(name, folder=tmp_path)
     assert result.returncode == 1
     assert f"{name}: error:" in result.stderr and "no such waveform file" in result.stderr
 

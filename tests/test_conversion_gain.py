@@ -1,11 +1,7 @@
 """Conversion gain post script"""
 
 import math
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -16,7 +12,6 @@ from comseg.blocks.sizing import UNIT
 import posts
 import spice
 
-ROOT = Path(__file__).resolve().parent.parent
 LO = post.LO_HZ
 PERIOD = 1 / LO
 FS = UNIT.vbb_fs
@@ -107,12 +102,7 @@ def test_figures_of_a_known_sweep(tmp_path, capsys):
 
 def test_script_runs_as_signoff_runs_it(tmp_path):
     posts.write(tmp_path / post.DATA_FILE, *sweep())
-    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    environment["SIGNOFF_DIR"] = str(tmp_path)
-    print(f"running benches/conversion_gain.py with SIGNOFF_DIR={tmp_path}")
-    result = subprocess.run([sys.executable, "benches/conversion_gain.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
+    result = posts.script("conversion_gain", folder=tmp_path)
     assert result.returncode == 0
     figures = {name: float(value) for name, value in posts.FIGURE.findall(result.stdout)}
     check_figures(figures, expected())

@@ -1,11 +1,9 @@
 """LO feedthrough post script and the LO load test"""
 
 import math
-import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -134,10 +132,7 @@ def test_disabled_supply_just_past_its_row(tmp_path, capsys):
 
 def test_script_runs_as_signoff_runs_it(tmp_path):
     posts.write(tmp_path / post.DATA_FILE, *waveforms())
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "benches/lo_feedthrough.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stdout)
+    result = posts.script("lo_feedthrough", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     assert [name for name, _ in posts.FIGURE.findall(result.stdout)] == NAMES
 

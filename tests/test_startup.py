@@ -1,11 +1,7 @@
 """Start-up post script"""
 
 import math
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -16,7 +12,6 @@ from comseg import spectrum
 import posts
 import spice
 
-ROOT = Path(__file__).resolve().parent.parent
 LO = post.LO_HZ
 PERIOD = post.PERIOD
 OMEGA = 2 * math.pi * LO
@@ -315,15 +310,10 @@ def test_two_rising_edges_are_listed():
 def test_script_runs_as_signoff_runs_it(tmp_path, how):
     amplitude = exponential(0.2e-9, 3e-9)
     path = posts.write(tmp_path / post.DATA_FILE, *record(amplitude))
-    environment = {key: value for key, value in os.environ.items() if key not in ("PYTHONPATH", "SIGNOFF_DIR")}
-    command = [sys.executable, "benches/startup.py"]
     if how == "SIGNOFF_DIR":
-        environment["SIGNOFF_DIR"] = str(tmp_path)
+        result = posts.script("startup", folder=tmp_path)
     else:
-        command.append(str(path if how == "file argument" else tmp_path))
-    print(f"running {' '.join(command)} with {how}")
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
+        result = posts.script("startup", argument=path if how == "file argument" else tmp_path)
     assert result.returncode == 0
     figures = {name: float(value) for name, value in posts.FIGURE.findall(result.stdout)}
     assert list(figures) == ["startup_ns"]
@@ -332,12 +322,8 @@ def test_script_runs_as_signoff_runs_it(tmp_path, how):
 
 def test_script_exits_non_zero_on_a_refusal(tmp_path):
     posts.write(tmp_path / post.DATA_FILE, *record(lambda x: FULL * np.clip(x / (RUN - EDGE), 1e-3, 1)))
-    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    environment["SIGNOFF_DIR"] = str(tmp_path)
-    print(f"running benches/startup.py on a ramp with SIGNOFF_DIR={tmp_path}")
-    result = subprocess.run([sys.executable, "benches/startup.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
+    print("running benches/startup.py on a ramp")
+    result = posts.script("startup", folder=tmp_path)
     assert result.returncode == 1
     assert posts.FIGURE.findall(result.stdout) == []
     assert "not steady" in result.stderr

@@ -1,11 +1,9 @@
 """Two-tone post script"""
 
 import math
-import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -378,23 +376,14 @@ def test_baseband_that_never_leaves_full_scale_is_refused():
 
 def test_script_runs_as_signoff_runs_it(tmp_path):
     posts.write(tmp_path / post.DATA_FILE, *run())
-    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    environment["SIGNOFF_DIR"] = str(tmp_path)
-    print(f"running benches/two_tone.py with SIGNOFF_DIR={tmp_path}")
-    result = subprocess.run([sys.executable, "benches/two_tone.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
+    result = posts.script("two_tone", folder=tmp_path)
     assert result.returncode == 0
     check_figures({name: float(value) for name, value in posts.FIGURE.findall(result.stdout)}, expected())
 
 
 def test_script_runs_with_a_file_argument(tmp_path):
     path = posts.write(tmp_path / post.DATA_FILE, *run())
-    environment = {key: value for key, value in os.environ.items() if key not in ("PYTHONPATH", "SIGNOFF_DIR")}
-    print(f"running benches/two_tone.py {path}")
-    result = subprocess.run([sys.executable, "benches/two_tone.py", str(path)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
+    result = posts.script("two_tone", argument=path)
     assert result.returncode == 0
     check_figures({name: float(value) for name, value in posts.FIGURE.findall(result.stdout)}, expected())
 
@@ -402,9 +391,7 @@ def test_script_runs_with_a_file_argument(tmp_path):
 def test_script_exits_nonzero_on_a_bad_run(tmp_path):
     path = posts.write(tmp_path / post.DATA_FILE, *run(end_periods=137))
     print("running benches/two_tone.py on a 129-period window")
-    result = subprocess.run([sys.executable, "benches/two_tone.py", str(path)], cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
+    result = posts.script("two_tone", argument=path)
     assert result.returncode == 1
     assert posts.FIGURE.findall(result.stdout) == []
     assert "two_tone: error: the window after 4 LO periods of settling holds 129" in result.stderr
