@@ -152,9 +152,9 @@ rings: layouts | $(VENV_READY)
 tap-lvs: layouts netlists | $(VENV_READY)
 	$(PYTHON) -m comseg.checks.tap_lvs $(RINGS) $(STRIPS)
 
-# the unit's own level holds primitive cells only
-hierarchy: build/netlist/mixer_unit.spice | $(VENV_READY)
-	$(PYTHON) -m comseg.checks.hierarchy build/netlist/mixer_unit.spice mixer_unit
+# the unit's own level holds primitive cells only, in its netlist and in its layout
+hierarchy: build/netlist/mixer_unit.spice build/gds/mixer_unit.gds layouts | $(VENV_READY)
+	$(PYTHON) -m comseg.checks.hierarchy build/netlist/mixer_unit.spice mixer_unit --layout build/gds/mixer_unit.gds
 
 signoff: $(CONFIGS:%=signoff-%)
 
