@@ -21,7 +21,7 @@ STRIPS = $(foreach kind,p n,$(foreach size,s m l,tap_strip_$(kind)_$(size)))
 COLUMNS = switch_column_n1 switch_column_p2 switch_column_n2 switch_column_nc switch_column_nd switch_column_pi
 ARRAYS = unit_array_2x2 unit_array_4x4 unit_array_2x8
 CELLS = $(PAIRS) $(MIRRORS) $(COLUMNS) $(RINGS) $(STRIPS) $(ARRAYS)
-BLOCKS = mixer_stack mixer_unit mixer_bias
+BLOCKS = mixer_stack mixer_unit mixer_bias mixer_unit_2x2
 SCHEMATICS = $(CELLS) $(BLOCKS)
 LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/generator.py comseg/primitives/guard_ring.py
 CONFIGS = primitives mixer_unit mixer_array
@@ -68,7 +68,7 @@ $(HOME)/.xschem:
 	mkdir -p $@
 
 # layouts
-layouts: $(CELLS:%=build/gds/%.gds)
+layouts: $(CELLS:%=build/gds/%.gds) build/gds/mixer_unit.gds
 
 build/gds/diff_pair_%.gds: comseg/primitives/diff_pair.py $(LIBRARY) | $(VENV_READY)
 	$(PYTHON) -m comseg.primitives.diff_pair --out build/gds diff_pair_$*
@@ -87,6 +87,16 @@ build/gds/tap_strip_%.gds: comseg/primitives/tap_strip.py $(LIBRARY) | $(VENV_RE
 
 build/gds/unit_array_%.gds: comseg/primitives/unit_array.py $(LIBRARY) | $(VENV_READY)
 	$(PYTHON) -m comseg.primitives.unit_array --out build/gds unit_array_$*
+
+# the unit is placed from the primitives' built layouts and tiled 2 x 2 in the same step
+UNIT_PRIMITIVES = diff_pair_u switch_column_n1 switch_column_nc switch_column_nd switch_column_pi \
+	switch_column_p2 guard_ring_sub_l
+
+build/gds/mixer_unit.gds: comseg/blocks/mixer_unit.py comseg/primitives/unit_array.py $(LIBRARY) \
+		$(UNIT_PRIMITIVES:%=build/gds/%.gds) | $(VENV_READY)
+	$(PYTHON) -m comseg.blocks.mixer_unit --out build/gds
+
+build/gds/mixer_unit_2x2.gds: build/gds/mixer_unit.gds
 
 # studies; the common-mode sweep maps the gain over fixed common modes and runs on demand
 studies: build/studies/segmented.csv build/studies/common_mode.txt
@@ -146,7 +156,7 @@ pytest: all | $(VENV_READY)
 
 # guard-ring check on every built layout
 rings: layouts | $(VENV_READY)
-	$(PYTHON) -m comseg.checks.guard_ring $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m comseg.checks.guard_ring $(CELLS:%=build/gds/%.gds) build/gds/mixer_unit.gds build/gds/mixer_unit_2x2.gds
 
 # signoff's lvs refuses a schematic without devices, so rings and strips are matched here
 tap-lvs: layouts netlists | $(VENV_READY)

@@ -63,8 +63,9 @@ class Figures:
 
 def net(node):
     """Net of a node, so that Magic's pieces (D__label1xt0) join their net (D)."""
-    # names are compared as the schematic writes them, because Magic keeps their case
-    return node.split("__", 1)[0]
+    # compare in upper case: the extracted netlist keeps the ports as labelled (OUTP) but
+    # writes the inner nets in lower case (gp, x1)
+    return node.split("__", 1)[0].upper()
 
 
 def body(text, cell):
