@@ -2,8 +2,11 @@
 
 import os
 import random
+import re
+import shutil
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -303,3 +306,41 @@ def test_command_fails_on_a_missing_netlist(tmp_path):
     assert result.returncode != 0
     assert result.stderr.startswith("balance: error:") and result.stderr.count("\n") == 1
     assert posts.FIGURE.findall(result.stdout) == []
+
+
+# the extracted unit
+
+EXTRACTED = posts.ROOT / "build" / "extracted" / "mixer_unit.spice"
+WIRE_CAPACITOR = re.compile(r"^(Cw\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def test_extracted_unit_gives_the_hand_sum_of_x1_to_ap():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH, so the unit cannot be extracted")
+    inputs = [posts.ROOT / "build" / "gds" / "mixer_unit.gds",
+              posts.ROOT / "build" / "netlist" / "mixer_unit.spice"]
+    missing = [str(path.relative_to(posts.ROOT)) for path in inputs if not path.is_file()]
+    if missing:
+        pytest.fail(f"no {' or '.join(missing)}; run make all first")
+
+    # extract from the project's root, as signoff's own runs do
+    print("running signoff extract signoff/mixer_unit.toml mixer_unit")
+    started = time.time()
+    result = subprocess.run(["signoff", "extract", "signoff/mixer_unit.toml", "mixer_unit"], cwd=posts.ROOT,
+                            capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, f"signoff extract failed: {result.stderr.strip()}"
+    assert EXTRACTED.is_file() and EXTRACTED.stat().st_mtime >= started - 1, f"signoff wrote no new {EXTRACTED}"
+    text = EXTRACTED.read_text()
+
+    # sum the wire capacitors between a piece of X1 and a piece of AP
+    summed = []
+    for name, first, second, value in WIRE_CAPACITOR.findall(text):
+        if {first.split("__", 1)[0].lower(), second.split("__", 1)[0].lower()} == {"x1", "ap"}:
+            summed.append((f"{name} {first} {second} {value}", float(value) * 1e15))
+    for line, _ in summed:
+        print(line)
+    total = sum(value for _, value in summed)
+    print(f"{len(summed)} capacitors, X1 to AP {total:.9f} fF")
+    assert summed
+    assert total == pytest.approx(balance.coupling(balance.parse(text, "mixer_unit"), "X1", "AP"), abs=1e-9)
