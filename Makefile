@@ -140,9 +140,10 @@ unbalanced-pair: | $(VENV_READY)
 		grep -q "^lo_feedthrough $$corner: .*leak_zero_dbc=" $$corner.log || exit 1; \
 	done
 
-# the committed plots are made by the study modules
-plots: | $(VENV_READY)
+# the committed plots, made by the study modules and from the unit's layout
+plots: build/gds/mixer_unit.gds | $(VENV_READY)
 	$(PYTHON) -m comseg.studies.segmented --plots doc/studies
+	$(PYTHON) -m comseg.plot_layout build/gds/mixer_unit.gds doc/mixer_unit_layout.png
 
 # tests and sign-off
 test: all | $(VENV_READY)
