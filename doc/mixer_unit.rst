@@ -3,7 +3,7 @@ Power-mixer unit
 
 The power-mixer unit is one segment of the array. It follows Fig. 12 of the power-mixer-array paper with 1.8 V devices: two LO switches, two cross-coupled baseband pairs on the switch drains, two cascodes with their gates at VDD, and a gated NOR driver for each switch. The unit has no tail current source. Its current is set by the baseband common mode, which the bias cell mixer_bias derives from a replica of the unit (common-mode study).
 
-The schematic ``xschem/mixer_unit.sch`` instantiates primitive cells only, so every device of the unit is drawn by a primitive generator and signed off on its own in ``signoff/primitives.toml``. The unit is not drawn yet.
+The schematic ``xschem/mixer_unit.sch`` instantiates primitive cells only, so every device of the unit is drawn by a primitive generator and signed off on its own in ``signoff/primitives.toml``. The layout places those primitive cells inside the large substrate guard ring (Layout).
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +67,122 @@ Gate A of the pair on x1 goes to BBP and gate A of the pair on x2 to BBN, so bot
 
 Each NOR gate gives NOR(LO_b, EN_b). With EN high, GP follows LOP and GN follows LON. With EN low, both outputs are held low, so both switches are off and the unit draws no current. The enable device sits at the supply end of each NOR's PMOS stack, so the inner node of the stack does not follow the LO in a disabled unit.
 
-The check ``python3 -m comseg.checks.hierarchy build/netlist/mixer_unit.spice mixer_unit`` (``make hierarchy``) fails if anything but a primitive cell of ``signoff/primitives.toml`` sits at the unit's own level.
+The check ``python3 -m comseg.checks.hierarchy build/netlist/mixer_unit.spice mixer_unit --layout build/gds/mixer_unit.gds`` (``make hierarchy``) fails if anything but a primitive cell of ``signoff/primitives.toml`` sits at the unit's own level, in the netlist or in the layout. In the layout it also fails when a placed primitive differs from its own signed-off GDS, or when a device layer (diffusion, tap, poly, wells, implants, contacts and the kit's other device markers) is drawn at the unit's own level. ``tests/faults/unit_bare_diffusion.patch`` adds one bare rectangle of diffusion to the unit in a copy of the generator, and ``tests/test_mixer_unit_layout.py`` checks that the check then fails.
+
+Layout
+------
+
+``comseg/blocks/mixer_unit.py`` draws the unit with klayout.db. It copies the built GDS of each primitive into the unit, places them as instances inside guard_ring_sub_l and wires them on metal 1 to metal 4 at the unit's own level. ``make`` builds ``build/gds/mixer_unit.gds`` and the 2 x 2 tile ``build/gds/mixer_unit_2x2.gds``, each with its ring declaration.
+
+.. figure:: mixer_unit_layout.png
+   :width: 60 %
+
+   The unit as drawn, made with ``python3 -m comseg.plot_layout build/gds/mixer_unit.gds doc/mixer_unit_layout.png`` (``make plots``). Implants and the outline are hidden.
+
+The two pairs sit at the top and share one tap band. Below each pair is its LO switch, and below the switches the two cascodes share a band of their own. A NOR lane stands on each side below the pairs: the stacked pull-up over its two pull-downs. The lower half is mirrored about the pairs' shared band (x = 1.275 um), so the P and N halves of the LO path are mirror images. Only the enable inverter breaks the symmetry, with its pull-up (XEP) beside the left pair and its pull-down (XEN) at the top of the left lane. The pairs' sources and drains leave at their bottom edge and their gates at their top, so no net crosses a pair.
+
+The plan put all the NOR drivers and the enable inverter in one column beside the pairs. That column does not fit. Two separate substrate rings must keep their p+ implants 0.38 um apart (psdm.1), so their tap bands either coincide or stand 0.63 um apart, not the 0.27 um of the tap spacing that the plan's 17.29 um assumed. With 0.63 um, the pull-up's n-well (3.73 um and 0.13 um on each side), the pairs (13.03 um) and the gap to the unit's ring need 17.65 um of the ring's 17.42 um opening. The right pair cannot share the unit's ring band either, because the contacts of the two bands never coincide: no offset of the pair between -4 and 5 um, in 5 nm steps, lines up both its licon and its mcon rows with the ring's. Beside the pairs there is room only for an n-well cell of at most 3.50 um, which the enable pull-up (3.21 um) is. The drawn lanes keep every separate ring 0.63 um from its neighbours, and the design review records this as L6.
+
+.. list-table:: Tracks as drawn
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Net
+     - Track
+     - Joins the neighbours by abutment
+   * - VSS
+     - the unit's ring band on met1; each primitive's ring is tied to it by a met2 strap, because a source fed only through the substrate counts as open
+     - yes, the ring bands coincide
+   * - VDD
+     - one met3 strap at x = -8.2 um from edge to edge, over the enable pull-up; a met4 jog to the left pull-up's well ring, a met2 line along the bottom to the cascode gates and a met3 riser up the right lane
+     - yes, the strap
+   * - OUTP, OUTN
+     - met4 straps at x = -0.85 and 3.40 um, 0.4 um wide, from edge to edge, each joined to its cascode's drain by a met3 jog
+     - yes, the straps
+   * - BBP, BBN
+     - met4 straps at x = -2.2 and 4.75 um from edge to edge, and two met3 tracks above the pairs (y = 15.51 and 14.83 um) to the four gates
+     - yes, the straps
+   * - LOP_B, LON_B
+     - met4 inside each lane, joining the NOR's LO pull-down gate and its stacked pull-up's LO pad, which a met1 extension brings clear of the drain
+     - no, a pin of the unit
+   * - EN
+     - met4 from the enable pull-up's gate to the pull-down's gate, at the left
+     - no, a pin of the unit
+   * - GP, GN
+     - the lane's drain track on met2, then a met2 line at y = -4.0 um to the switch gate; mirror images
+     - inner
+   * - ENB
+     - a met3 line across at y = -2.40 um and a met3 track down each lane to the NOR enable gates
+     - inner
+   * - X1, X2
+     - met4 from each pair's source bar over its drain bars to the switch drain below
+     - inner
+   * - AP, AN
+     - the pairs' drain bars joined on met2 (AP) and met3 (AN), then met2 drops between the switches and met3 jogs to the cascode sources
+     - inner
+
+Every port is labelled in the unit's top cell on the metal of its track. The boundary layer (235/4) marks the outline on the centre line of the ring's tap band, 17.71 x 31.71 um, so that the tiler shares one band between neighbours. The cell, implants included, is 18.25 x 32.25 um, 588.56 um2 against the row area of at most 589 um2.
+
+The tile ``mixer_unit_2x2`` places the unit 2 x 2 with the unit array tiler at that pitch, so that the rings, the VDD strap and the OUTP, OUTN, BBP and BBN straps of the two units in a column join by abutment. Its schematic ``xschem/mixer_unit_2x2.sch`` names each strap net by its column (VDD_0, OUTP_1) and each pin by its unit (EN_01). The unit is placed without its labels, and the tile labels its own 23 ports once each. Magic's netlist writer joins two unconnected nets that carry the same label, so the units' own labels would hide a strap that abutment fails to join.
+
+The sign-off checks on both cells, from ``signoff run signoff/mixer_unit.toml`` at commit 08271e2:
+
+- DRC passes in KLayout's deck and Magic's full rules, for the unit and the tile.
+- LVS with pins and sizes passes for the unit and the tile, and extraction with wire resistance (``parasitics = "rc"``) passes for both.
+- ``make rings`` passes on both, with the unit's 15 declared rings (its own and one for each primitive) and the tile's 60.
+- ``make hierarchy`` finds 14 instances in the netlist and 15 in the layout (the 14 primitives and the ring), each equal to its own layout.
+
+Balance
+~~~~~~~
+
+The halves cannot be exact mirror images, so the unit is held to the balance rules of the architecture with figures read from its extracted netlist. ``python3 -m comseg.checks.balance`` reads the netlist that signoff extracts (``$SIGNOFF_NETLIST``), joins Magic's pieces of each net (``gp__a_n946_n1547t1`` is a piece of GP) and sums the capacitors between each pair of nets. It prints ``coupling_ff``, the worst difference of the seven coupling pairs, for the row balance (at most 0.1 fF), and ``wiring_pct``, the worst difference of the two wiring pairs over the smaller, for the row balance_wiring (at most 5 %). The run at commit 08271e2 gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Pair
+     - First (fF)
+     - Second (fF)
+     - Difference
+   * - LOP_B to OUTP, to OUTN
+     - 0.0022
+     - 0.0000
+     - 0.0022 fF
+   * - LON_B to OUTP, to OUTN
+     - 0.0000
+     - 0.0024
+     - 0.0024 fF
+   * - EN to OUTP, to OUTN
+     - 0.0000
+     - 0.0000
+     - 0.0000 fF
+   * - GP to OUTP, to OUTN
+     - 0.0440
+     - 0.0047
+     - 0.0393 fF
+   * - GN to OUTP, to OUTN
+     - 0.0055
+     - 0.0467
+     - 0.0411 fF
+   * - X1 to AP, X2 to AP
+     - 3.5727
+     - 3.5186
+     - 0.0541 fF
+   * - X1 to AN, X2 to AN
+     - 1.8415
+     - 1.8952
+     - 0.0537 fF
+   * - wiring of GP, GN
+     - 4.3774
+     - 4.4378
+     - 1.38 %
+   * - wiring of X1, X2
+     - 11.3569
+     - 11.3380
+     - 0.17 %
+
+The worst coupling is X1 against X2 to AP, 0.054 fF, 46 % inside its bound. The AP drop runs beside X1's switch and the AN drop beside X2's, which is the likely cause, though it was not isolated. Each gate line crosses only its own output strap, which gives the 0.04 fF of GP and GN. Magic lumps X1 to AP into four capacitors of 0.89318 fF each (3.5727 fF). ``test_extracted_unit_gives_the_hand_sum_of_x1_to_ap`` in ``tests/test_balance.py`` extracts the unit, sums those capacitors from the netlist's lines with a regular expression of its own and compares the sum with the check's figure.
 
 Bias cell
 ---------
@@ -260,9 +375,9 @@ The post script ``benches/two_tone.py`` finds the two tones in a DFT of the base
 Budgets
 -------
 
-``signoff/mixer_unit.toml`` holds the unit budgets of the architecture at all seven corners. Until the unit and its bias cell are drawn, each row's layout item is open, and its schematic item (ROW/schematic) is judged on the schematic.
+``signoff/mixer_unit.toml`` holds the unit budgets of the architecture at all seven corners. Until the bias cell is drawn, each row's own item is open, and its item ROW/schematic is judged on the extracted unit with the bias cell's schematic (On the extracted unit, below).
 
-The figures below are from ``signoff run signoff/mixer_unit.toml`` on the schematic, on this machine.
+The figures below are from ``signoff run signoff/mixer_unit.toml`` on the unit's schematic, before the unit was drawn, on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +502,84 @@ The other budgets come from the LO feedthrough and start-up benches, and the two
 Every row is met on the schematic. The disabled supply binds at ff_hot (0.416 uA, 0.584 uA under the budget), the feedthrough also at ff_hot (-122.0 dBc, 72 dB under) and the start-up at ss_hot (1.074 ns, 18.9 ns under). Without mismatch the two pairs cancel at zero baseband, and leak_zero_dbc reads the simulator's floor of about -235 dBc. IMD3 is worst at the cold corners, least at ff_cold (-41.6 dBc).
 
 The stretch row leak_zero_mc runs the LO feedthrough bench over 20 fixed-seed mismatch samples at tt. In the same run, leak_zero_dbc ranged from -74.2 to -38.9 dBc (sample 2), with a median of -48.0 dBc and an rms amplitude of -45.9 dBc of unit full scale. The rms is computed from the 20 values in ``spec/values.csv``. The row has no limit, because the specification holds mismatch in the array's leakage rows, where 16 units and 32 pairs average.
+
+On the extracted unit
+~~~~~~~~~~~~~~~~~~~~~
+
+With the layout listed, signoff runs every bench on the unit extracted with wire resistance, beside the bias cell's schematic. The figures below are from ``signoff run signoff/mixer_unit.toml`` at commit 08271e2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 13 13 13 13 12 12 12
+
+   * - Corner
+     - fund_fs (mA, at least 0.39)
+     - idd_fs (mA, at most 0.56)
+     - idd_off (uA, at most 1)
+     - feedthrough (dBc, at most -50)
+     - leak_zero (dBc, at most -40)
+     - startup (ns, at most 20)
+     - imd3 (dBc, stretch)
+   * - tt
+     - 0.397
+     - 0.372
+     - 0.312
+     - -81.2
+     - -46.8
+     - 1.25
+     - -41.0
+   * - tt_cold
+     - 0.427
+     - 0.383
+     - 0.258
+     - -81.9
+     - -47.1
+     - 1.21
+     - -36.5
+   * - tt_hot
+     - 0.361
+     - 0.364
+     - 0.434
+     - -80.2
+     - -46.6
+     - 1.25
+     - -45.1
+   * - ss_cold
+     - 0.432
+     - 0.382
+     - 0.265
+     - -82.0
+     - -47.3
+     - 1.40
+     - -37.2
+   * - ss_hot
+     - 0.368
+     - 0.370
+     - 0.432
+     - -80.3
+     - -46.9
+     - 1.47
+     - -46.3
+   * - ff_cold
+     - 0.426
+     - 0.383
+     - 0.253
+     - -81.8
+     - -46.9
+     - 1.16
+     - -36.0
+   * - ff_hot
+     - 0.355
+     - 0.358
+     - 0.588
+     - -80.1
+     - -46.3
+     - 1.19
+     - -44.0
+
+The fundamental falls by 19 to 29 % against the schematic and misses its row at the three hot corners, least at ff_hot (0.355 mA, 9 % under 0.39 mA). The supply current falls with it. The LO switch now carries its extracted resistance, 91 ohm at drain and at source, while the replica in the bias cell's schematic does not, so VCM no longer tracks the unit (design review, U2). The replica bias cell settles this when it is drawn, and the row stays open until then.
+
+The feedthrough binds at ff_hot (-80.1 dBc, 30 dB under), and the disabled supply also (0.588 uA). Without mismatch the zero-baseband leakage is no longer at the simulator's floor. It reads -46.3 dBc at ff_hot, 6.3 dB inside the row, and changes little with the corner, so it comes from the drawn unit rather than from the devices. Its cause was not isolated. In the same run the 20 mismatch samples of leak_zero_mc ranged from -48.4 to -35.4 dBc (sample 7), with a median of -44.6 dBc and an rms amplitude of -41.8 dBc. The bias cell's supply and VCM are those of its schematic (89.7 uA at ff_hot, VCM 0.937 to 1.099 V).
 
 Open points
 -----------

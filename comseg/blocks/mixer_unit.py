@@ -77,16 +77,19 @@ STRAP = 0.4
 LINE = 0.3
 PAD = 0.32
 TRACK = 0.38
+VSS_STRAP = 0.6
+CUT_PITCH = 0.4
 
 # tracks (um)
 VDD_X = -8.2
 VDD_RISER_X = 8.195
 VDD_LINE_Y = -15.4
-OUTP_X, OUTN_X = -0.85, 3.40
+OUTP_X, OUTN_X = -1.15, 3.70
 BBP_X, BBN_X = -2.2, 4.75
 BBP_Y, BBN_Y = 15.51, 14.83
 X_JOG_Y = 1.95
-AP_X, AN_X = 1.0, 1.55
+AP_X, AN_X = 0.8, 1.75
+SPLIT_Y = -1.6
 AP_JOG_Y, AN_JOG_Y = -3.15, -3.83
 OUT_JOG_Y = -9.6
 GATE_LINE_Y = -4.0
@@ -139,24 +142,33 @@ class Router:
         for start, end in zip(points, points[1:]):
             self.wire(layer, *start, *end, width)
 
-    def via(self, name, x, y, along="y", lower=True, upper=True):
+    def via(self, name, x, y, along="y", lower=True, upper=True, count=1):
+        """count cuts centred on (x, y) at CUT_PITCH along the given axis, with one pad on each metal over them all."""
         bottom, top, size, lower_pad, upper_pad = self.vias[name]
         half = size / 2
-        draw.rect(self.cell, name, x - half, y - half, x + half, y + half)
+        span = (count - 1) * CUT_PITCH
+        for index in range(count):
+            offset = index * CUT_PITCH - span / 2
+            cx, cy = (x, y + offset) if along == "y" else (x + offset, y)
+            draw.rect(self.cell, name, cx - half, cy - half, cx + half, cy + half)
         for layer, pad, wanted in ((bottom, lower_pad, lower), (top, upper_pad, upper)):
             if not wanted:
                 continue
             width, height = pad if along == "y" else (pad[1], pad[0])
+            if along == "y":
+                height += span
+            else:
+                width += span
             draw.rect(self.cell, layer, draw.snap_down(x - width / 2), draw.snap_down(y - height / 2),
                       draw.snap_up(x + width / 2), draw.snap_up(y + height / 2))
 
-    def stack(self, x, y, bottom, top, along="y", land=True):
+    def stack(self, x, y, bottom, top, along="y", land=True, count=1):
         """Vias from metal bottom up to metal top at (x, y); land leaves the bottom pad to the cell's own metal."""
         first, last = METALS.index(bottom), METALS.index(top)
         if last <= first:
             raise UnitError(f"no via stack from {bottom} up to {top}")
         for level in range(first, last):
-            self.via(f"via{level + 1}", x, y, along, lower=not (land and level == first))
+            self.via(f"via{level + 1}", x, y, along, lower=not (land and level == first), count=count)
 
 
 def load_primitives(layout, folder):
@@ -203,36 +215,44 @@ def route(router, places):
         draw.rect(cell, "met1", *p[name].box(-0.75, 1.5, -0.1, 1.9))
     draw.rect(cell, "met1", *p["XEP"].box(-0.75, 0.35, -0.1, 0.69))
 
-    # X1 and X2: the pairs' sources over their drain bars on met4, down to the switch drains
-    for pair, switch, local_x in (("XP1", "XS1", 4.6), ("XP2", "XS2", 0.43)):
-        top = p[pair].at(local_x, -0.27)
+    # X1 and X2: two cuts on each pair's source bar beside its drain-A strip, a via column above
+    # the bar, met4 over the drain bars down to a via column on the switch drain
+    for pair, switch, bar, column in (("XP1", "XS1", (4.55, 4.87), 4.71), ("XP2", "XS2", (0.48, 0.16), 0.32)):
+        for local_x in bar:
+            router.via("via1", *p[pair].at(local_x, -0.27), lower=False, upper=False)
+        draw.rect(cell, "met2", *p[pair].box(column - 0.29, -0.43, column + 0.29, 1.2))
+        top = p[pair].at(column, 0.75)
+        router.via("via2", *top, lower=False, count=2)
+        router.via("via3", *top, count=2)
         bottom = p[switch].at(0.78, 0.9)
-        router.stack(*top, "met1", "met4", along="x")
-        router.stack(*bottom, "met1", "met4")
+        router.stack(*bottom, "met1", "met4", count=3)
         router.path("met4", [top, (top[0], X_JOG_Y), (bottom[0], X_JOG_Y), bottom], STRAP)
 
-    # AP and AN: the two pairs' drain bars joined, then down between the switches to the cascodes
+    # AP and AN: the two pairs' drain bars joined, then down the mirror axis stacked (AP on met2,
+    # AN on met3), so that X1 and X2 stand alike to both; they part below the switch drains
     left_end = p["XP1"].at(5.0, 0)[0]
     right_end = p["XP2"].at(0.03, 0)[0]
     ap_y = p["XP1"].at(0, -0.87)[1]
     an_y = p["XP1"].at(0, -1.47)[1]
     draw.rect(cell, "met2", left_end - 0.2, ap_y - 0.2, right_end + 0.2, ap_y + 0.2)
     draw.rect(cell, "met3", left_end - 0.2, an_y - 0.2, right_end + 0.2, an_y + 0.2)
-    router.via("via2", AN_X, an_y, upper=False)
-    for drop_x, bar_y, jog_y, cascode in ((AP_X, ap_y, AP_JOG_Y, "XC1"), (AN_X, an_y, AN_JOG_Y, "XC2")):
-        source = p[cascode].at(-0.055, 0.63)
-        router.wire("met2", drop_x, bar_y, drop_x, jog_y, LINE)
+    router.path("met2", [(MIRROR_X, ap_y), (MIRROR_X, SPLIT_Y), (AP_X, SPLIT_Y)], LINE)
+    router.path("met3", [(MIRROR_X, an_y), (MIRROR_X, SPLIT_Y), (AN_X, SPLIT_Y)], TRACK)
+    router.via("via2", AN_X, SPLIT_Y, along="x")
+    for drop_x, jog_y, cascode in ((AP_X, AP_JOG_Y, "XC1"), (AN_X, AN_JOG_Y, "XC2")):
+        source = p[cascode].at(-0.055, 1.03)
+        router.wire("met2", drop_x, SPLIT_Y, drop_x, jog_y, LINE)
         router.via("via2", drop_x, jog_y, along="x")
         router.path("met3", [(drop_x, jog_y), (source[0], jog_y), source], TRACK)
-        router.stack(*source, "met1", "met3")
+        router.stack(*source, "met1", "met3", count=3)
 
     # OUTP and OUTN: met4 straps from edge to edge, joined to the cascode drains by met3 jogs
     for strap_x, cascode in ((OUTP_X, "XC1"), (OUTN_X, "XC2")):
         drain = p[cascode].at(0.785, 4.13)
         _same(drain[1], OUT_JOG_Y, f"{cascode} drain tap")
-        router.stack(*drain, "met1", "met3", along="x")
+        router.stack(*drain, "met1", "met3", count=3)
         router.wire("met3", drain[0], OUT_JOG_Y, strap_x, OUT_JOG_Y, TRACK)
-        router.via("via3", strap_x, OUT_JOG_Y, along="x", upper=False)
+        router.via("via3", strap_x, OUT_JOG_Y, upper=False, count=2)
         router.wire("met4", strap_x, -HALF_PITCH[1] + STRAP / 2, strap_x, HALF_PITCH[1] - STRAP / 2, STRAP)
 
     # BBP and BBN: met4 straps, and met3 tracks above the pairs to their gates
@@ -269,9 +289,8 @@ def route(router, places):
     pullup = p["XEP"].at(0.965, 0.52)
     router.via("via1", *enb_drain, lower=False)
     router.via("via2", *enb_drain, along="x")
-    router.via("via1", *pullup, lower=False)
-    router.path("met2", [pullup, (pullup[0], ENB_Y)], PAD)
-    router.via("via2", pullup[0], ENB_Y, along="x")
+    router.stack(*pullup, "met1", "met3", along="x")
+    router.wire("met3", *pullup, pullup[0], ENB_Y, TRACK)
     router.wire("met3", pullup[0], ENB_Y, ENB_RIGHT_X, ENB_Y, TRACK)
     for track_x, upper, lower in ((ENB_LEFT_X, "XNPU", "XNPE"), (ENB_RIGHT_X, "XNNU", "XNNE")):
         gates = [p[upper].at(0.565, -0.02), p[lower].at(0.365, 1.205)]
@@ -329,14 +348,20 @@ def route(router, places):
         (p["XNPL"].at(1.645, 1.4), (-ring_x, p["XNPL"].at(0, 1.4)[1])),
         (p["XNNL"].at(1.645, 1.4), (ring_x, p["XNNL"].at(0, 1.4)[1])),
         (p["XC1"].at(-0.915, 7.52), p["XNPL"].at(-0.915, 1.4)),
-        (p["XS1"].at(-0.915, 1.9), p["XEN"].at(-0.915, 1.71)),
-        (p["XS2"].at(-0.915, 0.4), (ring_x, p["XS2"].at(0, 0.4)[1])),
     ]
     for start, end in ties:
         _same(start[1], end[1], f"VSS tie at {start}")
         router.via("via1", *start, lower=False)
         router.via("via1", *end, lower=False)
         router.wire("met2", *start, *end, PAD)
+
+    # the LO switches' sources, which carry the unit's current, straight to the ring on a wide strap
+    for switch, ring_side in (("XS1", -ring_x), ("XS2", ring_x)):
+        source = p[switch].at(-0.055, 0.8)
+        router.via("via1", *source, lower=False, count=3)
+        router.via("via1", ring_side, source[1], lower=False, count=3)
+        draw.rect(cell, "met2", min(source[0], ring_side), source[1] - VSS_STRAP / 2,
+                  max(source[0], ring_side), source[1] + VSS_STRAP / 2)
 
     # port labels on the unit's own metal
     return {
