@@ -26,8 +26,8 @@ First review
      - A switch and a cascode stacked in one diffusion column shared the diffusion between them, which shorted node X to the cascode source and bypassed the pair.
      - high
      - switch_column draws one to three series devices of one type and shares diffusion only between devices in series. The LO switch and the cascode are separate one-high NMOS columns.
-     - ``comseg.primitives.switch_column`` refuses, and writes no GDS for, any column in which one device's drain and the next device's source are different nets. The test ``test_switch_and_cascode_in_one_column_name_both_nets`` in ``tests/test_switch_column.py`` describes the failing case (switch drain X, cascode source AP) and the refusal names both nets. The six column sizes, among them the LO switch (switch_column_n1) and the cascode (switch_column_nc) as separate one-high NMOS columns, pass DRC and LVS in ``signoff run signoff/primitives.toml``. The unit's schematic uses the separate columns (``xschem/mixer_unit.sch``), and ``make hierarchy`` checks that its netlist holds primitive cells only. LVS of the unit against its schematic comes with its layout.
-     - open, until the unit passes LVS
+     - ``comseg.primitives.switch_column`` refuses, and writes no GDS for, any column in which one device's drain and the next device's source are different nets. The test ``test_switch_and_cascode_in_one_column_name_both_nets`` in ``tests/test_switch_column.py`` describes the failing case (switch drain X, cascode source AP) and the refusal names both nets. The six column sizes, among them the LO switch (switch_column_n1) and the cascode (switch_column_nc) as separate one-high NMOS columns, pass DRC and LVS in ``signoff run signoff/primitives.toml``. The unit's schematic uses the separate columns (``xschem/mixer_unit.sch``), and ``make hierarchy`` checks that its netlist holds primitive cells only. The unit's layout, drawn from these columns, passes LVS against its schematic with pins and sizes in ``signoff run signoff/mixer_unit.toml`` at commit 1133d4d (Power-mixer unit, Layout).
+     - closed
    * - R3
      - The model comparison printed segment_error_lsb, but no row bounded it, so a model with double the unit amplitude passed.
      - high
@@ -120,12 +120,12 @@ One reviewer read the plan, the common-mode study and the landed pair, and ran s
      - The study named ss_hot as binding, but tt_hot and ff_hot were lower. With the extracted pair the fundamental fell to 0.396 mA at tt_hot and ff_hot, and with a PMOS 1:8 mirror in place of the ideal 80 uA the unit read 0.384 mA.
      - The study was run again with the extracted diff_pair_u, switch_column_nc and current_mirror_p8 in the stack and the bias cell. The replica ratio went from 3.571 to 3.65 with the 2.1 um switch. The fundamental binds at the three hot corners (0.4432 mA at ff_hot, 13.6 % over 0.39 mA) and the stack current at ff_cold (0.485 mA).
      - The common-mode study at all seven corners (``make studies``, which fails when either budget is missed), and the conversion-gain bench at all seven corners on the schematic, with mixer_bias built from current_mirror_p8. The extracted LO switch carries 91 ohm at its drain and at its source. With that in the unit alone the fundamental falls to 0.371 mA at ff_hot. With the replica switch given the same resistance scaled by the replica ratio, it is 0.422 mA.
-     - open until the conversion-gain bench passes on the extracted unit and bias cell
+     - open until the conversion-gain bench passes on the extracted unit and bias cell. On the drawn unit, extracted with wire resistance, beside the bias cell's schematic, the fundamental read 0.362 mA at ff_hot and missed at the three hot corners (Power-mixer unit, On the extracted unit).
    * - U3
      - Gate A of both pairs on BBP put unequal charge from x1 and x2 into AP and AN in antiphase. The stack leaked -46.2 dBc at tt and -43.8 dBc at ss_hot at zero baseband.
      - Gate A of the pair on x1 goes to BBP and gate A of the pair on x2 to BBN, so both drain A strips land on AP (``xschem/mixer_unit.sch``). The primitives guide was corrected.
      - ``test_both_drain_a_strips_land_on_ap`` in ``tests/test_mixer_unit.py``. The study's stack with the extracted pair leaked -44.6 dBc at ss_hot and -46.8 dBc at tt with the old wiring, and under -210 dBc at every corner with the new one, at a cost of 0.03 dB of full scale at ss_hot (common-mode study, Pair wiring). On the unit's schematic, without mismatch, the LO feedthrough bench read leak_zero_dbc at about -235 dBc at every corner, the simulator's floor, in ``signoff run signoff/mixer_unit.toml``.
-     - open until the leakage row passes on the extracted unit
+     - open until the leakage row passes on the extracted unit and bias cell. On the drawn unit beside the bias cell's schematic it read -44.9 dBc at ff_hot, inside the row at every corner.
    * - U4
      - A disabled NOR took 4.0 uA per phase from whatever drove LO_b, and the bias cell on the unit's supply added at least 90 uA to every unit figure.
      - The unit benches drive LO_b and EN through reference inverters on a supply of their own and run mixer_bias on a third supply.
@@ -136,3 +136,48 @@ One reviewer read the plan, the common-mode study and the landed pair, and ran s
      - A fault that costs more than its line becomes a command fault that runs one bench at one corner.
      - The timed fault runs, with the unit's first fault and again with the array.
      - open
+
+Review of the unit's layout plan
+--------------------------------
+
+One reviewer read the plan's unit and bias-cell layout sections against the landed primitives, their GDS and Magic's extraction. L6 was found while the unit was drawn. The figures come from ``signoff run signoff/mixer_unit.toml`` at commit 1133d4d unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 30 28 10
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The guard ring's met1 band is VSS, so a VDD rail on met1 at the unit's edge shorts to it, and units tiled at a pitch of 31.71 um put one unit's top rail on the next unit's bottom rail. diff_pair_u draws DA on met2 and DB on met3 across most of its width, so a met2 or met3 strap over a pair shorts to AP, AN or the baseband, and a met2 LO line entering from the side crosses the neighbours' baseband straps.
+     - VSS is the ring band. VDD is one vertical met3 strap at x = -8.2 um in every unit. OUTP, OUTN, BBP and BBN are vertical met4 straps from edge to edge, and LOP_B, LON_B and EN are met4 pins inside the unit (Power-mixer unit, Layout).
+     - DRC and LVS with pins and sizes of the unit and of the 2 x 2 tile ``mixer_unit_2x2``, built with the unit array tiler, whose schematic gives each column's straps one net. Both pass, and both extract with wire resistance.
+     - closed
+   * - L2
+     - diff_pair_u brings its source and drains out at its bottom and its gates at its top, so a switch below and a cascode above the pair forces X or AP and AN across it. Both NORs on one side and the pair wiring of U3 make exact mirror halves impossible, and 0.2 fF from LOP_B to OUTP alone took the disabled schematic unit from -155 to -50.8 dBc at ff_hot.
+     - The switch and the cascode of each pair stand below it, the two pairs share one tap band, and the unit is held to balance rows: balance (coupling differences under 0.1 fF) and balance_wiring (wiring differences under 5 %). The switches stand side by side under the pairs' inner ends and the cascodes below them, because the column beside the pairs does not fit (L6).
+     - ``comseg.checks.balance`` on the extracted unit, with ``tests/test_balance.py``: 0.049 fF (GN to OUTP against OUTN) and 1.49 % (GP against GN). The LO feedthrough bench at all seven corners on the extracted unit, with the bias cell's schematic: -78.2 dBc at ff_hot, 28 dB inside its row.
+     - closed
+   * - L3
+     - A replica built from series copies of switch_column_n1 cannot draw the ratio of 3.65. Four copies put the fundamental 2.7 % over its budget at ss_hot, and five put the supply 2.1 % under its budget.
+     - The replica takes a whole number of series switch cells and a second trim, settled in both resistance views at all seven corners.
+     - A study option for series copies, run at four and five copies and at the chosen point.
+     - open
+   * - L4
+     - XP1 and XP2 are the same cell, so one finger fewer drawn in diff_pair_u reaches both pairs and leaks only 0.26 nA, where the same edit on XP1 alone leaks 61 uA at tt_hot.
+     - The fault's patch adds a pair size with one finger fewer on one side and places it on XP1 alone.
+     - The unbalanced_pair fault, whose test checks that the patched unit holds two different pair cells and that leak_zero fails.
+     - open
+   * - L5
+     - The tracked replica moved the unit's fundamental by 0.42 dB, more than a tenth of the array's power margin, so the array needs wire resistance, and the time budget was sized from a schematic rate.
+     - The array is extracted with "rc", and its budget lines are measured again from an rc run of the unit before the array benches are written.
+     - One array run at ff_hot with "c" and with "rc". The unit's rc sign-off time is on the verification page.
+     - open
+   * - L6
+     - The plan's column of NOR drivers beside the pairs needs 17.29 um of the ring's 17.42 um opening with 0.27 um between separate tap rings. Their p+ implants must keep 0.38 um (psdm.1), so separate substrate rings need 0.63 um band to band, and the column, the pairs and the gap to the ring need 17.65 um. The pair cannot share the ring's band instead, since no offset between -4 and 5 um lines up both its licon and mcon rows with the ring's.
+     - Only the enable pull-up (3.21 um of n-well) stands beside the pairs. The NOR drivers stand in two lanes below the pairs, mirrored about the pairs' shared band, with the enable pull-down at the top of the left lane. Every separate substrate ring stands 0.63 um from its neighbours.
+     - DRC of the unit and the tile. The first drawing with 0.27 um gaps failed psdm.1 39 times and nsdm.1 once in KLayout's deck.
+     - closed

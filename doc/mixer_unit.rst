@@ -91,13 +91,13 @@ The plan put all the NOR drivers and the enable inverter in one column beside th
      - Track
      - Joins the neighbours by abutment
    * - VSS
-     - the unit's ring band on met1; each primitive's ring is tied to it by a met2 strap, because a source fed only through the substrate counts as open
+     - the unit's ring band on met1; each LO switch's source reaches it on a 0.6 um met2 strap with three cuts at each end, and every other primitive's ring is tied to it on met2, because a source fed only through the substrate counts as open
      - yes, the ring bands coincide
    * - VDD
      - one met3 strap at x = -8.2 um from edge to edge, over the enable pull-up; a met4 jog to the left pull-up's well ring, a met2 line along the bottom to the cascode gates and a met3 riser up the right lane
      - yes, the strap
    * - OUTP, OUTN
-     - met4 straps at x = -0.85 and 3.40 um, 0.4 um wide, from edge to edge, each joined to its cascode's drain by a met3 jog
+     - met4 straps at x = -1.15 and 3.70 um, 0.4 um wide, from edge to edge, each joined to its cascode's drain by a met3 jog
      - yes, the straps
    * - BBP, BBN
      - met4 straps at x = -2.2 and 4.75 um from edge to edge, and two met3 tracks above the pairs (y = 15.51 and 14.83 um) to the four gates
@@ -115,17 +115,17 @@ The plan put all the NOR drivers and the enable inverter in one column beside th
      - a met3 line across at y = -2.40 um and a met3 track down each lane to the NOR enable gates
      - inner
    * - X1, X2
-     - met4 from each pair's source bar over its drain bars to the switch drain below
+     - two cuts on each pair's source bar beside its drain-A strip, a via column above the bar, then met4 over the drain bars to a column of three cuts on the switch drain
      - inner
    * - AP, AN
-     - the pairs' drain bars joined on met2 (AP) and met3 (AN), then met2 drops between the switches and met3 jogs to the cascode sources
+     - the pairs' drain bars joined on met2 (AP) and met3 (AN), then stacked down the mirror axis between the switches, AP on met2 under AN on met3, parting below the switch drains to met3 jogs onto the cascode sources
      - inner
 
 Every port is labelled in the unit's top cell on the metal of its track. The boundary layer (235/4) marks the outline on the centre line of the ring's tap band, 17.71 x 31.71 um, so that the tiler shares one band between neighbours. The cell, implants included, is 18.25 x 32.25 um, 588.56 um2 against the row area of at most 589 um2.
 
 The tile ``mixer_unit_2x2`` places the unit 2 x 2 with the unit array tiler at that pitch, so that the rings, the VDD strap and the OUTP, OUTN, BBP and BBN straps of the two units in a column join by abutment. Its schematic ``xschem/mixer_unit_2x2.sch`` names each strap net by its column (VDD_0, OUTP_1) and each pin by its unit (EN_01). The unit is placed without its labels, and the tile labels its own 23 ports once each. Magic's netlist writer joins two unconnected nets that carry the same label, so the units' own labels would hide a strap that abutment fails to join.
 
-The sign-off checks on both cells, from ``signoff run signoff/mixer_unit.toml`` at commit 08271e2:
+The sign-off checks on both cells, from ``signoff run signoff/mixer_unit.toml`` at commit 1133d4d:
 
 - DRC passes in KLayout's deck and Magic's full rules, for the unit and the tile.
 - LVS with pins and sizes passes for the unit and the tile, and extraction with wire resistance (``parasitics = "rc"``) passes for both.
@@ -135,7 +135,7 @@ The sign-off checks on both cells, from ``signoff run signoff/mixer_unit.toml`` 
 Balance
 ~~~~~~~
 
-The halves cannot be exact mirror images, so the unit is held to the balance rules of the architecture with figures read from its extracted netlist. ``python3 -m comseg.checks.balance`` reads the netlist that signoff extracts (``$SIGNOFF_NETLIST``), joins Magic's pieces of each net (``gp__a_n946_n1547t1`` is a piece of GP) and sums the capacitors between each pair of nets. It prints ``coupling_ff``, the worst difference of the seven coupling pairs, for the row balance (at most 0.1 fF), and ``wiring_pct``, the worst difference of the two wiring pairs over the smaller, for the row balance_wiring (at most 5 %). The run at commit 08271e2 gave:
+The halves cannot be exact mirror images, so the unit is held to the balance rules of the architecture with figures read from its extracted netlist. ``python3 -m comseg.checks.balance`` reads the netlist that signoff extracts (``$SIGNOFF_NETLIST``), joins Magic's pieces of each net (``gp__a_n946_n1547t1`` is a piece of GP) and sums the capacitors between each pair of nets. It prints ``coupling_ff``, the worst difference of the seven coupling pairs, for the row balance (at most 0.1 fF), and ``wiring_pct``, the worst difference of the two wiring pairs over the smaller, for the row balance_wiring (at most 5 %). The run at commit 1133d4d gave:
 
 .. list-table::
    :header-rows: 1
@@ -146,43 +146,43 @@ The halves cannot be exact mirror images, so the unit is held to the balance rul
      - Second (fF)
      - Difference
    * - LOP_B to OUTP, to OUTN
-     - 0.0022
+     - 0.0029
      - 0.0000
-     - 0.0022 fF
+     - 0.0029 fF
    * - LON_B to OUTP, to OUTN
      - 0.0000
-     - 0.0024
-     - 0.0024 fF
+     - 0.0031
+     - 0.0031 fF
    * - EN to OUTP, to OUTN
+     - 0.0011
      - 0.0000
-     - 0.0000
-     - 0.0000 fF
+     - 0.0011 fF
    * - GP to OUTP, to OUTN
-     - 0.0440
-     - 0.0047
-     - 0.0393 fF
+     - 0.0503
+     - 0.0031
+     - 0.0472 fF
    * - GN to OUTP, to OUTN
-     - 0.0055
-     - 0.0467
-     - 0.0411 fF
+     - 0.0038
+     - 0.0529
+     - 0.0491 fF
    * - X1 to AP, X2 to AP
-     - 3.5727
-     - 3.5186
-     - 0.0541 fF
+     - 3.6517
+     - 3.6493
+     - 0.0024 fF
    * - X1 to AN, X2 to AN
-     - 1.8415
-     - 1.8952
-     - 0.0537 fF
+     - 1.9424
+     - 1.9444
+     - 0.0020 fF
    * - wiring of GP, GN
-     - 4.3774
-     - 4.4378
-     - 1.38 %
+     - 4.3850
+     - 4.4502
+     - 1.49 %
    * - wiring of X1, X2
-     - 11.3569
-     - 11.3380
-     - 0.17 %
+     - 11.9017
+     - 11.8838
+     - 0.15 %
 
-The worst coupling is X1 against X2 to AP, 0.054 fF, 46 % inside its bound. The AP drop runs beside X1's switch and the AN drop beside X2's, which is the likely cause, though it was not isolated. Each gate line crosses only its own output strap, which gives the 0.04 fF of GP and GN. Magic lumps X1 to AP into four capacitors of 0.89318 fF each (3.5727 fF). ``test_extracted_unit_gives_the_hand_sum_of_x1_to_ap`` in ``tests/test_balance.py`` extracts the unit, sums those capacitors from the netlist's lines with a regular expression of its own and compares the sum with the check's figure.
+The worst coupling is GN to OUTN against OUTP, 0.049 fF, 51 % inside its bound. Each gate line crosses its own switch's output strap on the way to the gate and not the other, and the two lines are mirror images, so GP and GN show the same difference with opposite sign. X1 and X2 stand alike to AP and AN because AP and AN run down the mirror axis stacked. In an earlier drawing, with AP and AN dropped 0.55 um apart beside X1's and X2's switches, X1 against X2 to AP read 0.090 fF. Magic lumps X1 to AP into four equal capacitors, 0.91292 fF each in the same run, which sum by hand to the 3.6517 fF above. ``test_extracted_unit_gives_the_hand_sum_of_x1_to_ap`` in ``tests/test_balance.py`` extracts the unit, sums those capacitors from the netlist's lines with a regular expression of its own and compares the sum with the check's figure.
 
 Bias cell
 ---------
@@ -506,7 +506,7 @@ The stretch row leak_zero_mc runs the LO feedthrough bench over 20 fixed-seed mi
 On the extracted unit
 ~~~~~~~~~~~~~~~~~~~~~
 
-With the layout listed, signoff runs every bench on the unit extracted with wire resistance, beside the bias cell's schematic. The figures below are from ``signoff run signoff/mixer_unit.toml`` at commit 08271e2.
+With the layout listed, signoff runs every bench on the unit extracted with wire resistance, beside the bias cell's schematic. The figures below are from ``signoff run signoff/mixer_unit.toml`` at commit 1133d4d.
 
 .. list-table::
    :header-rows: 1
@@ -521,65 +521,65 @@ With the layout listed, signoff runs every bench on the unit extracted with wire
      - startup (ns, at most 20)
      - imd3 (dBc, stretch)
    * - tt
-     - 0.397
-     - 0.372
-     - 0.312
-     - -81.2
-     - -46.8
-     - 1.25
-     - -41.0
+     - 0.406
+     - 0.379
+     - 0.313
+     - -79.2
+     - -45.5
+     - 1.26
+     - -41.5
    * - tt_cold
-     - 0.427
-     - 0.383
-     - 0.258
-     - -81.9
-     - -47.1
+     - 0.438
+     - 0.391
+     - 0.259
+     - -80.0
+     - -45.9
      - 1.21
-     - -36.5
+     - -37.0
    * - tt_hot
-     - 0.361
-     - 0.364
-     - 0.434
-     - -80.2
-     - -46.6
-     - 1.25
+     - 0.367
+     - 0.369
+     - 0.436
+     - -78.3
      - -45.1
+     - 1.26
+     - -45.5
    * - ss_cold
-     - 0.432
-     - 0.382
-     - 0.265
-     - -82.0
-     - -47.3
-     - 1.40
-     - -37.2
-   * - ss_hot
-     - 0.368
-     - 0.370
-     - 0.432
-     - -80.3
-     - -46.9
-     - 1.47
-     - -46.3
-   * - ff_cold
-     - 0.426
-     - 0.383
-     - 0.253
-     - -81.8
-     - -46.9
-     - 1.16
-     - -36.0
-   * - ff_hot
-     - 0.355
-     - 0.358
-     - 0.588
+     - 0.442
+     - 0.389
+     - 0.266
      - -80.1
-     - -46.3
+     - -46.1
+     - 1.40
+     - -37.6
+   * - ss_hot
+     - 0.374
+     - 0.375
+     - 0.433
+     - -78.4
+     - -45.5
+     - 1.47
+     - -46.7
+   * - ff_cold
+     - 0.438
+     - 0.392
+     - 0.254
+     - -79.9
+     - -45.8
+     - 1.16
+     - -36.4
+   * - ff_hot
+     - 0.362
+     - 0.364
+     - 0.589
+     - -78.2
+     - -44.9
      - 1.19
-     - -44.0
+     - -44.5
 
-The fundamental falls by 19 to 29 % against the schematic and misses its row at the three hot corners, least at ff_hot (0.355 mA, 9 % under 0.39 mA). The supply current falls with it. The LO switch now carries its extracted resistance, 91 ohm at drain and at source, while the replica in the bias cell's schematic does not, so VCM no longer tracks the unit (design review, U2). The replica bias cell settles this when it is drawn, and the row stays open until then.
+The fundamental falls by 19 to 28 % against the schematic and misses its row at the three hot corners, least at ff_hot (0.362 mA, 7.3 % under 0.39 mA). The supply current falls with it. Each LO switch now carries its extracted resistance, about 91 ohm at its drain and at its source in Magic's point model, while the replica in the bias cell's schematic does not, so VCM no longer tracks the unit (design review, U2). The replica bias cell settles this when it is drawn, and the row stays open until then. An earlier drawing, whose switch sources reached the ring through their own rings and single cuts (a 281 ohm resistor from the source terminal to the VSS port in Magic's network), gave 0.355 mA at ff_hot.
 
-The feedthrough binds at ff_hot (-80.1 dBc, 30 dB under), and the disabled supply also (0.588 uA). Without mismatch the zero-baseband leakage is no longer at the simulator's floor. It reads -46.3 dBc at ff_hot, 6.3 dB inside the row, and changes little with the corner, so it comes from the drawn unit rather than from the devices. Its cause was not isolated. In the same run the 20 mismatch samples of leak_zero_mc ranged from -48.4 to -35.4 dBc (sample 7), with a median of -44.6 dBc and an rms amplitude of -41.8 dBc. The bias cell's supply and VCM are those of its schematic (89.7 uA at ff_hot, VCM 0.937 to 1.099 V).
+The feedthrough binds at ff_hot (-78.2 dBc, 28 dB inside its row), and the disabled supply also (0.589 uA). Without mismatch the zero-baseband leakage is no longer at the simulator's floor. It reads -44.9 dBc at ff_hot, 4.9 dB inside the row, and changes by little more than 1 dB over the corners, so it comes from the drawn unit rather than from the devices. Its cause was not isolated, and the earlier drawing read -46.3 dBc. In the same run the 20 mismatch samples of leak_zero_mc ranged from -46.9 to -35.5 dBc (sample 7), with a median of -43.7 dBc and an rms amplitude of -41.4 dBc. The bias cell's supply and VCM are those of its schematic (89.7 uA at ff_hot, VCM 0.937 to 1.099 V).
 
 Open points
 -----------

@@ -150,7 +150,7 @@ The budget below is fixed from these figures. The array lines use the rules that
      - 10
      - 10
    * - Unit, extraction and four benches at 7 corners
-     - 5.9 for the four benches and the bias bench on the schematic, 20 mismatch samples included, with make hierarchy
+     - 39.9 on the unit extracted with wire resistance at 1133d4d, over its line (below); 5.9 on the schematic at f553d53
      - 15
      - 15
    * - Array, extraction and benches at 7 corners, model bench included
@@ -176,7 +176,38 @@ The budget below is fixed from these figures. The array lines use the rules that
 
 pytest is over its line by 4.3 core-minutes. The switch columns' edge tests run one ngspice process for each of the seven corners (110 s at be19a5a) and two bound sweeps, and the unit's benches add three ``signoff sim`` runs at tt: the LO feedthrough bench with and without 1 pF on LOP_B, and the two-tone bench's back-off. The fresh-clone test adds about 1.1 core-minutes: it makes a second project environment in a clone, from pip's cache when ``make venv`` has filled it, and draws the twenty-eight layouts there. The build, with the environment now in it, is under its line at f553d53 (4.8), but its common-mode study took 258 and 264 CPU-seconds in two runs at be19a5a against 216 here, so it can go over. The whole run stays far inside the 100 core-minutes, so the lines are left as they are and the overruns are recorded here.
 
-The unit's line holds its four benches and the bias bench on the schematic, 5.9 of its 15 core-minutes at f553d53 (6.4 at be19a5a). The plan measured one unit bench at 17.7 CPU-s on the rc netlist against 6.2 s on the schematic. If every transient here slowed by that factor, the unit would need about 18 core-minutes, so the benches must be timed again on the extracted unit when it is drawn. Most of the cost at be19a5a was the 20 mismatch samples of the LO feedthrough bench (132 s) and the two-tone bench's 136 LO periods at seven corners (116 s).
+The unit's line held its four benches and the bias bench on the schematic, 5.9 of its 15 core-minutes at f553d53 (6.4 at be19a5a). Since the unit is drawn, signoff runs every bench on the unit extracted with wire resistance. ``signoff run signoff/mixer_unit.toml`` at commit 1133d4d took 318 s of wall time and 2396 CPU-seconds (39.9 core-minutes) on the 8-core machine, so the unit is over its line by 24.9 core-minutes. The table below gives one run of each bench at tt on the extracted unit, from ``signoff sim signoff/mixer_unit.toml BENCH --corner tt`` under ``/usr/bin/time`` at the same commit, against the schematic's figures above. Each transient costs about five times as much as on the schematic, where the plan's single measurement was about three times. The 20 mismatch samples of the stretch row leak_zero_mc come to about 12.5 core-minutes of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Bench
+     - CPU a run, extracted (s)
+     - CPU a run, schematic (s)
+     - Ratio
+   * - conversion_gain
+     - 36.2
+     - 6.9
+     - 5.2
+   * - lo_feedthrough
+     - 37.7
+     - 6.6
+     - 5.7
+   * - two_tone
+     - 81.6
+     - 16.5
+     - 4.9
+   * - startup
+     - 46.7
+     - 9.1
+     - 5.1
+   * - bias
+     - 1.9
+     - 0.8
+     - 2.4
+
+With the unit at 39.9 core-minutes, the measured lines and the array's budget lines add up to about 117 core-minutes (4.8, 6.3, 6.0 and 39.9 measured, 40 for the array and 20 for faults budgeted), over the 100 that 60 minutes on 2 cores allow. The array's lines must therefore be measured again from an rc run before its benches are written (design review, L5), and the unit's mismatch samples are the first candidate to move out of the CI run when the array lands.
 
 The array benches must keep to these rules:
 

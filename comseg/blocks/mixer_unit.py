@@ -369,10 +369,10 @@ def route(router, places):
         "LOP_B": ("met4", lo_x["LOP_B"], -9.0),
         "LON_B": ("met4", lo_x["LON_B"], -9.0),
         "EN": ("met4", en_points[0][0], 0.0),
-        "BBP": ("met4", BBP_X, 8.0),
-        "BBN": ("met4", BBN_X, 8.0),
-        "OUTP": ("met4", OUTP_X, 8.0),
-        "OUTN": ("met4", OUTN_X, 8.0),
+        "BBP": ("met4", BBP_X, 6.5),
+        "BBN": ("met4", BBN_X, 6.5),
+        "OUTP": ("met4", OUTP_X, 9.5),
+        "OUTN": ("met4", OUTN_X, 9.5),
     }
 
 

@@ -41,7 +41,7 @@ Every Python step of the Makefile runs `.venv/bin/python`, and `make` puts `.ven
 
 `signoff` is a required tool. A configuration is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is still on the list of open items in `signoff/pending`, which `make test` prints at the end.
 
-`make studies` runs the segmented-generation model and the common-mode study's design point at every corner, `make sweep` runs the common-mode study with its fixed common-mode sweep, and `make plots` makes the committed plots of the segmented-generation model again. The common-mode study needs the layouts, because it simulates the unit's stack with the extracted primitives. `make rings` runs the guard-ring check on every built layout, `make tap-lvs` matches the rings and strips to their schematics, and `make hierarchy` checks that the power-mixer unit's netlist holds primitive cells only. `make test` runs all three. `make unbalanced-pair` applies `tests/faults/unbalanced_pair.patch` to a copy of the project, which gives one side of one of the unit's pairs one finger fewer, and runs the LO feedthrough bench on it at tt and ss_hot (design review, R1).
+`make studies` runs the segmented-generation model and the common-mode study's design point at every corner, `make sweep` runs the common-mode study with its fixed common-mode sweep, and `make plots` makes the committed plots of the segmented-generation model and the unit's layout plot again. The common-mode study needs the layouts, because it simulates the unit's stack with the extracted primitives. `make rings` runs the guard-ring check on every built layout, `make tap-lvs` matches the rings and strips to their schematics, and `make hierarchy` checks that the power-mixer unit's netlist and layout hold primitive cells only. `make test` runs all three. `make unbalanced-pair` applies `tests/faults/unbalanced_pair.patch` to a copy of the project, which gives one side of one of the unit's pairs one finger fewer, and runs the LO feedthrough bench on it at tt and ss_hot (design review, R1).
 
 CI runs `.ci/run`, which installs make, git and patch (and python3 with its venv module) from Debian's packages when they are missing, checks that the other tools and the PDK are present, and calls `make test`, which makes the environment as above.
 
@@ -60,7 +60,7 @@ Blocks built from the primitives:
 
 | Block | What it is | Status |
 |---|---|---|
-| mixer_unit | one power-mixer unit: two LO switches, two pairs, two cascodes and two gated NOR drivers, from primitive cells only (`xschem/mixer_unit.sch`) | schematic; the conversion-gain, LO feedthrough and start-up rows pass on it and the two-tone bench prints IMD3 in `signoff/mixer_unit.toml`, the layout is not drawn |
+| mixer_unit | one power-mixer unit: two LO switches, two pairs, two cascodes and two gated NOR drivers, from primitive cells only (`xschem/mixer_unit.sch`), drawn by `comseg/blocks/mixer_unit.py` inside guard_ring_sub_l, with its 2 x 2 tile mixer_unit_2x2 | DRC, LVS and extraction of the unit and the tile, and the rows area, balance and balance_wiring, pass in `signoff/mixer_unit.toml`; the bench rows run on the extracted unit beside the bias cell's schematic and stay open until the bias cell is drawn, and the fundamental misses its row at the hot corners there |
 | mixer_bias | the replica bias: current_mirror_p8 into a scaled copy of one unit, giving VCM (`xschem/mixer_bias.sch`) | schematic only |
 
 The array configuration, `signoff/mixer_array.toml`, lists every row of the specification from the start, and `signoff/mixer_unit.toml` every unit budget. Rows that cannot be met yet are printed and stay open.
@@ -70,7 +70,9 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | Path | Contents |
 |---|---|
 | `comseg/primitives/` | one generator for each primitive, runnable with `python3 -m comseg.primitives.NAME` in the activated environment |
-| `comseg/checks/` | the guard-ring check, the layout-against-schematic match for cells without devices and the unit's hierarchy check |
+| `comseg/blocks/` | the unit's sizes and its layout generator (`python3 -m comseg.blocks.mixer_unit`) |
+| `comseg/checks/` | the guard-ring check, the layout-against-schematic match for cells without devices, the unit's hierarchy check and its balance check |
+| `comseg/plot_layout.py` | draws a cell of a GDS into a PNG with the kit's layer colours (`python3 -m comseg.plot_layout GDS PNG`) |
 | `comseg/symbols.py` | writes the xschem symbol of a primitive from its schematic's ports (`python3 -m comseg.symbols CELL`) |
 | `comseg/studies/` | the segmented-generation model and the common-mode study |
 | `comseg/spectrum.py` | the coherent DFT that every post script and study uses |
@@ -80,7 +82,7 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/studies/` | the segmented-generation model and the common-mode study, which sets the unit's sizes |
 | `doc/primitives.rst` | how each primitive is drawn, its ports, sizes and bench figures |
-| `doc/mixer_unit.rst` | the power-mixer unit, its bias cell, its four benches and their figures |
+| `doc/mixer_unit.rst` | the power-mixer unit, its layout and balance, its bias cell, its four benches and their figures |
 | `doc/design_review.rst` | every review finding with its fix and the test or run that covers it |
 | `doc/verification.rst` | what each step of `make test` costs and the budget that CI must fit |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/`; `tests/test_environment.py` checks the pinned list and the set-up, and builds the layouts of a fresh clone |
