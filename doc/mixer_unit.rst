@@ -182,7 +182,7 @@ The halves cannot be exact mirror images, so the unit is held to the balance rul
      - 11.8838
      - 0.15 %
 
-The worst coupling is GN to OUTN against OUTP, 0.049 fF, 51 % inside its bound. Each gate line crosses its own switch's output strap on the way to the gate and not the other, and the two lines are mirror images, so GP and GN show the same difference with opposite sign. X1 and X2 stand alike to AP and AN because AP and AN run down the mirror axis stacked. In an earlier drawing, with AP and AN dropped 0.55 um apart beside X1's and X2's switches, X1 against X2 to AP read 0.090 fF. Magic lumps X1 to AP into four equal capacitors, 0.91292 fF each in the same run, which sum by hand to the 3.6517 fF above. ``test_extracted_unit_gives_the_hand_sum_of_x1_to_ap`` in ``tests/test_balance.py`` extracts the unit, sums those capacitors from the netlist's lines with a regular expression of its own and compares the sum with the check's figure.
+The worst coupling is GN to OUTN against OUTP, 0.049 fF, 51 % inside its bound. Each gate line crosses its own switch's output strap on the way to the gate and not the other, and the two lines are mirror images, so GP and GN show the same difference with opposite sign. X1 and X2 stand alike to AP and AN because AP and AN run down the mirror axis stacked. At commit 08271e2, with AP and AN dropped 0.55 um apart beside X1's and X2's switches, the same run gave 0.054 fF for X1 against X2 to AP, and a later drawing that was not committed, with the X drops moved 0.11 um nearer those drops, gave 0.090 fF from the check run on ``signoff extract``. Magic lumps X1 to AP into four equal capacitors, 0.91292 fF each in the run at 1133d4d, whose sum is the 3.6517 fF above. ``test_extracted_unit_gives_an_independent_sum_of_x1_to_ap`` in ``tests/test_balance.py`` extracts the unit, sums those capacitors from the netlist's lines with a regular expression of its own and compares the sum with the check's figure.
 
 Bias cell
 ---------
@@ -577,9 +577,9 @@ With the layout listed, signoff runs every bench on the unit extracted with wire
      - 1.19
      - -44.5
 
-The fundamental falls by 19 to 28 % against the schematic and misses its row at the three hot corners, least at ff_hot (0.362 mA, 7.3 % under 0.39 mA). The supply current falls with it. Each LO switch now carries its extracted resistance, about 91 ohm at its drain and at its source in Magic's point model, while the replica in the bias cell's schematic does not, so VCM no longer tracks the unit (design review, U2). The replica bias cell settles this when it is drawn, and the row stays open until then. An earlier drawing, whose switch sources reached the ring through their own rings and single cuts (a 281 ohm resistor from the source terminal to the VSS port in Magic's network), gave 0.355 mA at ff_hot.
+The fundamental falls by 19 to 28 % against the schematic and misses its row at the three hot corners, least at ff_hot (0.362 mA, 7.3 % under 0.39 mA). The supply current falls with it. Each LO switch now carries its extracted resistance, about 91 ohm at its drain and at its source in Magic's point model, while the replica in the bias cell's schematic does not, so VCM no longer tracks the unit (design review, U2). The replica bias cell settles this when it is drawn, and the row stays open until then. The drawing at commit 08271e2, whose switch sources reached the ring through their own rings and single cuts (a 281 ohm resistor from the source terminal to the VSS port in its extracted netlist), gave 0.355 mA at ff_hot in its own sign-off run.
 
-The feedthrough binds at ff_hot (-78.2 dBc, 28 dB inside its row), and the disabled supply also (0.589 uA). Without mismatch the zero-baseband leakage is no longer at the simulator's floor. It reads -44.9 dBc at ff_hot, 4.9 dB inside the row, and changes by little more than 1 dB over the corners, so it comes from the drawn unit rather than from the devices. Its cause was not isolated, and the earlier drawing read -46.3 dBc. In the same run the 20 mismatch samples of leak_zero_mc ranged from -46.9 to -35.5 dBc (sample 7), with a median of -43.7 dBc and an rms amplitude of -41.4 dBc. The bias cell's supply and VCM are those of its schematic (89.7 uA at ff_hot, VCM 0.937 to 1.099 V).
+The feedthrough binds at ff_hot (-78.2 dBc, 28 dB inside its row), and the disabled supply also (0.589 uA). Without mismatch the zero-baseband leakage is no longer at the simulator's floor. It reads -44.9 dBc at ff_hot, 4.9 dB inside the row, and changes by little more than 1 dB over the corners, so it comes from the drawn unit rather than from the devices. Its cause was not isolated, and the drawing at 08271e2 read -46.3 dBc. In the same run the 20 mismatch samples of leak_zero_mc ranged from -46.9 to -35.5 dBc (sample 7), with a median of -43.7 dBc and an rms amplitude of -41.4 dBc. The bias cell's supply and VCM are those of its schematic (89.7 uA at ff_hot, VCM 0.937 to 1.099 V).
 
 Open points
 -----------

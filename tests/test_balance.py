@@ -65,9 +65,9 @@ def check_main(tmp_path, capsys, text, message):
     assert posts.FIGURE.findall(captured.out) == []
 
 
-# hand sums
+# written-out sums
 
-def test_committed_netlist_gives_the_hand_sums():
+def test_committed_netlist_gives_the_written_out_sums():
     figures = balance.balance(HAND.read_text())
     for pair in figures.pairs:
         print(pair.describe())
@@ -314,7 +314,7 @@ EXTRACTED = posts.ROOT / "build" / "extracted" / "mixer_unit.spice"
 WIRE_CAPACITOR = re.compile(r"^(Cw\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
-def test_extracted_unit_gives_the_hand_sum_of_x1_to_ap():
+def test_extracted_unit_gives_an_independent_sum_of_x1_to_ap():
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH, so the unit cannot be extracted")
     inputs = [posts.ROOT / "build" / "gds" / "mixer_unit.gds",

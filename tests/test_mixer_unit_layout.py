@@ -140,11 +140,11 @@ def test_ring_declaration_holds_the_unit_ring_and_one_per_primitive(built, primi
     # mirror XEN's ring about the y axis (MY), then move it to (-3.74, -2.71)
     _, (column,) = declaration.read(primitives / "switch_column_nd.gds")
     x1, y1, x2, y2 = column.box
-    by_hand = (-x2 - 3.74, y1 - 2.71, -x1 - 3.74, y2 - 2.71)
+    expected = (-x2 - 3.74, y1 - 2.71, -x1 - 3.74, y2 - 2.71)
     ring = rings[1 + [placement.name for placement in FLOORPLAN].index("XEN")]
-    print(f"XEN: switch_column_nd declares {column.box}, the unit {ring.box}, by hand {by_hand}")
-    assert by_hand == pytest.approx((-5.24, -3.11, -2.97, -0.79), abs=1e-9)
-    assert ring.box == pytest.approx(by_hand, abs=1e-9)
+    print(f"XEN: switch_column_nd declares {column.box}, the unit {ring.box}, expected {expected}")
+    assert expected == pytest.approx((-5.24, -3.11, -2.97, -0.79), abs=1e-9)
+    assert ring.box == pytest.approx(expected, abs=1e-9)
     assert (ring.kind, ring.net) == ("substrate", "VSS")
 
 

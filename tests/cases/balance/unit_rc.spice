@@ -1,4 +1,4 @@
-* Written for the balance check tests: a hand-made mixer_unit extraction in Magic's rc piece form
+* Written for the balance check tests: a mixer_unit extraction written out in Magic's rc piece form
 * a cell ahead of the unit, whose capacitors must not count
 .subckt switch_column_n1 D G S VSS
 X0 D__label1xt0 G__label2xt0 S__label0xt0 VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15
