@@ -177,7 +177,7 @@ One reviewer read the plan's unit and bias-cell layout sections against the land
      - One array run at ff_hot with "c" and with "rc". The unit's rc sign-off time is on the verification page.
      - open
    * - L6
-     - The plan's column of NOR drivers beside the pairs needs 17.29 um of the ring's 17.42 um opening with 0.27 um between separate tap rings. Their p+ implants must keep 0.38 um (psdm.1), so separate substrate rings need 0.63 um band to band, and the column, the pairs and the gap to the ring need 17.65 um. The pair cannot share the ring's band instead, since no offset between -4 and 5 um lines up both its licon and mcon rows with the ring's.
+     - The plan's column of NOR drivers beside the pairs needs 17.29 um of the ring's 17.42 um opening with 0.27 um between separate tap rings. Their p+ implants must keep 0.38 um (psdm.1), so separate substrate rings need 0.63 um band to band, and the column, the pairs and the gap to the ring need 17.65 um. The pair cannot share the ring's band instead: a search over its offset from -4 to 5 um in 5 nm steps, placing both rings' cuts with ``comseg.draw.cut_row`` in a script that was not committed, found none that lines up both its licon and mcon rows with the ring's.
      - Only the enable pull-up (3.21 um of n-well) stands beside the pairs. The NOR drivers stand in two lanes below the pairs, mirrored about the pairs' shared band, with the enable pull-down at the top of the left lane. Every separate substrate ring stands 0.63 um from its neighbours.
-     - DRC of the unit and the tile. The first drawing with 0.27 um gaps failed psdm.1 39 times and nsdm.1 once in KLayout's deck.
+     - DRC of the unit and the tile. The first drawing, with 0.27 um gaps and not committed, failed psdm.1 39 times and nsdm.1 once in KLayout's deck in ``signoff run signoff/mixer_unit.toml --only drc,lvs``.
      - closed

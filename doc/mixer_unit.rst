@@ -81,7 +81,7 @@ Layout
 
 The two pairs sit at the top and share one tap band. Below each pair is its LO switch, and below the switches the two cascodes share a band of their own. A NOR lane stands on each side below the pairs: the stacked pull-up over its two pull-downs. The lower half is mirrored about the pairs' shared band (x = 1.275 um), so the P and N halves of the LO path are mirror images. Only the enable inverter breaks the symmetry, with its pull-up (XEP) beside the left pair and its pull-down (XEN) at the top of the left lane. The pairs' sources and drains leave at their bottom edge and their gates at their top, so no net crosses a pair.
 
-The plan put all the NOR drivers and the enable inverter in one column beside the pairs. That column does not fit. Two separate substrate rings must keep their p+ implants 0.38 um apart (psdm.1), so their tap bands either coincide or stand 0.63 um apart, not the 0.27 um of the tap spacing that the plan's 17.29 um assumed. With 0.63 um, the pull-up's n-well (3.73 um and 0.13 um on each side), the pairs (13.03 um) and the gap to the unit's ring need 17.65 um of the ring's 17.42 um opening. The right pair cannot share the unit's ring band either, because the contacts of the two bands never coincide: no offset of the pair between -4 and 5 um, in 5 nm steps, lines up both its licon and its mcon rows with the ring's. Beside the pairs there is room only for an n-well cell of at most 3.50 um, which the enable pull-up (3.21 um) is. The drawn lanes keep every separate ring 0.63 um from its neighbours, and the design review records this as L6.
+The plan put all the NOR drivers and the enable inverter in one column beside the pairs. That column does not fit. Two separate substrate rings must keep their p+ implants 0.38 um apart (psdm.1), so their tap bands either coincide or stand 0.63 um apart, not the 0.27 um of the tap spacing that the plan's 17.29 um assumed. With 0.63 um, the pull-up's n-well (3.73 um and 0.13 um on each side), the pairs (13.03 um) and the gap to the unit's ring need 17.65 um of the ring's 17.42 um opening. The right pair cannot share the unit's ring band either, because the contacts of the two bands never coincide: a search over the pair's offset from -4 to 5 um in 5 nm steps, placing both rings' cuts with ``comseg.draw.cut_row`` in a script that was not committed, found none that lines up both its licon and its mcon rows with the ring's. Beside the pairs there is room only for an n-well cell of at most 3.50 um, which the enable pull-up (3.21 um) is. The drawn lanes keep every separate ring 0.63 um from its neighbours, and the design review records this as L6.
 
 .. list-table:: Tracks as drawn
    :header-rows: 1
