@@ -22,16 +22,24 @@ from comseg.blocks.sizing import PAIR_OPERATING_POINT, UNIT
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "common_mode.sp"
+UNIT_DECK = ROOT / "benches" / "common_mode_unit.sp"
 SCHEMATICS = ROOT / "xschem"
 NETLISTS = ROOT / "build" / "netlist"
 EXTRACTED = ROOT / "build" / "extracted"
 PRIMITIVES = ROOT / "signoff" / "primitives.toml"
+UNIT_CONFIG = ROOT / "signoff" / "mixer_unit.toml"
+UNIT_LAYOUT = ROOT / "build" / "gds" / "mixer_unit.gds"
 RUNS = ROOT / "build" / "studies" / "common_mode_runs"
 KIT_LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 XSCHEMRC = Path("sky130A", "libs.tech", "xschem", "xschemrc")
 
 # primitives whose extracted netlists replace their schematics in the stack and bias cell
 EXTRACTED_CELLS = ("diff_pair_u", "switch_column_nc", "current_mirror_p8")
+
+# deck node of each port of the drawn unit, and the nets inside it that the deck reads
+UNIT_NODES = {"VDD": "vdd", "VSS": "0", "LOP_B": "lop_b", "LON_B": "lon_b", "EN": "en",
+              "BBP": "bbp", "BBN": "bbn", "OUTP": "outp", "OUTN": "outn"}
+UNIT_PROBES = ("x1", "ap")
 
 LO_HZ = 915e6
 SETTLE_PERIODS = 4
@@ -59,6 +67,8 @@ R10_VCM = 0.956
 # and the enable inverter, which drew about 16 uA in the conversion-gain bench.
 FUNDAMENTAL_MIN_MA = 0.39
 STACK_IDD_MAX_MA = 0.52
+UNIT_IDD_MAX_MA = 0.56
+NOR_DRIVERS_UA = 16
 
 # pair on x2: gate A on BBN puts both drain-A strips on AP; gate A on BBP was the first plan's
 WIRINGS = {
@@ -176,12 +186,17 @@ def subcircuits(text, source="netlist"):
     return blocks
 
 
-def extract(cells=EXTRACTED_CELLS, folder=EXTRACTED):
-    """Magic netlists of the drawn primitives, from signoff's extraction of the built layouts."""
+def extract(cells=EXTRACTED_CELLS, folder=EXTRACTED, out=None):
+    """Magic netlists of the drawn primitives, from signoff's extraction of the built layouts.
+
+    signoff empties its log folder first, build/signoff/primitives unless out names another.
+    """
     signoff = require_tool("signoff")
     print(f"extracting {', '.join(cells)}", flush=True)
-    completed = subprocess.run([signoff, "extract", str(PRIMITIVES.relative_to(ROOT)), *cells],
-                               cwd=ROOT, capture_output=True, text=True)
+    command = [signoff, "extract", str(PRIMITIVES.relative_to(ROOT)), *cells]
+    if out is not None:
+        command += ["--out", str(Path(out).resolve())]
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if completed.returncode != 0:
         raise StudyError(f"signoff extract failed; build the layouts first (make layouts):\n"
                          f"{completed.stdout}{completed.stderr}")
@@ -195,6 +210,62 @@ def extract(cells=EXTRACTED_CELLS, folder=EXTRACTED):
             raise StudyError(f"{path} holds no .subckt {cell}")
         texts[cell] = blocks[cell]
     return texts
+
+
+def unit_instance(block, source="the extracted mixer_unit"):
+    """Instance line of the unit with each port on its deck node, matched by name."""
+    lines = block.splitlines()
+    header = lines[0].split()[2:]
+    body = lines[1:]
+    while body and body[0].startswith("+"):
+        header += body.pop(0)[1:].split()
+    ports = [port.upper() for port in header]
+    missing = [port for port in UNIT_NODES if port not in ports]
+    if missing:
+        raise StudyError(f"{source} lacks the port {', '.join(missing)}")
+    unknown = [port for port in ports if port not in UNIT_NODES]
+    if unknown or len(ports) != len(set(ports)):
+        raise StudyError(f"{source} has ports {' '.join(header)}, not once each of {' '.join(UNIT_NODES)}")
+    nets = {token.lower() for line in body for token in line.split()}
+    absent = [net for net in UNIT_PROBES if net not in nets]
+    if absent:
+        raise StudyError(f"{source} has no net {', '.join(absent)}, which the deck reads")
+    return "XUNIT " + " ".join(UNIT_NODES[port] for port in ports) + " mixer_unit"
+
+
+def unit_block(text, source="the extracted netlist"):
+    """The .subckt mixer_unit of an extracted netlist, checked for the deck."""
+    blocks = subcircuits(text, source)
+    if "mixer_unit" not in blocks:
+        raise StudyError(f"{source} holds no .subckt mixer_unit")
+    unit_instance(blocks["mixer_unit"], source)
+    return blocks["mixer_unit"]
+
+
+def extract_unit(folder=EXTRACTED, layout=UNIT_LAYOUT, out=None):
+    """The drawn unit's extracted netlist, made by signoff when it is missing or older than the layout."""
+    layout = Path(layout)
+    netlist = Path(folder) / "mixer_unit.spice"
+    if not layout.is_file():
+        raise StudyError(f"no {layout}; build the layouts first (make layouts)")
+    if not netlist.is_file() or netlist.stat().st_mtime < layout.stat().st_mtime:
+        signoff = shutil.which("signoff")
+        if signoff is None:
+            raise StudyError(f"signoff is not on PATH, and the extracted unit needs it: {netlist} is "
+                             "missing or older than the layout")
+        print(f"extracting mixer_unit into {netlist}", flush=True)
+
+        # keep signoff's logs out of build/signoff/mixer_unit, which it empties first, when out is given
+        command = [signoff, "extract", str(UNIT_CONFIG.relative_to(ROOT)), "mixer_unit",
+                   "--to", str(Path(folder).resolve())]
+        if out is not None:
+            command += ["--out", str(Path(out).resolve())]
+        completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if completed.returncode != 0:
+            raise StudyError(f"signoff extract of mixer_unit failed:\n{completed.stdout}{completed.stderr}")
+        if not netlist.is_file():
+            raise StudyError(f"signoff extract wrote no {netlist}")
+    return unit_block(netlist.read_text(), str(netlist))
 
 
 def compose(texts, extracted=None):
@@ -211,6 +282,25 @@ def compose(texts, extracted=None):
         raise StudyError(f"no schematic uses the extracted {', '.join(sorted(unused))}")
     blocks.update(extracted)
     return "\n".join(blocks.values())
+
+
+def unit_netlist(texts, extracted, block):
+    """The bias cell and the cells under it, extracted where given, beside the extracted unit."""
+    blocks = subcircuits(compose(texts, extracted))
+    if "mixer_bias" not in blocks:
+        raise StudyError("no netlist holds .subckt mixer_bias")
+    if "mixer_unit" in blocks:
+        raise StudyError("the schematic netlists already hold a .subckt mixer_unit")
+
+    # keep the bias cell and every cell that it instances, and leave out the stack
+    kept = ["mixer_bias"]
+    for name in kept:
+        for line in blocks[name].splitlines()[1:]:
+            fields = [field for field in line.split() if "=" not in field]
+            if len(fields) > 1 and fields[0].upper().startswith("X") and fields[-1] in blocks:
+                if fields[-1] not in kept:
+                    kept.append(fields[-1])
+    return "\n".join(blocks[name] for name in kept) + "\n" + block
 
 
 def device_sizes(block):
@@ -326,7 +416,7 @@ def fill(template, fields):
     return text
 
 
-def write_run(folder, corner, points, unit, netlist, template=None):
+def write_run(folder, corner, points, unit, netlist, template=None, extra_fields=None):
     process, temperature = corner_setting(corner)
     if not Path(netlist).is_file():
         raise StudyError(f"{netlist}: no such netlist")
@@ -363,6 +453,7 @@ def write_run(folder, corner, points, unit, netlist, template=None):
         "full_list": " ".join(f"{point.full:g}" for point in points),
         "fixed_list": " ".join(f"{point.fixed:.6g}" for point in points),
         "vbb_list": " ".join(f"{point.vbb:.6g}" for point in points),
+        **(extra_fields or {}),
     }
     (folder / "deck.sp").write_text(fill(template, fields))
     return folder
@@ -469,16 +560,19 @@ def collect(folder, corner, points):
     return results
 
 
-def simulate(jobs_by_name, unit, netlists, runs=RUNS, jobs=MAX_JOBS):
+def simulate(jobs_by_name, unit, netlists, runs=RUNS, jobs=MAX_JOBS, decks=None):
     """Write, run and read a set of decks and gather the results of each corner.
 
     jobs_by_name maps a run name to (corner, points, stage), and netlists maps each stage to its netlist.
+    decks maps a stage that does not use the stack's deck to its template and the fields that only it has.
     """
+    decks = decks or {}
     folders = {}
     for name, (corner, points, stage) in jobs_by_name.items():
         if stage not in netlists:
             raise StudyError(f"run {name} asks for the {stage} netlist, which the study has not written")
-        folders[name] = write_run(Path(runs) / name, corner, points, unit, netlists[stage])
+        template, fields = decks.get(stage, (None, None))
+        folders[name] = write_run(Path(runs) / name, corner, points, unit, netlists[stage], template, fields)
     cpu = run_all(list(folders.values()), jobs)
     results = {}
     for name, (corner, points, _) in jobs_by_name.items():
@@ -552,11 +646,12 @@ def replica_point(unit, form, vbb, label):
     raise StudyError(f"unknown replica state {form!r}")
 
 
-def plan(unit, corners, recorded_vcm=None, sweep=True):
+def plan(unit, corners, recorded_vcm=None, sweep=True, comparisons=True):
     """Points of every run: one design run for each corner, and a sweep run at each sweep corner.
 
     The design runs use the netlist with the extracted primitives. The fixed common-mode sweep only
-    maps the gain and runs on the schematics, which is several times faster.
+    maps the gain and runs on the schematics, which is several times faster. Without comparisons a
+    design run holds the bias cell's points alone, with no fixed common mode and no other replica form.
     """
     other = "full_scale" if unit.replica_state == "zero" else "zero"
     runs = {}
@@ -569,10 +664,11 @@ def plan(unit, corners, recorded_vcm=None, sweep=True):
             runs[f"{corner}_sweep"] = (corner, grid, "sweep")
             amplitudes |= {vbb for vbb in VBB_GRID if vbb < unit.vbb_fs}
         points += [replica_point(unit, unit.replica_state, vbb, "replica") for vbb in sorted(amplitudes)]
-        points += [Point(0, 0, R10_VCM, vbb, "fixed") for vbb in (0.0, unit.vbb_fs)]
-        if recorded_vcm is not None:
-            points += [Point(0, 0, recorded_vcm, vbb, "fixed_tt") for vbb in (0.0, unit.vbb_fs)]
-        points += [replica_point(unit, other, vbb, "other_form") for vbb in (0.0, unit.vbb_fs)]
+        if comparisons:
+            points += [Point(0, 0, R10_VCM, vbb, "fixed") for vbb in (0.0, unit.vbb_fs)]
+            if recorded_vcm is not None:
+                points += [Point(0, 0, recorded_vcm, vbb, "fixed_tt") for vbb in (0.0, unit.vbb_fs)]
+            points += [replica_point(unit, other, vbb, "other_form") for vbb in (0.0, unit.vbb_fs)]
         runs[corner] = (corner, points, "design")
     return runs
 
@@ -584,8 +680,8 @@ def pick(results, label, vbb):
     return matches[0]
 
 
-def analyse(results, unit):
-    """Figures of the study, in print order."""
+def analyse(results, unit, idd_max_ma=STACK_IDD_MAX_MA):
+    """Figures of the study, in print order, with the current margin taken against idd_max_ma."""
     figures = {}
     fs = unit.vbb_fs
     if "tt" in results:
@@ -631,7 +727,7 @@ def analyse(results, unit):
         figures[f"{label}_merit"] = fundamental / current
     if "replica_fundamental_min_ma" in figures:
         figures["margin_fundamental_pct"] = 100 * (figures["replica_fundamental_min_ma"] / FUNDAMENTAL_MIN_MA - 1)
-        figures["margin_idd_pct"] = 100 * (1 - figures["replica_idd_max_ma"] / STACK_IDD_MAX_MA)
+        figures["margin_idd_pct"] = 100 * (1 - figures["replica_idd_max_ma"] / idd_max_ma)
     return figures
 
 
@@ -722,11 +818,18 @@ def main(argv=None):
                         help="gate A of the pair on x2 on BBN (crossed, as drawn) or on BBP (same)")
     parser.add_argument("--replica-series", type=float, default=0.0, metavar="OHMS",
                         help="resistance at the replica switch's drain and source, for trials")
+    parser.add_argument("--unit-extracted", action="store_true",
+                        help="run the extracted mixer_unit, NOR drivers included, in place of the stack, "
+                             "at the design point alone")
     parser.add_argument("--no-sweep", action="store_true",
                         help="leave out the fixed common-mode sweep, for quick trials")
     parser.add_argument("--set", nargs="+", default=[], metavar="NAME=VALUE",
                         help=f"try other values of {', '.join(TRIAL_FIELDS)}")
     arguments = parser.parse_args(argv)
+    if arguments.unit_extracted and not arguments.no_sweep:
+        parser.error("--unit-extracted runs the design point alone; give --no-sweep")
+    if arguments.unit_extracted and arguments.wiring != "crossed":
+        parser.error("--wiring changes the stack; the extracted unit is wired as drawn")
     if not arguments.no_sweep and not arguments.csv:
         parser.error("--csv is needed unless --no-sweep is given")
     try:
@@ -742,37 +845,52 @@ def main(argv=None):
         check_netlist(schematic, UNIT)
         recorded_vcm = PAIR_OPERATING_POINT.get("tt", {}).get("vcm_v")
 
-        # write the design netlist with the extracted primitives and the sweep netlist without
+        # write the design netlist with the extracted primitives, or the bias cell's beside the extracted
+        # unit, and the sweep netlist without
         netlists = {}
-        stages = {"design": None if arguments.schematic else extract(arguments.extract), "sweep": None}
+        decks = {}
+        logs = Path(arguments.runs) / "extract"
+        stages = {"design": None if arguments.schematic else extract(arguments.extract, out=logs), "sweep": None}
+        if arguments.unit_extracted:
+            block = extract_unit(out=logs)
+            stages.pop("sweep")
+            decks["design"] = (UNIT_DECK.read_text(), {"unit_instance": unit_instance(block)})
         for stage, extracted in stages.items():
-            text = compose(texts, extracted)
+            if arguments.unit_extracted:
+                text = unit_netlist(texts, extracted, block)
+            else:
+                text = rewire(compose(texts, extracted), arguments.wiring)
             if unit != UNIT:
                 text = resize_replica(text, unit)
             if arguments.replica_series:
                 text = degenerate_replica(text, arguments.replica_series)
             netlists[stage] = Path(arguments.runs) / f"{stage}.spice"
             netlists[stage].parent.mkdir(parents=True, exist_ok=True)
-            netlists[stage].write_text(rewire(text, arguments.wiring))
+            netlists[stage].write_text(text)
         if unit != UNIT:
             recorded_vcm = None
         committed = (unit == UNIT and not arguments.schematic and arguments.wiring == "crossed"
-                     and set(arguments.extract) == set(EXTRACTED_CELLS) and not arguments.replica_series)
+                     and set(arguments.extract) == set(EXTRACTED_CELLS) and not arguments.replica_series
+                     and not arguments.unit_extracted)
+        if arguments.unit_extracted:
+            print(f"the extracted mixer_unit stands in for the stack; its idd includes the NOR drivers and "
+                  f"the enable inverter, about {NOR_DRIVERS_UA} uA, which the stack's idd leaves out", flush=True)
 
         # run every corner
-        runs = plan(unit, arguments.corners, recorded_vcm, sweep=not arguments.no_sweep)
+        runs = plan(unit, arguments.corners, recorded_vcm, sweep=not arguments.no_sweep,
+                    comparisons=not arguments.unit_extracted)
         count = sum(len(points) for _, points, _ in runs.values())
         print(f"running {count} points in {len(runs)} ngspice runs, {min(arguments.jobs, MAX_JOBS)} at a time",
               flush=True)
         started = time.monotonic()
-        results, cpu = simulate(runs, unit, netlists, runs=arguments.runs, jobs=arguments.jobs)
+        results, cpu = simulate(runs, unit, netlists, runs=arguments.runs, jobs=arguments.jobs, decks=decks)
         elapsed = time.monotonic() - started
 
         # write the sweep and report the figures
         if arguments.csv:
             written = write_csv(arguments.csv, results)
             print(f"wrote {written} sweep rows to {arguments.csv}")
-        figures = analyse(results, unit)
+        figures = analyse(results, unit, UNIT_IDD_MAX_MA if arguments.unit_extracted else STACK_IDD_MAX_MA)
         for name, value in figures.items():
             print(f"{name} = {value:.4g}")
 
@@ -784,7 +902,10 @@ def main(argv=None):
         print(f"points = {count}")
         print(f"ngspice_cpu_s = {cpu:.1f}")
         print(f"elapsed_s = {elapsed:.1f}")
-        for name, words in (("fundamental", "least fundamental"), ("idd", "greatest stack current")):
+        current = "greatest stack current"
+        if arguments.unit_extracted:
+            current = "greatest unit current, NOR drivers included"
+        for name, words in (("fundamental", "least fundamental"), ("idd", current)):
             corner, value = binding(figures, name)
             print(f"{words} at {corner}: {value:.4g} mA")
         if committed:

@@ -56,7 +56,7 @@ The design point and every figure below come from that command. You can try othe
    python3 -m comseg.studies.common_mode --csv build/work/trial.csv --runs build/work/trial \
        --no-sweep --set replica_ratio=3.5
 
-``--corners`` limits a trial to some corners, ``--no-sweep`` leaves out the fixed common-mode sweep, ``--schematic`` uses no extracted netlist, ``--extract CELL ...`` names the extracted primitives, ``--wiring same`` wires the second pair as the first plan did, and ``--replica-series OHMS`` puts a resistor at the replica switch's drain and source.
+``--corners`` limits a trial to some corners, ``--no-sweep`` leaves out the fixed common-mode sweep, ``--schematic`` uses no extracted netlist, ``--extract CELL ...`` names the extracted primitives, ``--wiring same`` wires the second pair as the first plan did, ``--replica-series OHMS`` puts a resistor at the replica switch's drain and source, and ``--unit-extracted`` runs the extracted unit in place of the stack (see The extracted unit).
 
 Sweep
 -----
@@ -453,7 +453,145 @@ The pair, the cascode and the PMOS mirror are extracted from their signed-off la
      - 0.438, ss_cold
      - 0.962
 
-The extracted pair, cascode and mirror cost 3.2 % of the fundamental. The LO switch's resistance in the unit alone would take the fundamental under its budget, by 4.9 % at ff_hot. With the same resistance scaled into the replica, VCM rises by about 70 mV and the fundamental stays 8.1 % above its budget. The bias cell's layout must therefore draw its replica switch like the LO switch, with the same contacts and straps per unit width, and the study is run again when it is drawn.
+The extracted pair, cascode and mirror cost 3.2 % of the fundamental. The LO switch's resistance in the unit alone would take the fundamental under its budget, by 4.9 % at ff_hot. With the same resistance scaled into the replica, VCM rises by about 70 mV and the fundamental stays 8.1 % above its budget. The bias cell's layout must therefore draw its replica switch like the LO switch, with the same contacts and straps per unit width, and the study is run again when it is drawn. The drawn unit, with all of its wiring, is run in the next section.
+
+The extracted unit (design review, U2)
+--------------------------------------
+
+``--unit-extracted`` puts the drawn unit, mixer_unit, in place of the stack. The study takes the unit's netlist as signoff extracts it, with wire resistance, from ``build/extracted/mixer_unit.spice``, and runs ``signoff extract signoff/mixer_unit.toml mixer_unit`` first when that file is missing or older than ``build/gds/mixer_unit.gds``. It stops with a message when it must extract and signoff is not on the path, when the layout is missing, and when the netlist is garbled, lacks one of the unit's ports, has a port that the deck does not drive, or lacks the nets x1 and ap. The deck ``benches/common_mode_unit.sp`` is the stack's deck with three changes: LOP_B and LON_B take the inverted ideal LO, EN is held at 1.8 V, and the unit's ports are matched to the deck's nodes by name. The unit's own NOR drivers then drive the switch gates. The bias cell, vbb_fs, the loads and the measurements stay as they are at the design point. The option runs the bias cell's two points at each corner, zero baseband and vbb_fs, and leaves out the sweep, the fixed common modes and the other replica form, so you must give ``--no-sweep`` with it.
+
+Two figures mean something slightly different on the unit. Its idd is the unit's own supply, so it includes the NOR drivers and the enable inverter, which drew about 16 uA in the conversion-gain bench and which the stack's idd leaves out. Its budget is therefore the unit's 0.56 mA rather than the stack's 0.52 mA, and the study takes ``margin_idd_pct`` against 0.56 mA. V_X is read on the piece of net x1 that carries the label, which Magic puts at a pair's source terminal, so it includes the drop across the LO switch's extracted drain and source resistance.
+
+The figures below come from these two commands, with their run folders outside the repository, on commit 7cea842 with uncommitted work that leaves the unit, the stack and the bias cell as committed (this option, and the unbalanced-pair fault's patch and its entry in the unit's sign-off configuration):
+
+.. code-block:: sh
+
+   python3 -m comseg.studies.common_mode --no-sweep --jobs 3 \
+       --corners tt tt_hot ss_hot ff_hot ff_cold ss_cold --runs build/work/stack
+   python3 -m comseg.studies.common_mode --no-sweep --jobs 3 --unit-extracted \
+       --corners tt tt_hot ss_hot ff_hot ff_cold ss_cold --runs build/work/unit
+
+The unit's run is 12 points in 6 ngspice runs. It took 213 CPU-seconds of ngspice and 73 s of wall time, three runs at a time, with other jobs on the machine. The stack's run took 213 CPU-seconds for its 48 points, so a point of the unit costs about four times a point of the stack: the extracted unit holds 1249 resistors and 392 capacitors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 13 13 10 13 13 8 8
+
+   * - Corner
+     - VCM (V)
+     - Fundamental, stack (mA)
+     - Fundamental, unit (mA)
+     - Change
+     - idd, stack alone (mA)
+     - idd, unit with drivers (mA)
+     - V_X, stack (V)
+     - V_X, unit (V)
+   * - tt
+     - 0.993
+     - 0.517
+     - 0.405
+     - -21.5 %
+     - 0.439
+     - 0.376
+     - 0.190
+     - 0.225
+   * - tt_hot
+     - 1.022
+     - 0.444
+     - 0.368
+     - -17.2 %
+     - 0.402
+     - 0.368
+     - 0.227
+     - 0.262
+   * - ss_hot
+     - 1.100
+     - 0.445
+     - 0.374
+     - -15.9 %
+     - 0.406
+     - 0.373
+     - 0.268
+     - 0.305
+   * - ff_hot
+     - 0.957
+     - 0.443
+     - 0.362
+     - -18.4 %
+     - 0.401
+     - 0.363
+     - 0.195
+     - 0.229
+   * - ff_cold
+     - 0.936
+     - 0.593
+     - 0.435
+     - -26.7 %
+     - 0.485
+     - 0.386
+     - 0.148
+     - 0.186
+   * - ss_cold
+     - 1.030
+     - 0.587
+     - 0.441
+     - -24.7 %
+     - 0.481
+     - 0.384
+     - 0.190
+     - 0.228
+
+All figures are at vbb_fs = 0.38 V with the common mode from the bias cell, and VCM is the same for both because the bias cell is the same.
+
+How far the unit moved
+~~~~~~~~~~~~~~~~~~~~~~
+
+The unit's full-scale fundamental is 16 to 27 % under the design point's. It still binds at the hot corners, and at ff_hot it is 0.362 mA, 7.3 % under its 0.39 mA budget, where the design point had 13.6 % above it. The unit's supply, with its drivers, is 8 to 9 % under the stack's alone at the hot corners and about 20 % under at the cold ones. It is greatest at ff_cold, 0.386 mA, 31 % under 0.56 mA. The unit therefore has current to spare and lacks fundamental. The least fundamental over the greatest current is 0.938 for the unit, with its drivers, against the 0.39 / 0.56 = 0.70 that both unit budgets need, so a higher replica current could meet both (Design point). The second trial below shows one way to raise it.
+
+Why it moved
+~~~~~~~~~~~~
+
+The bias cell sets VCM where its replica carries 80 uA, and the replica is a schematic, so its switch has no terminal resistance. In the drawn unit each LO switch carries 95 ohm from the device's drain to the x net and 93 to 95 ohm from its source into VSS, in series with its channel. At tt and zero baseband the stack's switch drops 0.144 V at about 0.37 mA, about 390 ohm, so the terminals add about half again to the switch branch. At the same VCM the unit's switch stage is therefore weaker: at zero baseband the unit draws, less the drivers' 16 uA, 13 to 24 % less than the stack, and at full scale V_X at the pair sits 34 to 38 mV higher, which takes the same amount from the pairs' gate-source voltage.
+
+Two trials at the same six corners show that this resistance is most of the move. In the first, a scratch copy of the extracted netlist has the four resistors at the switches' terminals (the only ones under 200 ohm that touch a switch's drain or source) set to 1 milliohm. It was run by a script outside the repository that hands the copy to the study in place of the extracted netlist and then runs the study's unit command above. In the second, ``--replica-series 333`` puts 333 ohm at the replica switch's drain and source, which is the primitive switch's 91 ohm scaled by the replica ratio of 3.65. Each took about 208 CPU-seconds of ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Unit and bias cell
+     - Least fundamental (mA)
+     - Greatest supply (mA)
+     - VCM at tt (V)
+   * - Stack with schematic switch, the design point (supply of the stack alone)
+     - 0.443, ff_hot
+     - 0.485, ff_cold
+     - 0.993
+   * - Extracted unit
+     - 0.362, ff_hot
+     - 0.386, ff_cold
+     - 0.993
+   * - Extracted unit, switch terminal resistors shorted
+     - 0.432, ff_hot
+     - 0.485, ff_cold
+     - 0.993
+   * - Extracted unit, 333 ohm at the replica switch's drain and source
+     - 0.411, ff_hot
+     - 0.443, ff_cold
+     - 1.061
+
+With the switch terminals shorted, the unit's fundamental comes back to within 2.6 % (ff_hot) to 4.7 % (ss_cold) of the stack's, and its zero-baseband current less the drivers to within 5 % of the stack's. The switch's terminal resistance therefore accounts for 81 to 86 % of the fundamental that the unit lost at each corner. The rest comes from the unit's other wiring and from the NOR drivers' gate edges, which the study does not separate. With the resistance scaled into the replica instead, VCM rises by 66 to 71 mV and the fundamental comes back to 0.411 mA, 5.4 % over its budget, with the current 21 % under 0.56 mA. That is 2.6 % under the 0.422 mA that the stack with the extracted switch gave in the same trial (Extraction), which is about what the first trial leaves to the unit's other wiring and its NOR drivers. The bias cell's layout must therefore draw its replica switch like the LO switch, with the same contacts and straps per unit width, as the Extraction section asks, and you should run this option again when it is drawn.
+
+The unit also gives 2.0 to 2.3 uA of fundamental at zero baseband, -44.8 to -46.1 dBc against full scale, where the stack gives none. This comes from the drawn unit's own asymmetry, which the replica neither causes nor corrects, and the LO feedthrough bench's leak_zero row (at most -40 dBc) checks it.
+
+Against signoff's bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The conversion-gain bench of ``signoff/mixer_unit.toml`` runs the same extracted unit beside the bias cell's schematic. At tt, ``signoff sim signoff/mixer_unit.toml conversion_gain --corner tt`` on the same tree took 56 CPU-seconds and gave 0.4056 mA of fundamental and 0.3789 mA of supply at full scale. The study gives 0.4053 mA and 0.3755 mA with the extracted mirror, and 0.4054 mA and 0.3756 mA with the bias cell's schematic mirror as the bench has it. The fundamental agrees to within 0.1 %, and the supply is 0.9 % (3.4 uA) lower in the study.
+
+The two differ in how they drive the unit. The bench drives LOP_B and LON_B through 30 um / 60 um reference inverters on their own supply, steps the baseband through its levels and measures each over the last two of its LO periods. The study drives LOP_B and LON_B with ideal 50 ps edges and settles for 4 LO periods from the operating point. In both, the switch gates are driven by the unit's own NOR drivers, which set the gate edges, so the input edges hardly move the fundamental. The supply difference may come from the NOR gates' shorter crowbar current with ideal input edges or from the bench's shorter settling, two LO periods after each baseband step against four from the operating point. Which of the two it is was not checked.
+
+``tests/test_common_mode_unit.py`` extracts the unit afresh, runs the study's unit deck at tt with the bias cell's schematic (one ngspice point, about 22 CPU-seconds with the extraction), and holds its fundamental within 3 % of the bench's 0.4056 mA. It also requires the fundamental to lag an LO square wave that is high while LOP_B is low by less than a quarter period; it lags by 65 degrees, so a swapped output, LO or baseband, which turns it by half a period, fails.
 
 Zero-baseband and full-scale current (design review, R1)
 ---------------------------------------------------------
@@ -536,7 +674,7 @@ The pair's bench sets its tail current and holds its drains at the cascode sourc
 Limits
 ------
 
-The LO switch and the replica are schematics, the LO is an ideal square wave rather than the NOR drivers, the stack has none of the unit's own wiring, VDD is 1.8 V, and no mismatch is simulated. The unit benches on the extracted unit, with the bias cell and NOR drivers, decide the budgets.
+At the design point the LO switch and the replica are schematics, the LO is an ideal square wave rather than the NOR drivers, and the stack has none of the unit's own wiring. ``--unit-extracted`` puts the extracted unit, with its wiring and NOR drivers, in place of the stack and drives the drivers with ideal edges, but the replica stays a schematic (see The extracted unit). VDD is 1.8 V, and no mismatch is simulated. The unit benches on the extracted unit, with the bias cell and NOR drivers, decide the budgets.
 
 Bounds for the differential pair
 --------------------------------
