@@ -26,7 +26,7 @@ SCHEMATICS = $(CELLS) $(BLOCKS)
 LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/generator.py comseg/primitives/guard_ring.py
 CONFIGS = primitives mixer_unit mixer_array
 
-.PHONY: all venv netlists layouts studies sweep unbalanced-pair plots test pytest rings tap-lvs hierarchy signoff pending clean distclean
+.PHONY: all venv netlists layouts studies sweep unit-study unbalanced-pair plots test pytest rings tap-lvs hierarchy signoff pending clean distclean
 
 all: netlists layouts studies
 
@@ -116,6 +116,19 @@ build/studies/common_mode.txt: $(COMMON_MODE_INPUTS) | $(VENV_READY)
 	@mv $@.part $@
 	@grep -E "^(least|greatest)" $@
 
+# the design point with the extracted unit in place of the stack, at the binding corners
+UNIT_STUDY_CORNERS = tt tt_hot ss_hot ff_hot ff_cold ss_cold
+
+unit-study: build/studies/common_mode_unit.txt
+
+build/studies/common_mode_unit.txt: $(COMMON_MODE_INPUTS) benches/common_mode_unit.sp build/gds/mixer_unit.gds \
+		build/netlist/mixer_unit.spice | $(VENV_READY)
+	@mkdir -p build/studies
+	$(PYTHON) -m comseg.studies.common_mode --no-sweep --unit-extracted --jobs 3 --corners $(UNIT_STUDY_CORNERS) \
+		--runs build/studies/common_mode_unit_runs > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+	@grep -E "^(least|greatest)" $@
+
 sweep: build/studies/common_mode.csv
 
 build/studies/common_mode.csv: $(COMMON_MODE_INPUTS) | $(VENV_READY)
@@ -123,7 +136,7 @@ build/studies/common_mode.csv: $(COMMON_MODE_INPUTS) | $(VENV_READY)
 	$(PYTHON) -m comseg.studies.common_mode --csv $@
 
 # the unbalanced-pair case of the design review: a copy of the project with one finger fewer on
-# one side of XP1, and the LO feedthrough bench at the corners the review records
+# one side of XP1, drawn and extracted, and the LO feedthrough bench at the corners the review records
 UNBALANCED = build/unbalanced_pair
 UNBALANCED_CORNERS = tt ss_hot
 
@@ -132,10 +145,11 @@ unbalanced-pair: | $(VENV_READY)
 	mkdir -p $(UNBALANCED)
 	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(UNBALANCED)
 	patch -d $(UNBALANCED) -p1 --quiet < tests/faults/unbalanced_pair.patch
-	$(MAKE) --no-print-directory -C $(UNBALANCED) netlists
+	@# the copy's files are newer than the environment, which it must use as it is
+	$(MAKE) --no-print-directory -C $(UNBALANCED) VENV=$(VENV_DIR) -o $(VENV_READY) layouts netlists
 	@# signoff sim exits 1 on the missed row that the case exists to show, so the figures line decides
 	cd $(UNBALANCED) && for corner in $(UNBALANCED_CORNERS); do \
-		signoff sim signoff/mixer_unit.toml lo_feedthrough --corner $$corner --schematic --samples 0 \
+		signoff sim signoff/mixer_unit.toml lo_feedthrough --corner $$corner --samples 0 \
 			> $$corner.log 2>&1; cat $$corner.log; \
 		grep -q "^lo_feedthrough $$corner: .*leak_zero_dbc=" $$corner.log || exit 1; \
 	done

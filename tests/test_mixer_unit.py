@@ -188,31 +188,3 @@ def test_bias_cell_gives_the_study_common_mode_at_tt():
 
     # IREF plus the mirrored 80 uA, less the PMOS mirror's error of under 1.5 %
     assert 10 + 80 * 0.985 <= figures["bias_idd_ua"] <= 90.0
-
-
-# unbalanced-pair case
-
-def test_unbalanced_pair_patch_puts_a_pair_of_its_own_on_xp1_alone(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(study.SCHEMATICS, copy / "xschem")
-    patch = study.ROOT / "tests" / "faults" / "unbalanced_pair.patch"
-    print(f"applying {patch.name} to a copy of the schematics")
-    assert patch.read_text().startswith("Deliberate test bug")
-    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
-
-    # netlist the patched unit from the copy
-    command = [study.require_tool("xschem"), "-n", "-s", "-q", "-x", "--rcfile", str(study.pdk_root() / study.XSCHEMRC),
-               "--tcl", f"set lvs_netlist 1; set top_subckt 1; append XSCHEM_LIBRARY_PATH :{copy / 'xschem'}",
-               "-o", str(tmp_path), "-N", "mixer_unit.spice", str(copy / "xschem" / "mixer_unit.sch")]
-    subprocess.run(command, cwd=copy, check=True, capture_output=True)
-    text = (tmp_path / "mixer_unit.spice").read_text()
-    assert "IS MISSING" not in text
-    assert instance(text, "XP1")[-1] == "diff_pair_u_a1"
-    assert instance(text, "XP2")[-1] == "diff_pair_u"
-
-    # one finger fewer on side A of the patched cell only
-    cells = study.subcircuits(text)
-    assert "W=8 nf=1" in next(line for line in cells["diff_pair_u_a1"].splitlines() if line.startswith("XMA "))
-    assert "W=16 nf=2" in next(line for line in cells["diff_pair_u"].splitlines() if line.startswith("XMA "))
-    assert next(line for line in cells["diff_pair_u_a1"].splitlines() if line.startswith("XMB ")) == \
-        next(line for line in cells["diff_pair_u"].splitlines() if line.startswith("XMB "))

@@ -278,3 +278,88 @@ def test_bare_diffusion_in_the_unit_fails_the_hierarchy_check(tmp_path, built, p
         hierarchy.check_layout(tmp_path / "out" / "mixer_unit.gds", "mixer_unit", allowed, primitives)
     print(f"refused: {caught.value}")
     assert "mixer_unit draws diff (65/20) at its own level" in str(caught.value)
+
+
+UNBALANCED = ROOT / "tests" / "faults" / "unbalanced_pair.patch"
+
+
+def subcircuit(text, cell):
+    match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    assert match, f"no .subckt {cell}"
+    return match.group(0)
+
+
+def device_widths(text):
+    """Width W of each device of a pair subcircuit, by device name."""
+    widths = {}
+    for name, width in re.findall(r"^X(M\w+) .*?\bW=([\d.]+)", text, re.MULTILINE):
+        widths[name] = float(width)
+    return widths
+
+
+def test_unbalanced_pair_patch_puts_a_pair_of_its_own_on_xp1_alone(tmp_path, primitives):
+    patch_text = UNBALANCED.read_text()
+    assert patch_text.startswith("Deliberate test bug")
+
+    # patch a copy of the package, the schematics and the Makefile
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "comseg", copy / "comseg", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "xschem", copy / "xschem")
+    shutil.copy(ROOT / "Makefile", copy / "Makefile")
+    print(f"applying {UNBALANCED.name} in {copy}")
+    applied = subprocess.run(["patch", "-p1", "--batch", "--no-backup-if-mismatch", "-i", str(UNBALANCED)],
+                             cwd=copy, capture_output=True, text=True, timeout=60)
+    print(applied.stdout, applied.stderr)
+    assert applied.returncode == 0
+
+    # netlist the patched unit
+    xschemrc = kit.pdk_root() / "libs.tech" / "xschem" / "xschemrc"
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc),
+               "--tcl", f"set lvs_netlist 1; set top_subckt 1; append XSCHEM_LIBRARY_PATH :{copy / 'xschem'}",
+               "-o", str(tmp_path), "-N", "mixer_unit.spice", str(copy / "xschem" / "mixer_unit.sch")]
+    print("netlisting the patched unit")
+    subprocess.run(command, cwd=copy, check=True, capture_output=True, timeout=120, stdin=subprocess.DEVNULL)
+    text = (tmp_path / "mixer_unit.spice").read_text()
+    assert "IS MISSING" not in text
+    assert re.search(r"^XP1 .* diff_pair_u_a1$", text, re.MULTILINE)
+    assert re.search(r"^XP2 .* diff_pair_u$", text, re.MULTILINE)
+
+    # one finger fewer on side A, kept as a third dummy; side B as in diff_pair_u
+    short = device_widths(subcircuit(text, "diff_pair_u_a1"))
+    whole = device_widths(subcircuit(text, "diff_pair_u"))
+    print(f"device widths: diff_pair_u_a1 {short}, diff_pair_u {whole}")
+    assert (short["MA"], whole["MA"]) == (8.0, 16.0)
+    assert short["MB"] == whole["MB"] == 16.0
+    assert sum(width for name, width in short.items() if name.startswith("MD")) == 24.0
+
+    # draw the short pair from the patched generator, then the unit beside the built primitives
+    gds = copy_primitives(tmp_path / "gds")
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    for command in ([sys.executable, "-m", "comseg.primitives.diff_pair", "--out", str(gds), "diff_pair_u_a1"],
+                    [sys.executable, "-m", "comseg.blocks.mixer_unit", "--primitives", str(gds),
+                     "--out", str(tmp_path / "out")]):
+        print("running " + " ".join(command[1:]))
+        result = subprocess.run(command, cwd=copy, env=environment, capture_output=True, text=True,
+                                timeout=180, stdin=subprocess.DEVNULL)
+        print(result.stdout, result.stderr)
+        assert result.returncode == 0
+
+    # the unit holds two different pair cells, the short one at XP1's place
+    layout, top = read(tmp_path / "out" / "mixer_unit.gds", "mixer_unit")
+    places = {placement.name: placement for placement in FLOORPLAN}
+    pairs = {}
+    for placed in top.each_inst():
+        if placed.cell.name.startswith("diff_pair"):
+            origin = placed.dcplx_trans.disp
+            pairs[placed.cell.name] = (round(origin.x, 3), round(origin.y, 3))
+    print(f"pair cells placed: {pairs}")
+    assert pairs == {"diff_pair_u_a1": (places["XP1"].x, places["XP1"].y),
+                     "diff_pair_u": (places["XP2"].x, places["XP2"].y)}
+
+    # same devices drawn, wired apart on met1, where one side-A gate goes to the ring
+    def flat(name, layer):
+        return db.Region(layout.cell(name).begin_shapes_rec(draw.layer(layout, layer))).merged()
+
+    for layer in ("diff", "poly"):
+        assert (flat("diff_pair_u_a1", layer) ^ flat("diff_pair_u", layer)).is_empty(), layer
+    assert not (flat("diff_pair_u_a1", "met1") ^ flat("diff_pair_u", "met1")).is_empty()
