@@ -20,8 +20,8 @@ First review
      - One finger removed from one side of one pair in one unit of sixteen gave -44.7 dBc at tt, -43.1 dBc at ss_hot and -46.3 dBc at ff_cold in a lumped probe, all inside the -40 dBc row, so the planned fault could not fail the row. A unit draws only 0.54 to 0.75 of its full-scale current at zero baseband, and the narrowed side draws less.
      - high
      - The unbalanced-pair fault is planted in the unit cell, which the array places sixteen times. The unit gets its own zero-baseband leakage row of -40 dBc of unit full scale. The one-unit case is recorded and not planted.
-     - The unbalanced_pair fault on the unit and on the array, and the one-unit case rerun on the schematic when the unit is drawn. The ratio of zero-baseband to full-scale current that the hand estimate needs is printed by the common-mode study for each corner. At the present design point it is 0.71 to 0.88, above the review's 0.54 to 0.75, so a pair imbalance leaks more at zero baseband than the review assumed. The pair primitive's imbalance and offset bounds are derived with these ratios (common-mode study, Bounds for the differential pair). The one-finger-fewer case on the unit's schematic is ``tests/faults/unbalanced_pair.patch``, which gives side A of XP1 one finger of 8 um in a copy of the project. ``make unbalanced-pair`` applies it and runs the LO feedthrough bench, and gave leak_zero_dbc of -17.0 dBc at tt and -15.2 dBc at ss_hot against the faulty unit's own full scale of 0.445 mA and 0.375 mA, where the lumped probe had -20.6 dBc. The faulty unit's full scale at ss_hot is also under the 0.39 mA budget. The patch becomes the unit's unbalanced_pair fault when the unit is drawn.
-     - open until the fault runs on the unit and the array
+     - The unbalanced_pair fault on the unit and on the array, and the one-unit case rerun on the schematic when the unit is drawn. The ratio of zero-baseband to full-scale current that the hand estimate needs is printed by the common-mode study for each corner. At the present design point it is 0.71 to 0.88, above the review's 0.54 to 0.75, so a pair imbalance leaks more at zero baseband than the review assumed. The pair primitive's imbalance and offset bounds are derived with these ratios (common-mode study, Bounds for the differential pair). The one-finger-fewer case is ``tests/faults/unbalanced_pair.patch``, which gives side A of XP1 one finger of 8 um in a copy of the project, in the unit's layout and its schematic. On the schematic, before the unit was drawn, ``make unbalanced-pair`` gave leak_zero_dbc of -17.0 dBc at tt and -15.2 dBc at ss_hot against the faulty unit's own full scale of 0.445 mA and 0.375 mA, where the lumped probe had -20.6 dBc. The target now draws and extracts the patched unit, and at commit fc6b509 it gave -17.4 dBc at tt and -15.7 dBc at ss_hot against a full scale of 0.345 mA and 0.309 mA on the extracted unit with the bias cell's schematic. The patch is the unit's unbalanced_pair fault in ``signoff/mixer_unit.toml``, which fails the unit's leak_zero row (Power-mixer unit, Unbalanced-pair fault).
+     - open until the fault runs on the array; the unit's part is closed
    * - R2
      - A switch and a cascode stacked in one diffusion column shared the diffusion between them, which shorted node X to the cascode source and bypassed the pair.
      - high
@@ -120,7 +120,7 @@ One reviewer read the plan, the common-mode study and the landed pair, and ran s
      - The study named ss_hot as binding, but tt_hot and ff_hot were lower. With the extracted pair the fundamental fell to 0.396 mA at tt_hot and ff_hot, and with a PMOS 1:8 mirror in place of the ideal 80 uA the unit read 0.384 mA.
      - The study was run again with the extracted diff_pair_u, switch_column_nc and current_mirror_p8 in the stack and the bias cell. The replica ratio went from 3.571 to 3.65 with the 2.1 um switch. The fundamental binds at the three hot corners (0.4432 mA at ff_hot, 13.6 % over 0.39 mA) and the stack current at ff_cold (0.485 mA).
      - The common-mode study at all seven corners (``make studies``, which fails when either budget is missed), and the conversion-gain bench at all seven corners on the schematic, with mixer_bias built from current_mirror_p8. The extracted LO switch carries 91 ohm at its drain and at its source. With that in the unit alone the fundamental falls to 0.371 mA at ff_hot. With the replica switch given the same resistance scaled by the replica ratio, it is 0.422 mA.
-     - open until the conversion-gain bench passes on the extracted unit and bias cell. On the drawn unit, extracted with wire resistance, beside the bias cell's schematic, the fundamental read 0.362 mA at ff_hot and missed at the three hot corners (Power-mixer unit, On the extracted unit).
+     - open until the conversion-gain bench passes on the extracted unit and bias cell. On the drawn unit, extracted with wire resistance, beside the bias cell's schematic, the fundamental read 0.362 mA at ff_hot and missed at the three hot corners (Power-mixer unit, On the extracted unit). The common-mode study with the extracted unit in place of its stack gives the same fundamental, and shorting the LO switch's terminal resistors brings back 81 to 86 % of the loss (common-mode study, The extracted unit).
    * - U3
      - Gate A of both pairs on BBP put unequal charge from x1 and x2 into AP and AN in antiphase. The stack leaked -46.2 dBc at tt and -43.8 dBc at ss_hot at zero baseband.
      - Gate A of the pair on x1 goes to BBP and gate A of the pair on x2 to BBN, so both drain A strips land on AP (``xschem/mixer_unit.sch``). The primitives guide was corrected.
@@ -134,8 +134,8 @@ One reviewer read the plan, the common-mode study and the landed pair, and ran s
    * - U5
      - Faults that rerun their row at every corner would burst the CI budget.
      - A fault that costs more than its line becomes a command fault that runs one bench at one corner.
-     - The timed fault runs, with the unit's first fault and again with the array.
-     - open
+     - The timed fault runs, with the unit's first fault and again with the array. The unit's unbalanced_pair fault as a row fault on leak_zero, rerunning the LO feedthrough bench at all seven corners on the extracted unit, cost about 12 core-minutes. It is therefore a command fault that runs that bench at ss_hot alone, which took 91 CPU-seconds, its run on a clean copy included, in ``signoff run signoff/mixer_unit.toml --only faults`` on the tree that was committed as fc6b509 (Verification run time).
+     - open until the array's faults are timed; the unit's part is closed
 
 Review of the unit's layout plan
 --------------------------------
@@ -169,15 +169,35 @@ One reviewer read the plan's unit and bias-cell layout sections against the land
    * - L4
      - XP1 and XP2 are the same cell, so one finger fewer drawn in diff_pair_u reaches both pairs and leaks only 0.26 nA, where the same edit on XP1 alone leaks 61 uA at tt_hot.
      - The fault's patch adds a pair size with one finger fewer on one side and places it on XP1 alone.
-     - The unbalanced_pair fault, whose test checks that the patched unit holds two different pair cells and that leak_zero fails.
-     - open
+     - The unbalanced_pair fault of ``signoff/mixer_unit.toml``. Its patch adds diff_pair_u_a1, whose right-hand side-A finger has its gate on the ring, and places it on XP1 alone in the unit's layout and schematic. ``test_unbalanced_pair_patch_puts_a_pair_of_its_own_on_xp1_alone`` in ``tests/test_mixer_unit_layout.py`` checks that the patched unit holds diff_pair_u_a1 at XP1 and diff_pair_u at XP2. In the sign-off run at commit fc6b509 the fault's command, the LO feedthrough bench at ss_hot on the extracted unit, missed the leak_zero row. The same patch as a row fault, run at commit 7cea842 before the entry was made a command fault, gave -15.7 to -18.8 dBc over the seven corners (Power-mixer unit, Unbalanced-pair fault).
+     - closed
    * - L5
      - The tracked replica moved the unit's fundamental by 0.42 dB, more than a tenth of the array's power margin, so the array needs wire resistance, and the time budget was sized from a schematic rate.
      - The array is extracted with "rc", and its budget lines are measured again from an rc run of the unit before the array benches are written.
-     - One array run at ff_hot with "c" and with "rc". The unit's rc sign-off time is on the verification page.
-     - open
+     - One array run at ff_hot with "c" and with "rc". The unit's rc sign-off time is on the verification page: 2778 CPU-seconds (46.3 core-minutes) for ``signoff run signoff/mixer_unit.toml`` at commit fc6b509, and one conversion-gain run at tt costs about five times as much on the rc netlist as on the schematic.
+     - open until the array's runs land; the unit's part is closed
    * - L6
      - The plan's column of NOR drivers beside the pairs needs 17.29 um of the ring's 17.42 um opening with 0.27 um between separate tap rings. Their p+ implants must keep 0.38 um (psdm.1), so separate substrate rings need 0.63 um band to band, and the column, the pairs and the gap to the ring need 17.65 um. The pair cannot share the ring's band instead: a search over its offset from -4 to 5 um in 5 nm steps, placing both rings' cuts with ``comseg.draw.cut_row`` in a script that was not committed, found none that lines up both its licon and mcon rows with the ring's.
      - Only the enable pull-up (3.21 um of n-well) stands beside the pairs. The NOR drivers stand in two lanes below the pairs, mirrored about the pairs' shared band, with the enable pull-down at the top of the left lane. Every separate substrate ring stands 0.63 um from its neighbours.
      - DRC of the unit and the tile. The first drawing, with 0.27 um gaps and not committed, failed psdm.1 39 times and nsdm.1 once in KLayout's deck in ``signoff run signoff/mixer_unit.toml --only drc,lvs``.
      - closed
+
+Review of the array plan
+------------------------
+
+Before the array is drawn, one finding was measured on the landed unit and one reviewer read the array plan. The array's findings A1 to A5 come with the array and are open in ``signoff/pending``. L7 concerns the unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 30 28 10
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L7
+     - The drawn unit passes every balance row and still leaks -44.9 dBc at zero baseband at ff_hot on its rc netlist, against about -235 dBc on the schematic (Power-mixer unit, On the extracted unit). The switch gates GP and GN and the x nets, which swing in antiphase, couple unequally into the pair drains and the outputs. Every unit carries the same layout, so the array's sixteen copies add this leak in phase.
+     - A fourth balance rule bounds the differential injection of each antiphase pair of nets into OUTP and OUTN and into AP and AN at 0.05 fF, and the unit's gate and x wiring is rerouted to meet it.
+     - The injection row of the balance check with its tests, and the unit's zero-baseband leakage at all seven corners before and after.
+     - open

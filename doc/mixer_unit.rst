@@ -506,7 +506,7 @@ The stretch row leak_zero_mc runs the LO feedthrough bench over 20 fixed-seed mi
 On the extracted unit
 ~~~~~~~~~~~~~~~~~~~~~
 
-With the layout listed, signoff runs every bench on the unit extracted with wire resistance, beside the bias cell's schematic. The figures below are from ``signoff run signoff/mixer_unit.toml`` at commit 1133d4d.
+With the layout listed, signoff runs every bench on the unit extracted with wire resistance, beside the bias cell's schematic, at all seven corners. The figures below are from ``signoff run signoff/mixer_unit.toml`` at commit fc6b509, which gave the same figures to the digits shown as the run at commit 1133d4d, where the unit's layout was last changed.
 
 .. list-table::
    :header-rows: 1
@@ -577,9 +577,101 @@ With the layout listed, signoff runs every bench on the unit extracted with wire
      - 1.19
      - -44.5
 
-The fundamental falls by 19 to 28 % against the schematic and misses its row at the three hot corners, least at ff_hot (0.362 mA, 7.3 % under 0.39 mA). The supply current falls with it. Each LO switch now carries its extracted resistance, about 91 ohm at its drain and at its source in Magic's point model, while the replica in the bias cell's schematic does not, so VCM no longer tracks the unit (design review, U2). The replica bias cell settles this when it is drawn, and the row stays open until then. The drawing at commit 08271e2, whose switch sources reached the ring through their own rings and single cuts (a 281 ohm resistor from the source terminal to the VSS port in its extracted netlist), gave 0.355 mA at ff_hot in its own sign-off run.
+The table below puts the binding corner of each budget on the extracted unit beside the schematic's, from the same two runs (the schematic's from Budgets above).
 
-The feedthrough binds at ff_hot (-78.2 dBc, 28 dB inside its row), and the disabled supply also (0.589 uA). Without mismatch the zero-baseband leakage is no longer at the simulator's floor. It reads -44.9 dBc at ff_hot, 4.9 dB inside the row, and changes by little more than 1 dB over the corners, so it comes from the drawn unit rather than from the devices. Its cause was not isolated, and the drawing at 08271e2 read -46.3 dBc. In the same run the 20 mismatch samples of leak_zero_mc ranged from -46.9 to -35.5 dBc (sample 7), with a median of -43.7 dBc and an rms amplitude of -41.4 dBc. The bias cell's supply and VCM are those of its schematic (89.7 uA at ff_hot, VCM 0.937 to 1.099 V).
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 22 22 26
+
+   * - Row
+     - Budget
+     - Schematic, binding corner
+     - Extracted, binding corner
+     - Margin on the extracted unit
+   * - fund_fs
+     - at least 0.39 mA
+     - 0.458 mA, ff_hot
+     - 0.362 mA, ff_hot
+     - missed by 7.3 %, also at tt_hot and ss_hot
+   * - idd_fs
+     - at most 0.56 mA
+     - 0.518 mA, ff_cold
+     - 0.392 mA, ff_cold
+     - 30 % under
+   * - idd_off
+     - under 1 uA
+     - 0.416 uA, ff_hot
+     - 0.589 uA, ff_hot
+     - 0.411 uA under
+   * - feedthrough
+     - at most -50 dBc
+     - -122.0 dBc, ff_hot
+     - -78.2 dBc, ff_hot
+     - 28.2 dB under
+   * - leak_zero
+     - at most -40 dBc
+     - about -235 dBc at every corner
+     - -44.9 dBc, ff_hot
+     - 4.9 dB under
+   * - startup
+     - at most 20 ns
+     - 1.074 ns, ss_hot
+     - 1.47 ns, ss_hot
+     - 18.5 ns under
+   * - imd3 (stretch)
+     - none
+     - -41.6 dBc, ff_cold
+     - -36.4 dBc, ff_cold
+     -
+   * - leak_zero_mc (stretch, 20 samples at tt)
+     - none, printed against -40 dBc
+     - -38.9 dBc, sample 2
+     - -35.5 dBc, sample 7
+     -
+
+The fundamental falls by 19 to 28 % against the schematic and misses its row at the three hot corners, least at ff_hot (0.362 mA, 7.3 % under 0.39 mA). The supply current falls with it. Each LO switch now carries its extracted resistance, about 91 ohm at its drain and at its source in Magic's point model, while the replica in the bias cell's schematic does not, so VCM no longer tracks the unit (design review, U2). The common-mode study run with the extracted unit in place of its schematic stack (common-mode study, The extracted unit) gives the same fundamental at tt within 0.1 %, and with the switch's terminal resistors shorted it brings back 81 to 86 % of what the unit lost. The replica bias cell settles this when it is drawn, and the fund_fs row stays open in ``signoff/pending`` until then. The drawing at commit 08271e2, whose switch sources reached the ring through their own rings and single cuts (a 281 ohm resistor from the source terminal to the VSS port in its extracted netlist), gave 0.355 mA at ff_hot in its own sign-off run.
+
+The feedthrough binds at ff_hot (-78.2 dBc, 28 dB inside its row), and the disabled supply also (0.589 uA). Both are worse than on the schematic because the drawn wiring couples the LO into the outputs, but both keep a wide margin. Start-up binds at ss_hot, 0.40 ns slower than the schematic. Without mismatch the zero-baseband leakage is no longer at the simulator's floor. It reads -44.9 dBc at ff_hot, 4.9 dB inside the row, and changes by little more than 1 dB over the corners, so it comes from the drawn unit rather than from the devices. The review of the array plan traced it to capacitive coupling from the antiphase switch gates and x nets into the pair drains and the outputs (design review, L7), and the drawing at 08271e2 read -46.3 dBc. The bias cell's supply and VCM are those of its schematic (89.7 uA at ff_hot, VCM 0.937 to 1.099 V).
+
+The stretch row leak_zero_mc runs the LO feedthrough bench on the extracted unit over 20 fixed-seed mismatch samples at tt. It is the figure that the array's leakage estimate starts from. The row prints each sample against the unit's -40 dBc bar, so that signoff names the worst sample, and as a stretch row it gates nothing. In the run at fc6b509 the samples ranged from -46.9 to -35.5 dBc, worst at sample 7, with a median of -43.7 dBc and an rms amplitude of -41.4 dBc of unit full scale. Four of the twenty lie over -40 dBc (samples 1, 6, 7 and 17). The median and the rms were computed from the 20 values in ``spec/values.csv``. On the schematic the same samples gave -74.2 to -38.9 dBc, so the drawn unit's own leak of about -45 dBc adds to every sample. The specification holds mismatch in the array's leakage rows, where 16 units and 32 pairs average.
+
+Unbalanced-pair fault
+~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/unbalanced_pair.patch`` is a deliberate test bug that is applied only to a copy of the project. It adds the pair size diff_pair_u_a1, in which the generator draws the right-hand finger of side A with its gate on the ring like the dummies, so side A has one finger of 8 um against two on side B. The patched unit places diff_pair_u_a1 on XP1 alone, in its layout and its schematic, and XP2 keeps diff_pair_u. The fault is planted on one pair instance because the pair wiring turns an imbalance common to both pairs into DC (design review, L4). The patched unit passed DRC and LVS with ``signoff run signoff/mixer_unit.toml --only drc,lvs`` in a copy. ``test_unbalanced_pair_patch_puts_a_pair_of_its_own_on_xp1_alone`` in ``tests/test_mixer_unit_layout.py`` patches a copy, netlists and draws the unit from it, and checks that the unit holds the two pair cells at XP1 and XP2, that their diffusion and poly are the same and their met1 differs, and that side A of the patched cell is 8 um with a third 8 um dummy.
+
+The fault is the [[fault]] entry unbalanced_pair of ``signoff/mixer_unit.toml``. As a row fault on leak_zero, rerunning the LO feedthrough bench at all seven corners, it failed the row at every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - leak_zero_dbc (at most -40)
+     - fund_ref_ma of the patched unit
+   * - tt
+     - -17.4
+     - 0.345
+   * - tt_cold
+     - -18.4
+     - 0.379
+   * - tt_hot
+     - -16.3
+     - 0.304
+   * - ss_cold
+     - -18.0
+     - 0.384
+   * - ss_hot
+     - -15.7
+     - 0.309
+   * - ff_cold
+     - -18.8
+     - 0.377
+   * - ff_hot
+     - -16.8
+     - 0.299
+
+That form cost about 12 core-minutes (Verification run time), more than the 5 that a fault may take, so the entry is a command fault. Its build remakes the layouts and netlists of the copy, and its command is ``signoff sim signoff/mixer_unit.toml lo_feedthrough --corner ss_hot --samples 0``, the LO feedthrough bench on the extracted unit at the corner where the leak is largest. signoff sim exits 1 and prints ``row leak_zero, missed`` on the patched copy, and exits 0 on a clean copy. The figures of the table are from ``signoff run signoff/mixer_unit.toml --only faults`` with the row form at commit 7cea842 and this patch. The tt and ss_hot figures are also the one-finger-fewer case of the design review (R1), which ``make unbalanced-pair`` runs on the extracted unit at tt and ss_hot.
 
 Open points
 -----------

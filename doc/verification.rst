@@ -150,7 +150,7 @@ The budget below is fixed from these figures. The array lines use the rules that
      - 10
      - 10
    * - Unit, extraction and four benches at 7 corners
-     - 39.9 on the unit extracted with wire resistance at 1133d4d, over its line (below); 5.9 on the schematic at f553d53
+     - 46.3 on the unit extracted with wire resistance at fc6b509, its fault included, over its line (below); 39.9 at 1133d4d; 5.9 on the schematic at f553d53
      - 15
      - 15
    * - Array, extraction and benches at 7 corners, model bench included
@@ -166,7 +166,7 @@ The budget below is fixed from these figures. The array lines use the rules that
      - 5
      -
    * - Faults, each rebuilding its part and rerunning one row
-     - missing_guard_ring, 5 s of wall time, counted in the primitives line
+     - missing_guard_ring, 5 s of wall time, counted in the primitives line; unbalanced_pair, 1.5, counted in the unit's line
      - 20
      - 20
    * - Total
@@ -176,7 +176,9 @@ The budget below is fixed from these figures. The array lines use the rules that
 
 pytest is over its line by 4.3 core-minutes. The switch columns' edge tests run one ngspice process for each of the seven corners (110 s at be19a5a) and two bound sweeps, and the unit's benches add three ``signoff sim`` runs at tt: the LO feedthrough bench with and without 1 pF on LOP_B, and the two-tone bench's back-off. The fresh-clone test adds about 1.1 core-minutes: it makes a second project environment in a clone, from pip's cache when ``make venv`` has filled it, and draws the twenty-eight layouts there. The build, with the environment now in it, is under its line at f553d53 (4.8), but its common-mode study took 258 and 264 CPU-seconds in two runs at be19a5a against 216 here, so it can go over. The whole run stays far inside the 100 core-minutes, so the lines are left as they are and the overruns are recorded here.
 
-The unit's line held its four benches and the bias bench on the schematic, 5.9 of its 15 core-minutes at f553d53 (6.4 at be19a5a). Since the unit is drawn, signoff runs every bench on the unit extracted with wire resistance. ``signoff run signoff/mixer_unit.toml`` at commit 1133d4d took 318 s of wall time and 2396 CPU-seconds (39.9 core-minutes) on the 8-core machine, so the unit is over its line by 24.9 core-minutes. The table below gives one run of each bench at tt on the extracted unit, from ``signoff sim signoff/mixer_unit.toml BENCH --corner tt`` under ``/usr/bin/time`` at the same commit, against the schematic's figures above. Each transient costs about five times as much as on the schematic, where the plan's single measurement was about three times. The 20 mismatch samples of the stretch row leak_zero_mc come to about 12.5 core-minutes of it.
+The unit's line held its four benches and the bias bench on the schematic, 5.9 of its 15 core-minutes at f553d53 (6.4 at be19a5a). Since the unit is drawn, signoff runs every bench on the unit extracted with wire resistance, at all seven corners. ``signoff run signoff/mixer_unit.toml`` at commit fc6b509 took 441 s of wall time and 2778 CPU-seconds (46.3 core-minutes) on the 8-core machine, measured with ``/usr/bin/time``, so the unit is over its line by 31.3 core-minutes. That run includes the unbalanced_pair fault, about 1.5 core-minutes (below), and other jobs shared the machine for part of it. The same configuration at commit 1133d4d, with the same layout and benches and no fault, took 318 s and 2396 CPU-seconds (39.9 core-minutes).
+
+The table below gives one ngspice run of each bench at tt on the extracted unit against the schematic. The conversion-gain figures are from commit fc6b509: ``signoff sim signoff/mixer_unit.toml conversion_gain --corner tt`` with and without ``--schematic`` wrote the decks, and ``ngspice -b run.sp`` of each deck was timed with ``/usr/bin/time``. The whole ``signoff sim`` command took 50.1 CPU-seconds on the rc netlist and 7.4 on the schematic, because it also extracts and matches the unit. The other benches' figures are from ``signoff sim signoff/mixer_unit.toml BENCH --corner tt`` under ``/usr/bin/time`` at commit 1133d4d. Each transient costs five to six times as much as on the schematic, where the plan's single measurement was about three times.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +188,11 @@ The unit's line held its four benches and the bias bench on the schematic, 5.9 o
      - CPU a run, extracted (s)
      - CPU a run, schematic (s)
      - Ratio
-   * - conversion_gain
+   * - conversion_gain (fc6b509, ngspice alone)
+     - 37.2
+     - 5.9
+     - 6.3
+   * - conversion_gain (1133d4d)
      - 36.2
      - 6.9
      - 5.2
@@ -207,7 +213,17 @@ The unit's line held its four benches and the bias bench on the schematic, 5.9 o
      - 0.8
      - 2.4
 
-With the unit at 39.9 core-minutes, the measured lines and the array's budget lines add up to about 117 core-minutes (4.8, 6.3, 6.0 and 39.9 measured, 40 for the array and 20 for faults budgeted), over the 100 that 60 minutes on 2 cores allow. The array's lines must therefore be measured again from an rc run before its benches are written (design review, L5), and the unit's mismatch samples are the first candidate to move out of the CI run when the array lands.
+From these rates, the seven corners cost about 250 CPU-seconds for conversion_gain, 265 for lo_feedthrough, 570 for two_tone and 330 for startup, and the 20 mismatch samples of the stretch row leak_zero_mc about 750 (12.5 core-minutes). The benches could give up the following without losing a figure. These savings are estimates from the rates above and the plan's rate table, and none of them was tried.
+
+- The largest time step of the conversion-gain, LO feedthrough and start-up decks is 5 ps. On the rc unit a 20 ps step ran at 0.28 CPU-seconds per simulated ns against 0.59, and moved the fundamental by 0.008 % (architecture, What an extracted array costs). For those three benches with the mismatch samples, that would save about 14 core-minutes. The feedthrough at -78 dBc and the start-up time, whose envelope is stamped every 34 ps, must first be compared at both steps at tt.
+- The LO feedthrough bench's reference segment already measures the full-scale fundamental and supply (fund_ref_ma and idd_ref_ma, equal to fund_fs_ma and idd_fs_ma). The conversion-gain bench's other figures, the 20 mV point and the zero-baseband fundamental, could be one more short segment of that transient. That would save about 4 core-minutes.
+- The two-tone bench runs the stretch row imd3 at seven corners, and the array's own IMD3 row is measured at tt. Run at tt alone, it would save about 8 core-minutes but would drop the other six corners' figures, so it is not counted here.
+
+The first two would bring the unit to about 28 core-minutes, still over its line. Moving the mismatch samples out of the CI run into a target of their own, with the figure kept in the unit's page, would take about 12.5 more, but the figure would then leave CI's printout.
+
+Faults are timed in the same way. The unit's unbalanced_pair fault, written first as a row fault on leak_zero, reruns the LO feedthrough bench at all seven corners on the rebuilt and extracted copy. ``signoff run signoff/mixer_unit.toml --only faults`` in that form took 3395 CPU-seconds, of which the run on a clean copy of the whole specification, which ``--only faults`` needs, was about 2690 by the full run above less its fault. The row fault is therefore about 700 CPU-seconds (12 core-minutes), an estimate by difference, over the 5 core-minutes that a fault may cost (design review, U5). The entry is therefore a command fault that runs the LO feedthrough bench at ss_hot alone. ``signoff run signoff/mixer_unit.toml --only faults`` in that form took 91 CPU-seconds, its run on a clean copy included.
+
+With the unit at 46.3 core-minutes, the measured lines and the array's budget lines add up to about 123 core-minutes (4.8, 6.3, 6.0 and 46.3 measured, 40 for the array and 20 for faults budgeted), over the 100 that 60 minutes on 2 cores allow. The array's lines must therefore be measured again from an rc run before its benches are written (design review, L5), and the savings above are the first candidates when the array lands.
 
 The array benches must keep to these rules:
 

@@ -462,7 +462,7 @@ The extracted unit (design review, U2)
 
 Two figures mean something slightly different on the unit. Its idd is the unit's own supply, so it includes the NOR drivers and the enable inverter, which drew about 16 uA in the conversion-gain bench and which the stack's idd leaves out. Its budget is therefore the unit's 0.56 mA rather than the stack's 0.52 mA, and the study takes ``margin_idd_pct`` against 0.56 mA. V_X is read on the piece of net x1 that carries the label, which Magic puts at a pair's source terminal, so it includes the drop across the LO switch's extracted drain and source resistance.
 
-The figures below come from these two commands, with their run folders outside the repository, on commit 7cea842 with uncommitted work that leaves the unit, the stack and the bias cell as committed (this option, and the unbalanced-pair fault's patch and its entry in the unit's sign-off configuration):
+The figures below come from these two commands, run with their ``--runs`` folders outside the repository on the tree that was committed as 171c054, whose unit, stack and bias cell are those of commit 1133d4d. ``make unit-study`` runs the second into ``build/studies/common_mode_unit.txt``.
 
 .. code-block:: sh
 

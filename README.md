@@ -41,7 +41,7 @@ Every Python step of the Makefile runs `.venv/bin/python`, and `make` puts `.ven
 
 `signoff` is a required tool. A configuration is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is still on the list of open items in `signoff/pending`, which `make test` prints at the end.
 
-`make studies` runs the segmented-generation model and the common-mode study's design point at every corner, `make sweep` runs the common-mode study with its fixed common-mode sweep, and `make plots` makes the committed plots of the segmented-generation model and the unit's layout plot again. The common-mode study needs the layouts, because it simulates the unit's stack with the extracted primitives. `make rings` runs the guard-ring check on every built layout, `make tap-lvs` matches the rings and strips to their schematics, and `make hierarchy` checks that the power-mixer unit's netlist and layout hold primitive cells only. `make test` runs all three. `make unbalanced-pair` applies `tests/faults/unbalanced_pair.patch` to a copy of the project, which gives one side of one of the unit's pairs one finger fewer, and runs the LO feedthrough bench on it at tt and ss_hot (design review, R1).
+`make studies` runs the segmented-generation model and the common-mode study's design point at every corner, `make sweep` runs the common-mode study with its fixed common-mode sweep, and `make plots` makes the committed plots of the segmented-generation model and the unit's layout plot again. The common-mode study needs the layouts, because it simulates the unit's stack with the extracted primitives. `make rings` runs the guard-ring check on every built layout, `make tap-lvs` matches the rings and strips to their schematics, and `make hierarchy` checks that the power-mixer unit's netlist and layout hold primitive cells only. `make test` runs all three. `make unit-study` runs the common-mode study's design point with the extracted unit in place of its schematic stack at the binding corners. `make unbalanced-pair` applies `tests/faults/unbalanced_pair.patch` to a copy of the project, which gives side A of the unit's pair XP1 one finger fewer in layout and schematic, draws and extracts the copy, and runs the LO feedthrough bench on it at tt and ss_hot (design review, R1). The same patch is the unit's unbalanced_pair fault in `signoff/mixer_unit.toml`.
 
 CI runs `.ci/run`, which installs make, git and patch (and python3 with its venv module) from Debian's packages when they are missing, checks that the other tools and the PDK are present, and calls `make test`, which makes the environment as above.
 
@@ -60,7 +60,7 @@ Blocks built from the primitives:
 
 | Block | What it is | Status |
 |---|---|---|
-| mixer_unit | one power-mixer unit: two LO switches, two pairs, two cascodes and two gated NOR drivers, from primitive cells only (`xschem/mixer_unit.sch`), drawn by `comseg/blocks/mixer_unit.py` inside guard_ring_sub_l, with its 2 x 2 tile mixer_unit_2x2 | DRC, LVS and extraction of the unit and the tile, and the rows area, balance and balance_wiring, pass in `signoff/mixer_unit.toml`; the bench rows run on the extracted unit beside the bias cell's schematic and stay open until the bias cell is drawn, and the fundamental misses its row at the hot corners there |
+| mixer_unit | one power-mixer unit: two LO switches, two pairs, two cascodes and two gated NOR drivers, from primitive cells only (`xschem/mixer_unit.sch`), drawn by `comseg/blocks/mixer_unit.py` inside guard_ring_sub_l, with its 2 x 2 tile mixer_unit_2x2 | DRC, LVS and extraction of the unit and the tile, and the rows area, balance and balance_wiring, pass in `signoff/mixer_unit.toml`; the bench rows run on the extracted unit beside the bias cell's schematic at all seven corners and stay open until the bias cell is drawn, and the fundamental misses its row at the hot corners there; the unbalanced_pair fault fails the leak_zero row |
 | mixer_bias | the replica bias: current_mirror_p8 into a scaled copy of one unit, giving VCM (`xschem/mixer_bias.sch`) | schematic only |
 
 The array configuration, `signoff/mixer_array.toml`, lists every row of the specification from the start, and `signoff/mixer_unit.toml` every unit budget. Rows that cannot be met yet are printed and stay open.
