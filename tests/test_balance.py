@@ -314,7 +314,7 @@ EXTRACTED = posts.ROOT / "build" / "extracted" / "mixer_unit.spice"
 WIRE_CAPACITOR = re.compile(r"^(Cw\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
-def test_extracted_unit_gives_an_independent_sum_of_x1_to_ap():
+def test_extracted_unit_gives_an_independent_sum_of_x1_to_ap(tmp_path):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH, so the unit cannot be extracted")
     inputs = [posts.ROOT / "build" / "gds" / "mixer_unit.gds",
@@ -323,11 +323,13 @@ def test_extracted_unit_gives_an_independent_sum_of_x1_to_ap():
     if missing:
         pytest.fail(f"no {' or '.join(missing)}; run make all first")
 
-    # extract from the project's root, as signoff's own runs do
+    # extract from the project's root, as signoff's own runs do. signoff empties its log folder
+    # first, so the logs go to the test's folder and a sign-off report in build/signoff stays.
     print("running signoff extract signoff/mixer_unit.toml mixer_unit")
     started = time.time()
-    result = subprocess.run(["signoff", "extract", "signoff/mixer_unit.toml", "mixer_unit"], cwd=posts.ROOT,
-                            capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+    command = ["signoff", "extract", "signoff/mixer_unit.toml", "mixer_unit", "--out", str(tmp_path)]
+    result = subprocess.run(command, cwd=posts.ROOT, capture_output=True, text=True, timeout=600,
+                            stdin=subprocess.DEVNULL)
     print(result.stdout, result.stderr)
     assert result.returncode == 0, f"signoff extract failed: {result.stderr.strip()}"
     assert EXTRACTED.is_file() and EXTRACTED.stat().st_mtime >= started - 1, f"signoff wrote no new {EXTRACTED}"
