@@ -174,7 +174,7 @@ One reviewer read the plan's unit and bias-cell layout sections against the land
    * - L5
      - The tracked replica moved the unit's fundamental by 0.42 dB, more than a tenth of the array's power margin, so the array needs wire resistance, and the time budget was sized from a schematic rate.
      - The array is extracted with "rc", and its budget lines are measured again from an rc run of the unit before the array benches are written.
-     - One array run at ff_hot with "c" and with "rc". The unit's rc sign-off time is on the verification page: 2778 CPU-seconds (46.3 core-minutes) for ``signoff run signoff/mixer_unit.toml`` at commit fc6b509, and one conversion-gain run at tt costs about five times as much on the rc netlist as on the schematic.
+     - One array run at ff_hot with "c" and with "rc". The unit's rc sign-off time is on the verification page: 2778 CPU-seconds (46.3 core-minutes) for ``signoff run signoff/mixer_unit.toml`` at commit fc6b509, and one conversion-gain run at tt costs five to six times as much on the rc netlist as on the schematic (37.2 against 5.9 CPU-seconds of ngspice at fc6b509).
      - open until the array's runs land; the unit's part is closed
    * - L6
      - The plan's column of NOR drivers beside the pairs needs 17.29 um of the ring's 17.42 um opening with 0.27 um between separate tap rings. Their p+ implants must keep 0.38 um (psdm.1), so separate substrate rings need 0.63 um band to band, and the column, the pairs and the gap to the ring need 17.65 um. The pair cannot share the ring's band instead: a search over its offset from -4 to 5 um in 5 nm steps, placing both rings' cuts with ``comseg.draw.cut_row`` in a script that was not committed, found none that lines up both its licon and mcon rows with the ring's.
