@@ -11,7 +11,7 @@ import time
 import pytest
 
 from comseg.checks import balance
-from comseg.checks.balance import AGGRESSORS, DRAINS, TAILS, BalanceError, Capacitor
+from comseg.checks.balance import AGGRESSORS, ANTIPHASE, DRAINS, SIDES, TAILS, BalanceError, Capacitor
 
 import posts
 
@@ -19,6 +19,7 @@ HAND = posts.ROOT / "tests" / "cases" / "balance" / "unit_rc.spice"
 COUPLING_PAIRS = ([((aggressor, "OUTP"), (aggressor, "OUTN")) for aggressor in AGGRESSORS]
                   + [((TAILS[0], drain), (TAILS[1], drain)) for drain in DRAINS])
 WIRING_GROUND = {"GP": ("GP", "VSS"), "GN": ("GN", "VSS"), "X1": ("X1", "VSS"), "X2": ("X2", "VSS")}
+INJECTIONS = [(pair, side) for pair in ANTIPHASE for side in SIDES]
 
 
 def balanced():
@@ -83,6 +84,17 @@ def test_committed_netlist_gives_the_written_out_sums():
         ("X1 to AN", "X2 to AN"): (0.18, 0.25),
     }
 
+    # each net into P less into N, from the same lines; no LO net or gate reaches AP or AN, and
+    # neither X net reaches OUTP or OUTN
+    injections = {
+        ("LOP_B into OUTP less OUTN", "LON_B into OUTP less OUTN"): (0.031 + 0.012 - 0.020, 0.015 - 0.050),
+        ("LOP_B into AP less AN", "LON_B into AP less AN"): (0.0, 0.0),
+        ("GP into OUTP less OUTN", "GN into OUTP less OUTN"): (0.060 - 0.011, 0.010 - 0.070),
+        ("GP into AP less AN", "GN into AP less AN"): (0.0, 0.0),
+        ("X1 into OUTP less OUTN", "X2 into OUTP less OUTN"): (0.0, 0.0),
+        ("X1 into AP less AN", "X2 into AP less AN"): (0.30 - 0.18, 0.22 - 0.25),
+    }
+
     # GP leaves out Cw10 and X2 leaves out Cw21
     gp = 0.060 + 0.011 + 0.25 + 0.1 + 0.002
     gn = 0.002 + 0.010 + 0.070 + 0.27
@@ -91,8 +103,8 @@ def test_committed_netlist_gives_the_written_out_sums():
     wirings = {("GP", "GN"): (gp, gn), ("X1", "X2"): (x1, x2)}
 
     found = {(pair.first, pair.second): pair for pair in figures.pairs}
-    assert set(found) == set(couplings) | set(wirings)
-    for names, (first, second) in couplings.items():
+    assert set(found) == set(couplings) | set(wirings) | set(injections)
+    for names, (first, second) in list(couplings.items()) + list(injections.items()):
         assert found[names].first_value == pytest.approx(first, abs=1e-6)
         assert found[names].second_value == pytest.approx(second, abs=1e-6)
         assert found[names].difference == pytest.approx(abs(first - second), abs=1e-6)
@@ -102,8 +114,12 @@ def test_committed_netlist_gives_the_written_out_sums():
 
     assert figures.coupling_ff == pytest.approx(0.30 - 0.22, abs=1e-6)
     assert figures.wiring_pct == pytest.approx((gp - gn) / gn * 100, abs=1e-6)
+    # X1 puts 0.12 fF more into AP than into AN and X2 0.03 fF less, so the pair injects 0.15 fF
+    assert figures.injection_ff == pytest.approx(0.15, abs=1e-6)
     assert (figures.worst_coupling.first, figures.worst_coupling.second) == ("X1 to AP", "X2 to AP")
     assert (figures.worst_wiring.first, figures.worst_wiring.second) == ("GP", "GN")
+    assert (figures.worst_injection.first, figures.worst_injection.second) == \
+        ("X1 into AP less AN", "X2 into AP less AN")
     assert figures.left_out == pytest.approx({"GP": 0.5, "GN": 0.0, "X1": 0.0, "X2": 0.04}, abs=1e-6)
 
 
@@ -155,6 +171,65 @@ def test_wiring_just_past_and_just_inside_the_bound(net, smaller, percent, past)
     print(f"{net} wiring raised by {percent} %: wiring_pct {figures.wiring_pct:.4f}")
     assert figures.wiring_pct == pytest.approx(percent, abs=1e-9)
     assert balance.past_bounds(figures.pairs) == ([figures.worst_wiring] if past else [])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("step, past", [(0.0501, True), (0.0499, False)])
+@pytest.mark.parametrize("target", range(len(INJECTIONS)))
+def test_injection_just_past_and_just_inside_the_bound_in_each_sign(target, sign, step, past):
+    (first, _), (positive, negative) = INJECTIONS[target]
+    values = balanced()
+    # into P raises the first net's share, into N lowers it
+    key = (first, positive if sign == 1 else negative)
+    values[key] = values.get(key, 0.0) + step
+    figures = balance.balance(unit(values))
+    worst = figures.worst_injection
+    print(f"{key} raised by {step} fF: {worst.describe()}")
+    assert figures.injection_ff == pytest.approx(step, abs=1e-9)
+    assert worst.first_value - worst.second_value == pytest.approx(sign * step, abs=1e-9)
+    assert worst.first.startswith(f"{first} into {positive} less {negative}")
+    found = [pair for pair in balance.past_bounds(figures.pairs) if pair.kind == "injection"]
+    assert found == ([worst] if past else [])
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+@pytest.mark.parametrize("member", [0, 1])
+@pytest.mark.parametrize("target", range(len(INJECTIONS)))
+def test_injection_takes_either_net_of_the_pair(target, member, swapped):
+    (first, second), (positive, negative) = INJECTIONS[target]
+    name = (first, second)[member]
+    values = balanced()
+    # swapped writes the capacitor with the side's net as its first node
+    key = (positive, name) if swapped else (name, positive)
+    values[key] = values.get(key, 0.0) + 0.03
+    figures = balance.balance(unit(values))
+    worst = figures.worst_injection
+    print(f"{key} raised by 0.03 fF: {worst.describe()}")
+    assert (worst.first, worst.second) == (f"{first} into {positive} less {negative}",
+                                           f"{second} into {positive} less {negative}")
+    assert figures.injection_ff == pytest.approx(0.03, abs=1e-9)
+    # the same coupling on the other net of the pair injects in the other sense
+    assert worst.first_value - worst.second_value == pytest.approx(0.03 if member == 0 else -0.03, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed", "shuffled"])
+@pytest.mark.parametrize("larger", [0, 1])
+@pytest.mark.parametrize("target", range(len(INJECTIONS)))
+def test_worst_injection_in_either_order(target, larger, order):
+    # two injections of unequal size, on two different pairs of nets; larger picks which is worst
+    chosen = [INJECTIONS[target], INJECTIONS[(target + 3) % len(INJECTIONS)]]
+    values = balanced()
+    for index, ((first, _), (positive, _)) in enumerate(chosen):
+        values[(first, positive)] = values.get((first, positive), 0.0) + (0.04 if index == larger else 0.02)
+    figures = balance.balance(unit(values, order))
+    worst = figures.worst_injection
+    print(f"{worst.describe()} ({order} file)")
+    (first, second), (positive, negative) = chosen[larger]
+    assert (worst.first, worst.second) == (f"{first} into {positive} less {negative}",
+                                           f"{second} into {positive} less {negative}")
+    assert figures.injection_ff == pytest.approx(0.04, abs=1e-9)
+    assert sorted(pair.difference for pair in figures.pairs if pair.kind == "injection") == \
+        pytest.approx([0.0, 0.0, 0.0, 0.0, 0.02, 0.04])
 
 
 # worst pair and order
@@ -286,19 +361,21 @@ def run(netlist):
     return result
 
 
-def test_command_prints_exactly_the_two_figures():
+def test_command_prints_exactly_the_three_figures():
     result = run(HAND)
     assert result.returncode == 0 and result.stderr == ""
     figures = posts.FIGURE.findall(result.stdout)
-    assert [name for name, _ in figures] == ["coupling_ff", "wiring_pct"]
+    assert [name for name, _ in figures] == ["coupling_ff", "wiring_pct", "injection_ff"]
     assert [line for line in result.stdout.splitlines() if "=" in line] == \
         [f"{name} = {value}" for name, value in figures]
     assert float(figures[0][1]) == pytest.approx(0.08, abs=1e-6)
     gp, gn = 0.060 + 0.011 + 0.25 + 0.1 + 0.002, 0.002 + 0.010 + 0.070 + 0.27
     assert float(figures[1][1]) == pytest.approx((gp - gn) / gn * 100, abs=1e-4)
+    assert float(figures[2][1]) == pytest.approx(0.15, abs=1e-6)
     assert "wiring leaves out the capacitors between two pieces of one net" in result.stdout
-    assert result.stdout.splitlines()[-2:] == ["worst coupling: X1 to AP against X2 to AP",
-                                               "worst wiring: GP against GN"]
+    assert result.stdout.splitlines()[-3:] == ["worst coupling: X1 to AP against X2 to AP",
+                                               "worst wiring: GP against GN",
+                                               "worst injection: X1 into AP less AN against X2 into AP less AN"]
 
 
 def test_command_fails_on_a_missing_netlist(tmp_path):
@@ -346,3 +423,18 @@ def test_extracted_unit_gives_an_independent_sum_of_x1_to_ap(tmp_path):
     print(f"{len(summed)} capacitors, X1 to AP {total:.9f} fF")
     assert summed
     assert total == pytest.approx(balance.coupling(balance.parse(text, "mixer_unit"), "X1", "AP"), abs=1e-9)
+
+    # the injection of GP against GN into AP and AN, written out from the four sums of wire capacitors
+    sums = {}
+    for name, first, second, value in WIRE_CAPACITOR.findall(text):
+        ends = frozenset((first.split("__", 1)[0].lower(), second.split("__", 1)[0].lower()))
+        sums[ends] = sums.get(ends, 0.0) + float(value) * 1e15
+    gp_ap, gp_an, gn_ap, gn_an = (sums.get(frozenset(ends), 0.0)
+                                  for ends in (("gp", "ap"), ("gp", "an"), ("gn", "ap"), ("gn", "an")))
+    written = (gp_ap - gp_an) - (gn_ap - gn_an)
+    print(f"GP to AP {gp_ap:.6f}, GP to AN {gp_an:.6f}, GN to AP {gn_ap:.6f}, GN to AN {gn_an:.6f} fF: "
+          f"injection {written:+.6f} fF")
+    assert min(gp_ap, gn_an) > 0
+    figures = balance.balance(text)
+    pair = next(pair for pair in figures.pairs if pair.first == "GP into AP less AN")
+    assert pair.first_value - pair.second_value == pytest.approx(written, abs=1e-9)

@@ -84,17 +84,29 @@ CUT_PITCH = 0.4
 VDD_X = -8.2
 VDD_RISER_X = 8.195
 VDD_LINE_Y = -15.4
-OUTP_X, OUTN_X = -1.15, 3.70
-BBP_X, BBN_X = -2.2, 4.75
+OUTP_X, OUTN_X = -1.45, 4.00
+BBP_X, BBN_X = -2.5, 5.05
 BBP_Y, BBN_Y = 15.51, 14.83
 X_JOG_Y = 1.95
-AP_X, AN_X = 0.8, 1.75
-SPLIT_Y = -1.6
-AP_JOG_Y, AN_JOG_Y = -3.15, -3.83
+# VSS met4 shields between each output strap and the X wire and gate line inside it, from edge
+# to edge, tied to the switch ring's top band; a met3 plate on the shield covers the gate line
+# where it passes under the output strap
+SHIELD_X = -0.75
+SHIELD = 0.3
+SHIELD_TIE_Y = 1.445
+GATE_PLATE = (-2.31, -4.35, -0.15, -2.89)
+PAIR_PLATE_Y = (4.85, 13.0)
+# VSS met2 fences over the cascodes' outer ring bands, between the gate lines and the cascodes
+FENCE_X = -1.285
+FENCE_Y = (-12.99, -4.5)
+FENCE_TIES = (-12.99, -9.0, -5.4)
+# AN leaves the axis for met4 over the ENB line, between these two via rows
+AN_HOP_Y = (-1.5, -3.3)
+LEG_Y = -5.5
 OUT_JOG_Y = -9.6
 GATE_LINE_Y = -4.0
 ENB_Y = -2.40
-ENB_LEFT_X, ENB_RIGHT_X = -2.5, 5.05
+ENB_LEFT_X, ENB_RIGHT_X = -2.8, 5.35
 VDD_JOG_Y = -6.485
 
 
@@ -229,21 +241,24 @@ def route(router, places):
         router.path("met4", [top, (top[0], X_JOG_Y), (bottom[0], X_JOG_Y), bottom], STRAP)
 
     # AP and AN: the two pairs' drain bars joined, then down the mirror axis stacked (AP on met2,
-    # AN on met3), so that X1 and X2 stand alike to both; they part below the switch drains
+    # AN on met3, with AN lifted to met4 over the ENB line) to just above the cascodes, where each
+    # turns to its own. On the axis a wire stands alike to X1 and X2 and alike to GP and GN, so
+    # neither antiphase pair injects into one drain more than the other (design review, L7).
     left_end = p["XP1"].at(5.0, 0)[0]
     right_end = p["XP2"].at(0.03, 0)[0]
     ap_y = p["XP1"].at(0, -0.87)[1]
     an_y = p["XP1"].at(0, -1.47)[1]
     draw.rect(cell, "met2", left_end - 0.2, ap_y - 0.2, right_end + 0.2, ap_y + 0.2)
     draw.rect(cell, "met3", left_end - 0.2, an_y - 0.2, right_end + 0.2, an_y + 0.2)
-    router.path("met2", [(MIRROR_X, ap_y), (MIRROR_X, SPLIT_Y), (AP_X, SPLIT_Y)], LINE)
-    router.path("met3", [(MIRROR_X, an_y), (MIRROR_X, SPLIT_Y), (AN_X, SPLIT_Y)], TRACK)
-    router.via("via2", AN_X, SPLIT_Y, along="x")
-    for drop_x, jog_y, cascode in ((AP_X, AP_JOG_Y, "XC1"), (AN_X, AN_JOG_Y, "XC2")):
-        source = p[cascode].at(-0.055, 1.03)
-        router.wire("met2", drop_x, SPLIT_Y, drop_x, jog_y, LINE)
-        router.via("via2", drop_x, jog_y, along="x")
-        router.path("met3", [(drop_x, jog_y), (source[0], jog_y), source], TRACK)
+    hop_top, hop_bottom = AN_HOP_Y
+    router.wire("met3", MIRROR_X, an_y, MIRROR_X, hop_top, TRACK)
+    for y in AN_HOP_Y:
+        router.via("via3", MIRROR_X, y)
+    router.wire("met4", MIRROR_X, hop_top, MIRROR_X, hop_bottom, STRAP)
+    ap_source, an_source = p["XC1"].at(-0.055, 1.03), p["XC2"].at(-0.055, 1.03)
+    router.path("met2", [(MIRROR_X, ap_y), (MIRROR_X, LEG_Y), (ap_source[0], LEG_Y), ap_source], LINE)
+    router.path("met3", [(MIRROR_X, hop_bottom), (MIRROR_X, LEG_Y), (an_source[0], LEG_Y), an_source], TRACK)
+    for source in (ap_source, an_source):
         router.stack(*source, "met1", "met3", count=3)
 
     # OUTP and OUTN: met4 straps from edge to edge, joined to the cascode drains by met3 jogs
@@ -282,6 +297,29 @@ def route(router, places):
         gate = p[switch].at(0.365, 2.705)
         router.via("via1", *gate, lower=False)
         router.path("met2", [drains[0], (track_x, GATE_LINE_Y), (gate[0], GATE_LINE_Y), gate], PAD)
+
+    # VSS shields (design review, L7): a met4 line from edge to edge between each output strap
+    # and the X wire, tied to the LO switch's ring; met3 plates on it under the strap, where the
+    # gate line passes and over the pair's fingers; a met2 fence over the cascode's outer ring band
+    def mirrored(x):
+        return 2 * MIRROR_X - x
+
+    for side in (1, -1):
+        def at(x):
+            return x if side == 1 else mirrored(x)
+        shield_x, strap_x = at(SHIELD_X), at(OUTP_X)
+        router.wire("met4", shield_x, -HALF_PITCH[1] + SHIELD / 2, shield_x, HALF_PITCH[1] - SHIELD / 2, SHIELD)
+        router.stack(shield_x, SHIELD_TIE_Y, "met1", "met4")
+        x1, y1, x2, y2 = GATE_PLATE
+        draw.rect(cell, "met3", min(at(x1), at(x2)), y1, max(at(x1), at(x2)), y2)
+        router.via("via3", shield_x, GATE_LINE_Y)
+        bottom, top = PAIR_PLATE_Y
+        draw.rect(cell, "met3", min(strap_x, shield_x) - 0.35, bottom, max(strap_x, shield_x) + 0.35, top)
+        router.via("via3", shield_x, (bottom + top) / 2)
+        fence_x = at(FENCE_X)
+        router.wire("met2", fence_x, FENCE_Y[0], fence_x, FENCE_Y[1], PAD)
+        for y in FENCE_TIES:
+            router.via("via1", fence_x, y, lower=False)
 
     # ENB: the inverter's drains, a met3 line across below the switches, and a track down each lane
     enb_drain = p["XEN"].at(0.915, 0.31)

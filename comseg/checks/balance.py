@@ -9,12 +9,16 @@ from pathlib import Path
 
 COUPLING_BOUND_FF = 0.1
 WIRING_BOUND_PCT = 5.0
+INJECTION_BOUND_FF = 0.05
 
 OUTPUTS = ("OUTP", "OUTN")
 AGGRESSORS = ("LOP_B", "LON_B", "EN", "GP", "GN")
 TAILS = ("X1", "X2")
 DRAINS = ("AP", "AN")
 WIRING_PAIRS = (("GP", "GN"), ("X1", "X2"))
+# nets that swing in antiphase, and the two sides each pair must not inject into unequally
+ANTIPHASE = (("LOP_B", "LON_B"), ("GP", "GN"), ("X1", "X2"))
+SIDES = (OUTPUTS, DRAINS)
 REQUIRED = AGGRESSORS + TAILS + DRAINS + OUTPUTS
 
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -35,7 +39,8 @@ class Capacitor:
 
 @dataclass(frozen=True)
 class Pair:
-    """Two values held against each other: couplings in fF, wirings in fF with a difference in %."""
+    """Two values held against each other: couplings in fF, wirings in fF with a difference in %,
+    and injections, where each value is one net's coupling to P less its coupling to N, in fF."""
     kind: str
     first: str
     second: str
@@ -47,6 +52,9 @@ class Pair:
         if self.kind == "coupling":
             return (f"coupling {self.first} {self.first_value:.6f} fF against {self.second} "
                     f"{self.second_value:.6f} fF, difference {self.difference:.6f} fF")
+        if self.kind == "injection":
+            return (f"injection {self.first} {self.first_value:+.6f} fF against {self.second} "
+                    f"{self.second_value:+.6f} fF, difference {self.difference:.6f} fF")
         return (f"wiring {self.first} {self.first_value:.6f} fF against {self.second} "
                 f"{self.second_value:.6f} fF, difference {self.difference:.4f} %")
 
@@ -55,8 +63,10 @@ class Pair:
 class Figures:
     coupling_ff: float
     wiring_pct: float
+    injection_ff: float
     worst_coupling: Pair
     worst_wiring: Pair
+    worst_injection: Pair
     pairs: tuple
     left_out: dict
 
@@ -182,6 +192,14 @@ def pairs(capacitors):
                                f"{second_net if empty == first_net else first_net} cannot be taken")
         found.append(Pair("wiring", first_net, second_net, first, second,
                           abs(first - second) / min(first, second) * 100))
+    for first_net, second_net in ANTIPHASE:
+        for positive, negative in SIDES:
+            # what each net of the pair puts into P more than into N; the pair swings in antiphase,
+            # so the difference of the two is what it injects differentially
+            first, second = ((coupling(capacitors, name, positive) - coupling(capacitors, name, negative))
+                             for name in (first_net, second_net))
+            found.append(Pair("injection", f"{first_net} into {positive} less {negative}",
+                              f"{second_net} into {positive} less {negative}", first, second, abs(first - second)))
     return found
 
 
@@ -191,13 +209,13 @@ def worst(found, kind):
 
 
 def past_bounds(found):
-    """Pairs whose difference is past COUPLING_BOUND_FF or WIRING_BOUND_PCT."""
-    bounds = {"coupling": COUPLING_BOUND_FF, "wiring": WIRING_BOUND_PCT}
+    """Pairs whose difference is past COUPLING_BOUND_FF, WIRING_BOUND_PCT or INJECTION_BOUND_FF."""
+    bounds = {"coupling": COUPLING_BOUND_FF, "wiring": WIRING_BOUND_PCT, "injection": INJECTION_BOUND_FF}
     return [pair for pair in found if pair.difference > bounds[pair.kind]]
 
 
 def balance(text, cell="mixer_unit"):
-    """Both figures of one extracted netlist, with the pairs behind them."""
+    """The three figures of one extracted netlist, with the pairs behind them."""
     capacitors = parse(text, cell)
     missing = [name for name in REQUIRED if name not in nets(text, cell)]
     if missing:
@@ -205,20 +223,22 @@ def balance(text, cell="mixer_unit"):
 
     found = pairs(capacitors)
     left_out = {name: internal(capacitors, name) for pair in WIRING_PAIRS for name in pair}
-    coupling_pair, wiring_pair = worst(found, "coupling"), worst(found, "wiring")
-    return Figures(coupling_pair.difference, wiring_pair.difference, coupling_pair, wiring_pair,
-                   tuple(found), left_out)
+    coupling_pair, wiring_pair, injection_pair = (worst(found, kind) for kind in ("coupling", "wiring", "injection"))
+    return Figures(coupling_pair.difference, wiring_pair.difference, injection_pair.difference,
+                   coupling_pair, wiring_pair, injection_pair, tuple(found), left_out)
 
 
 def report(figures):
-    """Lines to print, where only the two figures take the form name = number."""
+    """Lines to print, where only the three figures take the form name = number."""
     lines = [pair.describe() for pair in figures.pairs]
     lines.append("wiring leaves out the capacitors between two pieces of one net: "
                  + ", ".join(f"{name} {value:.6f} fF" for name, value in figures.left_out.items()))
     lines.append(f"coupling_ff = {figures.coupling_ff:.6f}")
     lines.append(f"wiring_pct = {figures.wiring_pct:.4f}")
+    lines.append(f"injection_ff = {figures.injection_ff:.6f}")
     lines.append(f"worst coupling: {figures.worst_coupling.first} against {figures.worst_coupling.second}")
     lines.append(f"worst wiring: {figures.worst_wiring.first} against {figures.worst_wiring.second}")
+    lines.append(f"worst injection: {figures.worst_injection.first} against {figures.worst_injection.second}")
     return lines
 
 
@@ -230,7 +250,7 @@ class Arguments(argparse.ArgumentParser):
 
 def main(argv=None):
     parser = Arguments(prog="python3 -m comseg.checks.balance",
-                       description="Print the coupling and wiring balance figures of the unit's extracted netlist.")
+                       description="Print the coupling, wiring and injection balance figures of the unit's extracted netlist.")
     parser.add_argument("netlist", nargs="?", help="extracted netlist (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--cell", default="mixer_unit")
     try:
