@@ -159,7 +159,7 @@ One reviewer read the plan's unit and bias-cell layout sections against the land
    * - L2
      - diff_pair_u brings its source and drains out at its bottom and its gates at its top, so a switch below and a cascode above the pair forces X or AP and AN across it. Both NORs on one side and the pair wiring of U3 make exact mirror halves impossible, and 0.2 fF from LOP_B to OUTP alone took the disabled schematic unit from -155 to -50.8 dBc at ff_hot.
      - The switch and the cascode of each pair stand below it, the two pairs share one tap band, and the unit is held to balance rows: balance (coupling differences under 0.1 fF) and balance_wiring (wiring differences under 5 %). The switches stand side by side under the pairs' inner ends and the cascodes below them, because the column beside the pairs does not fit (L6).
-     - ``comseg.checks.balance`` on the extracted unit, with ``tests/test_balance.py``: 0.049 fF (GN to OUTP against OUTN) and 1.49 % (GP against GN). The LO feedthrough bench at all seven corners on the extracted unit, with the bias cell's schematic: -78.2 dBc at ff_hot, 28 dB inside its row.
+     - ``comseg.checks.balance`` on the extracted unit, with ``tests/test_balance.py``: 0.049 fF (GN to OUTP against OUTN) and 1.49 % (GP against GN) as first drawn. The LO feedthrough bench at all seven corners on the extracted unit, with the bias cell's schematic: -78.2 dBc at ff_hot, 28 dB inside its row. These rules missed the antiphase leak of L7, which added a third rule; after that rerouting, at commit 037f873, the figures are 0.0133 fF, 1.33 % and 0.0336 fF, and the feedthrough -81.3 dBc at ff_hot.
      - closed
    * - L3
      - A replica built from series copies of switch_column_n1 cannot draw the ratio of 3.65. Four copies put the fundamental 2.7 % over its budget at ss_hot, and five put the supply 2.1 % under its budget.
@@ -185,7 +185,7 @@ One reviewer read the plan's unit and bias-cell layout sections against the land
 Review of the array plan
 ------------------------
 
-Before the array is drawn, one finding was measured on the landed unit and one reviewer read the array plan. The array's findings A1 to A5 come with the array and are open in ``signoff/pending``. L7 concerns the unit.
+Before the array is drawn, one finding was measured on the landed unit and one reviewer read the array plan. The array's findings A1 to A5 come with the array and are open in ``signoff/pending``. L7 concerns the unit and is closed.
 
 .. list-table::
    :header-rows: 1
@@ -199,5 +199,5 @@ Before the array is drawn, one finding was measured on the landed unit and one r
    * - L7
      - The drawn unit passes every balance row and still leaks -44.9 dBc at zero baseband at ff_hot on its rc netlist, against about -235 dBc on the schematic (Power-mixer unit, On the extracted unit). The switch gates GP and GN and the x nets, which swing in antiphase, couple unequally into the pair drains and the outputs. Every unit carries the same layout, so the array's sixteen copies add this leak in phase.
      - A fourth balance rule bounds the differential injection of each antiphase pair of nets into OUTP and OUTN and into AP and AN at 0.05 fF, and the unit's gate and x wiring is rerouted to meet it.
-     - The injection row of the balance check with its tests, and the unit's zero-baseband leakage at all seven corners before and after.
-     - open
+     - The row injection of ``signoff/mixer_unit.toml``, which ``comseg.checks.balance`` prints as ``injection_ff``, with its tests in ``tests/test_balance.py``. The unit is rerouted: AP and AN run stacked down the mirror axis to just above the cascodes, and VSS met4 lines with met3 plates and met2 fences stand between each side's output and drain wiring and the antiphase nets (Power-mixer unit, Balance). Before the rerouting the check read 1.0131 fF on the failing case (X1 and X2 into the outputs). In ``signoff run signoff/mixer_unit.toml`` at commit 037f873 the row passes at 0.0336 fF, and the zero-baseband leakage on the extracted unit reads -64.5 dBc at ff_hot and -64.5 to -66.2 dBc over the seven corners, against -44.9 to -46.1 dBc before (Power-mixer unit, On the extracted unit).
+     - closed

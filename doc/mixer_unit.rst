@@ -93,14 +93,17 @@ The plan put all the NOR drivers and the enable inverter in one column beside th
    * - VSS
      - the unit's ring band on met1; each LO switch's source reaches it on a 0.6 um met2 strap with three cuts at each end, and every other primitive's ring is tied to it on met2, because a source fed only through the substrate counts as open
      - yes, the ring bands coincide
+   * - VSS shields
+     - a 0.3 um met4 line from edge to edge at x = -0.75 and 3.30 um, between each output strap and the X wire inside it, tied to the LO switch's ring by a via stack; on each, a met3 plate under the output strap where the gate line passes (y = -4.35 to -2.89 um) and one over the pair's fingers (y = 4.85 to 13.0 um); and a met2 fence over each cascode's outer ring band (x = -1.285 and 3.835 um, y = -12.99 to -4.5 um) between the gate line and the cascode. They keep each antiphase net from coupling into one output or one pair drain more than into the other (design review, L7)
+     - yes, the met4 lines
    * - VDD
      - one met3 strap at x = -8.2 um from edge to edge, over the enable pull-up; a met4 jog to the left pull-up's well ring, a met2 line along the bottom to the cascode gates and a met3 riser up the right lane
      - yes, the strap
    * - OUTP, OUTN
-     - met4 straps at x = -1.15 and 3.70 um, 0.4 um wide, from edge to edge, each joined to its cascode's drain by a met3 jog
+     - met4 straps at x = -1.45 and 4.00 um, 0.4 um wide, from edge to edge, each joined to its cascode's drain by a met3 jog
      - yes, the straps
    * - BBP, BBN
-     - met4 straps at x = -2.2 and 4.75 um from edge to edge, and two met3 tracks above the pairs (y = 15.51 and 14.83 um) to the four gates
+     - met4 straps at x = -2.5 and 5.05 um from edge to edge, each between its output strap and the LO line of its lane, and two met3 tracks above the pairs (y = 15.51 and 14.83 um) to the four gates
      - yes, the straps
    * - LOP_B, LON_B
      - met4 inside each lane, joining the NOR's LO pull-down gate and its stacked pull-up's LO pad, which a met1 extension brings clear of the drain
@@ -112,20 +115,20 @@ The plan put all the NOR drivers and the enable inverter in one column beside th
      - the lane's drain track on met2, then a met2 line at y = -4.0 um to the switch gate; mirror images
      - inner
    * - ENB
-     - a met3 line across at y = -2.40 um and a met3 track down each lane to the NOR enable gates
+     - a met3 line across at y = -2.40 um and a met3 track down each lane at x = -2.8 and 5.35 um to the NOR enable gates
      - inner
    * - X1, X2
      - two cuts on each pair's source bar beside its drain-A strip, a via column above the bar, then met4 over the drain bars to a column of three cuts on the switch drain
      - inner
    * - AP, AN
-     - the pairs' drain bars joined on met2 (AP) and met3 (AN), then stacked down the mirror axis between the switches, AP on met2 under AN on met3, parting below the switch drains to met3 jogs onto the cascode sources
+     - the pairs' drain bars joined on met2 (AP) and met3 (AN), then stacked down the mirror axis to y = -5.5 um, just above the cascodes, AP on met2 under AN on met3, with AN lifted to met4 from y = -1.5 to -3.3 um over the ENB line; there AP turns left on met2 and AN right on met3 to the cascode sources. On the axis each wire stands alike to X1 and X2 and alike to GP and GN
      - inner
 
 Every port is labelled in the unit's top cell on the metal of its track. The boundary layer (235/4) marks the outline on the centre line of the ring's tap band, 17.71 x 31.71 um, so that the tiler shares one band between neighbours. The cell, implants included, is 18.25 x 32.25 um, 588.56 um2 against the row area of at most 589 um2.
 
-The tile ``mixer_unit_2x2`` places the unit 2 x 2 with the unit array tiler at that pitch, so that the rings, the VDD strap and the OUTP, OUTN, BBP and BBN straps of the two units in a column join by abutment. Its schematic ``xschem/mixer_unit_2x2.sch`` names each strap net by its column (VDD_0, OUTP_1) and each pin by its unit (EN_01). The unit is placed without its labels, and the tile labels its own 23 ports once each. Magic's netlist writer joins two unconnected nets that carry the same label, so the units' own labels would hide a strap that abutment fails to join.
+The tile ``mixer_unit_2x2`` places the unit 2 x 2 with the unit array tiler at that pitch, so that the rings, the VDD strap, the OUTP, OUTN, BBP and BBN straps and the VSS shield lines of the two units in a column join by abutment. Its schematic ``xschem/mixer_unit_2x2.sch`` names each strap net by its column (VDD_0, OUTP_1) and each pin by its unit (EN_01). The unit is placed without its labels, and the tile labels its own 23 ports once each. Magic's netlist writer joins two unconnected nets that carry the same label, so the units' own labels would hide a strap that abutment fails to join.
 
-The sign-off checks on both cells, from ``signoff run signoff/mixer_unit.toml`` at commit 1133d4d:
+The sign-off checks on both cells, from ``signoff run signoff/mixer_unit.toml`` at commit 037f873, and ``make rings`` and ``make hierarchy`` on the same tree:
 
 - DRC passes in KLayout's deck and Magic's full rules, for the unit and the tile.
 - LVS with pins and sizes passes for the unit and the tile, and extraction with wire resistance (``parasitics = "rc"``) passes for both.
@@ -135,7 +138,13 @@ The sign-off checks on both cells, from ``signoff run signoff/mixer_unit.toml`` 
 Balance
 ~~~~~~~
 
-The halves cannot be exact mirror images, so the unit is held to the balance rules of the architecture with figures read from its extracted netlist. ``python3 -m comseg.checks.balance`` reads the netlist that signoff extracts (``$SIGNOFF_NETLIST``), joins Magic's pieces of each net (``gp__a_n946_n1547t1`` is a piece of GP) and sums the capacitors between each pair of nets. It prints ``coupling_ff``, the worst difference of the seven coupling pairs, for the row balance (at most 0.1 fF), and ``wiring_pct``, the worst difference of the two wiring pairs over the smaller, for the row balance_wiring (at most 5 %). The run at commit 1133d4d gave:
+The halves cannot be exact mirror images, so the unit is held to the balance rules of the architecture with figures read from its extracted netlist. ``python3 -m comseg.checks.balance`` reads the netlist that signoff extracts (``$SIGNOFF_NETLIST``), joins Magic's pieces of each net (``gp__a_n946_n1547t1`` is a piece of GP) and sums the capacitors between each pair of nets. It prints three figures:
+
+- ``coupling_ff``, the worst difference of the seven coupling pairs, for the row balance (at most 0.1 fF);
+- ``wiring_pct``, the worst difference of the two wiring pairs over the smaller, for the row balance_wiring (at most 5 %);
+- ``injection_ff``, for the row injection (at most 0.05 fF). LOP_B and LON_B, GP and GN, and X1 and X2 each swing in antiphase. For each of these pairs (a, b), and for each side pair (P, N) of OUTP and OUTN and of AP and AN, the check takes what each net puts into P more than into N and prints the worst difference [C(a, P) - C(a, N)] - [C(b, P) - C(b, N)]. That is the charge the pair injects differentially, which the first two rules do not see (design review, L7).
+
+The run at commit 037f873 (``signoff run signoff/mixer_unit.toml``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -146,43 +155,75 @@ The halves cannot be exact mirror images, so the unit is held to the balance rul
      - Second (fF)
      - Difference
    * - LOP_B to OUTP, to OUTN
-     - 0.0029
+     - 0.0020
      - 0.0000
-     - 0.0029 fF
+     - 0.0020 fF
    * - LON_B to OUTP, to OUTN
      - 0.0000
-     - 0.0031
-     - 0.0031 fF
+     - 0.0021
+     - 0.0021 fF
    * - EN to OUTP, to OUTN
-     - 0.0011
+     - 0.0012
      - 0.0000
-     - 0.0011 fF
+     - 0.0012 fF
    * - GP to OUTP, to OUTN
-     - 0.0503
-     - 0.0031
-     - 0.0472 fF
+     - 0.0133
+     - 0.0000
+     - 0.0133 fF
    * - GN to OUTP, to OUTN
-     - 0.0038
-     - 0.0529
-     - 0.0491 fF
+     - 0.0000
+     - 0.0133
+     - 0.0133 fF
    * - X1 to AP, X2 to AP
-     - 3.6517
-     - 3.6493
-     - 0.0024 fF
+     - 3.6503
+     - 3.6446
+     - 0.0057 fF
    * - X1 to AN, X2 to AN
-     - 1.9424
-     - 1.9444
-     - 0.0020 fF
+     - 1.9318
+     - 1.9333
+     - 0.0015 fF
    * - wiring of GP, GN
-     - 4.3850
-     - 4.4502
-     - 1.49 %
+     - 4.5104
+     - 4.5704
+     - 1.33 %
    * - wiring of X1, X2
-     - 11.9017
-     - 11.8838
-     - 0.15 %
+     - 12.3969
+     - 12.3863
+     - 0.09 %
+   * - injection of LOP_B, LON_B into OUTP less OUTN
+     - +0.0020
+     - -0.0021
+     - 0.0041 fF
+   * - injection of LOP_B, LON_B into AP less AN
+     - +0.0015
+     - -0.0055
+     - 0.0069 fF
+   * - injection of GP, GN into OUTP less OUTN
+     - +0.0133
+     - -0.0133
+     - 0.0266 fF
+   * - injection of GP, GN into AP less AN
+     - +0.0825
+     - +0.0593
+     - 0.0232 fF
+   * - injection of X1, X2 into OUTP less OUTN
+     - +0.0167
+     - -0.0169
+     - 0.0336 fF
+   * - injection of X1, X2 into AP less AN
+     - +1.7185
+     - +1.7113
+     - 0.0073 fF
 
-The worst coupling is GN to OUTN against OUTP, 0.049 fF, 51 % inside its bound. Each gate line crosses its own switch's output strap on the way to the gate and not the other, and the two lines are mirror images, so GP and GN show the same difference with opposite sign. X1 and X2 stand alike to AP and AN because AP and AN run down the mirror axis stacked. At commit 08271e2, with AP and AN dropped 0.55 um apart beside X1's and X2's switches, the same run gave 0.054 fF for X1 against X2 to AP, and a later drawing that was not committed, with the X drops moved 0.11 um nearer those drops, gave 0.090 fF from the check run on ``signoff extract``. Magic lumps X1 to AP into four equal capacitors, 0.91292 fF each in the run at 1133d4d, whose sum is the 3.6517 fF above. ``test_extracted_unit_gives_an_independent_sum_of_x1_to_ap`` in ``tests/test_balance.py`` extracts the unit, sums those capacitors from the netlist's lines with a regular expression of its own and compares the sum with the check's figure.
+The worst injection is X1 and X2 into the outputs, 0.0336 fF, 33 % inside its bound. The worst coupling is GN to OUTN against OUTP, 0.0133 fF, and the worst wiring GP against GN, 1.33 %. A mirror image cannot meet the injection rule by itself. If a and b are mirror images and so are P and N, the injection is twice C(a, P) - C(a, N), so each antiphase net must couple equally to both sides or not at all. The drawing therefore keeps the antiphase nets away from one side's wiring, in three ways:
+
+- AP and AN run stacked down the mirror axis to just above the cascodes, where each stands alike to both gate lines and both X wires.
+- A VSS met4 line runs between each output strap and the X wire and gate line inside it. In Magic's extraction a met4 line between two met4 wires takes their side-wall coupling.
+- VSS met3 plates on that line cover the gate line where it passes under the strap and the pair's source fingers under the strap. A met2 fence over each cascode's outer ring band stands between the gate line and the cascode's source and drain taps.
+
+The layout at commit db0ffbd, before these changes, gave 0.0491 fF of coupling and 1.49 % of wiring. The same check, run on that unit as ``signoff extract`` extracts it, read its injection at 1.0131 fF (X1 and X2 into the outputs), 0.3567 fF (GP and GN into the drains) and 0.0963 fF (GP and GN into the outputs). There, X1 coupled 0.5163 fF to OUTP, where its met4 wire ran 0.7 to 1.0 um beside the strap, and GP coupled 0.1871 fF to AP, where AP's met3 jog lay on GP's met2 line. Each change was placed by extracting a trial drawing with ``signoff extract`` and reading the couplings. Where a coupling could not be told apart by net, a Magic extraction of the flat unit with its pieces cut apart and labelled was used. Both were scripts in a scratch folder that were not committed. A trial with the output straps moved outside the baseband straps took X1 to OUTP to 0.055 fF but raised LOP_B to OUTP to 0.533 fF, because the baseband strap had stood between the LO line and the output. That trial was not kept.
+
+Magic lumps X1 to AP into four equal capacitors in the rc netlist, whose sum is the check's X1 to AP. ``test_extracted_unit_gives_an_independent_sum_of_x1_to_ap`` in ``tests/test_balance.py`` extracts the unit, sums those capacitors from the netlist's lines with a regular expression of its own and compares the sum with the check's figure. The test does the same for the four sums behind GP and GN into AP and AN, and compares their injection with the check's.
 
 Bias cell
 ---------
@@ -506,7 +547,7 @@ The stretch row leak_zero_mc runs the LO feedthrough bench over 20 fixed-seed mi
 On the extracted unit
 ~~~~~~~~~~~~~~~~~~~~~
 
-With the layout listed, signoff runs every bench on the unit extracted with wire resistance, beside the bias cell's schematic, at all seven corners. The figures below are from ``signoff run signoff/mixer_unit.toml`` at commit fc6b509, which gave the same figures to the digits shown as the run at commit 1133d4d, where the unit's layout was last changed.
+With the layout listed, signoff runs every bench on the unit extracted with wire resistance, beside the bias cell's schematic, at all seven corners. The figures below are from ``signoff run signoff/mixer_unit.toml`` at commit 037f873, the first run after the antiphase rerouting (design review, L7).
 
 .. list-table::
    :header-rows: 1
@@ -521,61 +562,108 @@ With the layout listed, signoff runs every bench on the unit extracted with wire
      - startup (ns, at most 20)
      - imd3 (dBc, stretch)
    * - tt
-     - 0.406
+     - 0.404
      - 0.379
-     - 0.313
-     - -79.2
-     - -45.5
-     - 1.26
-     - -41.5
+     - 0.320
+     - -82.3
+     - -65.4
+     - 1.38
+     - -41.4
    * - tt_cold
-     - 0.438
+     - 0.437
      - 0.391
-     - 0.259
-     - -80.0
-     - -45.9
-     - 1.21
-     - -37.0
+     - 0.264
+     - -83.0
+     - -66.0
+     - 1.22
+     - -36.9
    * - tt_hot
-     - 0.367
-     - 0.369
-     - 0.436
-     - -78.3
-     - -45.1
-     - 1.26
+     - 0.366
+     - 0.370
+     - 0.445
+     - -81.5
+     - -64.9
+     - 1.38
      - -45.5
    * - ss_cold
-     - 0.442
+     - 0.440
      - 0.389
-     - 0.266
-     - -80.1
-     - -46.1
-     - 1.40
+     - 0.272
+     - -83.1
+     - -66.2
+     - 1.42
      - -37.6
    * - ss_hot
-     - 0.374
+     - 0.373
      - 0.375
-     - 0.433
-     - -78.4
-     - -45.5
-     - 1.47
-     - -46.7
+     - 0.443
+     - -81.6
+     - -65.3
+     - 1.49
+     - -46.6
    * - ff_cold
-     - 0.438
+     - 0.436
      - 0.392
-     - 0.254
-     - -79.9
-     - -45.8
-     - 1.16
+     - 0.259
+     - -83.0
+     - -65.9
+     - 1.17
      - -36.4
    * - ff_hot
-     - 0.362
+     - 0.360
      - 0.364
-     - 0.589
-     - -78.2
-     - -44.9
-     - 1.19
+     - 0.598
+     - -81.3
+     - -64.5
+     - 1.20
      - -44.5
+
+The antiphase rerouting changed the LO feedthrough and the zero-baseband leakage as below. Before is the run at commit fc6b509, which gave the same figures as the run at 1133d4d, where the unit's layout had last changed before. After is the run at commit 037f873. Both runs are ``signoff run signoff/mixer_unit.toml``, on the unit extracted with wire resistance beside the bias cell's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - feedthrough before (dBc)
+     - feedthrough after (dBc)
+     - leak_zero before (dBc)
+     - leak_zero after (dBc)
+   * - tt
+     - -79.2
+     - -82.3
+     - -45.5
+     - -65.4
+   * - tt_cold
+     - -80.0
+     - -83.0
+     - -45.9
+     - -66.0
+   * - tt_hot
+     - -78.3
+     - -81.5
+     - -45.1
+     - -64.9
+   * - ss_cold
+     - -80.1
+     - -83.1
+     - -46.1
+     - -66.2
+   * - ss_hot
+     - -78.4
+     - -81.6
+     - -45.5
+     - -65.3
+   * - ff_cold
+     - -79.9
+     - -83.0
+     - -45.8
+     - -65.9
+   * - ff_hot
+     - -78.2
+     - -81.3
+     - -44.9
+     - -64.5
 
 The table below puts the binding corner of each budget on the extracted unit beside the schematic's, from the same two runs (the schematic's from Budgets above).
 
@@ -591,8 +679,8 @@ The table below puts the binding corner of each budget on the extracted unit bes
    * - fund_fs
      - at least 0.39 mA
      - 0.458 mA, ff_hot
-     - 0.362 mA, ff_hot
-     - missed by 7.3 %, also at tt_hot and ss_hot
+     - 0.360 mA, ff_hot
+     - missed by 7.6 %, also at tt_hot and ss_hot
    * - idd_fs
      - at most 0.56 mA
      - 0.518 mA, ff_cold
@@ -601,22 +689,22 @@ The table below puts the binding corner of each budget on the extracted unit bes
    * - idd_off
      - under 1 uA
      - 0.416 uA, ff_hot
-     - 0.589 uA, ff_hot
-     - 0.411 uA under
+     - 0.598 uA, ff_hot
+     - 0.402 uA under
    * - feedthrough
      - at most -50 dBc
      - -122.0 dBc, ff_hot
-     - -78.2 dBc, ff_hot
-     - 28.2 dB under
+     - -81.3 dBc, ff_hot
+     - 31.3 dB under
    * - leak_zero
      - at most -40 dBc
      - about -235 dBc at every corner
-     - -44.9 dBc, ff_hot
-     - 4.9 dB under
+     - -64.5 dBc, ff_hot
+     - 24.5 dB under
    * - startup
      - at most 20 ns
      - 1.074 ns, ss_hot
-     - 1.47 ns, ss_hot
+     - 1.49 ns, ss_hot
      - 18.5 ns under
    * - imd3 (stretch)
      - none
@@ -626,14 +714,16 @@ The table below puts the binding corner of each budget on the extracted unit bes
    * - leak_zero_mc (stretch, 20 samples at tt)
      - none, printed against -40 dBc
      - -38.9 dBc, sample 2
-     - -35.5 dBc, sample 7
+     - -34.8 dBc, sample 7
      -
 
-The fundamental falls by 19 to 28 % against the schematic and misses its row at the three hot corners, least at ff_hot (0.362 mA, 7.3 % under 0.39 mA). The supply current falls with it. Each LO switch now carries its extracted resistance, about 91 ohm at its drain and at its source in Magic's point model, while the replica in the bias cell's schematic does not, so VCM no longer tracks the unit (design review, U2). The common-mode study run with the extracted unit in place of its schematic stack (common-mode study, The extracted unit) gives the same fundamental at tt within 0.1 %, and with the switch's terminal resistors shorted it brings back 81 to 86 % of what the unit lost. The replica bias cell settles this when it is drawn, and the fund_fs row stays open in ``signoff/pending`` until then. The drawing at commit 08271e2, whose switch sources reached the ring through their own rings and single cuts (a 281 ohm resistor from the source terminal to the VSS port in its extracted netlist), gave 0.355 mA at ff_hot in its own sign-off run.
+The fundamental falls by 19 to 28 % against the schematic and misses its row at the three hot corners, least at ff_hot (0.360 mA, 7.6 % under 0.39 mA). Before the antiphase rerouting it read 0.362 mA there. The rerouting put VSS shields beside the output straps, which add to the outputs' capacitance; whether the 0.5 % fall comes from them was not checked. The supply current falls with it. Each LO switch now carries its extracted resistance, about 91 ohm at its drain and at its source in Magic's point model, while the replica in the bias cell's schematic does not, so VCM no longer tracks the unit (design review, U2). The common-mode study run with the extracted unit in place of its schematic stack (common-mode study, The extracted unit) gives the same fundamental at tt within 0.1 %, and with the switch's terminal resistors shorted it brings back 81 to 86 % of what the unit lost. The replica bias cell settles this when it is drawn, and the fund_fs row stays open in ``signoff/pending`` until then. The drawing at commit 08271e2, whose switch sources reached the ring through their own rings and single cuts (a 281 ohm resistor from the source terminal to the VSS port in its extracted netlist), gave 0.355 mA at ff_hot in its own sign-off run.
 
-The feedthrough binds at ff_hot (-78.2 dBc, 28 dB inside its row), and the disabled supply also (0.589 uA). Both are worse than on the schematic because the drawn wiring couples the LO into the outputs, but both keep a wide margin. Start-up binds at ss_hot, 0.40 ns slower than the schematic. Without mismatch the zero-baseband leakage is no longer at the simulator's floor. It reads -44.9 dBc at ff_hot, 4.9 dB inside the row, and changes by little more than 1 dB over the corners, so it comes from the drawn unit rather than from the devices. The review of the array plan traced it to capacitive coupling from the antiphase switch gates and x nets into the pair drains and the outputs (design review, L7), and the drawing at 08271e2 read -46.3 dBc. The bias cell's supply and VCM are those of its schematic (89.7 uA at ff_hot, VCM 0.937 to 1.099 V).
+The feedthrough binds at ff_hot (-81.3 dBc, 31 dB inside its row), and the disabled supply also (0.598 uA). Both are worse than on the schematic because the drawn wiring couples the LO into the outputs, but both keep a wide margin. Start-up binds at ss_hot (1.49 ns), 0.41 ns slower than the schematic. The bias cell's supply and VCM are those of its schematic (89.7 uA at ff_hot, VCM 0.937 to 1.099 V).
 
-The stretch row leak_zero_mc runs the LO feedthrough bench on the extracted unit over 20 fixed-seed mismatch samples at tt. It is the figure that the array's leakage estimate starts from. The row prints each sample against the unit's -40 dBc bar, so that signoff names the worst sample, and as a stretch row it gates nothing. In the run at fc6b509 the samples ranged from -46.9 to -35.5 dBc, worst at sample 7, with a median of -43.7 dBc and an rms amplitude of -41.4 dBc of unit full scale. Four of the twenty lie over -40 dBc (samples 1, 6, 7 and 17). The median and the rms were computed from the 20 values in ``spec/values.csv``. On the schematic the same samples gave -74.2 to -38.9 dBc, so the drawn unit's own leak of about -45 dBc adds to every sample. The specification holds mismatch in the array's leakage rows, where 16 units and 32 pairs average.
+Without mismatch the zero-baseband leakage is not at the simulator's floor of the schematic (about -235 dBc), because the drawn wiring couples the antiphase nets into the outputs. Before the rerouting it read -44.9 dBc at ff_hot, 4.9 dB inside the row, and -44.9 to -46.1 dBc over the corners. That leak came from the drawn unit rather than from the devices, and every unit of the array carries the same layout, so sixteen units add it in phase (design review, L7). After the rerouting it reads -64.5 dBc at ff_hot, 24.5 dB inside the row, and -64.5 to -66.2 dBc over the corners, about 20 dB lower at every corner. The plan expected about -58 dBc. The feedthrough of a disabled unit fell by about 3 dB at every corner.
+
+The stretch row leak_zero_mc runs the LO feedthrough bench on the extracted unit over 20 fixed-seed mismatch samples at tt. It is the figure that the array's leakage estimate starts from. The row prints each sample against the unit's -40 dBc bar, so that signoff names the worst sample, and as a stretch row it gates nothing. In the run at commit 037f873 the samples ranged from -65.4 to -34.8 dBc, worst at sample 7, with a median of -49.2 dBc and an rms amplitude of -43.3 dBc of unit full scale. Three of the twenty lie over -40 dBc (samples 1, 7 and 17). Before the rerouting, in the run at fc6b509, they ranged from -46.9 to -35.5 dBc, worst also at sample 7, with a median of -43.7 dBc and an rms amplitude of -41.4 dBc, and four lay over -40 dBc (samples 1, 6, 7 and 17). The medians and the rms were computed from the 20 values in ``spec/values.csv``. With the unit's own leak gone, the spread is mismatch alone. Sample 7 leaks 0.7 dB more than before. One reading is that in that sample the removed leak had partly cancelled the mismatch; that was not checked. On the schematic the same seeds gave -74.2 to -38.9 dBc. The specification holds mismatch in the array's leakage rows, where 16 units and 32 pairs average.
 
 Unbalanced-pair fault
 ~~~~~~~~~~~~~~~~~~~~~
@@ -671,7 +761,7 @@ The fault is the [[fault]] entry unbalanced_pair of ``signoff/mixer_unit.toml``.
      - -16.8
      - 0.299
 
-That form cost about 12 core-minutes (Verification run time), more than the 5 that a fault may take, so the entry is a command fault. Its build remakes the layouts and netlists of the copy, and its command is ``signoff sim signoff/mixer_unit.toml lo_feedthrough --corner ss_hot --samples 0``, the LO feedthrough bench on the extracted unit at the corner where the leak is largest. signoff sim exits 1 and prints ``row leak_zero, missed`` on the patched copy, and exits 0 on a clean copy. The figures of the table are from ``signoff run signoff/mixer_unit.toml --only faults`` with the row form at commit 7cea842 and this patch. The tt and ss_hot figures are also the one-finger-fewer case of the design review (R1), which ``make unbalanced-pair`` runs on the extracted unit at tt and ss_hot.
+That form cost about 12 core-minutes (Verification run time), more than the 5 that a fault may take, so the entry is a command fault. Its build remakes the layouts and netlists of the copy, and its command is ``signoff sim signoff/mixer_unit.toml lo_feedthrough --corner ss_hot --samples 0``, the LO feedthrough bench on the extracted unit at the corner where the leak is largest. signoff sim exits 1 and prints ``row leak_zero, missed`` on the patched copy, and exits 0 on a clean copy. In the run at commit 037f873, after the antiphase rerouting, the patched copy read -15.6 dBc at ss_hot. The figures of the table are from ``signoff run signoff/mixer_unit.toml --only faults`` with the row form at commit 7cea842 and this patch. The tt and ss_hot figures are also the one-finger-fewer case of the design review (R1), which ``make unbalanced-pair`` runs on the extracted unit at tt and ss_hot.
 
 Open points
 -----------

@@ -60,7 +60,7 @@ Blocks built from the primitives:
 
 | Block | What it is | Status |
 |---|---|---|
-| mixer_unit | one power-mixer unit: two LO switches, two pairs, two cascodes and two gated NOR drivers, from primitive cells only (`xschem/mixer_unit.sch`), drawn by `comseg/blocks/mixer_unit.py` inside guard_ring_sub_l, with its 2 x 2 tile mixer_unit_2x2 | DRC, LVS and extraction of the unit and the tile, and the rows area, balance and balance_wiring, pass in `signoff/mixer_unit.toml`; the bench rows run on the extracted unit beside the bias cell's schematic at all seven corners and stay open until the bias cell is drawn, and the fundamental misses its row at the hot corners there; the unbalanced_pair fault fails the leak_zero row |
+| mixer_unit | one power-mixer unit: two LO switches, two pairs, two cascodes and two gated NOR drivers, from primitive cells only (`xschem/mixer_unit.sch`), drawn by `comseg/blocks/mixer_unit.py` inside guard_ring_sub_l, with its 2 x 2 tile mixer_unit_2x2 | DRC, LVS and extraction of the unit and the tile, and the rows area, balance, balance_wiring and injection, pass in `signoff/mixer_unit.toml`; the bench rows run on the extracted unit beside the bias cell's schematic at all seven corners and stay open until the bias cell is drawn, and the fundamental misses its row at the hot corners there; the unbalanced_pair fault fails the leak_zero row |
 | mixer_bias | the replica bias: current_mirror_p8 into a scaled copy of one unit, giving VCM (`xschem/mixer_bias.sch`) | schematic only |
 
 The array configuration, `signoff/mixer_array.toml`, lists every row of the specification from the start, and `signoff/mixer_unit.toml` every unit budget. Rows that cannot be met yet are printed and stay open.
