@@ -221,7 +221,7 @@ The worst injection is X1 and X2 into the outputs, 0.0336 fF, 33 % inside its bo
 - A VSS met4 line runs between each output strap and the X wire and gate line inside it. In Magic's extraction a met4 line between two met4 wires takes their side-wall coupling.
 - VSS met3 plates on that line cover the gate line where it passes under the strap and the pair's source fingers under the strap. A met2 fence over each cascode's outer ring band stands between the gate line and the cascode's source and drain taps.
 
-The layout at commit db0ffbd, before these changes, gave 0.0491 fF of coupling and 1.49 % of wiring. The same check, run on that unit as ``signoff extract`` extracts it, read its injection at 1.0131 fF (X1 and X2 into the outputs), 0.3567 fF (GP and GN into the drains) and 0.0963 fF (GP and GN into the outputs). There, X1 coupled 0.5163 fF to OUTP, where its met4 wire ran 0.7 to 1.0 um beside the strap, and GP coupled 0.1871 fF to AP, where AP's met3 jog lay on GP's met2 line. Each change was placed by extracting a trial drawing with ``signoff extract`` and reading the couplings. Where a coupling could not be told apart by net, a Magic extraction of the flat unit with its pieces cut apart and labelled was used. Both were scripts in a scratch folder that were not committed. A trial with the output straps moved outside the baseband straps took X1 to OUTP to 0.055 fF but raised LOP_B to OUTP to 0.533 fF, because the baseband strap had stood between the LO line and the output. That trial was not kept.
+The layout at commit db0ffbd, before these changes, is the one drawn at 1133d4d, whose sign-off run gave 0.0491 fF of coupling and 1.49 % of wiring. The same check, run on the db0ffbd unit as ``signoff extract`` extracts it, read its injection at 1.0131 fF (X1 and X2 into the outputs), 0.3567 fF (GP and GN into the drains) and 0.0963 fF (GP and GN into the outputs). There, X1 coupled 0.5163 fF to OUTP, where its met4 wire ran 0.7 to 1.0 um beside the strap, and GP coupled 0.1871 fF to AP, where AP's met3 jog lay on GP's met2 line. Each change was placed by extracting a trial drawing with ``signoff extract`` and reading the couplings. Where a coupling could not be told apart by net, a Magic extraction of the flat unit with its pieces cut apart and labelled was used. Both were scripts in a scratch folder that were not committed. A trial with the output straps moved outside the baseband straps took X1 to OUTP to 0.055 fF but raised LOP_B to OUTP to 0.533 fF, because the baseband strap had stood between the LO line and the output. That trial was not kept.
 
 Magic lumps X1 to AP into four equal capacitors in the rc netlist, whose sum is the check's X1 to AP. ``test_extracted_unit_gives_an_independent_sum_of_x1_to_ap`` in ``tests/test_balance.py`` extracts the unit, sums those capacitors from the netlist's lines with a regular expression of its own and compares the sum with the check's figure. The test does the same for the four sums behind GP and GN into AP and AN, and compares their injection with the check's.
 
@@ -547,7 +547,7 @@ The stretch row leak_zero_mc runs the LO feedthrough bench over 20 fixed-seed mi
 On the extracted unit
 ~~~~~~~~~~~~~~~~~~~~~
 
-With the layout listed, signoff runs every bench on the unit extracted with wire resistance, beside the bias cell's schematic, at all seven corners. The figures below are from ``signoff run signoff/mixer_unit.toml`` at commit 037f873, the first run after the antiphase rerouting (design review, L7).
+With the layout listed, signoff runs every bench on the unit extracted with wire resistance, beside the bias cell's schematic, at all seven corners. The figures below are from ``signoff run signoff/mixer_unit.toml`` at commit 037f873, the first run after the antiphase rerouting (design review, L7). The same run inside ``.ci/run`` on a clean clone of 85e34cf printed the same worst figures.
 
 .. list-table::
    :header-rows: 1
