@@ -14,7 +14,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
-PAIRS = diff_pair_s diff_pair_u diff_pair_l
+PAIRS = diff_pair_s diff_pair_u diff_pair_l diff_pair_r
 MIRRORS = current_mirror_1 current_mirror_4 current_mirror_8 current_mirror_p8
 RINGS = $(foreach kind,sub well,$(foreach size,s m l,guard_ring_$(kind)_$(size)))
 STRIPS = $(foreach kind,p n,$(foreach size,s m l,tap_strip_$(kind)_$(size)))
@@ -68,7 +68,7 @@ $(HOME)/.xschem:
 	mkdir -p $@
 
 # layouts
-layouts: $(CELLS:%=build/gds/%.gds) build/gds/mixer_unit.gds
+layouts: $(CELLS:%=build/gds/%.gds) build/gds/mixer_unit.gds build/gds/mixer_bias.gds
 
 build/gds/diff_pair_%.gds: comseg/primitives/diff_pair.py $(LIBRARY) | $(VENV_READY)
 	$(PYTHON) -m comseg.primitives.diff_pair --out build/gds diff_pair_$*
@@ -98,6 +98,13 @@ build/gds/mixer_unit.gds: comseg/blocks/mixer_unit.py comseg/primitives/unit_arr
 
 build/gds/mixer_unit_2x2.gds: build/gds/mixer_unit.gds
 
+# the bias cell is placed from the primitives' built layouts, with the unit's router
+BIAS_PRIMITIVES = current_mirror_p8 diff_pair_r switch_column_n1
+
+build/gds/mixer_bias.gds: comseg/blocks/mixer_bias.py comseg/blocks/mixer_unit.py $(LIBRARY) \
+		$(BIAS_PRIMITIVES:%=build/gds/%.gds) | $(VENV_READY)
+	$(PYTHON) -m comseg.blocks.mixer_bias --out build/gds
+
 # studies; the common-mode sweep maps the gain over fixed common modes and runs on demand
 studies: build/studies/segmented.csv build/studies/common_mode.txt
 
@@ -107,7 +114,8 @@ build/studies/segmented.csv: comseg/studies/segmented.py comseg/spectrum.py | $(
 
 COMMON_MODE_INPUTS = comseg/studies/common_mode.py comseg/spectrum.py comseg/blocks/sizing.py benches/common_mode.sp \
 	build/netlist/mixer_stack.spice build/netlist/mixer_bias.spice \
-	build/gds/diff_pair_u.gds build/gds/switch_column_nc.gds build/gds/current_mirror_p8.gds
+	build/gds/diff_pair_u.gds build/gds/switch_column_nc.gds build/gds/current_mirror_p8.gds \
+	build/gds/switch_column_n1.gds build/gds/diff_pair_r.gds
 
 # the design point at every corner, which fails when a unit budget is missed
 build/studies/common_mode.txt: $(COMMON_MODE_INPUTS) | $(VENV_READY)
@@ -116,16 +124,15 @@ build/studies/common_mode.txt: $(COMMON_MODE_INPUTS) | $(VENV_READY)
 	@mv $@.part $@
 	@grep -E "^(least|greatest)" $@
 
-# the design point with the extracted unit in place of the stack, at the binding corners
-UNIT_STUDY_CORNERS = tt tt_hot ss_hot ff_hot ff_cold ss_cold
+# the design point with the extracted unit in place of the stack, at every corner, in Magic's view
+# of the LO switch terminals and with each set to its contacts in parallel; a missed budget fails
+unit-study: build/studies/common_mode_unit_magic.txt build/studies/common_mode_unit_contacts.txt
 
-unit-study: build/studies/common_mode_unit.txt
-
-build/studies/common_mode_unit.txt: $(COMMON_MODE_INPUTS) benches/common_mode_unit.sp build/gds/mixer_unit.gds \
+build/studies/common_mode_unit_%.txt: $(COMMON_MODE_INPUTS) benches/common_mode_unit.sp build/gds/mixer_unit.gds \
 		build/netlist/mixer_unit.spice | $(VENV_READY)
 	@mkdir -p build/studies
-	$(PYTHON) -m comseg.studies.common_mode --no-sweep --unit-extracted --jobs 3 --corners $(UNIT_STUDY_CORNERS) \
-		--runs build/studies/common_mode_unit_runs > $@.part || { cat $@.part; exit 1; }
+	$(PYTHON) -m comseg.studies.common_mode --no-sweep --unit-extracted --jobs 4 --view $* \
+		--runs build/studies/common_mode_unit_$*_runs > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 	@grep -E "^(least|greatest)" $@
 
@@ -155,9 +162,10 @@ unbalanced-pair: | $(VENV_READY)
 	done
 
 # the committed plots, made by the study modules and from the unit's layout
-plots: build/gds/mixer_unit.gds | $(VENV_READY)
+plots: build/gds/mixer_unit.gds build/gds/mixer_bias.gds | $(VENV_READY)
 	$(PYTHON) -m comseg.studies.segmented --plots doc/studies
 	$(PYTHON) -m comseg.plot_layout build/gds/mixer_unit.gds doc/mixer_unit_layout.png
+	$(PYTHON) -m comseg.plot_layout build/gds/mixer_bias.gds doc/mixer_bias_layout.png
 
 # tests and sign-off
 test: all | $(VENV_READY)
@@ -171,15 +179,17 @@ pytest: all | $(VENV_READY)
 
 # guard-ring check on every built layout
 rings: layouts | $(VENV_READY)
-	$(PYTHON) -m comseg.checks.guard_ring $(CELLS:%=build/gds/%.gds) build/gds/mixer_unit.gds build/gds/mixer_unit_2x2.gds
+	$(PYTHON) -m comseg.checks.guard_ring $(CELLS:%=build/gds/%.gds) build/gds/mixer_unit.gds build/gds/mixer_unit_2x2.gds \
+		build/gds/mixer_bias.gds
 
 # signoff's lvs refuses a schematic without devices, so rings and strips are matched here
 tap-lvs: layouts netlists | $(VENV_READY)
 	$(PYTHON) -m comseg.checks.tap_lvs $(RINGS) $(STRIPS)
 
-# the unit's own level holds primitive cells only, in its netlist and in its layout
-hierarchy: build/netlist/mixer_unit.spice build/gds/mixer_unit.gds layouts | $(VENV_READY)
+# the unit's and the bias cell's own levels hold primitive cells only, in netlist and layout
+hierarchy: build/netlist/mixer_unit.spice build/gds/mixer_unit.gds build/netlist/mixer_bias.spice layouts | $(VENV_READY)
 	$(PYTHON) -m comseg.checks.hierarchy build/netlist/mixer_unit.spice mixer_unit --layout build/gds/mixer_unit.gds
+	$(PYTHON) -m comseg.checks.hierarchy build/netlist/mixer_bias.spice mixer_bias --layout build/gds/mixer_bias.gds
 
 signoff: $(CONFIGS:%=signoff-%)
 

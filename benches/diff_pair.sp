@@ -1,5 +1,5 @@
 * Differential pair current imbalance and input offset
-.param vdrain=0.878 vcm=0.993 itail=0.3685m
+.param vdrain=0.870 vcm=1.111 itail=0.3999m
 
 * shared bias
 VSS vss 0 0

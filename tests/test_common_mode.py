@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +10,8 @@ import pytest
 from comseg import spectrum
 from comseg.blocks.sizing import PAIR_OPERATING_POINT, UNIT
 from comseg.studies import common_mode as study
+
+CASES = Path(__file__).parent / "cases" / "common_mode"
 
 
 @pytest.fixture(scope="module")
@@ -44,8 +47,10 @@ def test_schematic_netlists_with_the_unit_sizes(netlist):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("W=0.575 ", "W=0.42 ", "mixer_bias XMRS"),
+    ("L=0.5 W=4 nf=2", "L=0.5 W=4.4 nf=2", "diff_pair_r XMA"),
     ("L=0.5 W=16 nf=2", "L=0.5 W=8 nf=2", "diff_pair_u XMA"),
+    ("XRS5 R4 VDD VSS VSS switch_column_n1", "XRS5 R4 VDD R5 VSS switch_column_n1\n"
+     "XRS6 R5 VDD VSS VSS switch_column_n1", "6 switch cells in series"),
 ])
 def test_netlist_with_other_sizes_is_refused(netlist, old, new, message):
     altered = netlist.read_text().replace(old, new, 1)
@@ -55,12 +60,38 @@ def test_netlist_with_other_sizes_is_refused(netlist, old, new, message):
 
 
 def test_trial_replica_is_resized(netlist):
-    trial = study.override(UNIT, ["replica_ratio=5"])
+    trial = study.override(UNIT, ["replica_copies=4", "replica_finger_w=2.4"])
     text = study.resize_replica(netlist.read_text(), trial)
     study.check_netlist(text, trial)
-    assert "W=0.42 " in text
-    with pytest.raises(study.StudyError, match="mixer_bias XMRS"):
+    bias = study.subcircuits(text)["mixer_bias"]
+    assert "XRS4 R3 VDD VSS VSS switch_column_n1" in bias and "XRS5" not in bias
+    assert "L=0.5 W=4.8 nf=2" in study.subcircuits(text)["diff_pair_r"]
+    with pytest.raises(study.StudyError, match="4 switch cells in series"):
         study.check_netlist(text, UNIT)
+    with pytest.raises(study.StudyError, match="at least one switch cell"):
+        study.resize_replica(netlist.read_text(), study.override(UNIT, ["replica_copies=0"]))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XRS3 R2 VDD R3 VSS", "XRS3 R2 VDD R9 VSS", "one series chain"),
+    ("XRS3 R2 VDD R3 VSS", "XRS3 R2 VSS R3 VSS", "held on"),
+    ("XRS5 R4 VDD VSS VSS switch_column_n1", "XRS5 R4 VDD VSS VSS switch_column_n1\n"
+     "XRS6 R7 VDD R8 VSS switch_column_n1", "outside the series chain"),
+])
+def test_broken_replica_chain_is_refused(netlist, old, new, message):
+    altered = netlist.read_text().replace(old, new, 1)
+    assert altered != netlist.read_text()
+    with pytest.raises(study.StudyError, match=message):
+        study.check_netlist(altered, UNIT)
+
+
+def test_drawn_replica_pair_cannot_be_resized(netlist):
+    extracted = (".subckt diff_pair_r DA DB GA GB S VSS\n"
+                 "X0 DA GA S VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5\nRw0 S S_1 1\n.ends\n")
+    text = study.compose({"netlist": netlist.read_text()}, {"diff_pair_r": extracted})
+    trial = study.override(UNIT, ["replica_finger_w=2.4"])
+    with pytest.raises(study.StudyError, match="needs its schematic"):
+        study.resize_replica(text, trial)
 
 
 def test_trial_of_a_drawn_size_is_refused():
@@ -91,7 +122,8 @@ def test_extracted_cell_replaces_its_schematic(netlist):
 
 def test_differing_copies_of_a_cell_are_refused(netlist):
     text = netlist.read_text()
-    changed = text.replace("W=0.575 ", "W=0.6 ", 1)
+    changed = text.replace("L=0.5 W=4 nf=2", "L=0.5 W=4.1 nf=2", 1)
+    assert changed != text
     with pytest.raises(study.StudyError, match="differs"):
         study.compose({"first": text, "second": changed})
 
@@ -329,14 +361,64 @@ def test_stale_operating_point_fails(figures):
         study.check_operating_points(figures, record)
 
 
-def test_replica_switch_takes_series_resistance(netlist):
-    text = study.degenerate_replica(netlist.read_text(), 333)
-    assert "XMRS RX_INNER VDD VSS_INNER VSS" in text
-    assert "RMRSD RX RX_INNER 333" in text and "RMRSS VSS_INNER VSS 333" in text
-    with pytest.raises(study.StudyError, match="lacks the line XMRS"):
-        study.degenerate_replica(text, 333)
-    with pytest.raises(study.StudyError, match="negative"):
-        study.degenerate_replica(netlist.read_text(), -1)
+# contact estimate of the LO switch terminals
+
+def test_contact_estimate_is_six_contacts_in_parallel():
+    ohms = study.contact_ohms()
+    print(f"contact estimate {ohms:.3f} ohm a terminal")
+
+    # hand figure: six diffusion contacts on each side of the 2.1 um gate, 185 ohm each
+    assert ohms == pytest.approx(185 / 6, rel=1e-6)
+
+
+def test_contact_estimate_needs_its_inputs(tmp_path):
+    with pytest.raises(study.StudyError, match="no such technology file"):
+        study.contact_ohms(tech=tmp_path / "none.tech")
+    garbled = tmp_path / "garbled.tech"
+    garbled.write_text("extract\n contact pdc,psc 585000\nend\n")
+    with pytest.raises(study.StudyError, match="no contact resistance"):
+        study.contact_ohms(tech=garbled)
+    tech = tmp_path / "ok.tech"
+    tech.write_text("extract\n contact ndc,nsc\t\t185000\nend\n")
+    with pytest.raises(study.StudyError, match="build the layouts"):
+        study.contact_ohms(layout=tmp_path / "none.gds", tech=tech)
+
+
+def switch_block():
+    return study.subcircuits((CASES / "switch_column_n1.spice").read_text())["switch_column_n1"]
+
+
+def test_switch_terminals_are_found_and_set():
+    block = switch_block()
+    assert study.switch_terminals(block, UNIT) == ["Rw0", "Rw1"]
+    text, count = study.contact_view(block, UNIT, 30.8333)
+    assert count == 2
+    assert "Rw0 D D__label1xt0 30.8333" in text and "Rw1 S S__label0xt0 30.8333" in text
+    assert "Rw2 G G__label2xt0 558.283" in text and "Rw3 VSS VSS__label3xt0 217.43" in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Rw0 D D__label1xt0 91.3206", "Rw0 D D__label1xt0 200", "0 resistors under 200 ohm"),
+    ("Rw0 D D__label1xt0 91.3206", "Rw0 D D__label1xt0 91.3206\nRw9 D D__label1xt0 199.9", "2 resistors"),
+    ("Rw1 S S__label0xt0 91.3206", "Rw1 S S__label0xt0 ninety", "cannot read"),
+    ("w=2.1 l=0.15", "w=2.0 l=0.15", "no LO switch device"),
+])
+def test_switch_terminals_just_past_the_bound_or_garbled_fail(old, new, message):
+    block = switch_block()
+    altered = block.replace(old, new)
+    assert altered != block
+    with pytest.raises(study.StudyError, match=message):
+        study.switch_terminals(altered, UNIT)
+
+
+def test_switch_terminal_just_under_the_bound_is_taken():
+    block = switch_block().replace("Rw0 D D__label1xt0 91.3206", "Rw0 D D__label1xt0 199.9")
+    assert study.switch_terminals(block, UNIT) == ["Rw0", "Rw1"]
+
+
+def test_contact_view_needs_an_extracted_switch(netlist):
+    with pytest.raises(study.StudyError, match="no extracted LO switch"):
+        study.contact_view(netlist.read_text(), UNIT, 30.8)
 
 
 def test_sweep_without_a_table_is_refused(capsys):

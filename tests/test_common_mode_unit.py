@@ -11,9 +11,10 @@ from comseg import spectrum
 from comseg.blocks.sizing import UNIT
 from comseg.studies import common_mode as study
 
-# fund_fs_ma of signoff sim signoff/mixer_unit.toml conversion_gain --corner tt at commit 7cea842, which
-# runs the bias cell's schematic as this test does
-BENCH_FUNDAMENTAL_TT_MA = 0.4056
+# fund_fs at tt from signoff run signoff/mixer_unit.toml with the unit and the bias cell extracted, on
+# the tree that drew the bias cell (Power-mixer unit guide, On the extracted unit and bias cell)
+BENCH_FUNDAMENTAL_TT_MA = 0.5065
+BIAS_PRIMITIVES = ("current_mirror_p8", "switch_column_n1", "diff_pair_r")
 
 PORTS = "VDD VSS LOP_B LON_B EN BBP BBN OUTP OUTN"
 BODY = ("X0 x1__a_1t0 gp VSS__label0xt1 VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15\n"
@@ -99,7 +100,7 @@ def test_unit_takes_the_place_of_the_stack(tmp_path, schematics):
     block = study.unit_block(unit_text())
     text = study.unit_netlist(schematics, extracted, block)
     blocks = study.subcircuits(text)
-    assert list(blocks) == ["mixer_bias", "current_mirror_p8", "mixer_unit"]
+    assert list(blocks) == ["mixer_bias", "current_mirror_p8", "diff_pair_r", "switch_column_n1", "mixer_unit"]
     assert blocks["current_mirror_p8"] == mirror
     with pytest.raises(study.StudyError, match="lacks the line .XP2"):
         study.rewire(text, "crossed")
@@ -137,10 +138,11 @@ def test_command_line_refuses_the_unit_with_stack_options(argv, message, capsys)
 # fundamental against signoff's conversion-gain bench
 
 def test_unit_fundamental_matches_the_bench_at_tt(tmp_path, schematics):
-    print("extracting mixer_unit with signoff")
+    print("extracting mixer_unit and the bias cell's primitives with signoff")
     block = study.extract_unit(tmp_path / "extracted", out=tmp_path / "logs")
+    primitives = study.extract(BIAS_PRIMITIVES, out=tmp_path / "primitive_logs")
     netlist = tmp_path / "unit.spice"
-    netlist.write_text(study.unit_netlist(schematics, None, block))
+    netlist.write_text(study.unit_netlist(schematics, primitives, block))
     point = study.replica_point(UNIT, UNIT.replica_state, UNIT.vbb_fs, "replica")
     folder = study.write_run(tmp_path / "tt", "tt", [point], UNIT, netlist, study.UNIT_DECK.read_text(),
                              {"unit_instance": study.unit_instance(block)})

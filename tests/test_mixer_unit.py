@@ -170,14 +170,17 @@ def test_conversion_gain_deck_takes_the_unit_full_scale():
 
 # bias cell bench against the study
 
-def test_bias_cell_gives_the_study_common_mode_at_tt():
+def test_bias_cell_gives_the_study_common_mode_at_tt(tmp_path):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     for cell in ("mixer_bias", "current_mirror_p8"):
         if not (study.ROOT / "build" / "netlist" / f"{cell}.spice").is_file():
             pytest.fail(f"no netlist of {cell}; run make netlists first")
-    print("running the bias bench at tt on the schematic")
-    result = subprocess.run(["signoff", "sim", "signoff/mixer_unit.toml", "bias", "--corner", "tt", "--schematic"],
+    if not (study.ROOT / "build" / "gds" / "mixer_bias.gds").is_file():
+        pytest.fail("no layout of mixer_bias; run make layouts first")
+    print("running the bias bench at tt on the extracted bias cell")
+    result = subprocess.run(["signoff", "sim", "signoff/mixer_unit.toml", "bias", "--corner", "tt",
+                             "--out", str(tmp_path / "bias")],
                             cwd=study.ROOT, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
     figures = {name: float(value) for name, value in re.findall(r"(vcm_v|bias_idd_ua)=([-\d.e+]+)", result.stdout)}
     if set(figures) != {"vcm_v", "bias_idd_ua"}:

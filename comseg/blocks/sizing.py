@@ -22,8 +22,8 @@ class UnitSizing:
     cascode_l: float
     vbb_fs: float
     replica_state: str
-    replica_ratio: float
-    replica_fingers: int
+    replica_copies: int
+    replica_finger_w: float
     iref_ua: float
     mirror_ratio: int
     mirror_finger_w: float
@@ -34,23 +34,35 @@ class UnitSizing:
         return self.pair_finger_w * self.pair_fingers_per_side
 
     @property
-    def replica_switch_w(self):
-        return snap(self.switch_w / self.replica_ratio)
+    def replica_fingers(self):
+        """Fingers of the replica pair, both sides, as many per side as the unit's pair has."""
+        return 2 * self.pair_fingers_per_side
 
     @property
     def replica_pair_w(self):
-        """Total replica pair width, both sides, in equal fingers."""
-        return self.replica_fingers * snap(2 * self.pair_side_w / self.replica_ratio / self.replica_fingers)
+        """Total replica pair width, both sides."""
+        return self.replica_fingers * self.replica_finger_w
+
+    @property
+    def switch_ratio(self):
+        """LO switch over the replica's switch: series copies of the switch cell in deep triode."""
+        return self.replica_copies
+
+    @property
+    def pair_ratio(self):
+        """Both sides of the unit's pair over the replica pair."""
+        return 2 * self.pair_side_w / self.replica_pair_w
 
     @property
     def replica_ua(self):
         return self.iref_ua * self.mirror_ratio
 
 
-# The replica copies one switch and both pair sides at zero baseband, each scaled down by
-# replica_ratio, and the bias cell feeds it 8 x 10 uA through its PMOS mirror. The LO switch
-# is the least width whose fifth the kit can draw. The mirror's long fingers keep its
-# mismatch small.
+# The replica copies one switch and both pair sides at zero baseband, and the bias cell feeds
+# it 8 x 10 uA through its PMOS mirror. Its switch is replica_copies of the LO switch cell in
+# series, so it carries the LO switch's own contacts and straps, and its pair is a smaller
+# drawn pair whose finger width is the second trim. The LO switch is the least width whose
+# fifth the kit can draw. The mirror's long fingers keep its mismatch small.
 UNIT = UnitSizing(
     switch_w=2.1,
     switch_l=0.15,
@@ -61,8 +73,8 @@ UNIT = UnitSizing(
     cascode_l=0.15,
     vbb_fs=0.38,
     replica_state="zero",
-    replica_ratio=3.65,
-    replica_fingers=4,
+    replica_copies=5,
+    replica_finger_w=2.0,
     iref_ua=10.0,
     mirror_ratio=8,
     mirror_finger_w=2.0,
@@ -81,11 +93,11 @@ PMOS_MIRROR_L = 5.5
 # common-mode study: tail_ma is the pair current while its switch is on, drain_v the
 # cascode source voltage and vcm_v the replica output.
 PAIR_OPERATING_POINT = {
-    "tt": {"tail_ma": 0.3685, "drain_v": 0.8777, "vcm_v": 0.993},
-    "tt_cold": {"tail_ma": 0.3734, "drain_v": 0.8559, "vcm_v": 0.9795},
-    "tt_hot": {"tail_ma": 0.3627, "drain_v": 0.9117, "vcm_v": 1.022},
-    "ss_cold": {"tail_ma": 0.3916, "drain_v": 0.8028, "vcm_v": 1.03},
-    "ss_hot": {"tail_ma": 0.3804, "drain_v": 0.8584, "vcm_v": 1.1},
-    "ff_cold": {"tail_ma": 0.3587, "drain_v": 0.9209, "vcm_v": 0.9357},
-    "ff_hot": {"tail_ma": 0.3478, "drain_v": 0.9605, "vcm_v": 0.9571},
+    "tt": {"tail_ma": 0.3999, "drain_v": 0.8695, "vcm_v": 1.111},
+    "tt_cold": {"tail_ma": 0.4038, "drain_v": 0.8492, "vcm_v": 1.091},
+    "tt_hot": {"tail_ma": 0.3951, "drain_v": 0.902, "vcm_v": 1.15},
+    "ss_cold": {"tail_ma": 0.4055, "drain_v": 0.7996, "vcm_v": 1.132},
+    "ss_hot": {"tail_ma": 0.3945, "drain_v": 0.8543, "vcm_v": 1.212},
+    "ff_cold": {"tail_ma": 0.4012, "drain_v": 0.9121, "vcm_v": 1.051},
+    "ff_hot": {"tail_ma": 0.3943, "drain_v": 0.9458, "vcm_v": 1.093},
 }

@@ -24,12 +24,13 @@ class PairSize:
 
 
 def sizes():
-    """The three drawn sizes: the unit's pair from the common-mode study, one smaller, one larger."""
+    """The drawn sizes: the unit's pair, one smaller, one larger, and the bias cell's replica pair."""
     from comseg.blocks.sizing import UNIT
     unit = PairSize("diff_pair_u", UNIT.pair_finger_w, UNIT.pair_l, UNIT.pair_fingers_per_side)
     small = PairSize("diff_pair_s", draw.snap(unit.finger_w / 2), unit.length, 2)
     large = PairSize("diff_pair_l", unit.finger_w, unit.length, 2 * unit.fingers_per_side)
-    return {size.name: size for size in (small, unit, large)}
+    replica = PairSize("diff_pair_r", UNIT.replica_finger_w, unit.length, unit.fingers_per_side)
+    return {size.name: size for size in (small, unit, large, replica)}
 
 
 def slot_order(fingers_per_side):

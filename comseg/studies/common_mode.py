@@ -30,11 +30,21 @@ PRIMITIVES = ROOT / "signoff" / "primitives.toml"
 UNIT_CONFIG = ROOT / "signoff" / "mixer_unit.toml"
 UNIT_LAYOUT = ROOT / "build" / "gds" / "mixer_unit.gds"
 RUNS = ROOT / "build" / "studies" / "common_mode_runs"
+SWITCH_LAYOUT = ROOT / "build" / "gds" / "switch_column_n1.gds"
 KIT_LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 XSCHEMRC = Path("sky130A", "libs.tech", "xschem", "xschemrc")
+MAGIC_TECH = Path("sky130A", "libs.tech", "magic", "sky130A.tech")
 
 # primitives whose extracted netlists replace their schematics in the stack and bias cell
-EXTRACTED_CELLS = ("diff_pair_u", "switch_column_nc", "current_mirror_p8")
+EXTRACTED_CELLS = ("diff_pair_u", "switch_column_nc", "current_mirror_p8", "switch_column_n1", "diff_pair_r")
+
+# Magic puts each switch terminal's contacts, local interconnect and strap into one resistor
+# between the device and the terminal's net, under this value; every other resistor on those
+# nodes is a mesh branch of kilohms or more.
+TERMINAL_OHMS_MAX = 200
+
+# views of the LO switch's terminal resistance, in the unit and in every replica copy
+VIEWS = ("magic", "contacts")
 
 # deck node of each port of the drawn unit, and the nets inside it that the deck reads
 UNIT_NODES = {"VDD": "vdd", "VSS": "0", "LOP_B": "lop_b", "LON_B": "lon_b", "EN": "en",
@@ -321,22 +331,52 @@ def device_sizes(block):
 
 def expected_sizes(unit):
     """(cell, instance): (W, L) of every device that the unit sizing fixes."""
-    replica_finger = unit.replica_pair_w / unit.replica_fingers
-    expected = {
+    replica_side = unit.replica_finger_w * unit.pair_fingers_per_side
+    return {
         ("switch_column_n1", "XM1"): (unit.switch_w, unit.switch_l),
         ("switch_column_nc", "XM1"): (unit.cascode_w, unit.cascode_l),
         ("diff_pair_u", "XMA"): (unit.pair_side_w, unit.pair_l),
         ("diff_pair_u", "XMB"): (unit.pair_side_w, unit.pair_l),
-        ("mixer_bias", "XMRS"): (unit.replica_switch_w, unit.switch_l),
+        ("diff_pair_r", "XMA"): (replica_side, unit.pair_l),
+        ("diff_pair_r", "XMB"): (replica_side, unit.pair_l),
+        ("diff_pair_r", "XMDL"): (unit.replica_finger_w, unit.pair_l),
+        ("diff_pair_r", "XMDR"): (unit.replica_finger_w, unit.pair_l),
     }
-    for finger in range(unit.replica_fingers):
-        expected[("mixer_bias", f"XMRP[{finger}]")] = (replica_finger, unit.pair_l)
-    return expected
+
+
+def replica_chain(block):
+    """Lines of the bias cell's series switch cells, from the pair's source RX down to VSS."""
+    links = []
+    for line in block.splitlines()[1:]:
+        fields = line.split()
+        if fields and fields[-1] == "switch_column_n1":
+            if len(fields) != 6 or fields[2] != "VDD" or fields[4] != "VSS":
+                raise StudyError(f"mixer_bias: {line.strip()!r} is not a switch cell held on, body on VSS")
+            links.append((fields[1], fields[3], line))
+    if not links:
+        raise StudyError("mixer_bias holds no switch_column_n1")
+    ends = {source for _, source, _ in links}
+    node, chain = "RX", []
+    while node != "VSS":
+        step = [link for link in links if link[0] == node]
+        if len(step) != 1 or len(chain) > len(links):
+            raise StudyError(f"mixer_bias: the switch cells do not run in one series chain from RX to VSS")
+        chain.append(step[0][2])
+        node = step[0][1]
+    if len(chain) != len(links) or "RX" in ends:
+        raise StudyError("mixer_bias: a switch cell lies outside the series chain from RX to VSS")
+    return chain
 
 
 def check_netlist(text, unit):
-    """Fail when a schematic size differs from the unit sizing."""
+    """Fail when a schematic size or the replica's series count differs from the unit sizing."""
     blocks = subcircuits(text)
+    if "mixer_bias" not in blocks:
+        raise StudyError("the netlist lacks .subckt mixer_bias")
+    copies = len(replica_chain(blocks["mixer_bias"]))
+    if copies != unit.replica_copies:
+        raise StudyError(f"mixer_bias holds {copies} switch cells in series, the unit sizing "
+                         f"{unit.replica_copies}; netlist the schematic again or correct comseg/blocks/sizing.py")
     for (cell, instance), size in expected_sizes(unit).items():
         if cell not in blocks:
             raise StudyError(f"the netlist lacks .subckt {cell}")
@@ -351,33 +391,139 @@ def check_netlist(text, unit):
 
 
 def resize_replica(text, unit):
-    """Rewrite the bias cell's replica widths, for trying other replica ratios."""
+    """Rewrite the replica's series count and its pair's finger width, for trials of other replicas."""
     blocks = subcircuits(text)
-    if "mixer_bias" not in blocks:
-        raise StudyError("the netlist lacks .subckt mixer_bias")
+    for cell in ("mixer_bias", "diff_pair_r"):
+        if cell not in blocks:
+            raise StudyError(f"the netlist lacks .subckt {cell}")
+    if unit.replica_copies < 1:
+        raise StudyError(f"a replica needs at least one switch cell, not {unit.replica_copies}")
+
+    # the chain from RX down to VSS, one switch cell per link
+    chain = replica_chain(blocks["mixer_bias"])
+    nodes = ["RX"] + [f"R{index}" for index in range(1, unit.replica_copies)] + ["VSS"]
+    links = [f"XRS{index + 1} {nodes[index]} VDD {nodes[index + 1]} VSS switch_column_n1"
+             for index in range(unit.replica_copies)]
+    lines = [line for line in blocks["mixer_bias"].splitlines() if line not in chain]
+    lines[-1:-1] = links
+    text = text.replace(blocks["mixer_bias"], "\n".join(lines) + "\n")
+
+    # the replica pair's fingers
+    if "W=" not in blocks["diff_pair_r"].split("\n", 1)[1]:
+        raise StudyError("diff_pair_r is extracted; a trial of its finger width needs its schematic")
     widths = {instance: size[0] for (cell, instance), size in expected_sizes(unit).items()
-              if cell == "mixer_bias"}
+              if cell == "diff_pair_r"}
     lines = []
-    for line in blocks["mixer_bias"].splitlines():
+    for line in blocks["diff_pair_r"].splitlines():
         fields = line.split()
         if fields and fields[0].upper() in widths:
             line = re.sub(r"\bW=\S+", f"W={widths.pop(fields[0].upper()):.4g}", line)
         lines.append(line)
     if widths:
-        raise StudyError(f"mixer_bias lacks {', '.join(sorted(widths))}")
-    return text.replace(blocks["mixer_bias"], "\n".join(lines) + "\n")
+        raise StudyError(f"diff_pair_r lacks {', '.join(sorted(widths))}")
+    return text.replace(blocks["diff_pair_r"], "\n".join(lines) + "\n")
 
 
-def degenerate_replica(text, ohms):
-    """Put a resistor at the replica switch's drain and at its source, for the extracted switch's trial."""
-    if ohms < 0:
-        raise StudyError(f"negative replica series resistance {ohms}")
-    line = re.search(r"^XMRS RX VDD VSS VSS (.*)$", text, re.MULTILINE)
-    if line is None:
-        raise StudyError("mixer_bias lacks the line XMRS RX VDD VSS VSS ...")
-    replaced = (f"XMRS RX_INNER VDD VSS_INNER VSS {line.group(1)}\n"
-                f"RMRSD RX RX_INNER {ohms:g}\nRMRSS VSS_INNER VSS {ohms:g}")
-    return text.replace(line.group(0), replaced)
+def contact_ohms(layout=SWITCH_LAYOUT, tech=None):
+    """Contact estimate of one LO switch terminal: its diffusion contacts in parallel, at the technology file's value."""
+    import klayout.db as kdb
+
+    tech = Path(tech) if tech is not None else pdk_root() / MAGIC_TECH
+    if not tech.is_file():
+        raise StudyError(f"{tech}: no such technology file")
+    match = re.search(r"^\s*contact\s+ndc,nsc\s+(\d+)\s*$", tech.read_text(errors="replace"), re.MULTILINE)
+    if match is None:
+        raise StudyError(f"{tech}: no contact resistance for ndc,nsc")
+    each = float(match.group(1)) / 1000
+    layout = Path(layout)
+    if not layout.is_file():
+        raise StudyError(f"no {layout}; build the layouts first (make layouts)")
+
+    # count the contacts on the diffusion each side of the gate
+    drawing = kdb.Layout()
+    drawing.read(str(layout))
+    top = drawing.top_cell()
+    region = {name: kdb.Region(top.begin_shapes_rec(drawing.layer(*number)))
+              for name, number in (("diff", (65, 20)), ("poly", (66, 20)), ("licon", (66, 44)))}
+    gate = (region["diff"] & region["poly"]).bbox()
+    if gate.empty():
+        raise StudyError(f"{layout}: no gate over diffusion")
+    contacts = [box.bbox() for box in (region["licon"] & region["diff"]).each()]
+    left = sum(1 for box in contacts if box.right <= gate.left)
+    right = sum(1 for box in contacts if box.left >= gate.right)
+    if not left or left != right or left + right != len(contacts):
+        raise StudyError(f"{layout}: {left} and {right} diffusion contacts each side of the gate, "
+                         f"{len(contacts)} in all; expected two equal terminals")
+    return each / left
+
+
+def switch_terminals(block, unit, source="netlist"):
+    """Names of the terminal resistors of every LO switch device in a .subckt block."""
+    lines = block.splitlines()[1:]
+    terminals = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X") or "nfet_01v8" not in fields[5]:
+            continue
+        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        try:
+            size = (float(values["w"]), float(values["l"]))
+        except (KeyError, ValueError):
+            continue
+        if abs(size[0] - unit.switch_w) > 1e-9 or abs(size[1] - unit.switch_l) > 1e-9:
+            continue
+        for node in (fields[1], fields[3]):
+            found = []
+            for other in lines:
+                parts = other.split()
+                if len(parts) == 4 and parts[0].upper().startswith("R") and node in parts[1:3]:
+                    try:
+                        ohms = float(parts[3])
+                    except ValueError:
+                        raise StudyError(f"{source}: cannot read {other.strip()!r}") from None
+                    if ohms < TERMINAL_OHMS_MAX:
+                        found.append(parts[0])
+            if len(found) != 1:
+                raise StudyError(f"{source}: {len(found)} resistors under {TERMINAL_OHMS_MAX} ohm at the LO switch "
+                                 f"terminal {node} of {fields[0]}, expected one")
+            terminals.append(found[0])
+    if not terminals:
+        raise StudyError(f"{source}: no LO switch device of W={unit.switch_w:g} L={unit.switch_l:g}")
+    return terminals
+
+
+def set_terminals(block, names, ohms):
+    """The block with each named resistor set to ohms."""
+    lines = []
+    left = set(names)
+    for line in block.splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0] in left:
+            line = f"{parts[0]} {parts[1]} {parts[2]} {ohms:.6g}"
+            left.discard(parts[0])
+        lines.append(line)
+    if left:
+        raise StudyError(f"no resistor {', '.join(sorted(left))} to set")
+    return "\n".join(lines) + ("\n" if block.endswith("\n") else "")
+
+
+def contact_view(text, unit, ohms, cells=("mixer_unit", "switch_column_n1")):
+    """The netlist with every extracted LO switch terminal set to the contact estimate.
+
+    Returns the text and the number of terminals set. A cell of the list that the netlist
+    holds only as a schematic has no terminal resistors and is left as it is.
+    """
+    blocks = subcircuits(text)
+    count = 0
+    for cell in cells:
+        if cell not in blocks or not re.search(r"^R", blocks[cell], re.MULTILINE):
+            continue
+        names = switch_terminals(blocks[cell], unit, cell)
+        text = text.replace(blocks[cell], set_terminals(blocks[cell], names, ohms))
+        count += len(names)
+    if not count:
+        raise StudyError("the netlist holds no extracted LO switch to give the contact estimate")
+    return text, count
 
 
 def rewire(text, wiring):
@@ -394,8 +540,7 @@ def replica_widths(unit):
     """Switch and pair widths of the ideal full-scale copy that the bias cell's form is compared with."""
     if unit.replica_state != "zero":
         raise StudyError(f"the bias cell copies the zero-baseband state, not {unit.replica_state!r}")
-    ratio = unit.replica_ratio
-    return {"full": (unit.switch_w / ratio, unit.pair_side_w / ratio)}
+    return {"full": (unit.switch_w / unit.switch_ratio, unit.pair_side_w / unit.pair_ratio)}
 
 
 def fill(template, fields):
@@ -768,7 +913,7 @@ def binding(figures, name):
     return corner, values[corner]
 
 
-def check_budgets(figures):
+def check_budgets(figures, idd_max_ma=STACK_IDD_MAX_MA, what="stack current"):
     """Fail when the committed sizes miss either unit budget at any corner."""
     missed = []
     for corner in CORNERS:
@@ -778,8 +923,8 @@ def check_budgets(figures):
             raise StudyError(f"the run gives no replica-biased figures at {corner}")
         if not fundamental >= FUNDAMENTAL_MIN_MA:
             missed.append(f"fundamental at {corner} {fundamental:.4g} mA is under {FUNDAMENTAL_MIN_MA} mA")
-        if not current <= STACK_IDD_MAX_MA:
-            missed.append(f"stack current at {corner} {current:.4g} mA is over {STACK_IDD_MAX_MA} mA")
+        if not current <= idd_max_ma:
+            missed.append(f"{what} at {corner} {current:.4g} mA is over {idd_max_ma} mA")
     if missed:
         raise StudyError("the unit sizes miss their budget: " + "; ".join(missed))
 
@@ -799,8 +944,8 @@ def override(unit, settings):
     return dataclasses.replace(unit, **changes)
 
 
-# fields that a trial may set; the device sizes are drawn in the primitives
-TRIAL_FIELDS = ("vbb_fs", "iref_ua", "replica_ratio")
+# fields that a trial may set; the unit's device sizes are drawn in the primitives
+TRIAL_FIELDS = ("vbb_fs", "iref_ua", "replica_copies", "replica_finger_w")
 
 
 def main(argv=None):
@@ -816,8 +961,8 @@ def main(argv=None):
                         help="primitives whose extracted netlists replace their schematics")
     parser.add_argument("--wiring", default="crossed", choices=sorted(WIRINGS),
                         help="gate A of the pair on x2 on BBN (crossed, as drawn) or on BBP (same)")
-    parser.add_argument("--replica-series", type=float, default=0.0, metavar="OHMS",
-                        help="resistance at the replica switch's drain and source, for trials")
+    parser.add_argument("--view", default="magic", choices=VIEWS,
+                        help="LO switch terminals as Magic extracts them, or each set to its contacts in parallel")
     parser.add_argument("--unit-extracted", action="store_true",
                         help="run the extracted mixer_unit, NOR drivers included, in place of the stack, "
                              "at the design point alone")
@@ -850,7 +995,12 @@ def main(argv=None):
         netlists = {}
         decks = {}
         logs = Path(arguments.runs) / "extract"
-        stages = {"design": None if arguments.schematic else extract(arguments.extract, out=logs), "sweep": None}
+        cells = list(arguments.extract)
+        if unit.replica_finger_w != UNIT.replica_finger_w and "diff_pair_r" in cells:
+            cells.remove("diff_pair_r")
+            print("the trial's replica pair is not drawn, so diff_pair_r runs as its schematic", flush=True)
+        stages = {"design": None if arguments.schematic else extract(cells, out=logs), "sweep": None}
+        ohms = contact_ohms() if arguments.view == "contacts" else None
         if arguments.unit_extracted:
             block = extract_unit(out=logs)
             stages.pop("sweep")
@@ -862,15 +1012,16 @@ def main(argv=None):
                 text = rewire(compose(texts, extracted), arguments.wiring)
             if unit != UNIT:
                 text = resize_replica(text, unit)
-            if arguments.replica_series:
-                text = degenerate_replica(text, arguments.replica_series)
+            if ohms is not None and extracted is not None:
+                text, count = contact_view(text, unit, ohms)
+                print(f"{stage}: {count} LO switch terminals set to the contact estimate, {ohms:.4g} ohm", flush=True)
             netlists[stage] = Path(arguments.runs) / f"{stage}.spice"
             netlists[stage].parent.mkdir(parents=True, exist_ok=True)
             netlists[stage].write_text(text)
         if unit != UNIT:
             recorded_vcm = None
         committed = (unit == UNIT and not arguments.schematic and arguments.wiring == "crossed"
-                     and set(arguments.extract) == set(EXTRACTED_CELLS) and not arguments.replica_series
+                     and set(arguments.extract) == set(EXTRACTED_CELLS) and arguments.view == "magic"
                      and not arguments.unit_extracted)
         if arguments.unit_extracted:
             print(f"the extracted mixer_unit stands in for the stack; its idd includes the NOR drivers and "
@@ -912,6 +1063,9 @@ def main(argv=None):
             check_operating_points(figures)
             if set(arguments.corners) == set(CORNERS):
                 check_budgets(figures)
+        drawn = unit == UNIT and not arguments.schematic and set(arguments.extract) == set(EXTRACTED_CELLS)
+        if drawn and arguments.unit_extracted and set(arguments.corners) == set(CORNERS):
+            check_budgets(figures, UNIT_IDD_MAX_MA, "unit current")
     except (StudyError, spectrum.SpectrumError) as error:
         print(f"common_mode: error: {error}", file=sys.stderr)
         return 1
