@@ -26,7 +26,7 @@ SCHEMATICS = $(CELLS) $(BLOCKS)
 LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/generator.py comseg/primitives/guard_ring.py
 CONFIGS = primitives mixer_unit mixer_array
 
-.PHONY: all venv netlists layouts studies sweep unit-study unbalanced-pair plots test pytest rings tap-lvs hierarchy signoff pending clean distclean
+.PHONY: all venv netlists layouts studies sweep unit-study unbalanced-pair plots datasheet test pytest rings tap-lvs hierarchy signoff pending clean distclean
 
 all: netlists layouts studies
 
@@ -166,6 +166,12 @@ plots: build/gds/mixer_unit.gds build/gds/mixer_bias.gds | $(VENV_READY)
 	$(PYTHON) -m comseg.studies.segmented --plots doc/studies
 	$(PYTHON) -m comseg.plot_layout build/gds/mixer_unit.gds doc/mixer_unit_layout.png
 	$(PYTHON) -m comseg.plot_layout build/gds/mixer_bias.gds doc/mixer_bias_layout.png
+
+# the unit's datasheet table from the last sign-off run of the unit; RUN names that run
+datasheet: | $(VENV_READY)
+	@test -n "$(RUN)" || { echo "make datasheet: give the run's name, as RUN=\"signoff run at COMMIT\"" >&2; exit 1; }
+	$(PYTHON) -m comseg.datasheet signoff/mixer_unit.toml build/signoff/mixer_unit/spec/values.csv \
+		--run "$(RUN)" --out doc/mixer_unit_datasheet.rst
 
 # tests and sign-off
 test: all | $(VENV_READY)

@@ -41,7 +41,7 @@ Every Python step of the Makefile runs `.venv/bin/python`, and `make` puts `.ven
 
 `signoff` is a required tool. A configuration is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is still on the list of open items in `signoff/pending`, which `make test` prints at the end.
 
-`make studies` runs the segmented-generation model and the common-mode study's design point at every corner, `make sweep` runs the common-mode study with its fixed common-mode sweep, and `make plots` makes the committed plots of the segmented-generation model and the unit's layout plot again. The common-mode study needs the layouts, because it simulates the unit's stack with the extracted primitives. `make rings` runs the guard-ring check on every built layout, `make tap-lvs` matches the rings and strips to their schematics, and `make hierarchy` checks that the power-mixer unit's netlist and layout hold primitive cells only. `make test` runs all three. `make unit-study` runs the common-mode study's design point with the extracted unit in place of its schematic stack at the binding corners. `make unbalanced-pair` applies `tests/faults/unbalanced_pair.patch` to a copy of the project, which gives side A of the unit's pair XP1 one finger fewer in layout and schematic, draws and extracts the copy, and runs the LO feedthrough bench on it at tt and ss_hot (design review, R1). The same patch is the unit's unbalanced_pair fault in `signoff/mixer_unit.toml`.
+`make studies` runs the segmented-generation model and the common-mode study's design point at every corner, `make sweep` runs the common-mode study with its fixed common-mode sweep, and `make plots` makes the committed plots of the segmented-generation model and the layout plots of the unit and the bias cell again. The common-mode study needs the layouts, because it simulates the unit's stack with the extracted primitives. `make rings` runs the guard-ring check on every built layout, `make tap-lvs` matches the rings and strips to their schematics, and `make hierarchy` checks that the power-mixer unit's netlist and layout hold primitive cells only. `make test` runs all three. `make unit-study` runs the common-mode study's design point with the extracted unit in place of its schematic stack at all seven corners, once with the LO switch terminals as Magic extracts them and once with each set to its contacts in parallel, and fails when either view misses a unit budget. `make datasheet` writes the unit's datasheet table, `doc/mixer_unit_datasheet.rst`, from the last `signoff run signoff/mixer_unit.toml`; give it the run's name as `RUN="..."`. `make unbalanced-pair` applies `tests/faults/unbalanced_pair.patch` to a copy of the project, which gives side A of the unit's pair XP1 one finger fewer in layout and schematic, draws and extracts the copy, and runs the LO feedthrough bench on it at tt and ss_hot (design review, R1). The same patch is the unit's unbalanced_pair fault in `signoff/mixer_unit.toml`.
 
 CI runs `.ci/run`, which installs make, git and patch (and python3 with its venv module) from Debian's packages when they are missing, checks that the other tools and the PDK are present, and calls `make test`, which makes the environment as above.
 
@@ -49,7 +49,7 @@ CI runs `.ci/run`, which installs make, git and patch (and python3 with its venv
 
 | Cell | Sizes | Status |
 |---|---|---|
-| diff_pair | diff_pair_s, diff_pair_u (the unit's pair), diff_pair_l | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
+| diff_pair | diff_pair_s, diff_pair_u (the unit's pair), diff_pair_l, diff_pair_r (the bias cell's replica pair, 2 x 2 um / 0.5 um a side) | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
 | current_mirror | current_mirror_1, current_mirror_4, current_mirror_8 (NMOS, 1:1, 1:4 and 1:8 in common centroid, 2 um / 8 um fingers) and current_mirror_p8 (PMOS, 1:8, 6 um / 5.5 um fingers, for the bias cell) | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
 | switch_column | switch_column_n1 (the LO switch), switch_column_p2 (the NOR pull-up, two PMOS in series), switch_column_n2 (two NMOS in series, inner node brought out), switch_column_nc (the cascode), switch_column_nd (the NOR and enable pull-down) and switch_column_pi (the enable pull-up) | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
 | guard_ring | guard_ring_sub_s, _m, _l (p+ substrate ring) and guard_ring_well_s, _m, _l (n+ ring in n-well) | DRC and extraction in `signoff/primitives.toml`; LVS by `make tap-lvs`, open in `signoff/pending` because signoff's lvs refuses a cell without devices |
@@ -60,8 +60,8 @@ Blocks built from the primitives:
 
 | Block | What it is | Status |
 |---|---|---|
-| mixer_unit | one power-mixer unit: two LO switches, two pairs, two cascodes and two gated NOR drivers, from primitive cells only (`xschem/mixer_unit.sch`), drawn by `comseg/blocks/mixer_unit.py` inside guard_ring_sub_l, with its 2 x 2 tile mixer_unit_2x2 | DRC, LVS and extraction of the unit and the tile, and the rows area, balance, balance_wiring and injection, pass in `signoff/mixer_unit.toml`; the bench rows run on the extracted unit beside the bias cell's schematic at all seven corners and stay open until the bias cell is drawn, and the fundamental misses its row at the hot corners there; the unbalanced_pair fault fails the leak_zero row |
-| mixer_bias | the replica bias: current_mirror_p8 into a scaled copy of one unit, giving VCM (`xschem/mixer_bias.sch`) | schematic only |
+| mixer_unit | one power-mixer unit: two LO switches, two pairs, two cascodes and two gated NOR drivers, from primitive cells only (`xschem/mixer_unit.sch`), drawn by `comseg/blocks/mixer_unit.py` inside guard_ring_sub_l, with its 2 x 2 tile mixer_unit_2x2 | signed off: `signoff run signoff/mixer_unit.toml` ends in SIGNOFF PASS, with every row met at all seven corners on the unit and the bias cell extracted with wire resistance, and the unbalanced_pair fault fails the leak_zero row |
+| mixer_bias | the replica bias: current_mirror_p8 into a copy of one unit at zero baseband, five switch_column_n1 cells in series under diff_pair_r, giving VCM (`xschem/mixer_bias.sch`), drawn by `comseg/blocks/mixer_bias.py` | signed off with the unit in `signoff/mixer_unit.toml` (rows bias_idd, bias_area and the stretch row vcm) |
 
 The array configuration, `signoff/mixer_array.toml`, lists every row of the specification from the start, and `signoff/mixer_unit.toml` every unit budget. Rows that cannot be met yet are printed and stay open.
 
@@ -70,7 +70,8 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | Path | Contents |
 |---|---|
 | `comseg/primitives/` | one generator for each primitive, runnable with `python3 -m comseg.primitives.NAME` in the activated environment |
-| `comseg/blocks/` | the unit's sizes and its layout generator (`python3 -m comseg.blocks.mixer_unit`) |
+| `comseg/blocks/` | the unit's sizes and the layout generators of the unit and the bias cell (`python3 -m comseg.blocks.mixer_unit`, `python3 -m comseg.blocks.mixer_bias`) |
+| `comseg/datasheet.py` | writes a datasheet table from a sign-off run's `spec/values.csv` |
 | `comseg/checks/` | the guard-ring check, the layout-against-schematic match for cells without devices, the unit's hierarchy check and its balance check |
 | `comseg/plot_layout.py` | draws a cell of a GDS into a PNG with the kit's layer colours (`python3 -m comseg.plot_layout GDS PNG`) |
 | `comseg/symbols.py` | writes the xschem symbol of a primitive from its schematic's ports (`python3 -m comseg.symbols CELL`) |
