@@ -93,6 +93,12 @@ def test_drawn_replica_pair_cannot_be_resized(netlist):
     with pytest.raises(study.StudyError, match="needs its schematic"):
         study.resize_replica(text, trial)
 
+    # a trial of the series count alone keeps the drawn pair
+    copies = study.override(UNIT, ["replica_copies=6"])
+    resized = study.resize_replica(text, copies)
+    assert study.subcircuits(resized)["diff_pair_r"] == extracted
+    assert "XRS6 R5 VDD VSS VSS switch_column_n1" in study.subcircuits(resized)["mixer_bias"]
+
 
 def test_trial_of_a_drawn_size_is_refused():
     with pytest.raises(study.StudyError, match="cannot apply 'switch_w=1.5'"):

@@ -390,8 +390,11 @@ def check_netlist(text, unit):
                 "netlist the schematic again or correct comseg/blocks/sizing.py")
 
 
-def resize_replica(text, unit):
-    """Rewrite the replica's series count and its pair's finger width, for trials of other replicas."""
+def resize_replica(text, unit, drawn=UNIT):
+    """Rewrite the replica's series count and its pair's finger width, for trials of other replicas.
+
+    An extracted diff_pair_r keeps its drawn width, so only a trial at that width can use it.
+    """
     blocks = subcircuits(text)
     for cell in ("mixer_bias", "diff_pair_r"):
         if cell not in blocks:
@@ -410,6 +413,8 @@ def resize_replica(text, unit):
 
     # the replica pair's fingers
     if "W=" not in blocks["diff_pair_r"].split("\n", 1)[1]:
+        if unit.replica_finger_w == drawn.replica_finger_w:
+            return text
         raise StudyError("diff_pair_r is extracted; a trial of its finger width needs its schematic")
     widths = {instance: size[0] for (cell, instance), size in expected_sizes(unit).items()
               if cell == "diff_pair_r"}
