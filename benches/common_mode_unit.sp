@@ -30,7 +30,7 @@ XBIAS vrep 0 iref repzero mixer_bias
 * copy of the full-scale state from an ideal current, switch held on and the conducting pair
 * side, for comparison with the bias cell's form
 IFULL vrep repfull @replica_ua@u
-XFS fsw vrep 0 0 sky130_fd_pr__nfet_01v8 W=@full_switch_w@ L=@switch_l@
+XFS fsw vrep 0 0 sky130_fd_pr__nfet_01v8 W=@full_switch_w@ L=@full_switch_l@
 XFP repfull repfull fsw 0 sky130_fd_pr__nfet_01v8 W=@full_pair_w@ L=@pair_l@
 
 * common mode from the replica weights and the fixed level of each point. The full-scale

@@ -100,6 +100,15 @@ def test_drawn_replica_pair_cannot_be_resized(netlist):
     assert "XRS6 R5 VDD VSS VSS switch_column_n1" in study.subcircuits(resized)["mixer_bias"]
 
 
+def test_full_scale_copy_keeps_its_switch_drawable():
+    five = study.replica_widths(UNIT)["full"]
+    assert five[0] == pytest.approx(UNIT.switch_w / 5) and five[1] == UNIT.switch_l
+    six = study.replica_widths(study.override(UNIT, ["replica_copies=6"]))["full"]
+    print(f"six copies: full-scale switch {six[0]:.3f} um / {six[1]:.4f} um")
+    assert six[0] == study.NFET_LEAST_W
+    assert six[0] / six[1] == pytest.approx(UNIT.switch_w / UNIT.switch_l / 6)
+
+
 def test_trial_of_a_drawn_size_is_refused():
     with pytest.raises(study.StudyError, match="cannot apply 'switch_w=1.5'"):
         study.override(UNIT, ["switch_w=1.5"])

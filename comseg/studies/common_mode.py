@@ -43,6 +43,9 @@ EXTRACTED_CELLS = ("diff_pair_u", "switch_column_nc", "current_mirror_p8", "swit
 # nodes is a mesh branch of kilohms or more.
 TERMINAL_OHMS_MAX = 200
 
+# the kit's least nfet_01v8 width, under which ngspice finds no model bin
+NFET_LEAST_W = 0.42
+
 # views of the LO switch's terminal resistance, in the unit and in every replica copy
 VIEWS = ("magic", "contacts")
 
@@ -542,10 +545,16 @@ def rewire(text, wiring):
 
 
 def replica_widths(unit):
-    """Switch and pair widths of the ideal full-scale copy that the bias cell's form is compared with."""
+    """Switch width and length and pair width of the ideal full-scale copy that the bias cell's form is compared with.
+
+    A switch narrower than the kit's least width keeps its W/L at that width and a longer gate.
+    """
     if unit.replica_state != "zero":
         raise StudyError(f"the bias cell copies the zero-baseband state, not {unit.replica_state!r}")
-    return {"full": (unit.switch_w / unit.switch_ratio, unit.pair_side_w / unit.pair_ratio)}
+    width, length = unit.switch_w / unit.switch_ratio, unit.switch_l
+    if width < NFET_LEAST_W:
+        width, length = NFET_LEAST_W, unit.switch_l * NFET_LEAST_W / width
+    return {"full": (width, length, unit.pair_side_w / unit.pair_ratio)}
 
 
 def fill(template, fields):
@@ -590,8 +599,8 @@ def write_run(folder, corner, points, unit, netlist, template=None, extra_fields
         "full_shift": f"{unit.vbb_fs / 2:g}",
         "iref_ua": f"{unit.iref_ua:g}",
         "full_switch_w": f"{widths['full'][0]:.4g}",
-        "full_pair_w": f"{widths['full'][1]:.4g}",
-        "switch_l": f"{unit.switch_l:g}",
+        "full_switch_l": f"{widths['full'][1]:.4g}",
+        "full_pair_w": f"{widths['full'][2]:.4g}",
         "pair_l": f"{unit.pair_l:g}",
         "save_from": f"{(SETTLE_PERIODS - 0.25) / LO_HZ:.12e}",
         "settle": f"{SETTLE_PERIODS / LO_HZ:.12e}",

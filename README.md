@@ -49,7 +49,7 @@ CI runs `.ci/run`, which installs make, git and patch (and python3 with its venv
 
 | Cell | Sizes | Status |
 |---|---|---|
-| diff_pair | diff_pair_s, diff_pair_u (the unit's pair), diff_pair_l, diff_pair_r (the bias cell's replica pair, 2 x 2 um / 0.5 um a side) | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
+| diff_pair | diff_pair_s, diff_pair_u (the unit's pair), diff_pair_l, diff_pair_r (the bias cell's replica pair, 2 x 2 um / 0.5 um a side) | DRC, LVS and extraction pass in `signoff/primitives.toml`, and the bench of the first three; diff_pair_r has no bench row, because both its sides are tied in its only use |
 | current_mirror | current_mirror_1, current_mirror_4, current_mirror_8 (NMOS, 1:1, 1:4 and 1:8 in common centroid, 2 um / 8 um fingers) and current_mirror_p8 (PMOS, 1:8, 6 um / 5.5 um fingers, for the bias cell) | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
 | switch_column | switch_column_n1 (the LO switch), switch_column_p2 (the NOR pull-up, two PMOS in series), switch_column_n2 (two NMOS in series, inner node brought out), switch_column_nc (the cascode), switch_column_nd (the NOR and enable pull-down) and switch_column_pi (the enable pull-up) | DRC, LVS, extraction and its bench pass in `signoff/primitives.toml` |
 | guard_ring | guard_ring_sub_s, _m, _l (p+ substrate ring) and guard_ring_well_s, _m, _l (n+ ring in n-well) | DRC and extraction in `signoff/primitives.toml`; LVS by `make tap-lvs`, open in `signoff/pending` because signoff's lvs refuses a cell without devices |
