@@ -113,24 +113,24 @@ One reviewer read the plan, the common-mode study and the landed pair, and ran s
      - Status
    * - U1
      - The study sized the LO switch at 1.5 um / 0.15 um. One fifth of that is 0.3 um, under the kit's 0.42 um, so the narrow_switches fault could not be drawn.
-     - The LO switch is 2.1 um / 0.15 um, the least width whose fifth the kit can draw, in ``comseg.blocks.sizing.UNIT`` and in switch_column_n1. The replica switch is 0.575 um, 2.1 um over the replica ratio of 3.65.
+     - The LO switch is 2.1 um / 0.15 um, the least width whose fifth the kit can draw, in ``comseg.blocks.sizing.UNIT`` and in switch_column_n1. The replica switch, first 0.575 um (2.1 um over a replica ratio of 3.65), is now five switch_column_n1 cells in series (L3).
      - ``test_fifth_of_the_switch_is_a_legal_device`` in ``tests/test_mixer_unit.py`` divides the committed width by five and passes it through the generators' size check (kit minimum and 5 nm grid), and a width 5 nm narrower fails it. The 1.5 um switch stays in as the strict expected failure ``test_first_study_switch_meets_the_bound_at_ss_hot`` in ``tests/test_switch_column.py``: extracted, it reads about 1000 ohm at ss_hot against the column's 828 ohm bound. The narrow_switches fault itself comes with the array.
      - open until the narrow_switches fault lands with the array
    * - U2
      - The study named ss_hot as binding, but tt_hot and ff_hot were lower. With the extracted pair the fundamental fell to 0.396 mA at tt_hot and ff_hot, and with a PMOS 1:8 mirror in place of the ideal 80 uA the unit read 0.384 mA.
-     - The study was run again with the extracted diff_pair_u, switch_column_nc and current_mirror_p8 in the stack and the bias cell. The replica ratio went from 3.571 to 3.65 with the 2.1 um switch. The fundamental binds at the three hot corners (0.4432 mA at ff_hot, 13.6 % over 0.39 mA) and the stack current at ff_cold (0.485 mA).
+     - The study was run again with the extracted diff_pair_u, switch_column_nc and current_mirror_p8 in the stack and the bias cell. The replica ratio went from 3.571 to 3.65 with the 2.1 um switch. The fundamental binds at the three hot corners (0.4432 mA at ff_hot, 13.6 % over 0.39 mA) and the stack current at ff_cold (0.485 mA). That replica of scaled kit devices was later replaced by five LO switch cells in series under a drawn pair of 2 um fingers, because it could not carry the LO switch's terminal resistance (L3).
      - The common-mode study at all seven corners (``make studies``, which fails when either budget is missed), and the conversion-gain bench at all seven corners on the schematic, with mixer_bias built from current_mirror_p8. The extracted LO switch carries 91 ohm at its drain and at its source. With that in the unit alone the fundamental falls to 0.371 mA at ff_hot. With the replica switch given the same resistance scaled by the replica ratio, it is 0.422 mA.
-     - open until the conversion-gain bench passes on the extracted unit and bias cell. On the drawn unit, extracted with wire resistance, beside the bias cell's schematic, the fundamental read 0.362 mA at ff_hot and missed at the three hot corners (Power-mixer unit, On the extracted unit). The common-mode study with the extracted unit in place of its stack gives the same fundamental, and shorting the LO switch's terminal resistors brings back 81 to 86 % of the loss (common-mode study, The extracted unit).
+     - closed. On the drawn unit beside the bias cell's schematic the fundamental read 0.362 mA at ff_hot and missed at the three hot corners, because the schematic replica did not carry the LO switch's terminal resistance (common-mode study, The extracted unit). With the replica built from five LO switch cells (L3) and the bias cell drawn, ``signoff run signoff/mixer_unit.toml`` at commit e1ff172 runs the conversion-gain bench on the unit and the bias cell extracted with wire resistance at all seven corners: the fundamental binds at ss_hot, 0.429 mA, 10.1 % over 0.39 mA, and the supply at ff_cold, 0.493 mA, 12.0 % under 0.56 mA, and the run ends in SIGNOFF PASS (Power-mixer unit, On the extracted unit and bias cell).
    * - U3
      - Gate A of both pairs on BBP put unequal charge from x1 and x2 into AP and AN in antiphase. The stack leaked -46.2 dBc at tt and -43.8 dBc at ss_hot at zero baseband.
      - Gate A of the pair on x1 goes to BBP and gate A of the pair on x2 to BBN, so both drain A strips land on AP (``xschem/mixer_unit.sch``). The primitives guide was corrected.
      - ``test_both_drain_a_strips_land_on_ap`` in ``tests/test_mixer_unit.py``. The study's stack with the extracted pair leaked -44.6 dBc at ss_hot and -46.8 dBc at tt with the old wiring, and under -210 dBc at every corner with the new one, at a cost of 0.03 dB of full scale at ss_hot (common-mode study, Pair wiring). On the unit's schematic, without mismatch, the LO feedthrough bench read leak_zero_dbc at about -235 dBc at every corner, the simulator's floor, in ``signoff run signoff/mixer_unit.toml``.
-     - open until the leakage row passes on the extracted unit and bias cell. On the drawn unit beside the bias cell's schematic it read -44.9 dBc at ff_hot, inside the row at every corner.
+     - closed. On the drawn unit beside the bias cell's schematic it read -44.9 dBc at ff_hot, and -64.5 dBc after the antiphase rerouting (L7). With the unit and the bias cell extracted, in ``signoff run signoff/mixer_unit.toml`` at commit e1ff172, leak_zero binds at ss_hot, -67.3 dBc, 27.3 dB inside the row, at all seven corners.
    * - U4
      - A disabled NOR took 4.0 uA per phase from whatever drove LO_b, and the bias cell on the unit's supply added at least 90 uA to every unit figure.
      - The unit benches drive LO_b and EN through reference inverters on a supply of their own and run mixer_bias on a third supply.
-     - The conversion-gain, LO feedthrough, two-tone and start-up benches all do so. The disabled-unit row (idd_off) read 0.161 to 0.416 uA over the seven corners on the schematic, the most at ff_hot, in ``signoff run signoff/mixer_unit.toml``. The feedthrough bench opens with an EN-high window at full scale, which is the reference of its dBc figures. The 1 pF test on LOP_B (R5) saw the driver supply rise by 1.689 mA against C V f = 1.647 mA and the unit's own supply move by 8.9 uA at most.
-     - closed on the schematic
+     - The conversion-gain, LO feedthrough, two-tone and start-up benches all do so. The disabled-unit row (idd_off) read 0.161 to 0.416 uA over the seven corners on the schematic, the most at ff_hot, in ``signoff run signoff/mixer_unit.toml``. The feedthrough bench opens with an EN-high window at full scale, which is the reference of its dBc figures. The 1 pF test on LOP_B (R5) saw the driver supply rise by 1.689 mA against C V f = 1.647 mA and the unit's own supply move by 8.9 uA at most. With the unit and the bias cell extracted, in ``signoff run signoff/mixer_unit.toml`` at commit e1ff172, idd_off binds at ff_hot, 0.593 uA, and the bias cell's supply, on its own supply, at 89.6 uA (ff_hot).
+     - closed
    * - U5
      - Faults that rerun their row at every corner would burst the CI budget.
      - A fault that costs more than its line becomes a command fault that runs one bench at one corner.
@@ -164,8 +164,8 @@ One reviewer read the plan's unit and bias-cell layout sections against the land
    * - L3
      - A replica built from series copies of switch_column_n1 cannot draw the ratio of 3.65. Four copies put the fundamental 2.7 % over its budget at ss_hot, and five put the supply 2.1 % under its budget.
      - The replica takes a whole number of series switch cells and a second trim, settled in both resistance views at all seven corners.
-     - A study option for series copies, run at four and five copies and at the chosen point.
-     - open
+     - The common-mode study's replica of whole switch_column_n1 cells in series beside a pair of its own scale, with the extracted unit in place of the stack, in Magic's view of the switch terminals and with each terminal set to its six contacts in parallel (30.8 ohm), at all seven corners (common-mode study, Series replica). At the drawn 2 um pair fingers, four cells missed the fundamental in Magic's view (0.3887 mA at ss_hot) and met it by 1.9 % with the contact estimate. Five cells with a pair scaled by five (1.6 um fingers, run as its schematic) left the supply 2.8 % under its budget at ff_cold with the contact estimate. The settled point is five cells and 2 um fingers (diff_pair_r): the fundamental binds at ss_hot in both views (0.4291 mA, 10.0 % over, and 0.4371 mA), the supply at ff_cold (0.4847 mA, 13.4 % under, and 0.5028 mA, 10.2 % under), from ``make unit-study`` at commit e1ff172. The drawn bias cell with both cells extracted gives 0.429 mA at ss_hot and 0.493 mA at ff_cold in ``signoff run signoff/mixer_unit.toml`` at commit e1ff172.
+     - closed
    * - L4
      - XP1 and XP2 are the same cell, so one finger fewer drawn in diff_pair_u reaches both pairs and leaks only 0.26 nA, where the same edit on XP1 alone leaks 61 uA at tt_hot.
      - The fault's patch adds a pair size with one finger fewer on one side and places it on XP1 alone.

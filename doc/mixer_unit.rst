@@ -228,7 +228,7 @@ Magic lumps X1 to AP into four equal capacitors in the rc netlist, whose sum is 
 Bias cell
 ---------
 
-``xschem/mixer_bias.sch`` holds the replica bias. The 1:8 PMOS mirror current_mirror_p8 takes the reference current out of IREF and pushes eight times that from VDD into a diode-connected copy of one unit at zero baseband: a switch held on and four pair fingers, each scaled down by the replica ratio of 3.65. The replica's gate is VCM.
+``xschem/mixer_bias.sch`` holds the replica bias. The 1:8 PMOS mirror current_mirror_p8 takes the reference current out of IREF and pushes eight times that from VDD into a diode-connected copy of one unit at zero baseband, whose gate is VCM. The copy's switch is five switch_column_n1 cells in series with their gates at VDD, so it is the LO switch cell itself, with the same contacts and straps, and in deep triode it conducts like one switch five times longer. The copy's pair is diff_pair_r, a drawn pair of 2 fingers of 2 um / 0.5 um a side with both gates and both drains at VCM and its source on the switch chain. The switch count and the pair's finger width were settled in the common-mode study with the extracted unit, in Magic's view of the switch terminals and with the contact estimate (common-mode study, Series replica).
 
 .. list-table::
    :header-rows: 1
@@ -249,61 +249,76 @@ Bias cell
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 24 30 46
 
-   * - Device
-     - Size
-     - Scaled from
-   * - Replica switch (MRS)
-     - 0.575 um / 0.15 um
-     - 2.1 um / 3.65
-   * - Replica pair (MRP, four fingers)
-     - 4 x 2.19 um / 0.5 um
-     - both sides, 4 x 8 um / 3.65
-   * - Mirror
+   * - Instance
+     - Cell
+     - Against the unit
+   * - XRS1 to XRS5
+     - switch_column_n1, 2.1 um / 0.15 um each, in series from RX to VSS
+     - one LO switch five times longer, a switch ratio of 5
+   * - XRP
+     - diff_pair_r, 2 x 2 um / 0.5 um a side, 8 um in all
+     - both sides of one unit pair (32 um) over 4
+   * - XM
      - current_mirror_p8, 1:8
      - 80 uA from 10 uA
 
-The bench ``benches/mixer_bias.sp`` runs the cell on its own supply from an ideal 10 uA sink and prints ``vcm_v`` and the supply current ``bias_idd_ua``, IREF included. The array budgets 0.3 mA for the bias cell (row bias_idd), and a stretch row prints VCM against the range over which current_mirror_p8 is characterised (0.90 to 1.35 V). The figures below are from ``signoff run signoff/mixer_unit.toml`` on the schematic, beside the common-mode study's VCM from the same bias cell with the extracted mirror (common-mode study, Pair operating point). ``test_bias_cell_gives_the_study_common_mode_at_tt`` in ``tests/test_mixer_unit.py`` holds the two within 5 mV at tt.
+The pair ratio of 4 sits below the switch ratio of 5 on purpose. Five cells with a pair scaled by 5 (1.6 um fingers, run as its schematic) left the unit's supply only 2.8 % under its budget at ff_cold with the contact estimate, and the wider pair lowers VCM until the least margin over both views is 10.0 %, on the fundamental at ss_hot in Magic's view (common-mode study, Series replica).
+
+Layout
+~~~~~~
+
+``comseg/blocks/mixer_bias.py`` draws mixer_bias from the built GDS of its three primitive cells, placed as instances, with the unit's router. The mirror lies along the bottom, the pair stands at its right end with its drain B rail level with the mirror's output rail, so one straight met3 line carries VCM, and the five switch cells stand in two rows to the right of the pair. The chain runs out along the lower row and back along the upper one. Each link between two cells is a met2 strap about 2 um wide with a 12-cut via1 array at each end, and adds about 0.9 ohm in the extracted netlist (1.6 ohm where the chain turns between the rows) to the 91 ohm that Magic puts at each terminal of a switch cell. The switch gates reach VDD through a met2 line along each row and a met3 riser onto the mirror's well ring, and the substrate rings are joined on met1. Every port is labelled on metal in the top cell.
+
+.. image:: mixer_bias_layout.png
+   :alt: Layout of mixer_bias, the mirror along the bottom and the replica pair and five switch cells at its right end
+
+The cell is 135.715 um x 11.175 um, 1516.6 um2 against the project row bias_area of at most 1600 um2. The generator places three to six switch cells in the same outline (1477.7 um2 for three or four). ``make hierarchy`` checks that its netlist and its layout hold primitive cells only, and ``make rings`` runs the guard-ring check on it.
+
+Bench
+~~~~~
+
+The bench ``benches/mixer_bias.sp`` runs the cell on its own supply from an ideal 10 uA sink and prints ``vcm_v`` and the supply current ``bias_idd_ua``, IREF included. The array budgets 0.3 mA for the bias cell (row bias_idd), and a stretch row prints VCM against the range over which current_mirror_p8 is characterised (0.90 to 1.35 V). The bench figures below are from ``signoff run signoff/mixer_unit.toml`` at commit e1ff172 on the bias cell extracted with wire resistance. The study's VCM is that of the common-mode study's design runs in ``make sweep`` at the same commit, whose bias cell is the schematic with its three primitives extracted, so the two differ only by the drawn cell's own wiring, by 2.2 mV at most (ff_cold). ``test_bias_cell_gives_the_study_common_mode_at_tt`` in ``tests/test_mixer_unit.py`` runs the bench on the extracted cell and holds the two within 5 mV at tt.
 
 .. list-table::
    :header-rows: 1
    :widths: 25 25 25 25
 
    * - Corner
-     - VCM, bias bench (V)
+     - VCM, bias bench, extracted (V)
      - VCM, study (V)
      - bias_idd_ua
    * - tt
-     - 0.993
-     - 0.993
+     - 1.1115
+     - 1.1105
      - 89.6
    * - tt_cold
-     - 0.980
-     - 0.980
-     - 89.6
+     - 1.0914
+     - 1.0905
+     - 89.5
    * - tt_hot
-     - 1.022
-     - 1.022
-     - 89.7
+     - 1.1511
+     - 1.1502
+     - 89.6
    * - ss_cold
-     - 1.029
-     - 1.030
+     - 1.1318
+     - 1.1321
      - 89.5
    * - ss_hot
-     - 1.099
-     - 1.100
-     - 89.6
+     - 1.2121
+     - 1.2123
+     - 89.5
    * - ff_cold
-     - 0.937
-     - 0.936
+     - 1.0536
+     - 1.0514
      - 89.6
    * - ff_hot
-     - 0.958
-     - 0.957
-     - 89.7
+     - 1.0955
+     - 1.0933
+     - 89.6
 
-The replica devices are kit devices in the schematic. When the bias cell is drawn, its replica switch must be drawn like the LO switch, with the same contacts per unit width, so that its contact resistance scales with the replica ratio and VCM tracks the drawn unit (common-mode study, Extraction).
+VCM is 1.05 to 1.21 V over the corners, 0.10 to 0.14 V above the former replica's, because the replica switch now carries the LO switch's terminal resistance. At full scale BBP reaches 1.40 V at ss_hot, which the baseband driver must deliver from the 1.8 V supply.
 
 Conversion-gain bench
 ---------------------
@@ -416,7 +431,7 @@ The post script ``benches/two_tone.py`` finds the two tones in a DFT of the base
 Budgets
 -------
 
-``signoff/mixer_unit.toml`` holds the unit budgets of the architecture at all seven corners. Until the bias cell is drawn, each row's own item is open, and its item ROW/schematic is judged on the extracted unit with the bias cell's schematic (On the extracted unit, below).
+``signoff/mixer_unit.toml`` holds the unit budgets of the architecture at all seven corners, and signoff judges them on the unit and the bias cell extracted with wire resistance (On the extracted unit and bias cell, below).
 
 The figures below are from ``signoff run signoff/mixer_unit.toml`` on the unit's schematic, before the unit was drawn, on this machine.
 
@@ -544,10 +559,157 @@ Every row is met on the schematic. The disabled supply binds at ff_hot (0.416 uA
 
 The stretch row leak_zero_mc runs the LO feedthrough bench over 20 fixed-seed mismatch samples at tt. In the same run, leak_zero_dbc ranged from -74.2 to -38.9 dBc (sample 2), with a median of -48.0 dBc and an rms amplitude of -45.9 dBc of unit full scale. The rms is computed from the 20 values in ``spec/values.csv``. The row has no limit, because the specification holds mismatch in the array's leakage rows, where 16 units and 32 pairs average.
 
-On the extracted unit
-~~~~~~~~~~~~~~~~~~~~~
+On the extracted unit and bias cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the layout listed, signoff runs every bench on the unit extracted with wire resistance, beside the bias cell's schematic, at all seven corners. The figures below are from ``signoff run signoff/mixer_unit.toml`` at commit 037f873, the first run after the antiphase rerouting (design review, L7). The same run inside ``.ci/run`` on a clean clone of 85e34cf printed the same worst figures.
+With both layouts listed, signoff runs every bench on the unit and the bias cell extracted with wire resistance, at all seven corners, and ``signoff run signoff/mixer_unit.toml`` ends in SIGNOFF PASS. The figures below are from that run at commit e1ff172, which solves with KLU. The run at commit a2ece43, with ngspice's default solver and otherwise the same tree, gave the same figures within 0.1 %, except imd3 at tt_hot (-50.7 against -50.5 dBc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 13 13 13 13 12 12 12
+
+   * - Corner
+     - fund_fs (mA, at least 0.39)
+     - idd_fs (mA, at most 0.56)
+     - idd_off (uA, at most 1)
+     - feedthrough (dBc, at most -50)
+     - leak_zero (dBc, at most -40)
+     - startup (ns, at most 20)
+     - imd3 (dBc, stretch)
+   * - tt
+     - 0.506
+     - 0.457
+     - 0.316
+     - -84.3
+     - -68.4
+     - 1.24
+     - -46.4
+   * - tt_cold
+     - 0.558
+     - 0.479
+     - 0.262
+     - -85.2
+     - -69.2
+     - 1.20
+     - -41.0
+   * - tt_hot
+     - 0.445
+     - 0.438
+     - 0.440
+     - -83.2
+     - -67.4
+     - 1.24
+     - -50.5
+   * - ss_cold
+     - 0.541
+     - 0.460
+     - 0.270
+     - -84.9
+     - -69.0
+     - 1.40
+     - -41.2
+   * - ss_hot
+     - 0.429
+     - 0.426
+     - 0.438
+     - -82.8
+     - -67.3
+     - 1.46
+     - -50.4
+   * - ff_cold
+     - 0.573
+     - 0.493
+     - 0.257
+     - -85.4
+     - -69.6
+     - 1.15
+     - -40.7
+   * - ff_hot
+     - 0.457
+     - 0.446
+     - 0.593
+     - -83.4
+     - -67.5
+     - 1.18
+     - -50.3
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 20 20 26
+
+   * - Row
+     - Budget
+     - Before, bias cell's schematic (037f873)
+     - Bias cell extracted (e1ff172)
+     - Margin, binding corner
+   * - fund_fs
+     - at least 0.39 mA
+     - 0.360 mA, ff_hot
+     - 0.429 mA, ss_hot
+     - 10.1 % over, ss_hot
+   * - idd_fs
+     - at most 0.56 mA
+     - 0.392 mA, ff_cold
+     - 0.493 mA, ff_cold
+     - 12.0 % under, ff_cold
+   * - idd_off
+     - at most 1 uA
+     - 0.598 uA, ff_hot
+     - 0.593 uA, ff_hot
+     - 0.407 uA under, ff_hot
+   * - feedthrough
+     - at most -50 dBc
+     - -81.3 dBc, ff_hot
+     - -82.8 dBc, ss_hot
+     - 32.8 dB under, ss_hot
+   * - leak_zero
+     - at most -40 dBc
+     - -64.5 dBc, ff_hot
+     - -67.3 dBc, ss_hot
+     - 27.3 dB under, ss_hot
+   * - startup
+     - at most 20 ns
+     - 1.49 ns, ss_hot
+     - 1.46 ns, ss_hot
+     - 18.5 ns under, ss_hot
+   * - bias_idd
+     - at most 300 uA
+     - 89.7 uA, ff_hot (schematic)
+     - 89.6 uA, ff_hot
+     - 210 uA under, ff_hot
+   * - bias_area
+     - at most 1600 um2
+     - not drawn
+     - 1516.6 um2
+     - 83.4 um2 under
+   * - imd3 (stretch)
+     - none
+     - -36.4 dBc, ff_cold
+     - -40.7 dBc, ff_cold
+     -
+   * - leak_zero_mc (stretch, 20 samples at tt)
+     - none, printed against -40 dBc
+     - -34.8 dBc, sample 7
+     - -39.8 dBc, sample 17
+     -
+   * - vcm (stretch)
+     - 0.90 to 1.35 V
+     - 0.937 to 1.099 V (schematic)
+     - 1.054 to 1.212 V
+     - 0.138 V under 1.35 V, ss_hot
+
+The replica now carries the LO switch's extracted terminal resistance, so VCM is 0.10 to 0.14 V higher than with the bias cell's schematic, and the unit's fundamental rises by 15 to 32 %. It binds at ss_hot, 0.429 mA, 10.1 % over its budget, where the common-mode study with the extracted unit and the schematic bias cell with its primitives extracted gave 0.4291 mA (common-mode study, Series replica). The supply binds at ff_cold, 0.493 mA, 1.7 % above the study's 0.485 mA, as the bench's supply read above the study's before (common-mode study, Against signoff's bench). The disabled supply and the start-up hardly moved. The feedthrough is 1.2 to 2.4 dB lower in dBc at each corner, which is the rise of the full scale that it is stated against, and the zero-baseband leak is 2.0 to 3.7 dB lower, of which the full scale accounts for 1.2 to 2.4 dB. The rest of the leak's fall was not separated.
+
+In the same run the 20 mismatch samples of leak_zero_mc ranged from -66.4 to -39.8 dBc, worst at sample 17, with a median of -49.3 dBc and an rms amplitude of -45.5 dBc of unit full scale, computed from the 20 values in ``spec/values.csv``. One sample lies over -40 dBc (sample 17), where three did with the bias cell's schematic. The stretch row gates nothing.
+
+The unit's datasheet table below is generated from that run's ``spec/values.csv`` by ``make datasheet RUN="signoff run signoff/mixer_unit.toml at e1ff172"`` (``comseg.datasheet``). Each row gives its figure at the corner or sample that binds it.
+
+.. include:: mixer_unit_datasheet.rst
+
+Before the bias cell was drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until commit a2ece43 signoff ran every bench on the unit extracted with wire resistance, beside the bias cell's schematic, at all seven corners. The figures below are from ``signoff run signoff/mixer_unit.toml`` at commit 037f873, the first run after the antiphase rerouting (design review, L7). The same run inside ``.ci/run`` on a clean clone of 85e34cf printed the same worst figures.
 
 .. list-table::
    :header-rows: 1
@@ -717,7 +879,7 @@ The table below puts the binding corner of each budget on the extracted unit bes
      - -34.8 dBc, sample 7
      -
 
-The fundamental falls by 19 to 28 % against the schematic and misses its row at the three hot corners, least at ff_hot (0.360 mA, 7.6 % under 0.39 mA). Before the antiphase rerouting it read 0.362 mA there. The rerouting put VSS shields beside the output straps, which add to the outputs' capacitance; whether the 0.5 % fall comes from them was not checked. The supply current falls with it. Each LO switch now carries its extracted resistance, about 91 ohm at its drain and at its source in Magic's point model, while the replica in the bias cell's schematic does not, so VCM no longer tracks the unit (design review, U2). The common-mode study run with the extracted unit in place of its schematic stack (common-mode study, The extracted unit) gives the same fundamental at tt within 0.1 %, and with the switch's terminal resistors shorted it brings back 81 to 86 % of what the unit lost. The replica bias cell settles this when it is drawn, and the fund_fs row stays open in ``signoff/pending`` until then. The drawing at commit 08271e2, whose switch sources reached the ring through their own rings and single cuts (a 281 ohm resistor from the source terminal to the VSS port in its extracted netlist), gave 0.355 mA at ff_hot in its own sign-off run.
+The fundamental falls by 19 to 28 % against the schematic and misses its row at the three hot corners, least at ff_hot (0.360 mA, 7.6 % under 0.39 mA). Before the antiphase rerouting it read 0.362 mA there. The rerouting put VSS shields beside the output straps, which add to the outputs' capacitance; whether the 0.5 % fall comes from them was not checked. The supply current falls with it. Each LO switch now carries its extracted resistance, about 91 ohm at its drain and at its source in Magic's point model, while the replica in the bias cell's schematic does not, so VCM no longer tracks the unit (design review, U2). The common-mode study run with the extracted unit in place of its schematic stack (common-mode study, The extracted unit) gives the same fundamental at tt within 0.1 %, and with the switch's terminal resistors shorted it brings back 81 to 86 % of what the unit lost. The replica bias cell was to settle this, and the fund_fs row stayed open in ``signoff/pending`` until it was drawn (On the extracted unit and bias cell). The drawing at commit 08271e2, whose switch sources reached the ring through their own rings and single cuts (a 281 ohm resistor from the source terminal to the VSS port in its extracted netlist), gave 0.355 mA at ff_hot in its own sign-off run.
 
 The feedthrough binds at ff_hot (-81.3 dBc, 31 dB inside its row), and the disabled supply also (0.598 uA). Both are worse than on the schematic because the drawn wiring couples the LO into the outputs, but both keep a wide margin. Start-up binds at ss_hot (1.49 ns), 0.41 ns slower than the schematic. The bias cell's supply and VCM are those of its schematic (89.7 uA at ff_hot, VCM 0.937 to 1.099 V).
 
@@ -761,12 +923,11 @@ The fault is the [[fault]] entry unbalanced_pair of ``signoff/mixer_unit.toml``.
      - -16.8
      - 0.299
 
-That form cost about 12 core-minutes (Verification run time), more than the 5 that a fault may take, so the entry is a command fault. Its build remakes the layouts and netlists of the copy, and its command is ``signoff sim signoff/mixer_unit.toml lo_feedthrough --corner ss_hot --samples 0``, the LO feedthrough bench on the extracted unit at the corner where the leak is largest. signoff sim exits 1 and prints ``row leak_zero, missed`` on the patched copy, and exits 0 on a clean copy. In the run at commit 037f873, after the antiphase rerouting, the patched copy read -15.6 dBc at ss_hot. The figures of the table are from ``signoff run signoff/mixer_unit.toml --only faults`` with the row form at commit 7cea842 and this patch. The tt and ss_hot figures are also the one-finger-fewer case of the design review (R1), which ``make unbalanced-pair`` runs on the extracted unit at tt and ss_hot.
+That form cost about 12 core-minutes (Verification run time), more than the 5 that a fault may take, so the entry is a command fault. Its build remakes the layouts and netlists of the copy, and its command is ``signoff sim signoff/mixer_unit.toml lo_feedthrough --corner ss_hot --samples 0``, the LO feedthrough bench on the extracted unit at the corner where the leak is largest. signoff sim exits 1 and prints ``row leak_zero, missed`` on the patched copy, and exits 0 on a clean copy. In the run at commit 037f873, after the antiphase rerouting, the patched copy read -15.6 dBc at ss_hot, and in the run at commit e1ff172, with the bias cell drawn and extracted, -14.6 dBc against its own full scale of 0.347 mA. The figures of the table are from ``signoff run signoff/mixer_unit.toml --only faults`` with the row form at commit 7cea842 and this patch. The tt and ss_hot figures are also the one-finger-fewer case of the design review (R1), which ``make unbalanced-pair`` runs on the extracted unit at tt and ss_hot.
 
 Open points
 -----------
 
 - The LO edges on the switch gates are not the 50 ps that the plan asks for. With the drawn columns the NOR output rises in 113 to 147 ps and falls in 65 to 119 ps (primitives guide, Switch column). The rise at ss_cold is 3 ps inside the 150 ps that the column bounds allow. The conversion-gain figures above include these edges.
 - IREF is drawn out of mixer_bias by the reference, because the replica needs current pushed from VDD. The array's IREF port is described as a current into the block, so the array needs an NMOS input mirror (current_mirror_1) ahead of mixer_bias, or the port's direction must be settled when the array is drawn.
-- The replica is a schematic of kit devices. When mixer_bias is drawn, its replica switch must carry the LO switch's contact resistance scaled by the replica ratio (common-mode study, Extraction).
 - The zero-baseband leakage depends on the balance of the two LO phases. With 1 pF on LOP_B alone, in the LO load test at tt, leak_zero_dbc rose from the simulator's floor to -46.5 dBc and the full-scale fundamental fell from 0.532 to 0.506 mA. The cause was not isolated. The pair's drain A carries both dummies, so its capacitance differs from drain B's, which is one candidate. The LO tree must load both phases alike.

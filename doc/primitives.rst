@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-Every primitive is a Python generator that draws its transistors with Magic's sky130 device generators, places and wires them with klayout.db, and writes one GDS cell into ``build/gds``. Beside each GDS it writes ``CELL.rings.json``, which declares the type and box of every guard ring that the cell draws, and which the guard-ring check reads. Each size has its own xschem schematic in ``xschem/``, and ``signoff/primitives.toml`` signs every size off for DRC, LVS and its bench on the extracted cell. A size that a block's schematic places also has a symbol, ``xschem/CELL.sym``, which ``python3 -m comseg.symbols CELL`` writes from the schematic's ports in their netlist order. Write it again whenever the ports change, because a test compares every committed symbol with its schematic. Bad input (an unknown device, a size under the kit's minimum, a size off the 5 nm grid or a finger count that the placement cannot balance) stops the generator with a message, and no GDS is written.
+Every primitive is a Python generator that draws its transistors with Magic's sky130 device generators, places and wires them with klayout.db, and writes one GDS cell into ``build/gds``. Beside each GDS it writes ``CELL.rings.json``, which declares the type and box of every guard ring that the cell draws, and which the guard-ring check reads. Each size has its own xschem schematic in ``xschem/``, and ``signoff/primitives.toml`` signs every size off for DRC, LVS and, where the size has one, its bench on the extracted cell. A size that a block's schematic places also has a symbol, ``xschem/CELL.sym``, which ``python3 -m comseg.symbols CELL`` writes from the schematic's ports in their netlist order. Write it again whenever the ports change, because a test compares every committed symbol with its schematic. Bad input (an unknown device, a size under the kit's minimum, a size off the 5 nm grid or a finger count that the placement cannot balance) stops the generator with a message, and no GDS is written.
 
 Differential pair
 -----------------
@@ -28,7 +28,7 @@ Differential pair
      - met1
      - substrate ring and dummy gates
 
-To draw a size, run ``python3 -m comseg.primitives.diff_pair --out build/gds CELL``. The three sizes are set from the unit's pair in ``comseg.blocks.sizing.UNIT``, which the common-mode study fixes.
+To draw a size, run ``python3 -m comseg.primitives.diff_pair --out build/gds CELL``. The four sizes are set from ``comseg.blocks.sizing.UNIT``, which the common-mode study fixes. diff_pair_s, diff_pair_u and diff_pair_l follow the unit's pair. diff_pair_r takes its finger width from ``replica_finger_w`` and its length and finger count from the unit's pair.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,14 @@ To draw a size, run ``python3 -m comseg.primitives.diff_pair --out build/gds CEL
      - 4 fingers x 8 um / 0.5 um
      - 132.02
      - twice the unit's width
+   * - diff_pair_r
+     - 2 fingers x 2 um / 0.5 um
+     - 49.13
+     - the bias cell's replica pair
 
-The bench ``benches/diff_pair.sp`` runs on the extracted cells with wire resistance (``parasitics = "rc"``). It feeds the common source from an ideal tail current at the unit's tt operating point, holds both drains at the cascode source voltage and prints the drain current imbalance at zero input and the input offset. The bounds are derived in the common-mode study (Bounds for the differential pair). The figures below are from ``signoff run signoff/primitives.toml`` on this machine.
+The areas are from ``signoff run signoff/primitives.toml`` at commit e1ff172. In the bias cell (mixer_bias), diff_pair_r has the gates and drains of both sides at VCM and its source on the replica's chain of five switch_column_n1 cells. Its DRC, LVS and extraction are signed off with the other sizes, but it has no row in the bench below. Its two sides are tied together in its only use, so an imbalance or an input offset between them means nothing there.
+
+The bench ``benches/diff_pair.sp`` runs on the extracted cells with wire resistance (``parasitics = "rc"``). It feeds the common source of diff_pair_u from an ideal tail current at the unit's tt operating point in ``comseg.blocks.sizing.PAIR_OPERATING_POINT`` (0.3999 mA), and diff_pair_s and diff_pair_l from half and twice that. It holds both drains at the cascode source voltage (0.870 V), biases both gates at VCM (1.111 V) and prints the drain current imbalance at zero input and the input offset. The bounds are derived in the common-mode study (Bounds for the differential pair). The figures below are from ``signoff run signoff/primitives.toml`` at commit e1ff172.
 
 .. list-table::
    :header-rows: 1
@@ -63,26 +69,28 @@ The bench ``benches/diff_pair.sp`` runs on the extracted cells with wire resista
      - Offset, worst of 40 at tt
      - Bound
    * - diff_pair_s
-     - 0.0076 % (ff_cold)
+     - 0.0095 % (ff_hot)
      - 0.09 %
-     - 7.57 mV
+     - 7.59 mV
      - 14.9 mV
    * - diff_pair_u
-     - 0.0118 % (ff_cold)
+     - 0.0153 % (ff_hot)
      - 0.09 %
-     - 5.53 mV
+     - 5.55 mV
      - 10.5 mV
    * - diff_pair_l
-     - 0.0079 % (ff_cold)
+     - 0.0102 % (ff_hot)
      - 0.09 %
-     - 2.71 mV
+     - 2.72 mV
      - 7.4 mV
 
-The imbalance comes from the wire resistance of the routing. With capacitance-only extraction the same bench read at most 2e-5 % (a run of the same configuration with ``parasitics = "c"``).
+Over the seven corners the imbalance is 0.0077 to 0.0095 % for diff_pair_s, 0.0131 to 0.0153 % for diff_pair_u and 0.0087 to 0.0102 % for diff_pair_l, least at ss_cold and greatest at ff_hot for every size. Before commit a2ece43 the bench ran at the operating point of commit 54c7b9a (0.3685 mA of tail, drains at 0.878 V, gates at 0.993 V). The figures recorded at commit 0cb8a30 at that point were at most 0.0118 % of imbalance (diff_pair_u, ff_cold) and offsets of 7.57, 5.53 and 2.71 mV.
+
+The imbalance comes from the wire resistance of the routing. With capacitance-only extraction the same bench read at most 2e-5 % (a run of the same configuration with ``parasitics = "c"``, recorded at commit 5fde1ea).
 
 Note that the layout is not mirror-symmetric between the sides. Drain A has two strips at the ends, next to the dummies, and drain B has one shared strip in the middle, so drain A carries more junction capacitance and the leakage of the two off dummies. The ABBA order cancels linear gradients but not this difference, and the bench above measures DC only. In the power-mixer unit, connect GA of the pair on x1 to BBP and GA of the pair on x2 to BBN, so that both drain A strips land on AP. Node X of each pair swings at the LO rate and couples to drain A through 3.39 fF and to drain B through 1.69 fF, and with this wiring the charge that x1 and x2 inject into AP cancels, as does the charge into AN. Do not connect GA of both pairs to BBP. That balances the capacitance of AP and AN, but x1 and x2 then inject unequal charge into each node in antiphase, and the stack leaked -44.6 dBc at ss_hot at zero baseband against under -200 dBc with the wiring above (common-mode study, Pair wiring).
 
-Every corner of the imbalance row runs at the tt operating point (0.3685 mA tail, drains at 0.878 V, gates at 0.993 V). The operating point of the unit moves with the corner (0.35 to 0.39 mA of tail), and the bench does not follow it.
+Every corner of the imbalance row runs at the tt operating point given above. The operating point of the unit moves with the corner (0.394 to 0.406 mA of tail, drains at 0.80 to 0.95 V and VCM at 1.05 to 1.21 V), and the bench does not follow it.
 
 Current mirror
 --------------
@@ -139,21 +147,21 @@ To draw a size, run ``python3 -m comseg.primitives.current_mirror --out build/gd
      - 80
      - 1179.15
 
-The areas are from ``signoff run signoff/primitives.toml`` on this machine. The cells are one row high (about 7 um with the ring), so current_mirror_8 is about 168 um long.
+The areas are from ``signoff run signoff/primitives.toml`` at commit e1ff172. The cells are one row high (about 7 um with the ring), so current_mirror_8 is about 168 um long.
 
 The generator refuses a ratio or reference unit count that is not a whole number of one or more, and a pair of counts that are both odd (1:3 with one reference unit, for example), because no palindromic order exists for them. It also refuses the sizes that every primitive refuses. At lengths of 0.25 um and under, Magic's generator contacts two neighbouring gates together, which would tie a dummy to the mirror's gate, so the generator stops with a message there (0.3 um was drawn with separate gates).
 
 Choice of size
 ~~~~~~~~~~~~~~
 
-In strong inversion and at a fixed current, gm/ID scales as the square root of W/L and the threshold spread as the inverse square root of WL, so the mismatch of the ratio scales with 1/L alone. L is therefore chosen for mismatch and W for the input voltage. The kit's threshold mismatch coefficient (3.356 mV um for one device) and the simulated gm/ID at 5 uA per finger give a spread of about 0.6 % for 1:4 at 2 um / 4 um. A schematic trial with one device per finger and 40 mismatch samples at tt gave 0.35 % at 2 um / 8 um. At that length the gate-source voltage at 2 um is 0.93 to 1.01 V over the corners, close to VCM (0.94 to 1.10 V at the present design point), so the two drains see nearly the same voltage and the systematic error stays small. A 1.5 um finger moved the input to 0.99 to 1.12 V with the same spread (0.36 %), and leaves less headroom for whatever drives IREF.
+In strong inversion and at a fixed current, gm/ID scales as the square root of W/L and the threshold spread as the inverse square root of WL, so the mismatch of the ratio scales with 1/L alone. L is therefore chosen for mismatch and W for the input voltage. The kit's threshold mismatch coefficient (3.356 mV um for one device) and the simulated gm/ID at 5 uA per finger give a spread of about 0.6 % for 1:4 at 2 um / 4 um. A schematic trial with one device per finger and 40 mismatch samples at tt gave 0.35 % at 2 um / 8 um. At that length the gate-source voltage at 2 um is 0.93 to 1.01 V over the corners, 0.13 to 0.20 V under VCM (1.05 to 1.21 V at the design point of commit e1ff172), so the two drains see similar voltages and the systematic error stays small. A 1.5 um finger moved the input to 0.99 to 1.12 V with the same spread (0.36 %), and leaves less headroom for whatever drives IREF.
 
 Bench
 ~~~~~
 
 The bench ``benches/current_mirror.py`` runs from ``signoff/primitives.toml`` as one command bench for each size (``python3 -m benches.current_mirror CELL``). For each corner and mismatch sample it writes a deck around signoff's header and extracted netlist, with wire resistance (``parasitics = "rc"``). An ideal source feeds IN with the design input current, and OUT is held by a voltage source at the replica's gate voltage of that corner (``vcm_v`` in ``comseg.blocks.sizing.PAIR_OPERATING_POINT``). The bench prints the signed ratio error, :math:`100\,(I_{OUT} / (N I_{IN}) - 1)`, as ``error_N_pct``. A positive error means that OUT carries more than N times the input.
 
-The figures below are from ``signoff run signoff/primitives.toml`` on this machine. The IN voltage is that of current_mirror_8.
+The figures below are from ``signoff run signoff/primitives.toml`` at commit e1ff172. The IN voltage is that of current_mirror_8.
 
 .. list-table::
    :header-rows: 1
@@ -166,47 +174,47 @@ The figures below are from ``signoff run signoff/primitives.toml`` on this machi
      - current_mirror_4 (%)
      - current_mirror_8 (%)
    * - tt
-     - 0.993
+     - 1.111
      - 0.964
-     - -0.004
-     - +0.050
-     - -0.009
+     - +0.144
+     - +0.198
+     - +0.139
    * - tt_cold
-     - 0.980
+     - 1.091
      - 0.947
-     - -0.002
-     - +0.065
-     - -0.008
+     - +0.164
+     - +0.231
+     - +0.158
    * - tt_hot
-     - 1.022
+     - 1.150
      - 0.989
-     - +0.006
-     - +0.049
-     - +0.003
+     - +0.147
+     - +0.190
+     - +0.144
    * - ss_cold
-     - 1.030
+     - 1.132
      - 0.969
-     - +0.041
-     - +0.106
-     - +0.035
+     - +0.190
+     - +0.255
+     - +0.184
    * - ss_hot
-     - 1.100
+     - 1.212
      - 1.013
-     - +0.065
-     - +0.107
-     - +0.061
+     - +0.182
+     - +0.225
+     - +0.179
    * - ff_cold
-     - 0.936
+     - 1.051
      - 0.925
-     - -0.036
-     - +0.031
-     - -0.042
+     - +0.139
+     - +0.206
+     - +0.133
    * - ff_hot
-     - 0.957
+     - 1.093
      - 0.964
-     - -0.042
-     - +0.001
-     - -0.046
+     - +0.115
+     - +0.159
+     - +0.111
    * - Bound
      -
      -
@@ -214,9 +222,9 @@ The figures below are from ``signoff run signoff/primitives.toml`` on this machi
      - within 1.5
      - within 1.5
 
-The error follows OUT less IN, which is largest at ss_hot (0.09 V) and smallest at ff_cold (0.01 V). The table is from the run after the common-mode study settled VCM at 0.94 to 1.10 V. At the first design point's VCM (0.97 to 1.25 V) the errors were +0.01 to +0.26 %, with the same cells. On the schematic every size read +0.114 % at tt at that first VCM, and the extracted cells differed from that by -0.05 to +0.01 points. The cause of that spread among the sizes (wire resistance or the drawn junctions) was not isolated.
+The error grows with OUT less IN, which is largest at ss_hot (0.20 V) and smallest at ff_cold (0.13 V). For the same difference the error is larger at the cold corners, so every size reads its largest error at ss_cold (0.16 V). The same cells read -0.046 to +0.107 % in the run recorded at commit 0cb8a30, with VCM at 0.94 to 1.10 V, and +0.01 to +0.26 % in the run recorded at commit 239e5c6, at the first design point's VCM (0.97 to 1.25 V). On the schematic every size read +0.114 % at tt at that first VCM, and the extracted cells differed from that by -0.05 to +0.01 points. The cause of that spread among the sizes (wire resistance or the drawn junctions) was not isolated.
 
-The spread over 40 fixed-seed mismatch samples at tt, from the same run, is listed below. The ff_cold column is from ``signoff sim signoff/primitives.toml mirror_N --corner ff_cold`` and is not a row.
+The spread over 40 fixed-seed mismatch samples at tt, from the same run, is listed below. The ff_cold column is from ``signoff sim signoff/primitives.toml mirror_N --corner ff_cold`` at the first design point's VCM, recorded at commit 239e5c6, and is not a row.
 
 .. list-table::
    :header-rows: 1
@@ -241,18 +249,18 @@ The spread over 40 fixed-seed mismatch samples at tt, from the same run, is list
 
 current_mirror_4 has the largest spread because the sum of the inverse gate areas of its two sides is the largest (2 reference and 8 output fingers). In the schematics every finger is its own device (``MA[1:0]``, ``MB[15:0]``). Note that one kit nfet_01v8 instance with several fingers (W = 16 um, nf = 8) does not simulate as that many separate 2 um fingers. Written that way, the 1:4 and 1:8 schematics read +12.5 % at tt, while the 1:1 schematic, whose two sides had equal W and nf, read correctly. With ``m`` instead, the systematic figure is right, but one mismatch sample is copied into every finger, and the 1:4 schematic read a spread of 0.73 %.
 
-``tests/test_current_mirror.py`` compares each size's bench figure at tt on the schematic with the output conductance times OUT less IN, where the conductance comes from two more runs 20 mV either side of VCM. At the first design point's VCM the two read +0.114 % and +0.112 %, and the test allows 10 %. Another test holds the 1:8 output current between 7.6 and 8.4 times the input.
+``tests/test_current_mirror.py`` compares each size's bench figure at tt on the schematic with the output conductance times OUT less IN, where the conductance comes from two more runs 20 mV either side of VCM. At the first design point's VCM (commit 239e5c6) the two read +0.114 % and +0.112 %, and the test allows 10 %. Another test holds the 1:8 output current between 7.6 and 8.4 times the input.
 
 Bounds
 ~~~~~~
 
-The mirror sets the replica current, and through VCM the current of every unit. Two runs of the common-mode study with ``--set iref_ua=9.5`` and ``--set iref_ua=10.5`` measured how the unit's budget figures follow the replica current. The full-scale stack current at ff_cold moves by 0.60 % for each 1 % of replica current, and the full-scale fundamental by 0.69 % at tt_hot and 0.68 % at ff_hot. The zero-baseband current follows almost in proportion (0.96 % at ff_cold), but the full-scale figures do not.
+The mirror sets the replica current, and through VCM the current of every unit. Two runs of the common-mode study with ``--set iref_ua=9.5`` and ``--set iref_ua=10.5``, recorded at commit 239e5c6, measured how the unit's budget figures follow the replica current. The full-scale stack current at ff_cold moves by 0.60 % for each 1 % of replica current, and the full-scale fundamental by 0.69 % at tt_hot and 0.68 % at ff_hot. The zero-baseband current follows almost in proportion (0.96 % at ff_cold), but the full-scale figures do not.
 
-The tightest margins in the study's design-point table are the stack current at ff_cold (0.433 mA against 0.46 mA, 5.9 %) and the fundamental at tt_hot and ff_hot (0.420 mA against 0.39 mA, 7.7 %). The mirror is given half of the tighter one, 2.95 % of the ff_cold current. That share is split as if the stack followed the mirror in proportion: a systematic error within 1.5 % at every corner, and a mismatch spread whose three sigma is at most 1.5 %, which is a sigma of at most 0.5 % at tt.
+The tightest margins in the study's design-point table at that commit were the stack current at ff_cold (0.433 mA against 0.46 mA, 5.9 %) and the fundamental at tt_hot and ff_hot (0.420 mA against 0.39 mA, 7.7 %). The mirror is given half of the tighter one, 2.95 % of the ff_cold current. That share is split as if the stack followed the mirror in proportion: a systematic error within 1.5 % at every corner, and a mismatch spread whose three sigma is at most 1.5 %, which is a sigma of at most 0.5 % at tt.
 
 The measured sensitivities leave room that the bounds do not use. At ff_cold the spread is 1.24 times that at tt (table above), so a mirror at both bounds moves the ff_cold current by at most 0.60 x (1.5 + 3 x 1.24 x 0.5) = 2.0 %, inside the 2.95 % share. It moves the hot-corner fundamental by at most 0.69 x 3.0 = 2.1 %, inside half of 7.7 %. The rest is kept, because the unit review (U2) found that extraction takes most of the fundamental's margin.
 
-The same bounds hold for all three sizes. The budgets limit the relative error of whatever current a mirror sets, whatever its ratio, and all three sizes use the same finger at the same current density. The systematic error binds at ss_hot for every size (largest +0.264 %, current_mirror_4). The spread binds for current_mirror_4 (0.354 % against 0.5 %).
+The same bounds hold for all three sizes. The budgets limit the relative error of whatever current a mirror sets, whatever its ratio, and all three sizes use the same finger at the same current density. In the run at commit e1ff172 the systematic error is largest at ss_cold for every size (+0.255 % for current_mirror_4), and the spread binds for current_mirror_4 (0.354 % against 0.5 %).
 
 PMOS form
 ~~~~~~~~~
@@ -295,11 +303,11 @@ The power-mixer unit's bias cell (mixer_bias) needs a 1:8 PMOS mirror. An extern
      - 80
      - 1320.8
 
-The finger is ``PMOS_MIRROR_FINGER_W`` and ``PMOS_MIRROR_L`` in ``comseg.blocks.sizing``. The cell is 118.2 um x 11.2 um, n-well included (area from ``signoff run signoff/primitives.toml``).
+The finger is ``PMOS_MIRROR_FINGER_W`` and ``PMOS_MIRROR_L`` in ``comseg.blocks.sizing``. The cell is 118.2 um x 11.2 um, n-well included (area from ``signoff run signoff/primitives.toml`` at commit e1ff172).
 
-The PMOS mirror sees a much larger drain voltage difference than the NMOS one. IN sits a PMOS gate-source voltage (1.29 to 1.47 V) below VDD, at 0.33 to 0.51 V, while OUT sits at VCM. At the corners' VCM the output's source-drain voltage is therefore 0.5 to 0.8 V less than the input's, against at most 0.24 V in the NMOS mirror. The output's conductance times that difference sets the systematic error, which is always negative. At the top of the VCM range that the bias cell must allow (0.90 to 1.35 V), only 0.45 V is left across the output, so the output also needs a small overdrive to stay in saturation. The kit's PMOS threshold mismatch coefficient (5.856 mV um) is 1.7 times the NMOS one.
+The PMOS mirror sees a much larger drain voltage difference than the NMOS one. IN sits a PMOS gate-source voltage (1.29 to 1.47 V) below VDD, at 0.33 to 0.51 V, while OUT sits at VCM. At the corners' VCM of commit e1ff172 the output's source-drain voltage is therefore 0.58 to 0.81 V less than the input's, against at most 0.20 V in the NMOS mirror. The output's conductance times that difference sets the systematic error, which is always negative. At the top of the VCM range that the bias cell must allow (0.90 to 1.35 V), only 0.45 V is left across the output, so the output also needs a small overdrive to stay in saturation. The kit's PMOS threshold mismatch coefficient (5.856 mV um) is 1.7 times the NMOS one.
 
-The finger was chosen from a trial on bare kit devices, one reference and one output finger at 5 uA each, at all seven corners. The spread below is computed from each trial's simulated gm/ID and the kit's coefficient for one reference unit and eight output units. The kit varies only the threshold of a pfet_01v8, so this is the spread that many samples would approach.
+The finger was chosen from a trial on bare kit devices, one reference and one output finger at 5 uA each, at all seven corners. The trial was recorded at commit cda41ce, so the corners' VCM in the table below is that of the first design point (0.97 to 1.25 V). The spread below is computed from each trial's simulated gm/ID and the kit's coefficient for one reference unit and eight output units. The kit varies only the threshold of a pfet_01v8, so this is the spread that many samples would approach.
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +348,7 @@ The finger was chosen from a trial on bare kit devices, one reference and one ou
 
 In strong inversion the spread falls with L alone, as for the NMOS mirror. Narrow long fingers leave the output too little headroom at ss_hot, and fingers wider than about 6.5 um gain output conductance in the kit's model, so their error grows at every VCM. 6 um / 5.5 um keeps both the spread and the error at 1.35 V inside the bounds with some margin. The 6 um / 6 um finger would lower the spread to about 0.37 % but leave only 0.02 points at 1.35 V before extraction.
 
-The PMOS size runs in the same bench as a command bench, ``python3 -m benches.current_mirror current_mirror_p8``. VDD is held at the corner's supply, an ideal sink draws the design current out of IN, OUT is held at the corner's VCM, and the bench prints ``error_p8_pct``. The figures below are from ``signoff run signoff/primitives.toml`` on this machine on 2026-12-20, with wire resistance.
+The PMOS size runs in the same bench as a command bench, ``python3 -m benches.current_mirror current_mirror_p8``. VDD is held at the corner's supply, an ideal sink draws the design current out of IN, OUT is held at the corner's VCM, and the bench prints ``error_p8_pct``. The figures below are from ``signoff run signoff/primitives.toml`` at commit e1ff172, with wire resistance.
 
 .. list-table::
    :header-rows: 1
@@ -351,41 +359,41 @@ The PMOS size runs in the same bench as a command bench, ``python3 -m benches.cu
      - IN (V)
      - current_mirror_p8 (%)
    * - tt
-     - 0.993
+     - 1.111
      - 0.399
-     - -0.501
+     - -0.630
    * - tt_cold
-     - 0.980
+     - 1.091
      - 0.338
-     - -0.573
+     - -0.693
    * - tt_hot
-     - 1.022
+     - 1.150
      - 0.499
-     - -0.437
+     - -0.599
    * - ss_cold
-     - 1.030
+     - 1.132
      - 0.326
-     - -0.621
+     - -0.737
    * - ss_hot
-     - 1.100
+     - 1.212
      - 0.486
-     - -0.529
+     - -0.717
    * - ff_cold
-     - 0.936
+     - 1.051
      - 0.350
-     - -0.532
+     - -0.652
    * - ff_hot
-     - 0.957
+     - 1.093
      - 0.511
-     - -0.370
+     - -0.517
    * - Bound
      -
      -
      - within 1.5
 
-The same run gives a spread of 0.439 % over 40 fixed-seed mismatch samples at tt, against the bound of 0.5 %. ``signoff sim signoff/primitives.toml mirror_p8 --corner ff_cold -j 3`` gives 0.498 % at ff_cold, which is not a row. At the first design point's VCM (1.053 V at tt) the schematic read -0.532 % and the extracted cell -0.563 %, so extraction moves the error by 0.03 points.
+The same run gives a spread of 0.438 % over 40 fixed-seed mismatch samples at tt, against the bound of 0.5 %. At the first design point's VCM, ``signoff sim signoff/primitives.toml mirror_p8 --corner ff_cold -j 3`` gave 0.498 % at ff_cold (recorded at commit cda41ce), which is not a row. At that VCM (1.053 V at tt) the schematic read -0.532 % and the extracted cell -0.563 %, so extraction moves the error by 0.03 points.
 
-VCM moves whenever the unit is sized again, so the error was also taken over the whole range that the bias cell must allow. With ``--at vcm=V``, the bench holds OUT at V instead of the corner's VCM. The run ``signoff sim signoff/primitives.toml mirror_p8 --at vcm=0.9,1.0,1.1,1.2,1.3,1.35 --samples 0 -j 3`` on the extracted cell gave the following, over all seven corners:
+VCM moves whenever the unit is sized again, so the error was also taken over the whole range that the bias cell must allow. With ``--at vcm=V``, the bench holds OUT at V instead of the corner's VCM. The run ``signoff sim signoff/primitives.toml mirror_p8 --at vcm=0.9,1.0,1.1,1.2,1.3,1.35 --samples 0 -j 3`` on the extracted cell, recorded at commit cda41ce, gave the following over all seven corners:
 
 .. list-table::
    :header-rows: 1
@@ -413,11 +421,11 @@ VCM moves whenever the unit is sized again, so the error was also taken over the
      - -1.17 to -1.38
      - ss_hot
 
-From 0.90 V to 1.35 V the error therefore moves by about 0.7 points at the cold corners and 1.05 points at the hot ones. It stays inside 1.5 % everywhere, and it grows fastest above 1.3 V, where the output nears the edge of saturation at the hot corners. A VCM above 1.35 V needs a new finger.
+From 0.90 V to 1.35 V the error therefore moves by about 0.7 points at the cold corners and 1.05 points at the hot ones. It stays inside 1.5 % everywhere, and it grows fastest above 1.3 V, where the output nears the edge of saturation at the hot corners. The corners' VCM at commit e1ff172 (1.05 to 1.21 V) lies inside this range. A VCM above 1.35 V needs a new finger.
 
-The PMOS form is held to the same bounds as the NMOS sizes, because the bias cell's budget limits the relative error of the current that it sets. At ff_cold its spread is 1.14 times that at tt, under the 1.24 that the bound derivation assumes. The spread binds (0.438 % against 0.5 %). The systematic error is largest at ss_hot (-0.820 %).
+The PMOS form is held to the same bounds as the NMOS sizes, because the bias cell's budget limits the relative error of the current that it sets. At ff_cold its spread was 1.14 times that at tt (commit cda41ce), under the 1.24 that the bound derivation assumes. The spread binds (0.438 % against 0.5 %). In the run at commit e1ff172 the systematic error is largest at ss_cold (-0.737 %).
 
-``tests/test_current_mirror.py`` compares the schematic's figure at tt with the output conductance times OUT less IN. Because the conductance at OUT is about 1.4 times its value midway between the two drain voltages, the test takes it midway. The bench reads -0.532 % and the midway conductance gives -0.511 %, while the conductance at OUT would give -0.711 %. The test allows 10 %.
+``tests/test_current_mirror.py`` compares the schematic's figure at tt with the output conductance times OUT less IN. Because the conductance at OUT is about 1.4 times its value midway between the two drain voltages, the test takes it midway. At the first design point's VCM (commit cda41ce) the bench read -0.532 % and the midway conductance gave -0.511 %, while the conductance at OUT would have given -0.711 %. The test allows 10 %.
 
 Switch column
 -------------
@@ -509,7 +517,7 @@ To draw the sizes, run ``python3 -m comseg.primitives.switch_column --out build/
      - met1
      - well ring and body. S is a separate port, which the cell above ties to VDD.
 
-The areas are from ``signoff run signoff/primitives.toml`` on this machine.
+The areas are from ``signoff run signoff/primitives.toml`` at commit e1ff172.
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +552,7 @@ The areas are from ``signoff run signoff/primitives.toml`` on this machine.
      - 10.61
      - the enable inverter's pull-up, from EN to EN_B
 
-The LO switch is 2.1 um / 0.15 um. The common-mode study sized it at 1.5 um, but at that width the extracted switch misses the bound derived below (see Bounds), mostly through its contact resistance. 2.1 um is the least width whose fifth the kit can still draw, which the narrow-switch fault needs (U1 in the design review), and it meets the bound. Its length follows ``comseg.blocks.sizing.UNIT``. The unit's sizes are settled again with this switch when the unit is drawn.
+The LO switch is 2.1 um / 0.15 um. The common-mode study sized it at 1.5 um, but at that width the extracted switch misses the bound derived below (see Bounds), mostly through its contact resistance. 2.1 um is the least width whose fifth the kit can still draw, which the narrow-switch fault needs (U1 in the design review), and it meets the bound. Its length follows ``comseg.blocks.sizing.UNIT``. The unit's sizes were settled again with this switch at commit 54c7b9a.
 
 The two-high columns drive the LO switch's gate, and their widths were chosen for edges well inside the 150 ps bound below. Into the load of the Bounds paragraph, the pull-up gives a 109 ps rise at ss_cold and the pull-down a 79 ps fall at ss_hot (``tests/test_switch_column.py``, which prints every edge). A run of all seven corners with the 1.5 um switch as load found these corners the slowest. A narrower pull-up would load the LO tree less, but at 1.75 um the rise already reaches 148 ps. Note that the unit's NOR uses one-high pull-downs, so the two-high NMOS size serves gates that need a series pull-down and shows an inner node brought out.
 
@@ -603,7 +611,7 @@ The edges of both gates are listed below for every corner. The kit-device figure
 
 The plan asks for edges of about 50 ps on the LO switch's gate. Only the fall at the cold corners comes near it, and the pull-up's rise takes about twice as long. The extracted cells are slower than the kit devices because they add their drain junctions and the resistance of their contacts, gates and wires, which the kit devices of the bound derivation leave out. Note that with the extracted cells the pull-up's rise reaches 147 ps at ss_cold, only 3 ps inside the 150 ps limit below.
 
-The bench ``benches/switch_column.sp`` runs on the extracted cells with wire resistance (``parasitics = "rc"``). Each column is turned fully on (NMOS gates at VDD, PMOS gates at 0 V with S and the well at VDD) with 50 mV across it, and the bench prints the on-resistance of each size as ``ron_n1_ohm``, ``ron_p2_ohm``, ``ron_n2_ohm``, ``ron_nc_ohm``, ``ron_nd_ohm`` and ``ron_pi_ohm``. The figures below are from ``signoff run signoff/primitives.toml`` on this machine, in ohms.
+The bench ``benches/switch_column.sp`` runs on the extracted cells with wire resistance (``parasitics = "rc"``). Each column is turned fully on (NMOS gates at VDD, PMOS gates at 0 V with S and the well at VDD) with 50 mV across it, and the bench prints the on-resistance of each size as ``ron_n1_ohm``, ``ron_p2_ohm``, ``ron_n2_ohm``, ``ron_nc_ohm``, ``ron_nd_ohm`` and ``ron_pi_ohm``. The figures below are from ``signoff run signoff/primitives.toml`` at commit e1ff172, in ohms.
 
 .. list-table::
    :header-rows: 1
@@ -673,14 +681,14 @@ Most of the difference is the diffusion contacts and the local interconnect abov
 Bounds
 ~~~~~~
 
-The LO switch's resistance degenerates the unit's stack, so it lowers the fundamental. The design-point table of the common-mode study leaves the least margin at tt_hot and ff_hot (0.420 mA against the 0.39 mA budget, 7.7 %) and 0.433 mA at ss_hot. The sensitivity comes from the study run with the switch 10 % narrower, which raises its resistance by 11 %:
+The LO switch's resistance degenerates the unit's stack, so it lowers the fundamental. This bound was derived at commit d4cc775, where the design-point table of the common-mode study left the least margin at tt_hot and ff_hot (0.420 mA against the 0.39 mA budget, 7.7 %) and 0.433 mA at ss_hot. The sensitivity comes from the study run with the switch 10 % narrower, which raises its resistance by 11 %. The command below was run at that commit, whose ``--set`` option accepted any field of the unit's sizing. The study's ``--set`` now accepts only the trial fields vbb_fs, iref_ua, replica_copies and replica_finger_w, so the command no longer runs as written.
 
 .. code-block:: sh
 
    python3 -m comseg.studies.common_mode --csv build/work/sw_1.35.csv --runs build/work/sw_1.35_runs \
        --corners tt_hot ff_hot ss_hot tt --set switch_w=1.35 replica_ratio=3.2143
 
-``replica_ratio`` only sets the other replica form, whose switch would otherwise fall under the kit's minimum width. The resistances are those of the bare kit device at 50 mV, from ``signoff sim signoff/primitives.toml column --corner CORNER --schematic`` at 1.5 um and a deck of the bare device at 1.35 um. The layout's wiring is given a quarter of the margin.
+``replica_ratio`` only set the other replica form of that study, whose switch would otherwise have fallen under the kit's minimum width. The resistances are those of the bare kit device at 50 mV, from ``signoff sim signoff/primitives.toml column --corner CORNER --schematic`` at 1.5 um and a deck of the bare device at 1.35 um. The layout's wiring is given a quarter of the margin.
 
 .. list-table::
    :header-rows: 1
@@ -717,16 +725,16 @@ The LO switch's resistance degenerates the unit's stack, so it lowers the fundam
 
 ff_hot binds the wiring at 18.5 ohm. The extracted resistances do not change with the corner, so the same 18.5 ohm holds at every corner. The row is one bound at every corner, and the switch's own resistance is largest at ss_hot (809.6 ohm), so the bound is 809.6 + 18.5 = 828 ohm and ss_hot is the corner at which it binds. A narrower switch changes its whole characteristic, not only its resistance at 50 mV, so this sensitivity is on the high side and the bound errs on the tight side.
 
-The study's 1.5 um switch misses this bound. Extracted, it reads 1001 ohm at ss_hot (``signoff run signoff/primitives.toml`` with the 1.5 um switch, before it was widened), because its 194 ohm of contact and metal resistance alone is ten times the allowance. At the sensitivity above it would cost the unit about 0.08 mA of fundamental at ff_hot, more than twice the whole margin. The wiring allowance is not widened to hide it. The test ``test_study_switch_meets_the_bound_at_ss_hot`` redraws the 1.5 um switch in a scratch copy, runs the bench on it at ss_hot and is listed as an expected failure. The drawn 2.1 um switch reads 742 ohm at ss_hot, 86 ohm under the bound. A wider switch also draws more current and loads the NOR more, so the unit's budgets must be checked again with it. The common-mode study is rerun with this switch and its contact resistance when the unit is settled (U1, U2), and the bound is derived again from that design point.
+The study's 1.5 um switch misses this bound. Extracted, it reads 1001 ohm at ss_hot (``signoff run signoff/primitives.toml`` with the 1.5 um switch, before it was widened), because its 194 ohm of contact and metal resistance alone is ten times the allowance. At the sensitivity above it would cost the unit about 0.08 mA of fundamental at ff_hot, more than twice the whole margin. The wiring allowance is not widened to hide it. The test ``test_first_study_switch_meets_the_bound_at_ss_hot`` redraws the 1.5 um switch in a scratch copy, runs the bench on it at ss_hot and is listed as an expected failure. The drawn 2.1 um switch reads 742 ohm at ss_hot, 86 ohm under the bound. A wider switch also draws more current and loads the NOR more, so the common-mode study was run again with this switch when the unit was settled at commit 54c7b9a (U1, U2). The limit in ``signoff/primitives.toml`` is still the bound derived here.
 
-The cascode's resistance also costs fundamental, and it is bounded in the same way. The study was run with the cascode alone made 10 % narrower:
+The cascode's resistance also costs fundamental, and it was bounded in the same way at commit 143d5b2, from the same design point. The study was run with the cascode alone made 10 % narrower. The ``--set`` option of that commit accepted ``cascode_w``, which the study no longer accepts, so the command below no longer runs as written.
 
 .. code-block:: sh
 
    python3 -m comseg.studies.common_mode --csv build/work/cascode_7.2.csv --runs build/work/cascode_7.2_runs \
        --corners tt_hot ff_hot ss_hot --jobs 3 --set cascode_w=7.2
 
-The run without ``--set`` gives the fundamentals at 8 um. The study prints four digits, which is too coarse for these differences, so the fundamentals below were read again from the run folders with ``comseg.studies.common_mode.collect``. The resistances are those of the bare kit device at 50 mV, from a deck of the bare device at both widths. The cascode's wiring is given a further quarter of the margin, so together with the switch's quarter, half of the margin is left for the rest of the unit's layout.
+The run without ``--set`` gave the fundamentals at 8 um. The study prints four digits, which is too coarse for these differences, so the fundamentals below were read again from the run folders with ``comseg.studies.common_mode.collect``. The resistances are those of the bare kit device at 50 mV, from a deck of the bare device at both widths. The cascode's wiring is given a further quarter of the margin, so together with the switch's quarter, half of the margin is left for the rest of the unit's layout.
 
 .. list-table::
    :header-rows: 1
@@ -761,7 +769,7 @@ The run without ``--set`` gives the fundamentals at 8 um. The study prints four 
      - 10.7
      - 90.2
 
-Unlike the switch, the cascode weighs most at ss_hot, so ss_hot binds the wiring at 90.2 ohm. The cascode's own resistance is also largest at ss_hot (137.0 ohm), so the bound is 137.0 + 90.2 = 227 ohm at every corner. A narrower cascode also needs more gate-source voltage, which lowers the pair's drain voltage (by 15 mV at ss_hot), so this sensitivity is on the high side and the bound errs on the tight side. A copy of the stack netlist with 25 ohm in series with each end of both cascodes, run through the study's functions at the same corners, lost only 1.18 uA of fundamental at ss_hot, or 0.024 uA/ohm, which is a fifth of the sensitivity above. The cascode made 10 % wider (``--set cascode_w=8.8``) gives 0.107 uA/ohm at ss_hot. The extracted cascode reads 159 ohm at ss_hot, 68 ohm under the bound. At the sensitivity above, its 21.5 ohm of contact and metal resistance costs about 2.5 uA of the 42.8 uA margin at ss_hot. The study's sizes change when the unit is settled (U1, U2), and this bound is then derived again from the new design point.
+Unlike the switch, the cascode weighs most at ss_hot, so ss_hot binds the wiring at 90.2 ohm. The cascode's own resistance is also largest at ss_hot (137.0 ohm), so the bound is 137.0 + 90.2 = 227 ohm at every corner. A narrower cascode also needs more gate-source voltage, which lowers the pair's drain voltage (by 15 mV at ss_hot), so this sensitivity is on the high side and the bound errs on the tight side. A copy of the stack netlist with 25 ohm in series with each end of both cascodes, run through the study's functions at the same corners, lost only 1.18 uA of fundamental at ss_hot, or 0.024 uA/ohm, which is a fifth of the sensitivity above. The cascode made 10 % wider (``--set cascode_w=8.8`` at commit 143d5b2) gave 0.107 uA/ohm at ss_hot. The extracted cascode reads 159 ohm at ss_hot, 68 ohm under the bound. At the sensitivity above, its 21.5 ohm of contact and metal resistance costs about 2.5 uA of the 42.8 uA margin at ss_hot. The unit was settled again at commit 54c7b9a (U1, U2), and the limit in ``signoff/primitives.toml`` is still the bound derived here.
 
 The two-high columns drive the LO switch's gate. The design review found that LO edges slowed to 150 ps cost only 0.06 dB at ss_hot, so each column must give a 10-90 % edge of at most 150 ps at its slowest corner. The load is the gate of the drawn LO switch (2.64 fF, its gate charge per 1.8 V at ss_hot with drain and source at 0 V, from the transient of the bare kit device in ``test_switch_gate_charge_per_volt``, against 1.88 fF from the same deck run at 1.5 um) and 5 fF allowed for the wire to it. The drain of an off device of the other type also sits on the node, half the pull-up's width for the rise and twice the pull-down's width for the fall. The rule 2.2 R C <= 150 ps then gives R <= 8.9 kohm, but the bench's resistance is taken at 50 mV, where the devices conduct best. During an edge they start in saturation and also charge their own drain junctions, and the transient below gave edges 1.7 to 2.2 times 2.2 R C. The bounds therefore come from that transient. The test deck draws each column at five widths, reads its resistance at 50 mV and its edge into the load, and finds where the edge reaches 150 ps. The resistances in the table below are those that ``test_edge_meets_its_limit_at_the_bound`` in ``tests/test_switch_column.py`` prints, and for the one-high NOR and enable columns those of the tests named below.
 
@@ -827,7 +835,7 @@ The cuts of each horizontal side stop short of the corner squares, so two rings 
 
 A generator that needs a ring calls ``guard_ring.make(kind, x1, y1, x2, y2)``, draws it with ``guard_ring.place`` into a child cell and lists it in its declaration. ``make`` refuses an unknown type, a box off the 5 nm grid and a box under 0.91 um on a side, the least box that holds one mcon on every side and an implant hole that the kit allows.
 
-The six ring cells are centred on the origin. The large size puts the tap's outer edge at 18 um x 32 um, the outline of one power-mixer unit. Areas are from ``signoff run signoff/primitives.toml`` (the cell's bounding box, implant and n-well included).
+The six ring cells are centred on the origin. The large size puts the tap's outer edge at 18 um x 32 um, the outline of one power-mixer unit. Areas are from ``signoff run signoff/primitives.toml`` at commit e1ff172 (the cell's bounding box, implant and n-well included).
 
 .. list-table::
    :header-rows: 1
@@ -870,7 +878,7 @@ Tap strips
      - 10 um
      - 5.54, 8.70
 
-Rings and strips hold no transistor, and signoff's lvs refuses a schematic that holds no device. ``make tap-lvs`` (``comseg.checks.tap_lvs``) matches these twelve cells instead. It extracts the flattened layout with Magic and fails unless the extraction holds no device, every net carries a port label, no two labels are one net, and the nets are exactly the schematic's ports. The items stay open in ``signoff/pending`` with a reason that starts with ``tool:``. Their DRC and extraction pass in ``signoff run signoff/primitives.toml``, with capacitance only, as signoff's guide advises for cells without a transistor (resistance extraction was not tried on them).
+Rings and strips hold no transistor, and signoff's lvs refuses a schematic that holds no device. ``make tap-lvs`` (``comseg.checks.tap_lvs``) matches these twelve cells instead. It extracts the flattened layout with Magic and fails unless the extraction holds no device, every net carries a port label, no two labels are one net, and the nets are exactly the schematic's ports. The items stay open in ``signoff/pending`` with a reason that starts with ``tool:``. Their DRC and extraction pass in ``signoff run signoff/primitives.toml`` at commit e1ff172, with capacitance only, as signoff's guide advises for cells without a transistor (resistance extraction was not tried on them).
 
 Unit array
 ----------
@@ -900,7 +908,7 @@ The three sizes tile one small matched NMOS unit, two fingers of 1 um / 0.5 um (
      - met1
      - sources, the rings and every dummy
 
-The unit's pitch is 3.21 um x 3.01 um, read from the outline of the unit cell in ``build/gds/unit_array_4x4.gds``. Areas are from ``signoff run signoff/primitives.toml`` on this machine (bounding box, implant included).
+The unit's pitch is 3.21 um x 3.01 um, read from the outline of the unit cell in ``build/gds/unit_array_4x4.gds``. Areas are from ``signoff run signoff/primitives.toml`` at commit e1ff172 (bounding box, implant included).
 
 .. list-table::
    :header-rows: 1

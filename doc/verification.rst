@@ -150,7 +150,7 @@ The budget below is fixed from these figures. The array lines use the rules that
      - 10
      - 10
    * - Unit, extraction and four benches at 7 corners
-     - 41.8 on the unit extracted with wire resistance at 037f873, its fault included, over its line (below); 46.3 at fc6b509 and 39.9 at 1133d4d; 5.9 on the schematic at f553d53
+     - 30.9 on the unit and the bias cell extracted with wire resistance, with KLU, at e1ff172, its fault included, over its line (below); 62.4 with the default solver at a2ece43; 41.8 on the unit alone at 037f873; 5.9 on the schematic at f553d53
      - 15
      - 15
    * - Array, extraction and benches at 7 corners, model bench included
@@ -177,6 +177,8 @@ The budget below is fixed from these figures. The array lines use the rules that
 pytest is over its line by 4.3 core-minutes. The switch columns' edge tests run one ngspice process for each of the seven corners (110 s at be19a5a) and two bound sweeps, and the unit's benches add three ``signoff sim`` runs at tt: the LO feedthrough bench with and without 1 pF on LOP_B, and the two-tone bench's back-off. The fresh-clone test adds about 1.1 core-minutes: it makes a second project environment in a clone, from pip's cache when ``make venv`` has filled it, and draws the twenty-eight layouts there. The build, with the environment now in it, is under its line at f553d53 (4.8), but its common-mode study took 258 and 264 CPU-seconds in two runs at be19a5a against 216 here, so it can go over. The whole run stays far inside the 100 core-minutes, so the lines are left as they are and the overruns are recorded here.
 
 The unit's line held its four benches and the bias bench on the schematic, 5.9 of its 15 core-minutes at f553d53 (6.4 at be19a5a). Since the unit is drawn, signoff runs every bench on the unit extracted with wire resistance, at all seven corners. ``signoff run signoff/mixer_unit.toml`` at commit fc6b509 took 441 s of wall time and 2778 CPU-seconds (46.3 core-minutes) on the 8-core machine, measured with ``/usr/bin/time``, so the unit is over its line by 31.3 core-minutes. That run includes the unbalanced_pair fault, about 1.5 core-minutes (below), and other jobs shared the machine for part of it. The same configuration at commit 1133d4d, with the same layout and benches and no fault, took 318 s and 2396 CPU-seconds (39.9 core-minutes). At commit 037f873, with the unit rerouted for the antiphase rule (design review, L7), the run took 426 s and 2510 CPU-seconds (41.8 core-minutes), with no other job of this project on the machine, so the unit is over its line by 26.8 core-minutes.
+
+Since the bias cell is drawn, every bench also runs the bias cell extracted with wire resistance (796 resistors). ``time signoff run signoff/mixer_unit.toml`` at commit a2ece43, with ngspice's default solver, took 613 s of wall time and 3742 CPU-seconds (62.4 core-minutes), its fault included, with no other job of this project on the machine. On the same tree, ``signoff sim signoff/mixer_unit.toml conversion_gain --corner tt`` took 57.6 s of wall time and 57.9 CPU-seconds, and the same command with ``options = "klu"`` in the configuration's ``[spice]`` table took 30.2 s and 30.5 CPU-seconds, under ``/usr/bin/time``, with the same figures to the fifth digit. The configuration therefore solves with KLU. ``time signoff run signoff/mixer_unit.toml`` at commit e1ff172, which differs from a2ece43 only in that option, took 307 s of wall time and 1856 CPU-seconds (30.9 core-minutes), again alone on the machine, and every figure agreed with the a2ece43 run within 0.1 % except imd3 at tt_hot (-50.5 against -50.7 dBc). The unit is over its line by 15.9 core-minutes.
 
 The table below gives one ngspice run of each bench at tt on the extracted unit against the schematic. The conversion-gain figures are from commit fc6b509: ``signoff sim signoff/mixer_unit.toml conversion_gain --corner tt`` with and without ``--schematic`` wrote the decks, and ``ngspice -b run.sp`` of each deck was timed with ``/usr/bin/time``. The whole ``signoff sim`` command took 50.1 CPU-seconds on the rc netlist and 7.4 on the schematic, because it also extracts and matches the unit. The other benches' figures are from ``signoff sim signoff/mixer_unit.toml BENCH --corner tt`` under ``/usr/bin/time`` at commit 1133d4d. Each transient costs five to six times as much as on the schematic, where the plan's single measurement was about three times.
 
@@ -223,7 +225,7 @@ The first two would bring the unit to about 28 core-minutes, still over its line
 
 Faults are timed in the same way. The unit's unbalanced_pair fault, written first as a row fault on leak_zero, reruns the LO feedthrough bench at all seven corners on the rebuilt and extracted copy. ``signoff run signoff/mixer_unit.toml --only faults`` in that form took 3395 CPU-seconds, of which the run on a clean copy of the whole specification, which ``--only faults`` needs, was about 2690 by the full run above less its fault. The row fault is therefore about 700 CPU-seconds (12 core-minutes), an estimate by difference, over the 5 core-minutes that a fault may cost (design review, U5). The entry is therefore a command fault that runs the LO feedthrough bench at ss_hot alone. ``signoff run signoff/mixer_unit.toml --only faults`` in that form took 91 CPU-seconds, its run on a clean copy included.
 
-With the unit at 46.3 core-minutes, the measured lines and the array's budget lines add up to about 123 core-minutes (4.8, 6.3, 6.0 and 46.3 measured, 40 for the array and 20 for faults budgeted), over the 100 that 60 minutes on 2 cores allow. With the unit at 41.8, from the run at 037f873, the sum is about 118. The array's lines must therefore be measured again from an rc run before its benches are written (design review, L5), and the savings above are the first candidates when the array lands.
+With the unit at 46.3 core-minutes, the measured lines and the array's budget lines add up to about 123 core-minutes (4.8, 6.3, 6.0 and 46.3 measured, 40 for the array and 20 for faults budgeted), over the 100 that 60 minutes on 2 cores allow. With the unit at 41.8, from the run at 037f873, the sum is about 118, and with the unit and the bias cell at 30.9, from the run at e1ff172, about 108. The array's lines must therefore be measured again from an rc run before its benches are written (design review, L5), and the savings above are the first candidates when the array lands.
 
 The array benches must keep to these rules:
 
