@@ -125,6 +125,19 @@ def _via(cell, cut, x, y, size, metals):
              x + half + enclosure, y + half + enclosure)
 
 
+def copy_cell(layout, path, name, error=ValueError):
+    """Copy the cell name of the GDS at path, with its hierarchy, into layout and return the copy."""
+    if not path.is_file():
+        raise error(f"the primitive layout {path} is missing; build the primitives first")
+    source = db.Layout()
+    source.read(str(path))
+    if not source.has_cell(name):
+        raise error(f"{path} holds no cell {name}")
+    target = layout.create_cell(name)
+    target.copy_tree(source.cell(name))
+    return target
+
+
 def write(layout, path):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"

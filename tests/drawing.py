@@ -1,5 +1,7 @@
 """Test layouts for the project's own checks"""
 
+from collections import Counter
+
 import klayout.db as db
 
 from comseg import declaration, draw, kit
@@ -59,3 +61,33 @@ def layers_present(path):
             if not region.is_empty():
                 found[name] = region.merged()
     return layout, top, found
+
+
+def own_texts(cell):
+    """(layer, string, point) of every text among the cell's own shapes."""
+    layout = cell.layout()
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            text = shape.text
+            found.append(((info.layer, info.datatype), text.string, db.Point(text.x, text.y)))
+    return found
+
+
+def check_port_labels(layout, top, ports, metals):
+    """Fail unless every port is labelled once, on a metal label layer, over that metal."""
+    names = {key: name for name, key in kit.LAYERS.items()}
+    labels = own_texts(top)
+    for key, string, point in labels:
+        print(f"{string} on {names.get(key, key)} at {point.to_dtype(layout.dbu)}")
+    assert Counter(string for _, string, _ in labels) == Counter(ports)
+
+    # check each label against the merged metal of the whole cell
+    for key, string, point in labels:
+        name = names.get(key, "")
+        metal = name.removesuffix("_label")
+        assert name.endswith("_label") and metal in metals, f"{string} is on {key}, no metal label layer"
+        region = db.Region(top.begin_shapes_rec(draw.layer(layout, metal))).merged()
+        assert any(polygon.inside(point) for polygon in region.each()), \
+            f"{string} at {point.to_dtype(layout.dbu)} sits on no {metal}"

@@ -16,6 +16,8 @@ from comseg.blocks.sizing import UNIT
 from comseg.checks import guard_ring as ring_check
 from comseg.checks import hierarchy
 
+from drawing import check_port_labels, own_texts
+
 ROOT = hierarchy.ROOT
 GDS = ROOT / "build" / "gds"
 NETLIST = ROOT / "build" / "netlist" / "mixer_bias.spice"
@@ -32,18 +34,6 @@ def read(path):
     layout = db.Layout()
     layout.read(str(path))
     return layout, layout.cell(mixer_bias.NAME)
-
-
-def own_texts(cell):
-    """(layer, string, point) of every text among the cell's own shapes."""
-    layout = cell.layout()
-    found = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            text = shape.text
-            found.append(((info.layer, info.datatype), text.string, db.Point(text.x, text.y)))
-    return found
 
 
 def area(cell):
@@ -97,19 +87,7 @@ def test_bias_places_the_netlist_instances_as_primitives(bias, built):
 
 def test_every_port_is_labelled_once_on_metal(bias):
     layout, top = bias
-    labels = own_texts(top)
-    for key, string, point in labels:
-        print(f"{string} on {LAYER_NAMES.get(key, key)} at {point.to_dtype(layout.dbu)}")
-    assert Counter(string for _, string, _ in labels) == Counter(PORTS)
-
-    # check each label against the merged metal of the whole cell
-    for key, string, point in labels:
-        name = LAYER_NAMES.get(key, "")
-        metal = name.removesuffix("_label")
-        assert name.endswith("_label") and metal in METALS, f"{string} is on {key}, no metal label layer"
-        region = db.Region(top.begin_shapes_rec(draw.layer(layout, metal))).merged()
-        assert any(polygon.inside(point) for polygon in region.each()), \
-            f"{string} at {point.to_dtype(layout.dbu)} sits on no {metal}"
+    check_port_labels(layout, top, PORTS, METALS)
 
 
 def test_cell_fits_its_area(bias):

@@ -15,6 +15,8 @@ from comseg.blocks import mixer_unit
 from comseg.blocks.mixer_unit import FLOORPLAN, Router, UnitError
 from comseg.checks import hierarchy
 
+from drawing import check_port_labels, own_texts
+
 ROOT = hierarchy.ROOT
 GDS = ROOT / "build" / "gds"
 FAULT = ROOT / "tests" / "faults" / "unit_bare_diffusion.patch"
@@ -22,7 +24,6 @@ PORTS = ("VDD", "VSS", "LOP_B", "LON_B", "EN", "BBP", "BBN", "OUTP", "OUTN")
 INSTANCES = ("XEP", "XEN", "XNPU", "XNPL", "XNPE", "XNNU", "XNNL", "XNNE",
              "XS1", "XS2", "XP1", "XP2", "XC1", "XC2")
 METALS = ("met1", "met2", "met3", "met4")
-LAYER_NAMES = {key: name for name, key in kit.LAYERS.items()}
 SYMBOL = re.compile(r"^C \{(\w+)\.sym\} \S+ \S+ \S+ \S+ \{name=(\w+)", re.MULTILINE)
 NEEDED = sorted({placement.cell for placement in FLOORPLAN} | {mixer_unit.RING})
 
@@ -48,18 +49,6 @@ def generate(primitive_dir, out_dir):
                             stdin=subprocess.DEVNULL)
     print(result.stdout, result.stderr)
     return result
-
-
-def own_texts(cell):
-    """(layer, string, point) of every text among the cell's own shapes."""
-    layout = cell.layout()
-    found = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            text = shape.text
-            found.append(((info.layer, info.datatype), text.string, db.Point(text.x, text.y)))
-    return found
 
 
 def read(path, name):
@@ -99,19 +88,7 @@ def tile(built):
 def test_every_port_is_labelled_once_on_its_own_metal(unit):
     layout, top = unit
     assert [cell.name for cell in layout.top_cells()] == ["mixer_unit"]
-    labels = own_texts(top)
-    for key, string, point in labels:
-        print(f"{string} on {LAYER_NAMES.get(key, key)} at {point.to_dtype(layout.dbu)}")
-    assert Counter(string for _, string, _ in labels) == Counter(PORTS)
-
-    # check each label against the merged metal of the whole unit
-    for key, string, point in labels:
-        name = LAYER_NAMES.get(key, "")
-        metal = name.removesuffix("_label")
-        assert name.endswith("_label") and metal in METALS, f"{string} is on {key}, no metal label layer"
-        region = db.Region(top.begin_shapes_rec(draw.layer(layout, metal))).merged()
-        assert any(polygon.inside(point) for polygon in region.each()), \
-            f"{string} at {point.to_dtype(layout.dbu)} sits on no {metal}"
+    check_port_labels(layout, top, PORTS, METALS)
 
 
 def test_boundary_is_centred_and_the_cell_fits_its_area(unit):

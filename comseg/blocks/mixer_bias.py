@@ -82,14 +82,7 @@ def load_primitives(layout, folder):
     loaded = {}
     for name in PRIMITIVES:
         path = folder / f"{name}.gds"
-        if not path.is_file():
-            raise BiasError(f"the primitive layout {path} is missing; build the primitives first")
-        source = db.Layout()
-        source.read(str(path))
-        if not source.has_cell(name):
-            raise BiasError(f"{path} holds no cell {name}")
-        target = layout.create_cell(name)
-        target.copy_tree(source.cell(name))
+        target = draw.copy_cell(layout, path, name, BiasError)
         _, rings = declaration.read(path)
         if len(rings) != 1:
             raise BiasError(f"{path} declares {len(rings)} rings, expected one")

@@ -189,15 +189,7 @@ def load_primitives(layout, folder):
     cells, rings = {}, {}
     for name in sorted({placement.cell for placement in FLOORPLAN} | {RING}):
         path = folder / f"{name}.gds"
-        if not path.is_file():
-            raise UnitError(f"the primitive layout {path} is missing; build the primitives first")
-        source = db.Layout()
-        source.read(str(path))
-        if not source.has_cell(name):
-            raise UnitError(f"{path} holds no cell {name}")
-        target = layout.create_cell(name)
-        target.copy_tree(source.cell(name))
-        cells[name] = target
+        cells[name] = draw.copy_cell(layout, path, name, UnitError)
         _, rings[name] = declaration.read(path)
     return cells, rings
 
