@@ -6,7 +6,7 @@ CI builds every layout, netlist and study from source, runs pytest and runs ever
 Steps of make test
 ------------------
 
-The figures below were taken on a fresh clone of main (commit f553d53) with an empty HOME and a fresh, empty virtual environment first on ``PATH``, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make`` and ``make test`` in turn under ``/usr/bin/time`` (``make venv``, ``make netlists`` and so on). CPU time is user and system time, and includes the children that each step waits for. The empty HOME means that pip had no cache, so ``make venv`` downloaded every package. The whole of ``.ci/run`` at the earlier commit be19a5a took 592 s of wall time and 23.5 minutes of CPU, and 945 s of wall time held to two cores with ``taskset -c 0,1``, as on the smallest CI machine. With the unit drawn, ``.ci/run`` on a clean clone at commit 2290e45 with an empty HOME took 866 s of wall time and 3328 CPU-seconds (55.5 core-minutes) on the same machine. With every unit bench on the extracted unit and the unbalanced_pair fault, ``.ci/run`` on a clean clone at commit 5bc51ba with an empty HOME took 1274 s of wall time and 4471 CPU-seconds (74.5 core-minutes), with other jobs on the machine for part of the run.
+The figures below were taken on a fresh clone of main (commit f553d53) with an empty HOME and a fresh, empty virtual environment first on ``PATH``, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make`` and ``make test`` in turn under ``/usr/bin/time`` (``make venv``, ``make netlists`` and so on). CPU time is user and system time, and includes the children that each step waits for. The empty HOME means that pip had no cache, so ``make venv`` downloaded every package. The whole of ``.ci/run`` at the earlier commit be19a5a took 592 s of wall time and 23.5 minutes of CPU, and 945 s of wall time held to two cores with ``taskset -c 0,1``, as on the smallest CI machine. With the unit drawn, ``.ci/run`` on a clean clone at commit 2290e45 with an empty HOME took 866 s of wall time and 3328 CPU-seconds (55.5 core-minutes) on the same machine. With every unit bench on the extracted unit and the unbalanced_pair fault, ``.ci/run`` on a clean clone at commit 5bc51ba with an empty HOME took 1274 s of wall time and 4471 CPU-seconds (74.5 core-minutes), with other jobs on the machine for part of the run. With the bias cell drawn and the unit's benches on KLU, ``.ci/run`` on a clean clone with an empty HOME took 749 s of wall time and 2356 CPU-seconds (39.3 core-minutes) at commit c06fb34, and 851 s and 3052 CPU-seconds (50.9 core-minutes) at commit c67ad6c, which changed no layout, with no other job of this project on the machine in either run. The cause of the difference between the two was not looked into.
 
 .. list-table::
    :header-rows: 1
