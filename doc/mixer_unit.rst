@@ -269,12 +269,12 @@ The pair ratio of 4 sits below the switch ratio of 5 on purpose. Five cells with
 Layout
 ~~~~~~
 
-``comseg/blocks/mixer_bias.py`` draws mixer_bias from the built GDS of its three primitive cells, placed as instances, with the unit's router. The mirror lies along the bottom, the pair stands at its right end with its drain B rail level with the mirror's output rail, so one straight met3 line carries VCM, and the five switch cells stand in two rows to the right of the pair. The chain runs out along the lower row and back along the upper one. Each link between two cells is a met2 strap about 2 um wide with a 12-cut via1 array at each end, and adds about 0.9 ohm in the extracted netlist (1.6 ohm where the chain turns between the rows) to the 91 ohm that Magic puts at each terminal of a switch cell. The switch gates reach VDD through a met2 line along each row and a met3 riser onto the mirror's well ring, and the substrate rings are joined on met1. Every port is labelled on metal in the top cell.
+``comseg/blocks/mixer_bias.py`` draws mixer_bias from the built GDS of its three primitive cells, placed as instances, with the unit's router. The mirror lies along the bottom, the pair stands at its right end with its drain B rail level with the mirror's output rail, so one straight met3 line carries VCM, and the five switch cells stand in two rows to the right of the pair. The chain runs out along the lower row and back along the upper one. Each link between two cells is a met2 strap about 2 um wide with a 12-cut via1 array at each end, and adds about 0.9 ohm (1.6 ohm where the chain turns between the rows) to the 91 ohm that Magic puts at each terminal of a switch cell. These are the effective resistances between the two switch terminals on nets R1 to R4 (183.55 ohm, and 184.26 ohm on R3) less two terminals, in the netlist of ``signoff extract signoff/mixer_unit.toml mixer_bias`` at commit 781c71b, whose bias cell layout is that of a2ece43. The switch gates reach VDD through a met2 line along each row and a met3 riser onto the mirror's well ring, and the substrate rings are joined on met1. Every port is labelled on metal in the top cell.
 
 .. image:: mixer_bias_layout.png
    :alt: Layout of mixer_bias, the mirror along the bottom and the replica pair and five switch cells at its right end
 
-The cell is 135.715 um x 11.175 um, 1516.6 um2 against the project row bias_area of at most 1600 um2. The generator places three to six switch cells in the same outline (1477.7 um2 for three or four). ``make hierarchy`` checks that its netlist and its layout hold primitive cells only, and ``make rings`` runs the guard-ring check on it.
+The cell is 135.715 um x 11.175 um, 1516.6 um2 in ``signoff run signoff/mixer_unit.toml`` at commit e1ff172, against the project row bias_area of at most 1600 um2. The generator places three to six switch cells in the same height: ``test_every_copy_count_fits_and_keeps_its_rings`` in ``tests/test_mixer_bias_layout.py`` printed 1477.7 um2 for three or four and 1516.6 um2 for five or six at commit 781c71b. ``make hierarchy`` checks that its netlist and its layout hold primitive cells only, and ``make rings`` runs the guard-ring check on it.
 
 Bench
 ~~~~~
