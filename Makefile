@@ -23,7 +23,7 @@ ARRAYS = unit_array_2x2 unit_array_4x4 unit_array_2x8
 CELLS = $(PAIRS) $(MIRRORS) $(COLUMNS) $(RINGS) $(STRIPS) $(ARRAYS)
 BLOCKS = mixer_stack mixer_unit mixer_bias mixer_unit_2x2
 SCHEMATICS = $(CELLS) $(BLOCKS)
-LIBRARY = $(wildcard comseg/*.py) comseg/blocks/sizing.py comseg/primitives/generator.py comseg/primitives/guard_ring.py
+LIBRARY = $(wildcard comseg/*.py) comseg/primitives/generator.py comseg/primitives/guard_ring.py
 CONFIGS = primitives mixer_unit mixer_array
 
 .PHONY: all venv netlists layouts studies sweep unit-study unbalanced-pair plots datasheet test pytest rings tap-lvs hierarchy signoff pending clean distclean
@@ -112,7 +112,7 @@ build/studies/segmented.csv: comseg/studies/segmented.py comseg/spectrum.py | $(
 	@mkdir -p build/studies
 	$(PYTHON) -m comseg.studies.segmented --csv $@
 
-COMMON_MODE_INPUTS = comseg/studies/common_mode.py comseg/spectrum.py comseg/blocks/sizing.py benches/common_mode.sp \
+COMMON_MODE_INPUTS = comseg/studies/common_mode.py comseg/spectrum.py comseg/sizing.py benches/common_mode.sp \
 	build/netlist/mixer_stack.spice build/netlist/mixer_bias.spice \
 	build/gds/diff_pair_u.gds build/gds/switch_column_nc.gds build/gds/current_mirror_p8.gds \
 	build/gds/switch_column_n1.gds build/gds/diff_pair_r.gds

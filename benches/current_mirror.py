@@ -7,8 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from comseg.blocks.sizing import PAIR_OPERATING_POINT
 from comseg.primitives import current_mirror
+from comseg.sizing import PAIR_OPERATING_POINT
 
 FIGURE = re.compile(r"^(iin|iout|vin) = (\S+)$", re.MULTILINE)
 

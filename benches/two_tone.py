@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
 import numpy as np
 
 from comseg import bench, spectrum
-from comseg.blocks.sizing import UNIT
+from comseg.sizing import UNIT
 
 LO_HZ = 915e6
 BLOCK_PERIODS = 128

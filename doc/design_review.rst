@@ -113,7 +113,7 @@ One reviewer read the plan, the common-mode study and the landed pair, and ran s
      - Status
    * - U1
      - The study sized the LO switch at 1.5 um / 0.15 um. One fifth of that is 0.3 um, under the kit's 0.42 um, so the narrow_switches fault could not be drawn.
-     - The LO switch is 2.1 um / 0.15 um, the least width whose fifth the kit can draw, in ``comseg.blocks.sizing.UNIT`` and in switch_column_n1. The replica switch, first 0.575 um (2.1 um over a replica ratio of 3.65), is now five switch_column_n1 cells in series (L3).
+     - The LO switch is 2.1 um / 0.15 um, the least width whose fifth the kit can draw, in ``comseg.sizing.UNIT`` and in switch_column_n1. The replica switch, first 0.575 um (2.1 um over a replica ratio of 3.65), is now five switch_column_n1 cells in series (L3).
      - ``test_fifth_of_the_switch_is_a_legal_device`` in ``tests/test_mixer_unit.py`` divides the committed width by five and passes it through the generators' size check (kit minimum and 5 nm grid), and a width 5 nm narrower fails it. The 1.5 um switch stays in as the strict expected failure ``test_first_study_switch_meets_the_bound_at_ss_hot`` in ``tests/test_switch_column.py``: extracted, it reads about 1000 ohm at ss_hot against the column's 828 ohm bound. The narrow_switches fault itself comes with the array.
      - open until the narrow_switches fault lands with the array
    * - U2

@@ -28,7 +28,7 @@ Differential pair
      - met1
      - substrate ring and dummy gates
 
-To draw a size, run ``python3 -m comseg.primitives.diff_pair --out build/gds CELL``. The four sizes are set from ``comseg.blocks.sizing.UNIT``, which the common-mode study fixes. diff_pair_s, diff_pair_u and diff_pair_l follow the unit's pair. diff_pair_r takes its finger width from ``replica_finger_w`` and its length and finger count from the unit's pair.
+To draw a size, run ``python3 -m comseg.primitives.diff_pair --out build/gds CELL``. The four sizes are set from ``comseg.sizing.UNIT``, which the common-mode study fixes. diff_pair_s, diff_pair_u and diff_pair_l follow the unit's pair. diff_pair_r takes its finger width from ``replica_finger_w`` and its length and finger count from the unit's pair.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ To draw a size, run ``python3 -m comseg.primitives.diff_pair --out build/gds CEL
 
 The areas are from ``signoff run signoff/primitives.toml`` at commit e1ff172. In the bias cell (mixer_bias), diff_pair_r has the gates and drains of both sides at VCM and its source on the replica's chain of five switch_column_n1 cells. Its DRC, LVS and extraction are signed off with the other sizes, but it has no row in the bench below. Its two sides are tied together in its only use, so an imbalance or an input offset between them means nothing there.
 
-The bench ``benches/diff_pair.sp`` runs on the extracted cells with wire resistance (``parasitics = "rc"``). It feeds the common source of diff_pair_u from an ideal tail current at the unit's tt operating point in ``comseg.blocks.sizing.PAIR_OPERATING_POINT`` (0.3999 mA), and diff_pair_s and diff_pair_l from half and twice that. It holds both drains at the cascode source voltage (0.870 V), biases both gates at VCM (1.111 V) and prints the drain current imbalance at zero input and the input offset. The bounds are derived in the common-mode study (Bounds for the differential pair). The figures below are from ``signoff run signoff/primitives.toml`` at commit e1ff172.
+The bench ``benches/diff_pair.sp`` runs on the extracted cells with wire resistance (``parasitics = "rc"``). It feeds the common source of diff_pair_u from an ideal tail current at the unit's tt operating point in ``comseg.sizing.PAIR_OPERATING_POINT`` (0.3999 mA), and diff_pair_s and diff_pair_l from half and twice that. It holds both drains at the cascode source voltage (0.870 V), biases both gates at VCM (1.111 V) and prints the drain current imbalance at zero input and the input offset. The bounds are derived in the common-mode study (Bounds for the differential pair). The figures below are from ``signoff run signoff/primitives.toml`` at commit e1ff172.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ Current mirror
 
 The shared gate is not a port of its own. It is the IN net, and a second port would only put a second label on that net. A later form that needs the gate apart, such as a cell with several outputs, can add it. The benches take VSS at the middle of the source rail. In a parent cell, connect VSS there or at both sides of the ring, so that the source return stays as symmetric as in the bench.
 
-To draw a size, run ``python3 -m comseg.primitives.current_mirror --out build/gds CELL``. Every finger is 2 um / 8 um, from ``mirror_finger_w`` and ``mirror_l`` in ``comseg.blocks.sizing.UNIT``. The input current is the unit's 10 uA reference for every reference unit. A 1:1 mirror with one unit on each side would be AB, which has no palindromic order, so the 1:1 size has two units on each side and takes 20 uA.
+To draw a size, run ``python3 -m comseg.primitives.current_mirror --out build/gds CELL``. Every finger is 2 um / 8 um, from ``mirror_finger_w`` and ``mirror_l`` in ``comseg.sizing.UNIT``. The input current is the unit's 10 uA reference for every reference unit. A 1:1 mirror with one unit on each side would be AB, which has no palindromic order, so the 1:1 size has two units on each side and takes 20 uA.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ In strong inversion and at a fixed current, gm/ID scales as the square root of W
 Bench
 ~~~~~
 
-The bench ``benches/current_mirror.py`` runs from ``signoff/primitives.toml`` as one command bench for each size (``python3 -m benches.current_mirror CELL``). For each corner and mismatch sample it writes a deck around signoff's header and extracted netlist, with wire resistance (``parasitics = "rc"``). An ideal source feeds IN with the design input current, and OUT is held by a voltage source at the replica's gate voltage of that corner (``vcm_v`` in ``comseg.blocks.sizing.PAIR_OPERATING_POINT``). The bench prints the signed ratio error, :math:`100\,(I_{OUT} / (N I_{IN}) - 1)`, as ``error_N_pct``. A positive error means that OUT carries more than N times the input.
+The bench ``benches/current_mirror.py`` runs from ``signoff/primitives.toml`` as one command bench for each size (``python3 -m benches.current_mirror CELL``). For each corner and mismatch sample it writes a deck around signoff's header and extracted netlist, with wire resistance (``parasitics = "rc"``). An ideal source feeds IN with the design input current, and OUT is held by a voltage source at the replica's gate voltage of that corner (``vcm_v`` in ``comseg.sizing.PAIR_OPERATING_POINT``). The bench prints the signed ratio error, :math:`100\,(I_{OUT} / (N I_{IN}) - 1)`, as ``error_N_pct``. A positive error means that OUT carries more than N times the input.
 
 The figures below are from ``signoff run signoff/primitives.toml`` at commit e1ff172. The IN voltage is that of current_mirror_8.
 
@@ -303,7 +303,7 @@ The power-mixer unit's bias cell (mixer_bias) needs a 1:8 PMOS mirror. An extern
      - 80
      - 1320.8
 
-The finger is ``PMOS_MIRROR_FINGER_W`` and ``PMOS_MIRROR_L`` in ``comseg.blocks.sizing``. The cell is 118.2 um x 11.2 um, n-well included (area from ``signoff run signoff/primitives.toml`` at commit e1ff172).
+The finger is ``PMOS_MIRROR_FINGER_W`` and ``PMOS_MIRROR_L`` in ``comseg.sizing``. The cell is 118.2 um x 11.2 um, n-well included (area from ``signoff run signoff/primitives.toml`` at commit e1ff172).
 
 The PMOS mirror sees a much larger drain voltage difference than the NMOS one. IN sits a PMOS gate-source voltage (1.29 to 1.47 V) below VDD, at 0.33 to 0.51 V, while OUT sits at VCM. At the corners' VCM of commit e1ff172 the output's source-drain voltage is therefore 0.58 to 0.81 V less than the input's, against at most 0.20 V in the NMOS mirror. The output's conductance times that difference sets the systematic error, which is always negative. At the top of the VCM range that the bias cell must allow (0.90 to 1.35 V), only 0.45 V is left across the output, so the output also needs a small overdrive to stay in saturation. The kit's PMOS threshold mismatch coefficient (5.856 mV um) is 1.7 times the NMOS one.
 
@@ -552,11 +552,11 @@ The areas are from ``signoff run signoff/primitives.toml`` at commit e1ff172.
      - 10.61
      - the enable inverter's pull-up, from EN to EN_B
 
-The LO switch is 2.1 um / 0.15 um. The common-mode study sized it at 1.5 um, but at that width the extracted switch misses the bound derived below (see Bounds), mostly through its contact resistance. 2.1 um is the least width whose fifth the kit can still draw, which the narrow-switch fault needs (U1 in the design review), and it meets the bound. Its length follows ``comseg.blocks.sizing.UNIT``. The unit's sizes were settled again with this switch at commit 54c7b9a.
+The LO switch is 2.1 um / 0.15 um. The common-mode study sized it at 1.5 um, but at that width the extracted switch misses the bound derived below (see Bounds), mostly through its contact resistance. 2.1 um is the least width whose fifth the kit can still draw, which the narrow-switch fault needs (U1 in the design review), and it meets the bound. Its length follows ``comseg.sizing.UNIT``. The unit's sizes were settled again with this switch at commit 54c7b9a.
 
 The two-high columns drive the LO switch's gate, and their widths were chosen for edges well inside the 150 ps bound below. Into the load of the Bounds paragraph, the pull-up gives a 109 ps rise at ss_cold and the pull-down a 79 ps fall at ss_hot (``tests/test_switch_column.py``, which prints every edge). A run of all seven corners with the 1.5 um switch as load found these corners the slowest. A narrower pull-up would load the LO tree less, but at 1.75 um the rise already reaches 148 ps. Note that the unit's NOR uses one-high pull-downs, so the two-high NMOS size serves gates that need a series pull-down and shows an inner node brought out.
 
-The cascode takes its size from ``comseg.blocks.sizing.UNIT`` (cascode_w and cascode_l), so it follows the unit's sizes.
+The cascode takes its size from ``comseg.sizing.UNIT`` (cascode_w and cascode_l), so it follows the unit's sizes.
 
 The unit's NOR gate is NOR(LO_B, EN_B). switch_column_p2 pulls the output up from VDD with EN_B on G1, and two switch_column_nd in parallel pull it down to VSS, one with LO_B on its gate and one with EN_B. While the unit is enabled, the LO_B pull-down alone discharges the LO switch's gate, so its width sets the fall. At 0.6 um the fall is faster than the pull-up's rise at every corner, into the load of the Bounds paragraph (80 ps against 103 ps at ss_hot, its slowest corner). At 0.5 um the ss_hot fall (99 ps) only just beats the rise (102 ps), and the contacts of the extracted cell add more resistance in proportion to a narrow device, so 0.6 um was chosen. The two pull-downs put 1.2 um of NMOS drain on the output, close to the 1.25 um that the pull-up's bound assumes. A wider pull-down would load the LO tree more, although the pull-up's 2.5 um gate dominates that load. On a full step at tt, one NOR's LO_B input draws 3.74 fF of charge per volt with 0.6 um pull-downs, 3.59 fF with 0.5 um and 3.47 fF with 0.42 um.
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from comseg import spectrum
-from comseg.blocks.sizing import PAIR_OPERATING_POINT, UNIT
+from comseg.sizing import PAIR_OPERATING_POINT, UNIT
 from comseg.studies import common_mode as study
 
 CASES = Path(__file__).parent / "cases" / "common_mode"

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from comseg import spectrum
-from comseg.blocks.sizing import UNIT
+from comseg.sizing import UNIT
 from comseg.studies import common_mode as study
 
 # fund_fs at tt from signoff run signoff/mixer_unit.toml with the unit and the bias cell extracted, on

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from benches import conversion_gain as post
-from comseg.blocks.sizing import UNIT
+from comseg.sizing import UNIT
 
 import posts
 import spice

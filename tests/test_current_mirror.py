@@ -9,10 +9,10 @@ import pytest
 
 from benches import current_mirror as bench
 from comseg import declaration, draw, kit
-from comseg.blocks.sizing import PAIR_OPERATING_POINT, PMOS_MIRROR_FINGER_W, PMOS_MIRROR_L, UNIT
 from comseg.checks import guard_ring as ring_check
 from comseg.primitives import current_mirror
 from comseg.primitives.current_mirror import MirrorError, MirrorSize
+from comseg.sizing import PAIR_OPERATING_POINT, PMOS_MIRROR_FINGER_W, PMOS_MIRROR_L, UNIT
 from comseg.studies import common_mode
 
 ROOT = Path(__file__).resolve().parent.parent

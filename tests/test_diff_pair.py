@@ -7,9 +7,9 @@ import klayout.db as db
 import pytest
 
 from comseg import kit
-from comseg.blocks.sizing import PAIR_OPERATING_POINT, UNIT
 from comseg.primitives import diff_pair
 from comseg.primitives.diff_pair import PairError, PairSize
+from comseg.sizing import PAIR_OPERATING_POINT, UNIT
 
 
 def test_abba_order_with_end_dummies():

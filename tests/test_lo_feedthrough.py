@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from benches import lo_feedthrough as post
-from comseg.blocks.sizing import UNIT
+from comseg.sizing import UNIT
 
 import posts
 

@@ -12,9 +12,9 @@ import pytest
 from comseg import declaration, draw, kit
 from comseg.blocks import mixer_bias
 from comseg.blocks.mixer_bias import MIRROR, PAIR, SWITCH, BiasError
-from comseg.blocks.sizing import UNIT
 from comseg.checks import guard_ring as ring_check
 from comseg.checks import hierarchy
+from comseg.sizing import UNIT
 
 from drawing import check_port_labels, own_texts
 

@@ -7,9 +7,9 @@ import subprocess
 import pytest
 
 from comseg import symbols
-from comseg.blocks.sizing import PAIR_OPERATING_POINT, UNIT
 from comseg.checks import hierarchy
 from comseg.primitives import generator, switch_column
+from comseg.sizing import PAIR_OPERATING_POINT, UNIT
 from comseg.studies import common_mode as study
 
 UNIT_PORTS = ["VDD", "VSS", "LOP_B", "LON_B", "EN", "BBP", "BBN", "OUTP", "OUTN"]

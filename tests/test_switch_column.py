@@ -10,10 +10,10 @@ import klayout.db as db
 import pytest
 
 from comseg import declaration, kit
-from comseg.blocks.sizing import UNIT
 from comseg.checks import guard_ring as check
 from comseg.primitives import switch_column
 from comseg.primitives.switch_column import NFET, PFET, Column, ColumnError, Device
+from comseg.sizing import UNIT
 
 import spice
 

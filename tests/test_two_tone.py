@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from benches import two_tone as post
-from comseg.blocks.sizing import UNIT
+from comseg.sizing import UNIT
 
 import posts
 import spice

@@ -11,8 +11,8 @@ import klayout.db as db
 
 from comseg import declaration, draw, kit
 from comseg.blocks.mixer_unit import Placement, Router, UnitError
-from comseg.blocks.sizing import UNIT
 from comseg.primitives import generator
+from comseg.sizing import UNIT
 
 NAME = "mixer_bias"
 PORTS = ("VDD", "VSS", "IREF", "VCM")

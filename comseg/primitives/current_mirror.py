@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 from comseg import draw
 from comseg.primitives import generator, guard_ring
+from comseg.sizing import PMOS_MIRROR_FINGER_W, PMOS_MIRROR_L, UNIT
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
 PMOS_DEVICE = "sky130_fd_pr__pfet_01v8"
@@ -45,7 +46,6 @@ class MirrorSize:
 
 def sizes():
     """The three NMOS ratios with the unit's mirror finger, and the bias cell's 1:8 PMOS mirror."""
-    from comseg.blocks.sizing import PMOS_MIRROR_FINGER_W, PMOS_MIRROR_L, UNIT
     width, length = UNIT.mirror_finger_w, UNIT.mirror_l
     table = (
         MirrorSize("current_mirror_1", width, length, 1, 2),
@@ -58,7 +58,6 @@ def sizes():
 
 def input_ua(size):
     """Design input current: the unit's reference current for every reference unit."""
-    from comseg.blocks.sizing import UNIT
     return UNIT.iref_ua * size.reference_units
 
 

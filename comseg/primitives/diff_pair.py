@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from comseg import draw
 from comseg.primitives import generator, guard_ring
+from comseg.sizing import UNIT
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
 PORTS = ("DA", "DB", "GA", "GB", "S", "VSS")
@@ -25,7 +26,6 @@ class PairSize:
 
 def sizes():
     """The drawn sizes: the unit's pair, one smaller, one larger, and the bias cell's replica pair."""
-    from comseg.blocks.sizing import UNIT
     unit = PairSize("diff_pair_u", UNIT.pair_finger_w, UNIT.pair_l, UNIT.pair_fingers_per_side)
     small = PairSize("diff_pair_s", draw.snap(unit.finger_w / 2), unit.length, 2)
     large = PairSize("diff_pair_l", unit.finger_w, unit.length, 2 * unit.fingers_per_side)

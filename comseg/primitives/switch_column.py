@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 from comseg import draw, kit
 from comseg.primitives import generator, guard_ring
+from comseg.sizing import UNIT
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -62,8 +63,6 @@ def lo_switch_width():
 
 def sizes():
     """The drawn sizes: the unit's LO switch, NOR, cascode and enable devices and a stacked pull-down."""
-    from comseg.blocks.sizing import UNIT
-
     switch = Column("switch_column_n1", (Device("S", "G", "D", UNIT.switch_w, UNIT.switch_l, NFET),), "VSS")
     pull_up = Column("switch_column_p2", (
         Device("S", "G1", "N1", *PULL_UP, PFET),

@@ -17,8 +17,8 @@ from pathlib import Path
 import numpy as np
 
 from comseg import spectrum
+from comseg.sizing import PAIR_OPERATING_POINT, UNIT
 from comseg.studies import write_rows
-from comseg.blocks.sizing import PAIR_OPERATING_POINT, UNIT
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "common_mode.sp"
@@ -379,7 +379,7 @@ def check_netlist(text, unit):
     copies = len(replica_chain(blocks["mixer_bias"]))
     if copies != unit.replica_copies:
         raise StudyError(f"mixer_bias holds {copies} switch cells in series, the unit sizing "
-                         f"{unit.replica_copies}; netlist the schematic again or correct comseg/blocks/sizing.py")
+                         f"{unit.replica_copies}; netlist the schematic again or correct comseg/sizing.py")
     for (cell, instance), size in expected_sizes(unit).items():
         if cell not in blocks:
             raise StudyError(f"the netlist lacks .subckt {cell}")
@@ -390,7 +390,7 @@ def check_netlist(text, unit):
             raise StudyError(
                 f"{cell} {instance} is W={found[instance][0]:g} L={found[instance][1]:g} in the netlist "
                 f"but W={size[0]:g} L={size[1]:g} in the unit sizing; "
-                "netlist the schematic again or correct comseg/blocks/sizing.py")
+                "netlist the schematic again or correct comseg/sizing.py")
 
 
 def resize_replica(text, unit, drawn=UNIT):

@@ -30,7 +30,7 @@ The schematic ``xschem/mixer_stack.sch`` holds the stack of one unit, built from
 
 The ports are VDD, VSS, LOP, LON, BBP, BBN, OUTP and OUTN. The bias cell ``xschem/mixer_bias.sch`` is the one that the unit benches use (Power-mixer unit, Bias cell). current_mirror_p8 pushes eight times IREF into a diode-connected copy of one unit at zero baseband: five switch_column_n1 cells in series with their gates at VDD, from the pair's source RX to VSS, under the replica pair diff_pair_r, whose gates and drains are all at VCM (see Replica).
 
-The study netlists both schematics with xschem into ``build/netlist`` when the netlists are missing. It refuses to run if a size in them, or the number of switch cells in the replica, differs from ``comseg.blocks.sizing.UNIT``. It then runs ``signoff extract signoff/primitives.toml`` on diff_pair_u, switch_column_nc, current_mirror_p8, switch_column_n1 and diff_pair_r, which needs their layouts (``make layouts``), and puts the extracted netlists in place of their schematics. The stack's two LO switches and the replica's five switch cells are therefore the same extracted cell, with Magic's terminal resistance of 91 ohm at the drain and at the source (see Series replica).
+The study netlists both schematics with xschem into ``build/netlist`` when the netlists are missing. It refuses to run if a size in them, or the number of switch cells in the replica, differs from ``comseg.sizing.UNIT``. It then runs ``signoff extract signoff/primitives.toml`` on diff_pair_u, switch_column_nc, current_mirror_p8, switch_column_n1 and diff_pair_r, which needs their layouts (``make layouts``), and puts the extracted netlists in place of their schematics. The stack's two LO switches and the replica's five switch cells are therefore the same extracted cell, with Magic's terminal resistance of 91 ohm at the drain and at the source (see Series replica).
 
 The testbench ``benches/common_mode.sp`` drives LOP and LON with an ideal 915 MHz square wave of 1.8 V with 50 ps edges, and loads OUTP and OUTN with 800 ohm each to VDD, which is what one unit sees in the array (16 x 50 ohm). The baseband is BBP = VCM + vbb/2 and BBN = VCM - vbb/2, so vbb is the differential DC amplitude. VCM is either a fixed value or the output of mixer_bias, fed with an ideal 10 uA sink at IREF. The bias cell runs from its own supply, so the supply current idd is the stack alone. Each point runs 4 LO periods to settle and measures over the next 2, from a DC operating point.
 
@@ -294,7 +294,7 @@ VCM runs from 1.05 V (ff_cold) to 1.21 V (ss_hot), so at full scale BBP reaches 
 Sizes
 -----
 
-The sizes are held in ``comseg.blocks.sizing.UNIT`` and drawn by the primitives. The LO switch is 2.1 um / 0.15 um, the least width whose fifth the kit can draw, so the narrow-switch fault can be drawn (design review, U1). It is stronger than the 1.5 um switch of the first design point, and the replica, which is built from the same switch cell, follows it.
+The sizes are held in ``comseg.sizing.UNIT`` and drawn by the primitives. The LO switch is 2.1 um / 0.15 um, the least width whose fifth the kit can draw, so the narrow-switch fault can be drawn (design review, U1). It is stronger than the 1.5 um switch of the first design point, and the replica, which is built from the same switch cell, follows it.
 
 The other sizes were chosen at the first design point, with the 1.5 um switch and the pair's schematic, by changing each one alone at vbb_fs = 0.38 V at tt, ss_hot and ff_cold. The figure is the ss_hot fundamental over the ff_cold supply current, which was 1.000 for the sizes kept. Those runs are not repeated at the new design point.
 
@@ -929,7 +929,7 @@ The stack draws 79 to 91 % of its full-scale current at zero baseband, and the d
 Pair operating point
 --------------------
 
-The pair's bench sets its tail current and holds its drains at the cascode source voltage, and the mirror benches hold OUT at VCM. The study prints these for each corner at zero baseband with the bias cell's common mode, and ``comseg.blocks.sizing.PAIR_OPERATING_POINT`` records them. The tail current is the current through one pair while its switch is on, and the drain voltage is AP in that interval. The study stops with an error when the record no longer matches its run. The figures below are from ``make sweep`` at commit e1ff172, on the stack.
+The pair's bench sets its tail current and holds its drains at the cascode source voltage, and the mirror benches hold OUT at VCM. The study prints these for each corner at zero baseband with the bias cell's common mode, and ``comseg.sizing.PAIR_OPERATING_POINT`` records them. The tail current is the current through one pair while its switch is on, and the drain voltage is AP in that interval. The study stops with an error when the record no longer matches its run. The figures below are from ``make sweep`` at commit e1ff172, on the stack.
 
 .. list-table::
    :header-rows: 1

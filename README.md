@@ -70,7 +70,8 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | Path | Contents |
 |---|---|
 | `comseg/primitives/` | one generator for each primitive, runnable with `python3 -m comseg.primitives.NAME` in the activated environment |
-| `comseg/blocks/` | the unit's sizes and the layout generators of the unit and the bias cell (`python3 -m comseg.blocks.mixer_unit`, `python3 -m comseg.blocks.mixer_bias`) |
+| `comseg/sizing.py` | the sizes of the unit and its bias cell, which the primitives draw and the common-mode study settles |
+| `comseg/blocks/` | the layout generators of the unit and the bias cell (`python3 -m comseg.blocks.mixer_unit`, `python3 -m comseg.blocks.mixer_bias`) |
 | `comseg/datasheet.py` | writes a datasheet table from a sign-off run's `spec/values.csv` |
 | `comseg/checks/` | the guard-ring check, the layout-against-schematic match for cells without devices, the unit's hierarchy check and its balance check |
 | `comseg/plot_layout.py` | draws a cell of a GDS into a PNG with the kit's layer colours (`python3 -m comseg.plot_layout GDS PNG`) |
