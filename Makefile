@@ -112,7 +112,7 @@ build/studies/segmented.csv: comseg/studies/segmented.py comseg/spectrum.py | $(
 	@mkdir -p build/studies
 	$(PYTHON) -m comseg.studies.segmented --csv $@
 
-COMMON_MODE_INPUTS = comseg/studies/common_mode.py comseg/spectrum.py comseg/sizing.py benches/common_mode.sp \
+COMMON_MODE_INPUTS = $(wildcard comseg/studies/common_mode/*.py) comseg/spectrum.py comseg/sizing.py benches/common_mode.sp \
 	build/netlist/mixer_stack.spice build/netlist/mixer_bias.spice \
 	build/gds/diff_pair_u.gds build/gds/switch_column_nc.gds build/gds/current_mirror_p8.gds \
 	build/gds/switch_column_n1.gds build/gds/diff_pair_r.gds

@@ -734,7 +734,7 @@ The cascode's resistance also costs fundamental, and it was bounded in the same 
    python3 -m comseg.studies.common_mode --csv build/work/cascode_7.2.csv --runs build/work/cascode_7.2_runs \
        --corners tt_hot ff_hot ss_hot --jobs 3 --set cascode_w=7.2
 
-The run without ``--set`` gave the fundamentals at 8 um. The study prints four digits, which is too coarse for these differences, so the fundamentals below were read again from the run folders with ``comseg.studies.common_mode.collect``. The resistances are those of the bare kit device at 50 mV, from a deck of the bare device at both widths. The cascode's wiring is given a further quarter of the margin, so together with the switch's quarter, half of the margin is left for the rest of the unit's layout.
+The run without ``--set`` gave the fundamentals at 8 um. The study prints four digits, which is too coarse for these differences, so the fundamentals below were read again from the run folders with ``comseg.studies.common_mode.runs.collect``. The resistances are those of the bare kit device at 50 mV, from a deck of the bare device at both widths. The cascode's wiring is given a further quarter of the margin, so together with the switch's quarter, half of the margin is left for the rest of the unit's layout.
 
 .. list-table::
    :header-rows: 1

@@ -7,6 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import comseg.studies.common_mode.analysis
+import comseg.studies.common_mode.command_line
+import comseg.studies.common_mode.netlists
+import comseg.studies.common_mode.runs
+import comseg.studies.common_mode.views
 from comseg import spectrum
 from comseg.sizing import PAIR_OPERATING_POINT, UNIT
 from comseg.studies import common_mode as study
@@ -18,9 +23,9 @@ CASES = Path(__file__).parent / "cases" / "common_mode"
 def netlist(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
     print(f"netlisting the stack and the bias cell into {folder}")
-    texts = {cell: study.ensure_netlist(cell, folder).read_text() for cell in ("mixer_stack", "mixer_bias")}
+    texts = {cell: study.netlists.ensure_netlist(cell, folder).read_text() for cell in ("mixer_stack", "mixer_bias")}
     path = folder / "stack_and_bias.spice"
-    path.write_text(study.compose(texts))
+    path.write_text(study.netlists.compose(texts))
     return path
 
 
@@ -43,7 +48,7 @@ def log_block(index, **values):
 def test_schematic_netlists_with_the_unit_sizes(netlist):
     text = netlist.read_text()
     assert text.splitlines()[0].split()[:2] == [".subckt", "mixer_stack"]
-    study.check_netlist(text, UNIT)
+    study.netlists.check_netlist(text, UNIT)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -56,20 +61,20 @@ def test_netlist_with_other_sizes_is_refused(netlist, old, new, message):
     altered = netlist.read_text().replace(old, new, 1)
     assert altered != netlist.read_text()
     with pytest.raises(study.StudyError, match=re.escape(message)):
-        study.check_netlist(altered, UNIT)
+        study.netlists.check_netlist(altered, UNIT)
 
 
 def test_trial_replica_is_resized(netlist):
-    trial = study.override(UNIT, ["replica_copies=4", "replica_finger_w=2.4"])
-    text = study.resize_replica(netlist.read_text(), trial)
-    study.check_netlist(text, trial)
-    bias = study.subcircuits(text)["mixer_bias"]
+    trial = study.command_line.override(UNIT, ["replica_copies=4", "replica_finger_w=2.4"])
+    text = study.views.resize_replica(netlist.read_text(), trial)
+    study.netlists.check_netlist(text, trial)
+    bias = study.netlists.subcircuits(text)["mixer_bias"]
     assert "XRS4 R3 VDD VSS VSS switch_column_n1" in bias and "XRS5" not in bias
-    assert "L=0.5 W=4.8 nf=2" in study.subcircuits(text)["diff_pair_r"]
+    assert "L=0.5 W=4.8 nf=2" in study.netlists.subcircuits(text)["diff_pair_r"]
     with pytest.raises(study.StudyError, match="4 switch cells in series"):
-        study.check_netlist(text, UNIT)
+        study.netlists.check_netlist(text, UNIT)
     with pytest.raises(study.StudyError, match="at least one switch cell"):
-        study.resize_replica(netlist.read_text(), study.override(UNIT, ["replica_copies=0"]))
+        study.views.resize_replica(netlist.read_text(), study.command_line.override(UNIT, ["replica_copies=0"]))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -82,57 +87,57 @@ def test_broken_replica_chain_is_refused(netlist, old, new, message):
     altered = netlist.read_text().replace(old, new, 1)
     assert altered != netlist.read_text()
     with pytest.raises(study.StudyError, match=message):
-        study.check_netlist(altered, UNIT)
+        study.netlists.check_netlist(altered, UNIT)
 
 
 def test_drawn_replica_pair_cannot_be_resized(netlist):
     extracted = (".subckt diff_pair_r DA DB GA GB S VSS\n"
                  "X0 DA GA S VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5\nRw0 S S_1 1\n.ends\n")
-    text = study.compose({"netlist": netlist.read_text()}, {"diff_pair_r": extracted})
-    trial = study.override(UNIT, ["replica_finger_w=2.4"])
+    text = study.netlists.compose({"netlist": netlist.read_text()}, {"diff_pair_r": extracted})
+    trial = study.command_line.override(UNIT, ["replica_finger_w=2.4"])
     with pytest.raises(study.StudyError, match="needs its schematic"):
-        study.resize_replica(text, trial)
+        study.views.resize_replica(text, trial)
 
     # a trial of the series count alone keeps the drawn pair
-    copies = study.override(UNIT, ["replica_copies=6"])
-    resized = study.resize_replica(text, copies)
-    assert study.subcircuits(resized)["diff_pair_r"] == extracted
-    assert "XRS6 R5 VDD VSS VSS switch_column_n1" in study.subcircuits(resized)["mixer_bias"]
+    copies = study.command_line.override(UNIT, ["replica_copies=6"])
+    resized = study.views.resize_replica(text, copies)
+    assert study.netlists.subcircuits(resized)["diff_pair_r"] == extracted
+    assert "XRS6 R5 VDD VSS VSS switch_column_n1" in study.netlists.subcircuits(resized)["mixer_bias"]
 
 
 def test_full_scale_copy_keeps_its_switch_drawable():
-    five = study.replica_widths(UNIT)["full"]
+    five = study.runs.replica_widths(UNIT)["full"]
     assert five[0] == pytest.approx(UNIT.switch_w / 5) and five[1] == UNIT.switch_l
-    six = study.replica_widths(study.override(UNIT, ["replica_copies=6"]))["full"]
+    six = study.runs.replica_widths(study.command_line.override(UNIT, ["replica_copies=6"]))["full"]
     print(f"six copies: full-scale switch {six[0]:.3f} um / {six[1]:.4f} um")
-    assert six[0] == study.NFET_LEAST_W
+    assert six[0] == study.runs.NFET_LEAST_W
     assert six[0] / six[1] == pytest.approx(UNIT.switch_w / UNIT.switch_l / 6)
 
 
 def test_trial_of_a_drawn_size_is_refused():
     with pytest.raises(study.StudyError, match="cannot apply 'switch_w=1.5'"):
-        study.override(UNIT, ["switch_w=1.5"])
+        study.command_line.override(UNIT, ["switch_w=1.5"])
 
 
 def test_other_wiring_swaps_the_second_pair(netlist):
     text = netlist.read_text()
-    assert study.rewire(text, "crossed") == text
-    other = study.rewire(text, "same")
+    assert study.views.rewire(text, "crossed") == text
+    other = study.views.rewire(text, "same")
     assert "XP2 AN AP BBP BBN X2 VSS diff_pair_u" in other
     assert "XP2 AP AN BBN BBP X2 VSS diff_pair_u" not in other
     with pytest.raises(study.StudyError, match="exactly once"):
-        study.rewire(other, "same")
+        study.views.rewire(other, "same")
     with pytest.raises(study.StudyError, match="unknown pair wiring"):
-        study.rewire(text, "nokit")
+        study.views.rewire(text, "nokit")
 
 
 def test_extracted_cell_replaces_its_schematic(netlist):
     extracted = ".subckt diff_pair_u DA DB GA GB S VSS\nX0 DA GA S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5\n.ends\n"
-    text = study.compose({"netlist": netlist.read_text()}, {"diff_pair_u": extracted})
-    assert study.subcircuits(text)["diff_pair_u"] == extracted
+    text = study.netlists.compose({"netlist": netlist.read_text()}, {"diff_pair_u": extracted})
+    assert study.netlists.subcircuits(text)["diff_pair_u"] == extracted
     assert text.count(".subckt diff_pair_u") == 1
     with pytest.raises(study.StudyError, match="no schematic uses the extracted switch_column_nx"):
-        study.compose({"netlist": netlist.read_text()}, {"switch_column_nx": extracted})
+        study.netlists.compose({"netlist": netlist.read_text()}, {"switch_column_nx": extracted})
 
 
 def test_differing_copies_of_a_cell_are_refused(netlist):
@@ -140,7 +145,7 @@ def test_differing_copies_of_a_cell_are_refused(netlist):
     changed = text.replace("L=0.5 W=4 nf=2", "L=0.5 W=4.1 nf=2", 1)
     assert changed != text
     with pytest.raises(study.StudyError, match="differs"):
-        study.compose({"first": text, "second": changed})
+        study.netlists.compose({"first": text, "second": changed})
 
 
 @pytest.mark.parametrize("text, message", [
@@ -151,19 +156,19 @@ def test_differing_copies_of_a_cell_are_refused(netlist):
 ])
 def test_garbled_netlist_is_refused(text, message):
     with pytest.raises(study.StudyError, match=message):
-        study.subcircuits(text)
+        study.netlists.subcircuits(text)
 
 
 def test_missing_netlist_is_an_error(tmp_path):
-    points = [study.Point(0, 0, 1.0, 0.38)]
+    points = [study.runs.Point(0, 0, 1.0, 0.38)]
     with pytest.raises(study.StudyError, match="no such netlist"):
-        study.write_run(tmp_path / "run", "tt", points, UNIT, tmp_path / "absent.spice")
+        study.runs.write_run(tmp_path / "run", "tt", points, UNIT, tmp_path / "absent.spice")
 
 
 def test_missing_xschem_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(study.StudyError, match="xschem is not on PATH"):
-        study.ensure_netlist("mixer_stack", tmp_path)
+        study.netlists.ensure_netlist("mixer_stack", tmp_path)
 
 
 def test_missing_pdk_root_is_an_error(monkeypatch):
@@ -178,11 +183,11 @@ def test_unknown_corner_is_refused(tmp_path, netlist):
     with pytest.raises(study.StudyError, match="unknown corner 'nokit'"):
         study.corner_setting("nokit")
     with pytest.raises(study.StudyError, match="unknown corner"):
-        study.write_run(tmp_path / "run", "nokit", [study.Point(0, 0, 1.0, 0.38)], UNIT, netlist)
+        study.runs.write_run(tmp_path / "run", "nokit", [study.runs.Point(0, 0, 1.0, 0.38)], UNIT, netlist)
 
 
 def test_command_line_refuses_unknown_corner(tmp_path, capsys):
-    code = study.main(["--csv", str(tmp_path / "out.csv"), "--corners", "tt", "nokit"])
+    code = study.command_line.main(["--csv", str(tmp_path / "out.csv"), "--corners", "tt", "nokit"])
     assert code == 1
     assert "unknown corner 'nokit'" in capsys.readouterr().err
     assert not (tmp_path / "out.csv").exists()
@@ -190,75 +195,75 @@ def test_command_line_refuses_unknown_corner(tmp_path, capsys):
 
 def test_plan_holds_every_recorded_corner():
     assert set(PAIR_OPERATING_POINT) == set(study.CORNERS)
-    runs = study.plan(UNIT, list(study.CORNERS))
-    assert len(runs) == len(study.CORNERS) + len(study.SWEEP_CORNERS)
+    runs = study.analysis.plan(UNIT, list(study.CORNERS))
+    assert len(runs) == len(study.CORNERS) + len(study.analysis.SWEEP_CORNERS)
     assert {runs[corner][2] for corner in study.CORNERS} == {"design"}
     sweep = runs["tt_sweep"][1]
     assert runs["tt_sweep"][2] == "sweep"
     assert {point.label for point in sweep} == {"sweep"}
-    assert len(sweep) == len(study.VCM_GRID) * len(study.VBB_GRID)
+    assert len(sweep) == len(study.analysis.VCM_GRID) * len(study.analysis.VBB_GRID)
     assert not any(point.label == "sweep" for point in runs["tt"][1])
 
 
 # deck fields
 
 def test_deck_fields_are_all_filled():
-    template = study.DECK.read_text()
+    template = study.runs.DECK.read_text()
     assert not template.startswith(("*", ".")), "the deck must begin with a title line"
     with pytest.raises(study.StudyError, match="does not set"):
-        study.fill(template, {})
+        study.runs.fill(template, {})
     with pytest.raises(study.StudyError, match="no field for"):
-        study.fill("title\n@temp@\n", {"temp": 27, "corner": "tt"})
+        study.runs.fill("title\n@temp@\n", {"temp": 27, "corner": "tt"})
 
 
 def test_negative_list_values_are_refused(tmp_path, netlist):
     with pytest.raises(study.StudyError, match="negative"):
-        study.write_run(tmp_path / "run", "tt", [study.Point(0, 0, -0.1, 0.38)], UNIT, netlist)
+        study.runs.write_run(tmp_path / "run", "tt", [study.runs.Point(0, 0, -0.1, 0.38)], UNIT, netlist)
 
 
 # ngspice output
 
 def test_log_is_read_point_by_point():
     text = log_block(0, idd="3.2e-4") + "noise line\n" + log_block(1, idd="4.1E-04")
-    blocks = study.parse_log(text, 2)
+    blocks = study.runs.parse_log(text, 2)
     assert [block["idd"] for block in blocks] == [3.2e-4, 4.1e-4]
 
 
 def test_garbled_value_is_an_error():
     with pytest.raises(study.StudyError, match="idd = '4.1e-4x'"):
-        study.parse_log(log_block(0, idd="4.1e-4x"), 1)
+        study.runs.parse_log(log_block(0, idd="4.1e-4x"), 1)
 
 
 def test_missing_line_is_an_error():
     text = log_block(0).replace("vx = 0.2\n", "")
     with pytest.raises(study.StudyError, match="lacks vx"):
-        study.parse_log(text, 1)
+        study.runs.parse_log(text, 1)
 
 
 def test_truncated_log_is_an_error():
     text = log_block(0) + log_block(1).rsplit("end", 1)[0]
     with pytest.raises(study.StudyError, match="1 complete points, expected 2"):
-        study.parse_log(text, 2)
+        study.runs.parse_log(text, 2)
 
 
 def test_ngspice_error_is_an_error():
     text = log_block(0) + "doAnalyses: TRAN:  Timestep too small\n\ntran simulation(s) aborted\n"
     with pytest.raises(study.StudyError, match="aborted"):
-        study.parse_log(text, 1)
+        study.runs.parse_log(text, 1)
 
 
 def test_missing_waveform_is_an_error(tmp_path):
     (tmp_path / "ngspice.log").write_text(log_block(0))
     with pytest.raises(spectrum.SpectrumError, match="no such waveform file"):
-        study.collect(tmp_path, "tt", [study.Point(1, 0, 0, 0.38)])
+        study.runs.collect(tmp_path, "tt", [study.runs.Point(1, 0, 0, 0.38)])
 
 
 def test_short_waveform_is_an_error(tmp_path):
     (tmp_path / "ngspice.log").write_text(log_block(0))
-    times = np.linspace(0, 3 / study.LO_HZ, 300)
+    times = np.linspace(0, 3 / study.runs.LO_HZ, 300)
     (tmp_path / "wave_0.txt").write_text("".join(f" {t:.8e} {1e-4:.8e}\n" for t in times))
     with pytest.raises(spectrum.SpectrumError, match="outside the waveform"):
-        study.collect(tmp_path, "tt", [study.Point(1, 0, 0, 0.38)])
+        study.runs.collect(tmp_path, "tt", [study.runs.Point(1, 0, 0, 0.38)])
 
 
 # flattest point
@@ -266,8 +271,8 @@ def test_short_waveform_is_an_error(tmp_path):
 def test_flattest_point_is_the_stationary_gain():
     amplitudes = np.array([0.1, 0.25, 0.35, 0.5, 0.7, 0.95])
     gains = 1.2 - 0.8 * (amplitudes - 0.42) ** 2
-    forward = study.flattest(amplitudes, gains)
-    backward = study.flattest(amplitudes[::-1], gains[::-1])
+    forward = study.analysis.flattest(amplitudes, gains)
+    backward = study.analysis.flattest(amplitudes[::-1], gains[::-1])
     print(f"flattest point {forward:.4f} and {backward:.4f}")
     assert forward == pytest.approx(0.42, abs=1e-9)
     assert backward == forward
@@ -276,13 +281,13 @@ def test_flattest_point_is_the_stationary_gain():
 def test_flattest_point_of_a_monotonic_gain_is_its_least_slope():
     amplitudes = np.array([0.2, 0.1, 0.6, 0.4, 0.8])
     gains = 1.0 / (1.0 + amplitudes)
-    assert study.flattest(amplitudes, gains) == 0.8
-    assert study.flattest(amplitudes[::-1], gains[::-1]) == 0.8
+    assert study.analysis.flattest(amplitudes, gains) == 0.8
+    assert study.analysis.flattest(amplitudes[::-1], gains[::-1]) == 0.8
 
 
 def test_flattest_point_refuses_repeated_amplitudes():
     with pytest.raises(study.StudyError, match="twice"):
-        study.flattest([0.1, 0.2, 0.2], [1.0, 1.1, 1.2])
+        study.analysis.flattest([0.1, 0.2, 0.2], [1.0, 1.1, 1.2])
 
 
 def test_flattest_common_mode_picks_the_least_spread():
@@ -291,9 +296,9 @@ def test_flattest_common_mode_picks_the_least_spread():
         for vbb in (0.1, 0.3, 0.5, 0.7):
             # the gain rises with amplitude below 0.78 V and falls above it
             gain = 1.0 + (0.78 - vcm) * vbb
-            rows.append(study.Result("tt", "sweep", vcm, vbb, 0.1, 0.8, 0.3, 0.3, complex(gain * vbb, 0)))
+            rows.append(study.runs.Result("tt", "sweep", vcm, vbb, 0.1, 0.8, 0.3, 0.3, complex(gain * vbb, 0)))
     for order in (rows, rows[::-1]):
-        level, spread = study.flattest_common_mode(order)
+        level, spread = study.analysis.flattest_common_mode(order)
         assert level == pytest.approx(0.78, abs=0.03)
         assert spread < 0.02
 
@@ -301,22 +306,22 @@ def test_flattest_common_mode_picks_the_least_spread():
 # fundamental against ngspice
 
 def test_fundamental_matches_ngspice_fourier(tmp_path, netlist):
-    point = study.replica_point(UNIT, UNIT.replica_state, UNIT.vbb_fs, "replica")
-    folder = study.write_run(tmp_path / "tt", "tt", [point], UNIT, netlist)
+    point = study.analysis.replica_point(UNIT, UNIT.replica_state, UNIT.vbb_fs, "replica")
+    folder = study.runs.write_run(tmp_path / "tt", "tt", [point], UNIT, netlist)
     print(f"running ngspice in {folder}")
-    study.run_ngspice(folder)
-    (result,) = study.collect(folder, "tt", [point])
+    study.runs.run_ngspice(folder)
+    (result,) = study.runs.collect(folder, "tt", [point])
     magnitude, phase = fourier_line((folder / "ngspice.log").read_text())
 
     # ngspice gives a sine phase taken from the start of the last simulated period
-    stop = (study.SETTLE_PERIODS + study.WINDOW_PERIODS + 0.1) / study.LO_HZ
-    start = stop - 1 / study.LO_HZ
-    reference = math.radians(phase - 90) - 2 * math.pi * study.LO_HZ * start
+    stop = (study.runs.SETTLE_PERIODS + study.runs.WINDOW_PERIODS + 0.1) / study.runs.LO_HZ
+    start = stop - 1 / study.runs.LO_HZ
+    reference = math.radians(phase - 90) - 2 * math.pi * study.runs.LO_HZ * start
     expected = 1e3 * magnitude * complex(math.cos(reference), math.sin(reference))
     print(f"spectrum {result.phasor_ma:.5f} mA, ngspice fourier {expected:.5f} mA")
     assert result.fundamental_ma > 0.3
     assert abs(result.phasor_ma - expected) < 0.02 * abs(expected)
-    assert result.fundamental_ma >= study.FUNDAMENTAL_MIN_MA
+    assert result.fundamental_ma >= study.analysis.FUNDAMENTAL_MIN_MA
 
 
 # budget and operating-point checks
@@ -329,31 +334,31 @@ def budget_figures(fundamental=0.45, current=0.45, **corners):
 
 
 def test_budgets_met_just_inside_both_limits():
-    study.check_budgets(budget_figures(study.FUNDAMENTAL_MIN_MA + 1e-4, study.STACK_IDD_MAX_MA - 1e-4))
+    study.analysis.check_budgets(budget_figures(study.analysis.FUNDAMENTAL_MIN_MA + 1e-4, study.analysis.STACK_IDD_MAX_MA - 1e-4))
 
 
 @pytest.mark.parametrize("corner, values, message", [
-    ("tt_hot", (study.FUNDAMENTAL_MIN_MA - 1e-4, 0.4), "fundamental at tt_hot"),
-    ("ss_cold", (0.45, study.STACK_IDD_MAX_MA + 1e-4), "stack current at ss_cold"),
+    ("tt_hot", (study.analysis.FUNDAMENTAL_MIN_MA - 1e-4, 0.4), "fundamental at tt_hot"),
+    ("ss_cold", (0.45, study.analysis.STACK_IDD_MAX_MA + 1e-4), "stack current at ss_cold"),
     ("ff_hot", (math.nan, 0.4), "fundamental at ff_hot"),
 ])
 def test_budget_just_past_a_limit_fails(corner, values, message):
     with pytest.raises(study.StudyError, match=message):
-        study.check_budgets(budget_figures(**{corner: values}))
+        study.analysis.check_budgets(budget_figures(**{corner: values}))
 
 
 def test_budget_without_figures_fails():
     with pytest.raises(study.StudyError, match="no replica-biased figures at tt"):
-        study.check_budgets({})
+        study.analysis.check_budgets({})
 
 
 @pytest.mark.parametrize("first, second", [("tt_hot", "ff_hot"), ("ff_hot", "tt_hot")])
 def test_binding_corner_is_the_worst_in_either_order(first, second):
     figures = budget_figures(**{first: (0.41, 0.50), second: (0.42, 0.51)})
-    assert study.binding(figures, "fundamental") == (first, 0.41)
-    assert study.binding(figures, "idd") == (second, 0.51)
+    assert study.analysis.binding(figures, "fundamental") == (first, 0.41)
+    assert study.analysis.binding(figures, "idd") == (second, 0.51)
     with pytest.raises(study.StudyError, match="no fundamental_fs_ma"):
-        study.binding({}, "fundamental")
+        study.analysis.binding({}, "fundamental")
 
 
 def operating_figures(tail, drain, vcm):
@@ -362,7 +367,7 @@ def operating_figures(tail, drain, vcm):
 
 def test_fresh_operating_point_passes():
     record = {"tt": {"tail_ma": 0.34, "drain_v": 0.89, "vcm_v": 1.05}}
-    study.check_operating_points(operating_figures(0.3403, 0.8905, 1.0502), record)
+    study.analysis.check_operating_points(operating_figures(0.3403, 0.8905, 1.0502), record)
 
 
 @pytest.mark.parametrize("figures", [
@@ -373,13 +378,13 @@ def test_fresh_operating_point_passes():
 def test_stale_operating_point_fails(figures):
     record = {"tt": {"tail_ma": 0.34, "drain_v": 0.89, "vcm_v": 1.05}}
     with pytest.raises(study.StudyError, match="stale"):
-        study.check_operating_points(figures, record)
+        study.analysis.check_operating_points(figures, record)
 
 
 # contact estimate of the LO switch terminals
 
 def test_contact_estimate_is_six_contacts_in_parallel():
-    ohms = study.contact_ohms()
+    ohms = study.views.contact_ohms()
     print(f"contact estimate {ohms:.3f} ohm a terminal")
 
     # hand figure: six diffusion contacts on each side of the 2.1 um gate, 185 ohm each
@@ -388,25 +393,25 @@ def test_contact_estimate_is_six_contacts_in_parallel():
 
 def test_contact_estimate_needs_its_inputs(tmp_path):
     with pytest.raises(study.StudyError, match="no such technology file"):
-        study.contact_ohms(tech=tmp_path / "none.tech")
+        study.views.contact_ohms(tech=tmp_path / "none.tech")
     garbled = tmp_path / "garbled.tech"
     garbled.write_text("extract\n contact pdc,psc 585000\nend\n")
     with pytest.raises(study.StudyError, match="no contact resistance"):
-        study.contact_ohms(tech=garbled)
+        study.views.contact_ohms(tech=garbled)
     tech = tmp_path / "ok.tech"
     tech.write_text("extract\n contact ndc,nsc\t\t185000\nend\n")
     with pytest.raises(study.StudyError, match="build the layouts"):
-        study.contact_ohms(layout=tmp_path / "none.gds", tech=tech)
+        study.views.contact_ohms(layout=tmp_path / "none.gds", tech=tech)
 
 
 def switch_block():
-    return study.subcircuits((CASES / "switch_column_n1.spice").read_text())["switch_column_n1"]
+    return study.netlists.subcircuits((CASES / "switch_column_n1.spice").read_text())["switch_column_n1"]
 
 
 def test_switch_terminals_are_found_and_set():
     block = switch_block()
-    assert study.switch_terminals(block, UNIT) == ["Rw0", "Rw1"]
-    text, count = study.contact_view(block, UNIT, 30.8333)
+    assert study.views.switch_terminals(block, UNIT) == ["Rw0", "Rw1"]
+    text, count = study.views.contact_view(block, UNIT, 30.8333)
     assert count == 2
     assert "Rw0 D D__label1xt0 30.8333" in text and "Rw1 S S__label0xt0 30.8333" in text
     assert "Rw2 G G__label2xt0 558.283" in text and "Rw3 VSS VSS__label3xt0 217.43" in text
@@ -423,21 +428,21 @@ def test_switch_terminals_just_past_the_bound_or_garbled_fail(old, new, message)
     altered = block.replace(old, new)
     assert altered != block
     with pytest.raises(study.StudyError, match=message):
-        study.switch_terminals(altered, UNIT)
+        study.views.switch_terminals(altered, UNIT)
 
 
 def test_switch_terminal_just_under_the_bound_is_taken():
     block = switch_block().replace("Rw0 D D__label1xt0 91.3206", "Rw0 D D__label1xt0 199.9")
-    assert study.switch_terminals(block, UNIT) == ["Rw0", "Rw1"]
+    assert study.views.switch_terminals(block, UNIT) == ["Rw0", "Rw1"]
 
 
 def test_contact_view_needs_an_extracted_switch(netlist):
     with pytest.raises(study.StudyError, match="no extracted LO switch"):
-        study.contact_view(netlist.read_text(), UNIT, 30.8)
+        study.views.contact_view(netlist.read_text(), UNIT, 30.8)
 
 
 def test_sweep_without_a_table_is_refused(capsys):
     with pytest.raises(SystemExit) as stop:
-        study.main(["--corners", "tt"])
+        study.command_line.main(["--corners", "tt"])
     assert stop.value.code == 2
     assert "--csv is needed" in capsys.readouterr().err

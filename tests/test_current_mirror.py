@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import comseg.studies.common_mode.netlists
 from benches import current_mirror as bench
 from comseg import declaration, draw, kit
 from comseg.checks import guard_ring as ring_check
@@ -384,7 +385,7 @@ def netlists(tmp_path_factory):
     """Netlist the three schematics with the kit's xschemrc, as the Makefile does."""
     folder = tmp_path_factory.mktemp("netlist")
     xschem = common_mode.require_tool("xschem")
-    rcfile = common_mode.pdk_root() / common_mode.XSCHEMRC
+    rcfile = common_mode.pdk_root() / common_mode.netlists.XSCHEMRC
     Path.home().joinpath(".xschem").mkdir(exist_ok=True)
     paths = {}
     for name in ORDERS:

@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+import comseg.studies.common_mode.netlists
 from comseg import symbols
 from comseg.checks import hierarchy
 from comseg.primitives import generator, switch_column
@@ -23,7 +24,7 @@ SYMBOLS = UNIT_CELLS + ("current_mirror_p8",)
 def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
     print(f"netlisting the unit and the bias cell into {folder}")
-    return {cell: study.ensure_netlist(cell, folder).read_text() for cell in ("mixer_unit", "mixer_bias")}
+    return {cell: study.netlists.ensure_netlist(cell, folder).read_text() for cell in ("mixer_unit", "mixer_bias")}
 
 
 def ports(text, cell):
@@ -156,8 +157,8 @@ def test_fifth_of_a_narrower_switch_is_refused():
 
 
 def test_bias_cell_replica_has_the_unit_sizing(netlists):
-    text = study.compose({"unit": netlists["mixer_unit"], "bias": netlists["mixer_bias"]})
-    study.check_netlist(text, UNIT)
+    text = study.netlists.compose({"unit": netlists["mixer_unit"], "bias": netlists["mixer_bias"]})
+    study.netlists.check_netlist(text, UNIT)
     assert ports(netlists["mixer_bias"], "current_mirror_p8") == ["IN", "OUT", "VDD"]
     assert instance(netlists["mixer_bias"], "XM") == ["IREF", "VCM", "VDD", "current_mirror_p8"]
 

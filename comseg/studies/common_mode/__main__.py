@@ -1,0 +1,7 @@
+"""Common-mode study"""
+
+import sys
+
+from comseg.studies.common_mode.command_line import main
+
+sys.exit(main())
