@@ -124,6 +124,8 @@ The plan put all the NOR drivers and the enable inverter in one column beside th
      - the pairs' drain bars joined on met2 (AP) and met3 (AN), then stacked down the mirror axis to y = -5.5 um, just above the cascodes, AP on met2 under AN on met3, with AN lifted to met4 from y = -1.5 to -3.3 um over the ENB line; there AP turns left on met2 and AN right on met3 to the cascode sources. On the axis each wire stands alike to X1 and X2 and alike to GP and GN
      - inner
 
+The tracks avoid the shorts that the design review found in the plan (L1). The ring's met1 band is VSS, so a VDD rail on met1 at the unit's edge would short to it, and at the tiling pitch of 31.71 um one unit's top rail would land on the next unit's bottom rail. diff_pair_u draws DA on met2 and DB on met3 across most of its width, so a met2 or met3 strap over a pair would short to AP, AN or the baseband, and a met2 LO line entering from the side would cross the neighbours' baseband straps.
+
 Every port is labelled in the unit's top cell on the metal of its track. The boundary layer (235/4) marks the outline on the centre line of the ring's tap band, 17.71 x 31.71 um, so that the tiler shares one band between neighbours. The cell, implants included, is 18.25 x 32.25 um, 588.56 um2 against the row area of at most 589 um2.
 
 The tile ``mixer_unit_2x2`` places the unit 2 x 2 with the unit array tiler at that pitch, so that the rings, the VDD strap, the OUTP, OUTN, BBP and BBN straps and the VSS shield lines of the two units in a column join by abutment. Its schematic ``xschem/mixer_unit_2x2.sch`` names each strap net by its column (VDD_0, OUTP_1) and each pin by its unit (EN_01). The unit is placed without its labels, and the tile labels its own 23 ports once each. Magic's netlist writer joins two unconnected nets that carry the same label, so the units' own labels would hide a strap that abutment fails to join.
@@ -143,6 +145,8 @@ The halves cannot be exact mirror images, so the unit is held to the balance rul
 - ``coupling_ff``, the worst difference of the seven coupling pairs, for the row balance (at most 0.1 fF);
 - ``wiring_pct``, the worst difference of the two wiring pairs over the smaller, for the row balance_wiring (at most 5 %);
 - ``injection_ff``, for the row injection (at most 0.05 fF). LOP_B and LON_B, GP and GN, and X1 and X2 each swing in antiphase. For each of these pairs (a, b), and for each side pair (P, N) of OUTP and OUTN and of AP and AN, the check takes what each net puts into P more than into N and prints the worst difference [C(a, P) - C(a, N)] - [C(b, P) - C(b, N)]. That is the charge the pair injects differentially, which the first two rules do not see (design review, L7).
+
+Small couplings matter here. On the schematic, 0.2 fF from LOP_B to OUTP alone took the disabled unit from -155 to -50.8 dBc at ff_hot (design review, L2).
 
 The run at commit 037f873 (``signoff run signoff/mixer_unit.toml``) gave:
 
@@ -221,7 +225,7 @@ The worst injection is X1 and X2 into the outputs, 0.0336 fF, 33 % inside its bo
 - A VSS met4 line runs between each output strap and the X wire and gate line inside it. In Magic's extraction a met4 line between two met4 wires takes their side-wall coupling.
 - VSS met3 plates on that line cover the gate line where it passes under the strap and the pair's source fingers under the strap. A met2 fence over each cascode's outer ring band stands between the gate line and the cascode's source and drain taps.
 
-The layout at commit db0ffbd, before these changes, is the one drawn at 1133d4d, whose sign-off run gave 0.0491 fF of coupling and 1.49 % of wiring. The same check, run on the db0ffbd unit as ``signoff extract`` extracts it, read its injection at 1.0131 fF (X1 and X2 into the outputs), 0.3567 fF (GP and GN into the drains) and 0.0963 fF (GP and GN into the outputs). There, X1 coupled 0.5163 fF to OUTP, where its met4 wire ran 0.7 to 1.0 um beside the strap, and GP coupled 0.1871 fF to AP, where AP's met3 jog lay on GP's met2 line. Each change was placed by extracting a trial drawing with ``signoff extract`` and reading the couplings. Where a coupling could not be told apart by net, a Magic extraction of the flat unit with its pieces cut apart and labelled was used. Both were scripts in a scratch folder that were not committed. A trial with the output straps moved outside the baseband straps took X1 to OUTP to 0.055 fF but raised LOP_B to OUTP to 0.533 fF, because the baseband strap had stood between the LO line and the output. That trial was not kept.
+The layout at commit db0ffbd, before these changes, is the one drawn at 1133d4d, whose sign-off run gave 0.0491 fF of coupling, 1.49 % of wiring and an LO feedthrough of -78.2 dBc at ff_hot, 28 dB inside its row. The same check, run on the db0ffbd unit as ``signoff extract`` extracts it, read its injection at 1.0131 fF (X1 and X2 into the outputs), 0.3567 fF (GP and GN into the drains) and 0.0963 fF (GP and GN into the outputs). There, X1 coupled 0.5163 fF to OUTP, where its met4 wire ran 0.7 to 1.0 um beside the strap, and GP coupled 0.1871 fF to AP, where AP's met3 jog lay on GP's met2 line. Each change was placed by extracting a trial drawing with ``signoff extract`` and reading the couplings. Where a coupling could not be told apart by net, a Magic extraction of the flat unit with its pieces cut apart and labelled was used. Both were scripts in a scratch folder that were not committed. A trial with the output straps moved outside the baseband straps took X1 to OUTP to 0.055 fF but raised LOP_B to OUTP to 0.533 fF, because the baseband strap had stood between the LO line and the output. That trial was not kept.
 
 Magic lumps X1 to AP into four equal capacitors in the rc netlist, whose sum is the check's X1 to AP. ``test_extracted_unit_gives_an_independent_sum_of_x1_to_ap`` in ``tests/test_balance.py`` extracts the unit, sums those capacitors from the netlist's lines with a regular expression of its own and compares the sum with the check's figure. The test does the same for the four sums behind GP and GN into AP and AN, and compares their injection with the check's.
 
@@ -414,7 +418,7 @@ A disabled unit draws a fraction of a microampere under switching spikes of mill
 
 The gated segment settles for 16 LO periods before its supply is measured. When EN falls, the pair's sources and drains charge up through subthreshold current that decays about as 1/t. At ff_hot the unit drew 1.35 uA over the fifth period after the edge, 0.73 uA over the ninth and 0.40 uA over the twentieth, taken with ``piecewise_mean`` period by period from the waveforms of the same bench run at ff_hot.
 
-The test ``test_lo_load_is_drawn_from_the_driver_supply_alone`` hangs 1 pF on LOP_B in a copy of the deck and runs both copies at tt. The reference inverters' supply must rise by C V f (1.647 mA) within 10 %, and each of the unit's supply figures must move by less than 1 % of that. The LO load's charge is then drawn from the driver supply and none of it reaches the unit's figures. The slower LOP_B edge still moves the unit a little, and it unbalances the two LO phases, which shows as zero-baseband leakage (Open points).
+The test ``test_lo_load_is_drawn_from_the_driver_supply_alone`` hangs 1 pF on LOP_B in a copy of the deck and runs both copies at tt. The reference inverters' supply must rise by C V f (1.647 mA) within 10 %, and each of the unit's supply figures must move by less than 1 % of that. The LO load's charge is then drawn from the driver supply and none of it reaches the unit's figures. At tt the reference inverters' supply rose by 1.689 mA, and the unit's own supply moved by 8.9 uA at full scale and by 0.014 uA when disabled. The slower LOP_B edge still moves the unit a little, and it unbalances the two LO phases, which shows as zero-baseband leakage (Open points).
 
 Start-up bench
 --------------
@@ -427,6 +431,8 @@ Two-tone bench
 ``benches/two_tone.sp`` holds the unit in the same arrangement. The baseband is at vbb_fs for four LO periods, which give the full-scale reference over periods 2 to 4. It then steps to zero at 4 LO periods, where two tones of 73.3 mV each start from zero phase at 4 and 5 steps of 915 MHz / 128 (28.6 and 35.7 MHz). Their third-order products fall on steps 3 and 6, which DC, the harmonics and the second-order products miss. After four periods to settle, one window of 128 LO periods (periods 8 to 136) holds whole cycles of every tone and product, and the run ends with it. The largest time step is 10 ps to keep the long window affordable. Against a copy of the deck with a 2 ps step, run with ``signoff sim`` at tt, ff_cold and ss_cold, it moved imd3_dbc by 0.07, 0.04 and 0.02 dB and backoff_db by at most 0.002 dB. With tones of vbb_fs / 4, before the amplitude was set, a copy of the run with two windows gave the same figures in the second window to five digits.
 
 The post script ``benches/two_tone.py`` finds the two tones in a DFT of the baseband over the window, and refuses the run when the window cuts a tone, when the baseband is not DC plus exactly two tones on the 915 MHz / 128 grid, or when the window is not a whole multiple of 128 LO periods. It prints ``imd3_dbc``, the largest of the four third-order sidebands (LO +/- (2 f1 - f2) and LO +/- (2 f2 - f1)) against the weakest of the four main sidebands, and ``backoff_db``, the full-scale fundamental over the sum of the four main sidebands, which is the output's peak envelope. The tone amplitude gives 6.00 dB of back-off at tt. The gain falls towards full scale (compression_db), so tones of vbb_fs / 4, whose peak is half of full scale at the input, gave only 3.9 dB at the output. ``test_deck_gives_six_db_of_back_off_at_tt`` in ``tests/test_two_tone.py`` holds the tt back-off within 0.1 dB of 6 dB. The same amplitude gives 5.4 to 6.6 dB at the other corners.
+
+``tests/test_two_tone.py`` also checks the post script on synthetic sidebands and on a cubic nonlinearity against its closed form, and compares its figure with ngspice's ``fourier`` on a small deck within 0.01 dB. Windows of 129, 192, 255 and 257 LO periods must be refused, and so must a window that cuts a tone.
 
 Budgets
 -------
@@ -924,6 +930,8 @@ The fault is the [[fault]] entry unbalanced_pair of ``signoff/mixer_unit.toml``.
      - 0.299
 
 That form cost about 12 core-minutes (Verification run time), more than the 5 that a fault may take, so the entry is a command fault. Its build remakes the layouts and netlists of the copy, and its command is ``signoff sim signoff/mixer_unit.toml lo_feedthrough --corner ss_hot --samples 0``, the LO feedthrough bench on the extracted unit at the corner where the leak is largest. signoff sim exits 1 and prints ``row leak_zero, missed`` on the patched copy, and exits 0 on a clean copy. In the run at commit 037f873, after the antiphase rerouting, the patched copy read -15.6 dBc at ss_hot, and in the run at commit e1ff172, with the bias cell drawn and extracted, -14.6 dBc against its own full scale of 0.347 mA. The figures of the table are from ``signoff run signoff/mixer_unit.toml --only faults`` with the row form at commit 7cea842 and this patch. The tt and ss_hot figures are also the one-finger-fewer case of the design review (R1), which ``make unbalanced-pair`` runs on the extracted unit at tt and ss_hot.
+
+The command form first ran in the sign-off run at commit fc6b509, where it missed the leak_zero row. At the same commit ``make unbalanced-pair``, with the bias cell's schematic, gave -17.4 dBc at tt and -15.7 dBc at ss_hot against full scales of 0.345 mA and 0.309 mA. Before the unit was drawn the target ran the patched schematic and gave -17.0 dBc at tt and -15.2 dBc at ss_hot against 0.445 mA and 0.375 mA, where the review's lumped probe had -20.6 dBc.
 
 Open points
 -----------

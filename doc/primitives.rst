@@ -454,6 +454,8 @@ Pass ``brought_out=("N1",)`` to label an intermediate node. The generator stops 
 - a net used twice among the strips, the gates and the body, because the drawn pieces are not joined in the cell (join them in the cell above)
 - a node to bring out that is not an intermediate node, or is named twice, and a net name that cannot be a label
 
+``test_switch_and_cascode_in_one_column_name_both_nets`` in ``tests/test_switch_column.py`` describes the first case, a switch whose drain is X under a cascode whose source is AP, and checks that the generator refuses it and names both nets.
+
 To draw the sizes, run ``python3 -m comseg.primitives.switch_column --out build/gds [CELL ...]``.
 
 .. list-table::

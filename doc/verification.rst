@@ -223,7 +223,7 @@ From these rates, the seven corners cost about 250 CPU-seconds for conversion_ga
 
 The first two would bring the unit to about 28 core-minutes, still over its line. Moving the mismatch samples out of the CI run into a target of their own, with the figure kept in the unit's page, would take about 12.5 more, but the figure would then leave CI's printout.
 
-Faults are timed in the same way. The unit's unbalanced_pair fault, written first as a row fault on leak_zero, reruns the LO feedthrough bench at all seven corners on the rebuilt and extracted copy. ``signoff run signoff/mixer_unit.toml --only faults`` in that form took 3395 CPU-seconds, of which the run on a clean copy of the whole specification, which ``--only faults`` needs, was about 2690 by the full run above less its fault. The row fault is therefore about 700 CPU-seconds (12 core-minutes), an estimate by difference, over the 5 core-minutes that a fault may cost (design review, U5). The entry is therefore a command fault that runs the LO feedthrough bench at ss_hot alone. ``signoff run signoff/mixer_unit.toml --only faults`` in that form took 91 CPU-seconds, its run on a clean copy included.
+Faults are timed in the same way. The unit's unbalanced_pair fault, written first as a row fault on leak_zero, reruns the LO feedthrough bench at all seven corners on the rebuilt and extracted copy. ``signoff run signoff/mixer_unit.toml --only faults`` in that form took 3395 CPU-seconds, of which the run on a clean copy of the whole specification, which ``--only faults`` needs, was about 2690 by the full run above less its fault. The row fault is therefore about 700 CPU-seconds (12 core-minutes), an estimate by difference, over the 5 core-minutes that a fault may cost (design review, U5). The entry is therefore a command fault that runs the LO feedthrough bench at ss_hot alone. ``signoff run signoff/mixer_unit.toml --only faults`` in that form, on the tree that was committed as fc6b509, took 91 CPU-seconds, its run on a clean copy included.
 
 With the unit at 46.3 core-minutes, the measured lines and the array's budget lines add up to about 123 core-minutes (4.8, 6.3, 6.0 and 46.3 measured, 40 for the array and 20 for faults budgeted), over the 100 that 60 minutes on 2 cores allow. With the unit at 41.8, from the run at 037f873, the sum is about 118, and with the unit and the bias cell at 30.9, from the run at e1ff172, about 108. The array's lines must therefore be measured again from an rc run before its benches are written (design review, L5), and the savings above are the first candidates when the array lands.
 

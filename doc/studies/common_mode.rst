@@ -296,6 +296,8 @@ Sizes
 
 The sizes are held in ``comseg.sizing.UNIT`` and drawn by the primitives. The LO switch is 2.1 um / 0.15 um, the least width whose fifth the kit can draw, so the narrow-switch fault can be drawn (design review, U1). It is stronger than the 1.5 um switch of the first design point, and the replica, which is built from the same switch cell, follows it.
 
+``test_fifth_of_the_switch_is_a_legal_device`` in ``tests/test_mixer_unit.py`` divides the committed width by five and passes the result through the generators' size check (the kit minimum and the 5 nm grid), and a width 5 nm narrower must fail it. The 1.5 um switch stays in the suite as the strict expected failure ``test_first_study_switch_meets_the_bound_at_ss_hot`` in ``tests/test_switch_column.py``, because extracted it reads about 1000 ohm at ss_hot against the column's 828 ohm bound.
+
 The other sizes were chosen at the first design point, with the 1.5 um switch and the pair's schematic, by changing each one alone at vbb_fs = 0.38 V at tt, ss_hot and ff_cold. The figure is the ss_hot fundamental over the ff_cold supply current, which was 1.000 for the sizes kept. Those runs are not repeated at the new design point.
 
 .. list-table::
@@ -453,6 +455,8 @@ At that commit the pair, the cascode and the PMOS mirror were extracted from the
      - 0.422, ff_hot
      - 0.438, ss_cold
      - 0.962
+
+The second row is the rerun that answered design review U2, with diff_pair_u, switch_column_nc and current_mirror_p8 extracted in the stack and the bias cell. With the 2.1 um switch the replica ratio went from 3.571 to 3.65. The fundamental bound at the three hot corners, least at ff_hot (0.4432 mA, 13.6 % over 0.39 mA), and the stack current at ff_cold (0.485 mA).
 
 The extracted pair, cascode and mirror cost 3.2 % of the fundamental. The LO switch's resistance in the unit alone took the fundamental under its budget, by 4.9 % at ff_hot. With the same resistance scaled into the replica, VCM rose by about 70 mV and the fundamental stayed 8.1 % above its budget. The replica's switch therefore had to carry the LO switch's contacts and straps, which the series replica now does. The drawn unit, with all of its wiring, is run in the next section.
 
