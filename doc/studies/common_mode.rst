@@ -60,6 +60,32 @@ The stack's design point and figures below come from ``make sweep`` at commit e1
 
 ``--corners`` limits a trial to some corners, ``--no-sweep`` leaves out the fixed common-mode sweep, ``--schematic`` uses no extracted netlist, ``--extract CELL ...`` names the extracted primitives (all five above by default), ``--wiring same`` wires the second pair as the first plan did, ``--view contacts`` sets every extracted LO switch terminal to the contact estimate (see Series replica), and ``--unit-extracted`` runs the extracted unit in place of the stack (see The extracted unit).
 
+Code
+~~~~
+
+The study is the package ``comseg.studies.common_mode``. To follow the design point, read the analysis module. The others hold the netlist and simulator plumbing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Module
+     - Contents
+   * - ``analysis``
+     - the points of every run, the figures that the study prints, the flattest gain and common mode, and the unit budgets with the checks against them
+   * - ``netlists``
+     - netlisting the schematics, extracting the primitives and the unit with signoff, composing the stack or the unit with the bias cell, and the checks against ``comseg.sizing.UNIT``
+   * - ``views``
+     - the contact view of the LO switch terminals, the trial replica's series count and finger width, and the first plan's pair wiring
+   * - ``runs``
+     - writing, running and reading the ngspice decks
+   * - ``command_line``
+     - the options above, which ``python3 -m comseg.studies.common_mode`` runs
+   * - the package itself
+     - the corners, the study's error and the look-up of the kit and the tools
+
+The package replaced a single module of about 1100 lines at commit ac5ffb3 and left every figure as it was. The same command at commit ab70c96 and at commit ac5ffb3, each on a fresh build, gave the same output apart from the run order and the CPU and wall times. The comparison covered ``build/studies/common_mode.txt`` from ``make studies`` at seven corners, and the printout and csv of ``python3 -m comseg.studies.common_mode --corners tt --csv FILE``, whose csv was equal byte for byte. Every GDS that ``make`` wrote, 42 files with the extraction copies of the study included, compared equal with klayout's ``LayoutDiff``.
+
 Sweep
 -----
 

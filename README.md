@@ -89,3 +89,5 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | `doc/verification.rst` | what each step of `make test` costs and the budget that CI must fit |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/`; `tests/test_environment.py` checks the pinned list and the set-up, and builds the layouts of a fresh clone |
 | `requirements.txt` | the pinned Python packages that `make` installs into `.venv` |
+
+The package is layered from the bottom up: the modules directly under `comseg/` (the kit, the drawing helpers, the sizes), then `comseg/primitives/` and `comseg/checks/`, then `comseg/blocks/`, then `comseg/studies/`. A module imports only its own layer and the layers below it, and `tests/test_layers.py` fails on an import of a higher layer, also one made inside a function.
