@@ -418,7 +418,7 @@ A disabled unit draws a fraction of a microampere under switching spikes of mill
 
 The gated segment settles for 16 LO periods before its supply is measured. When EN falls, the pair's sources and drains charge up through subthreshold current that decays about as 1/t. At ff_hot the unit drew 1.35 uA over the fifth period after the edge, 0.73 uA over the ninth and 0.40 uA over the twentieth, taken with ``piecewise_mean`` period by period from the waveforms of the same bench run at ff_hot.
 
-The test ``test_lo_load_is_drawn_from_the_driver_supply_alone`` hangs 1 pF on LOP_B in a copy of the deck and runs both copies at tt. The reference inverters' supply must rise by C V f (1.647 mA) within 10 %, and each of the unit's supply figures must move by less than 1 % of that. The LO load's charge is then drawn from the driver supply and none of it reaches the unit's figures. At tt the reference inverters' supply rose by 1.689 mA, and the unit's own supply moved by 8.9 uA at full scale and by 0.014 uA when disabled. The slower LOP_B edge still moves the unit a little, and it unbalances the two LO phases, which shows as zero-baseband leakage (Open points).
+The test ``test_lo_load_is_drawn_from_the_driver_supply_alone`` hangs 1 pF on LOP_B in a copy of the deck and runs both copies at tt. The reference inverters' supply must rise by C V f (1.647 mA) within 10 %, and each of the unit's supply figures must move by less than 1 % of that. The LO load's charge is then drawn from the driver supply and none of it reaches the unit's figures. In that test's run at commit dc8bc2f (``pytest -s`` on the test alone) the reference inverters' supply rose by 1.689 mA at tt, and the unit's own supply moved by 9.32 uA at full scale and by 0.0136 uA when disabled. An earlier run, whose commit was not recorded, had read 8.9 uA at full scale. The slower LOP_B edge still moves the unit a little, and it unbalances the two LO phases, which shows as zero-baseband leakage (Open points).
 
 Start-up bench
 --------------
@@ -931,7 +931,7 @@ The fault is the [[fault]] entry unbalanced_pair of ``signoff/mixer_unit.toml``.
 
 That form cost about 12 core-minutes (Verification run time), more than the 5 that a fault may take, so the entry is a command fault. Its build remakes the layouts and netlists of the copy, and its command is ``signoff sim signoff/mixer_unit.toml lo_feedthrough --corner ss_hot --samples 0``, the LO feedthrough bench on the extracted unit at the corner where the leak is largest. signoff sim exits 1 and prints ``row leak_zero, missed`` on the patched copy, and exits 0 on a clean copy. In the run at commit 037f873, after the antiphase rerouting, the patched copy read -15.6 dBc at ss_hot, and in the run at commit e1ff172, with the bias cell drawn and extracted, -14.6 dBc against its own full scale of 0.347 mA. The figures of the table are from ``signoff run signoff/mixer_unit.toml --only faults`` with the row form at commit 7cea842 and this patch. The tt and ss_hot figures are also the one-finger-fewer case of the design review (R1), which ``make unbalanced-pair`` runs on the extracted unit at tt and ss_hot.
 
-The command form first ran in the sign-off run at commit fc6b509, where it missed the leak_zero row. At the same commit ``make unbalanced-pair``, with the bias cell's schematic, gave -17.4 dBc at tt and -15.7 dBc at ss_hot against full scales of 0.345 mA and 0.309 mA. Before the unit was drawn the target ran the patched schematic and gave -17.0 dBc at tt and -15.2 dBc at ss_hot against 0.445 mA and 0.375 mA, where the review's lumped probe had -20.6 dBc.
+The command form first ran in the sign-off run at commit fc6b509, where it missed the leak_zero row. At the same commit ``make unbalanced-pair``, with the bias cell's schematic, gave -17.4 dBc at tt and -15.7 dBc at ss_hot against full scales of 0.345 mA and 0.309 mA. Before the unit was drawn the target ran the patched schematic and gave -17.0 dBc at tt and -15.2 dBc at ss_hot against 0.445 mA and 0.375 mA, recorded with commit 31676bf, where the review's lumped probe had -20.6 dBc.
 
 Open points
 -----------

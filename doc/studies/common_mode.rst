@@ -322,7 +322,7 @@ Sizes
 
 The sizes are held in ``comseg.sizing.UNIT`` and drawn by the primitives. The LO switch is 2.1 um / 0.15 um, the least width whose fifth the kit can draw, so the narrow-switch fault can be drawn (design review, U1). It is stronger than the 1.5 um switch of the first design point, and the replica, which is built from the same switch cell, follows it.
 
-``test_fifth_of_the_switch_is_a_legal_device`` in ``tests/test_mixer_unit.py`` divides the committed width by five and passes the result through the generators' size check (the kit minimum and the 5 nm grid), and a width 5 nm narrower must fail it. The 1.5 um switch stays in the suite as the strict expected failure ``test_first_study_switch_meets_the_bound_at_ss_hot`` in ``tests/test_switch_column.py``, because extracted it reads about 1000 ohm at ss_hot against the column's 828 ohm bound.
+``test_fifth_of_the_switch_is_a_legal_device`` in ``tests/test_mixer_unit.py`` divides the committed width by five and passes the result through the generators' size check (the kit minimum and the 5 nm grid), and a width 5 nm narrower must fail it. The 1.5 um switch stays in the suite as the strict expected failure ``test_first_study_switch_meets_the_bound_at_ss_hot`` in ``tests/test_switch_column.py``, because extracted it reads 1000.8 ohm at ss_hot against the column's 828 ohm bound (the test's printout with ``pytest -s`` at commit dc8bc2f).
 
 The other sizes were chosen at the first design point, with the 1.5 um switch and the pair's schematic, by changing each one alone at vbb_fs = 0.38 V at tt, ss_hot and ff_cold. The figure is the ss_hot fundamental over the ff_cold supply current, which was 1.000 for the sizes kept. Those runs are not repeated at the new design point.
 
