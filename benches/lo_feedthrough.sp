@@ -46,7 +46,9 @@ XDUT vdd 0 lop_b lon_b en bbp bbn outp outn mixer_unit
 .control
 set num_threads=1
 * stop on the 28th LO period, written out because control lines take no expressions
-tran 2p 3.060109289617486e-08 0 5p
+* The largest step is 20 ps. benches/long/lo_feedthrough.sp is this deck with 5 ps, and
+* tests/test_long_forms.py compares the two at tt (Verification run time, Unit sign-off time).
+tran 2p 3.060109289617486e-08 0 20p
 let iout = i(voutp) - i(voutn)
 let idd = -i(vdd)
 let idrv = -i(vdrv)

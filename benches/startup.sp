@@ -47,7 +47,9 @@ XDUT vdd 0 lop_b lon_b en bbp bbn outp outn mixer_unit
 set num_threads=1
 * Stop after 40 LO periods, 36 after the edge, so that settling as late as 26 ns can still be
 * confirmed over 12 periods. The time is written out because control lines take no expressions.
-tran 2p 4.371584699453552e-08 0 5p
+* The largest step is 20 ps. benches/long/startup.sp is this deck with 5 ps, and
+* tests/test_long_forms.py compares the two at tt (Verification run time, Unit sign-off time).
+tran 2p 4.371584699453552e-08 0 20p
 let iout = i(voutp) - i(voutn)
 let en = v(en)
 wrdata startup.txt iout en
