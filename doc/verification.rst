@@ -113,7 +113,7 @@ The unit's sign-off splits by bench as below, from ``signoff sim signoff/mixer_u
 
 The common-mode study's sweep over fixed common modes (``make sweep``) is not part of ``make test``. It adds three runs on the schematics and took 436 CPU-seconds for the whole study with the sweep.
 
-Every ngspice run spends about 8 to 14 s of CPU loading the kit's models before it simulates anything, so the number of runs matters as much as their length. The common-mode study runs many operating points inside each ngspice process for that reason.
+At be19a5a every ngspice run spent about 8 to 14 s of CPU loading the kit's models before it simulated anything, so the number of runs mattered as much as their length, and the common-mode study runs many operating points inside each ngspice process for that reason. With the model files that signoff now includes, the bias bench's whole run at tt, its operating point included, took 1.0 CPU-second at ab70c96 and 0.6 at 35ecb9b (Unit sign-off time), so a run's cost is now almost all its transient.
 
 The array's cost
 ----------------
@@ -150,7 +150,7 @@ The budget below is fixed from these figures. The array lines use the rules that
      - 10
      - 10
    * - Unit, extraction and four benches at 7 corners
-     - 30.9 on the unit and the bias cell extracted with wire resistance, with KLU, at e1ff172, its fault included, over its line (below); 62.4 with the default solver at a2ece43; 41.8 on the unit alone at 037f873; 5.9 on the schematic at f553d53
+     - 11.7 on the unit and the bias cell extracted with wire resistance at 35ecb9b, its fault included (Unit sign-off time); 22.4 at ab70c96 and 30.9 at e1ff172 before that repair; 62.4 with the default solver at a2ece43; 41.8 on the unit alone at 037f873; 5.9 on the schematic at f553d53
      - 15
      - 15
    * - Array, extraction and benches at 7 corners, model bench included
@@ -178,7 +178,7 @@ pytest is over its line by 4.3 core-minutes. The switch columns' edge tests run 
 
 The unit's line held its four benches and the bias bench on the schematic, 5.9 of its 15 core-minutes at f553d53 (6.4 at be19a5a). Since the unit is drawn, signoff runs every bench on the unit extracted with wire resistance, at all seven corners. ``signoff run signoff/mixer_unit.toml`` at commit fc6b509 took 441 s of wall time and 2778 CPU-seconds (46.3 core-minutes) on the 8-core machine, measured with ``/usr/bin/time``, so the unit is over its line by 31.3 core-minutes. That run includes the unbalanced_pair fault, about 1.5 core-minutes (below), and other jobs shared the machine for part of it. The same configuration at commit 1133d4d, with the same layout and benches and no fault, took 318 s and 2396 CPU-seconds (39.9 core-minutes). At commit 037f873, with the unit rerouted for the antiphase rule (design review, L7), the run took 426 s and 2510 CPU-seconds (41.8 core-minutes), with no other job of this project on the machine, so the unit is over its line by 26.8 core-minutes.
 
-Since the bias cell is drawn, every bench also runs the bias cell extracted with wire resistance (796 resistors). ``time signoff run signoff/mixer_unit.toml`` at commit a2ece43, with ngspice's default solver, took 613 s of wall time and 3742 CPU-seconds (62.4 core-minutes), its fault included, with no other job of this project on the machine. On the same tree, ``signoff sim signoff/mixer_unit.toml conversion_gain --corner tt`` took 57.6 s of wall time and 57.9 CPU-seconds, and the same command with ``options = "klu"`` in the configuration's ``[spice]`` table took 30.2 s and 30.5 CPU-seconds, under ``/usr/bin/time``, with the same figures to the fifth digit. The configuration therefore solves with KLU. ``time signoff run signoff/mixer_unit.toml`` at commit e1ff172, which differs from a2ece43 only in that option, took 307 s of wall time and 1856 CPU-seconds (30.9 core-minutes), again alone on the machine, and every figure agreed with the a2ece43 run within 0.1 % except imd3 at tt_hot (-50.5 against -50.7 dBc). The unit is over its line by 15.9 core-minutes.
+Since the bias cell is drawn, every bench also runs the bias cell extracted with wire resistance (796 resistors). ``time signoff run signoff/mixer_unit.toml`` at commit a2ece43, with ngspice's default solver, took 613 s of wall time and 3742 CPU-seconds (62.4 core-minutes), its fault included, with no other job of this project on the machine. On the same tree, ``signoff sim signoff/mixer_unit.toml conversion_gain --corner tt`` took 57.6 s of wall time and 57.9 CPU-seconds, and the same command with ``options = "klu"`` in the configuration's ``[spice]`` table took 30.2 s and 30.5 CPU-seconds, under ``/usr/bin/time``, with the same figures to the fifth digit. The configuration therefore solves with KLU. ``time signoff run signoff/mixer_unit.toml`` at commit e1ff172, which differs from a2ece43 only in that option, took 307 s of wall time and 1856 CPU-seconds (30.9 core-minutes), again alone on the machine, and every figure agreed with the a2ece43 run within 0.1 % except imd3 at tt_hot (-50.5 against -50.7 dBc). The unit was then over its line by 15.9 core-minutes. The same command at ab70c96, on the same layout, took 1347 CPU-seconds (22.4 core-minutes), and since 35ecb9b the unit is inside its line, at 11.7 core-minutes (Unit sign-off time).
 
 The table below gives one ngspice run of each bench at tt on the extracted unit against the schematic. The conversion-gain figures are from commit fc6b509: ``signoff sim signoff/mixer_unit.toml conversion_gain --corner tt`` with and without ``--schematic`` wrote the decks, and ``ngspice -b run.sp`` of each deck was timed with ``/usr/bin/time``. The whole ``signoff sim`` command took 50.1 CPU-seconds on the rc netlist and 7.4 on the schematic, because it also extracts and matches the unit. The other benches' figures are from ``signoff sim signoff/mixer_unit.toml BENCH --corner tt`` under ``/usr/bin/time`` at commit 1133d4d. Each transient costs five to six times as much as on the schematic, where the plan's single measurement was about three times.
 
@@ -215,17 +215,11 @@ The table below gives one ngspice run of each bench at tt on the extracted unit 
      - 0.8
      - 2.4
 
-From these rates, the seven corners cost about 250 CPU-seconds for conversion_gain, 265 for lo_feedthrough, 570 for two_tone and 330 for startup, and the 20 mismatch samples of the stretch row leak_zero_mc about 750 (12.5 core-minutes). The benches could give up the following without losing a figure. These savings are estimates from the rates above and the plan's rate table, and none of them was tried.
-
-- The largest time step of the conversion-gain, LO feedthrough and start-up decks is 5 ps. On the rc unit a 20 ps step ran at 0.28 CPU-seconds per simulated ns against 0.59, and moved the fundamental by 0.008 % (architecture, What an extracted array costs). For those three benches with the mismatch samples, that would save about 14 core-minutes. The feedthrough at -78 dBc and the start-up time, whose envelope is stamped every 34 ps, must first be compared at both steps at tt.
-- The LO feedthrough bench's reference segment already measures the full-scale fundamental and supply (fund_ref_ma and idd_ref_ma, equal to fund_fs_ma and idd_fs_ma). The conversion-gain bench's other figures, the 20 mV point and the zero-baseband fundamental, could be one more short segment of that transient. That would save about 4 core-minutes.
-- The two-tone bench runs the stretch row imd3 at seven corners, and the array's own IMD3 row is measured at tt. Run at tt alone, it would save about 8 core-minutes but would drop the other six corners' figures, so it is not counted here.
-
-The first two would bring the unit to about 28 core-minutes, still over its line. Moving the mismatch samples out of the CI run into a target of their own, with the figure kept in the unit's page, would take about 12.5 more, but the figure would then leave CI's printout.
+From these rates, the seven corners cost about 250 CPU-seconds for conversion_gain, 265 for lo_feedthrough, 570 for two_tone and 330 for startup, and the 20 mismatch samples of the stretch row leak_zero_mc about 750 (12.5 core-minutes). Three savings were listed here as estimates: a 20 ps step on the conversion-gain, LO feedthrough and start-up decks, folding the conversion-gain bench's figures into the feedthrough deck, and running the two-tone bench at tt alone. The first was measured and taken, with a deck of its own for the mismatch samples (Unit sign-off time). The second would merge two benches and the third would drop six corners' figures, so neither was tried.
 
 Faults are timed in the same way. The unit's unbalanced_pair fault, written first as a row fault on leak_zero, reruns the LO feedthrough bench at all seven corners on the rebuilt and extracted copy. ``signoff run signoff/mixer_unit.toml --only faults`` in that form took 3395 CPU-seconds, of which the run on a clean copy of the whole specification, which ``--only faults`` needs, was about 2690 by the full run above less its fault. The row fault is therefore about 700 CPU-seconds (12 core-minutes), an estimate by difference, over the 5 core-minutes that a fault may cost (design review, U5). The entry is therefore a command fault that runs the LO feedthrough bench at ss_hot alone. ``signoff run signoff/mixer_unit.toml --only faults`` in that form, on the tree that was committed as fc6b509, took 91 CPU-seconds, its run on a clean copy included.
 
-With the unit at 46.3 core-minutes, the measured lines and the array's budget lines add up to about 123 core-minutes (4.8, 6.3, 6.0 and 46.3 measured, 40 for the array and 20 for faults budgeted), over the 100 that 60 minutes on 2 cores allow. With the unit at 41.8, from the run at 037f873, the sum is about 118, and with the unit and the bias cell at 30.9, from the run at e1ff172, about 108. The array's lines must therefore be measured again from an rc run before its benches are written (design review, L5), and the savings above are the first candidates when the array lands.
+With the unit at 46.3 core-minutes, the measured lines and the array's budget lines add up to about 123 core-minutes (4.8, 6.3, 6.0 and 46.3 measured, 40 for the array and 20 for faults budgeted), over the 100 that 60 minutes on 2 cores allow. With the unit at 41.8, from the run at 037f873, the sum is about 118, and with the unit and the bias cell at 30.9, from the run at e1ff172, about 108. With the unit at 11.7, from the run at 35ecb9b, it is about 89, before pytest's 3.0 core-minutes of long-form tests (Unit sign-off time). The array's lines must still be measured again from an rc run before its benches are written (design review, L5).
 
 The array benches must keep to these rules:
 
@@ -236,3 +230,96 @@ The array benches must keep to these rules:
 - The run times are measured again on the extracted array before its layout is signed off, and this budget is revised from them. Extraction was not measured by the probe. A stand-in of 1 fF on every node made the runs faster, not slower, but it has no coupling capacitors.
 
 With these rules the probe puts the whole run near 80 to 94 core-minutes, or 40 to 47 minutes on 2 cores if the jobs pack well. With three settling and three measured periods and a 2 ps step, as the plan first read it, the array benches alone would need 158 core-minutes.
+
+Unit sign-off time
+------------------
+
+The unit's sign-off was over its 15-core-minute line, and it was brought back by changing only how its figures are simulated, each change measured first. No corner, sample, row, bench or fault was dropped, and no limit moved.
+
+``/usr/bin/time signoff run signoff/mixer_unit.toml`` at commit ab70c96, on a fresh build of that commit, took 227 s of wall time and 1347 CPU-seconds (22.4 core-minutes), its fault included, with no other job of this project on the 8-core machine. It ended in SIGNOFF PASS. The same layout and benches had taken 1856 CPU-seconds at e1ff172 (Budget, above); the cause of the difference was not looked into. At commit 35ecb9b, which changes only the decks and the solver option below, the same command took 144 s of wall time and 699 CPU-seconds (11.7 core-minutes), again alone on the machine, and ended in SIGNOFF PASS. A run of the same tree before it was committed took 121 s and 631 CPU-seconds. The unit is therefore 3.3 core-minutes inside its line, by the slower of the two runs.
+
+What changed:
+
+- **A 20 ps step.** The conversion-gain, LO feedthrough and start-up decks take a largest time step of 20 ps in place of 5 ps. ``benches/long/`` keeps each deck as it was, and ``tests/test_long_forms.py`` runs each short deck and its long form at tt on the extracted unit, through ``signoff sim``, and holds every figure that the post script prints to the tolerances below.
+- **KLU's pivot tolerance.** With a 20 ps step and KLU's default pivot tolerance, Newton failed to converge at many time points at the hot corners. The LO feedthrough deck took 166 CPU-seconds at tt_hot and 213 at ff_hot (2010 and 2467 rejected time points), and the conversion-gain deck 140 at ff_hot. Even with the old 5 ps step, the conversion-gain deck took 130 CPU-seconds at ff_hot against 19 at tt, each alone, with 1067 rejected time points at ff_hot. With ``pivrel=0.1`` in the configuration's solver options, every run of the three decks took 6 to 13 CPU-seconds. ngspice's default solver at 20 ps gave the same figures at ff_hot (feedthrough -83.355 dBc in both), but took about twice as long: 113 CPU-seconds for the conversion-gain deck at seven corners, against 53 with KLU at ``pivrel=0.1``. The configuration therefore keeps KLU with ``pivrel=0.1``.
+- **A mismatch deck.** The 20 samples of leak_zero_mc run on ``benches/leak_zero.sp``, which holds the LO feedthrough deck's reference and zero-baseband windows without its gated segment: 8 LO periods in place of 28. Its instances are those of the feedthrough deck in the same order, so a seed draws the same sample in both. The operating point of sample 17 gave the same output and supply currents to seven digits in both decks (i(VDD) = -438.859 uA). Over the 20 samples, the mismatch deck at 20 ps moved leak_zero_dbc by at most 0.74 dB from the feedthrough deck at 5 ps (sample 7, at -66.4 dBc), and by at most 0.20 dB for the samples within 20 dB of the -40 dBc bar. ``tests/test_long_forms.py`` compares the two decks over the first three samples at tt.
+
+These were measured, and not taken:
+
+- **The two-tone bench on the array's frame.** Two tones on 4 and 5 steps of 915 MHz / 16, one settling period and 16 measured periods (21 LO periods in place of 136), took 47 CPU-seconds for the seven corners in place of 308. It moved imd3_dbc by 1.7 to 4.5 dB: -42.95 against -46.35 dBc at tt, and 4.4 dB at tt_hot, ss_hot and ff_hot. With four settling periods in place of one it gave the same -42.95 dBc at tt, so the move comes from the tones' frequency (229 and 286 MHz in place of 28.6 and 35.7 MHz), not from settling. The deck keeps its frame.
+- **A 20 ps step on the two-tone bench.** With KLU at ``pivrel=0.1``, it moved imd3_dbc by 0.75 dB at ss_hot (-49.64 against -50.39 dBc), over the 0.5 dB tolerance. The deck keeps its 10 ps step.
+
+Fewer settling periods were not tried. The line holds without them.
+
+Each of these trials was a rerun of the decks that the run at ab70c96 wrote, with the one change edited into each deck, run by ngspice with signoff's own start-up file (``ngbehavior=hsa``), eight at a time, with the bench's post script after each run. Without that start-up file ngspice draws other mismatch samples from the same seed, so the start-up file is needed to rerun a sample. ``tests/cases/unit_time`` keeps the edits and the commands.
+
+The table below gives each bench's CPU-seconds a run, from the decks that the runs at ab70c96 and 35ecb9b wrote. The tt column reruns the tt deck alone, one ngspice process on an otherwise idle machine. The batch columns rerun every deck of both runs in one batch, eight ngspice processes at a time, as signoff runs them, which costs more CPU a run than one process alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 14 14 14
+
+   * - Bench
+     - Runs
+     - tt alone, before (s)
+     - tt alone, after (s)
+     - Batch, before (s)
+     - Batch, after (s)
+     - What changed
+   * - conversion_gain
+     - 7
+     - 18.5
+     - 8.2
+     - 328.1
+     - 82.3
+     - 20 ps step, pivot tolerance
+   * - lo_feedthrough
+     - 7
+     - 16.5
+     - 7.1
+     - 194.3
+     - 77.5
+     - 20 ps step, pivot tolerance
+   * - leak_zero_mc samples
+     - 20
+     - 20.7 (sample 1)
+     - 3.4 (sample 1)
+     - 377.2
+     - 55.2
+     - the mismatch deck, 8 LO periods in place of 28, 20 ps step
+   * - startup
+     - 7
+     - 22.6
+     - 10.0
+     - 215.4
+     - 105.1
+     - 20 ps step, pivot tolerance
+   * - two_tone
+     - 7
+     - 39.0
+     - 44.6
+     - 412.4
+     - 362.1
+     - pivot tolerance only
+   * - bias
+     - 7
+     - 1.0
+     - 0.6
+     - 3.9
+     - 3.5
+     - none
+   * - Total
+     - 55
+     -
+     -
+     - 1531.3
+     - 685.7
+     -
+
+The pivot tolerance costs the two-tone deck about 14 % at tt, and saves more than that at the corners where KLU's default failed (ss_hot and ff_hot), so the batch still fell by 12 %.
+
+The table that follows pairs every figure of the two sign-off runs, at every corner and sample, with the move from before to after. The tolerances are those of this repair: fund_fs and idd_fs within 0.5 %, startup within 0.05 ns, imd3 within 0.5 dB, feedthrough, leak_zero and each of the 20 mismatch samples within 1 dB, or 3 dB where both runs are more than 20 dB inside the bar, and any other figure within 1 dB. Every figure held. The largest moves were 0.07 % for fund_fs (ss_cold), 0.12 % for idd_fs (ss_cold), 0.0023 ns for startup (ss_cold), 0.19 dB for imd3 (tt_hot), 0.48 dB for leak_zero (tt, 28 dB inside its bar), 2.2 % (0.19 dB) for idd_off (tt_hot) and 0.74 dB for a mismatch sample (sample 7, 26 dB inside). The datasheet of the unit's own page is now generated from the run at 35ecb9b. ``comseg.run_comparison`` writes the table from the two runs' ``spec/values.csv``, which are kept in ``tests/fixtures/unit_runs``, and a test checks that the committed table is what its command writes.
+
+.. include:: mixer_unit_signoff_runs.rst
+
+``tests/test_long_forms.py`` adds two ``signoff sim`` runs to pytest: six decks at tt, and two decks over three samples at tt. It took 61 s of wall time and 179 CPU-seconds (3.0 core-minutes) alone under ``/usr/bin/time`` on the tree of 35ecb9b, and counts in pytest's line.

@@ -1,6 +1,7 @@
 """Comparison of two sign-off runs, figure by figure"""
 
 import math
+import shlex
 from pathlib import Path
 
 import pytest
@@ -133,3 +134,17 @@ def test_a_hand_calculation_of_each_kind_of_move():
     assert comparison.tolerance("fund_fs", "mA").moved(0.5, 0.501) == pytest.approx(0.2)
     assert comparison.tolerance("idd_off", "uA").moved(0.3, 0.6) == pytest.approx(20 * math.log10(2))
     assert comparison.tolerance("imd3", "dBc").moved(-46.3, -46.8) == pytest.approx(0.5)
+
+
+def test_committed_table_is_what_its_command_writes(tmp_path, monkeypatch):
+    committed = ROOT / "doc" / "mixer_unit_signoff_runs.rst"
+    lines = committed.read_text().splitlines()
+    command = shlex.split(lines[1])
+    assert command[:3] == ["python3", "-m", "comseg.run_comparison"]
+    out = command.index("--out") + 1
+    assert command[out] == "doc/mixer_unit_signoff_runs.rst"
+    command[out] = str(tmp_path / "table.rst")
+    monkeypatch.chdir(ROOT)
+    assert comparison.main(command[3:]) == 0
+    written = (tmp_path / "table.rst").read_text().splitlines()
+    assert written[2:] == lines[2:]

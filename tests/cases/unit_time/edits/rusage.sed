@@ -1,0 +1,1 @@
+/^tran /a rusage all

@@ -73,6 +73,7 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | `comseg/sizing.py` | the sizes of the unit and its bias cell, which the primitives draw and the common-mode study settles |
 | `comseg/blocks/` | the layout generators of the unit and the bias cell (`python3 -m comseg.blocks.mixer_unit`, `python3 -m comseg.blocks.mixer_bias`) |
 | `comseg/datasheet.py` | writes a datasheet table from a sign-off run's `spec/values.csv` |
+| `comseg/run_comparison.py` | pairs every figure of two sign-off runs' `spec/values.csv` and holds each move to the tolerances of a change that must keep the figures (`python3 -m comseg.run_comparison`) |
 | `comseg/checks/` | the guard-ring check, the layout-against-schematic match for cells without devices, the unit's hierarchy check and its balance check |
 | `comseg/plot_layout.py` | draws a cell of a GDS into a PNG with the kit's layer colours (`python3 -m comseg.plot_layout GDS PNG`) |
 | `comseg/symbols.py` | writes the xschem symbol of a primitive from its schematic's ports (`python3 -m comseg.symbols CELL`) |
@@ -80,7 +81,7 @@ The array configuration, `signoff/mixer_array.toml`, lists every row of the spec
 | `comseg/spectrum.py` | the coherent DFT that every post script and study uses |
 | `comseg/bench.py` | how a post script finds and reads its waveform file and prints its figures |
 | `xschem/` | schematics |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches; `benches/long/` keeps the long form of each deck whose step or windows were shortened, which `tests/test_long_forms.py` runs beside it |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `doc/studies/` | the segmented-generation model and the common-mode study, which sets the unit's sizes |
 | `doc/primitives.rst` | how each primitive is drawn, its ports, sizes and bench figures |
