@@ -31,12 +31,7 @@ def figures(time, columns, full_scale_v=None):
     """Zero-baseband leakage, with the full-scale reference it is taken against."""
     if full_scale_v is None:
         full_scale_v = UNIT.vbb_fs
-    stop = SEGMENTS[-1].stop_period / feedthrough.LO_HZ
-    if time[-1] < stop * (1 - 1e-6):
-        raise LeakageError(f"the run stops at {time[-1] * 1e9:.4f} ns, before the end of the "
-                           f"{SEGMENTS[-1].name} segment at {stop * 1e9:.4f} ns")
-    for segment in SEGMENTS:
-        feedthrough.check_segment(time, columns, segment, full_scale_v)
+    feedthrough.check_run(time, columns, SEGMENTS, full_scale_v)
 
     reference, reference_supply = feedthrough.measure(time, columns, REFERENCE)
     zero, zero_supply = feedthrough.measure(time, columns, ZERO)
@@ -57,9 +52,7 @@ def figures(time, columns, full_scale_v=None):
 
 def evaluate(path):
     time, columns = feedthrough.read(path)
-    print(f"two segments in {path}: " + ", ".join(
-        f"{item.name} measured over LO periods {item.stop_period - item.window_periods} to {item.stop_period}"
-        for item in SEGMENTS), flush=True)
+    feedthrough.announce(path, SEGMENTS)
     return figures(time, columns)
 
 

@@ -90,6 +90,16 @@ def check_segment(time, columns, segment, full_scale_v):
                                f"which needs {segment.baseband} ({target:.4f} V)")
 
 
+def check_run(time, columns, segments, full_scale_v):
+    """Refuse a run that stops before its last segment ends, or a segment that breaks the deck."""
+    stop = segments[-1].stop_period / LO_HZ
+    if time[-1] < stop * (1 - 1e-6):
+        raise FeedthroughError(f"the run stops at {time[-1] * 1e9:.4f} ns, before the end of the "
+                               f"{segments[-1].name} segment at {stop * 1e9:.4f} ns")
+    for segment in segments:
+        check_segment(time, columns, segment, full_scale_v)
+
+
 def measure(time, columns, segment):
     """915 MHz phasor of iout in mA and the means of idd and idrv in mA over the segment's window.
 
@@ -113,12 +123,7 @@ def figures(time, columns, full_scale_v=None):
     """Feedthrough, zero-baseband leakage and disabled supply, with the reference they are taken against."""
     if full_scale_v is None:
         full_scale_v = UNIT.vbb_fs
-    stop = SEGMENTS[-1].stop_period / LO_HZ
-    if time[-1] < stop * (1 - 1e-6):
-        raise FeedthroughError(f"the run stops at {time[-1] * 1e9:.4f} ns, before the end of the "
-                               f"{SEGMENTS[-1].name} segment at {stop * 1e9:.4f} ns")
-    for segment in SEGMENTS:
-        check_segment(time, columns, segment, full_scale_v)
+    check_run(time, columns, SEGMENTS, full_scale_v)
 
     reference, reference_supply = measure(time, columns, REFERENCE)
     gated, gated_supply = measure(time, columns, GATED)
@@ -141,11 +146,16 @@ def figures(time, columns, full_scale_v=None):
     return result
 
 
+def announce(path, segments):
+    """Print the windows that the figures of a run are taken over."""
+    print(f"{len(segments)} segments in {path}: " + ", ".join(
+        f"{item.name} measured over LO periods {item.stop_period - item.window_periods} to {item.stop_period}"
+        for item in segments), flush=True)
+
+
 def evaluate(path):
     time, columns = read(path)
-    print(f"three segments in {path}: " + ", ".join(
-        f"{item.name} measured over LO periods {item.stop_period - item.window_periods} to {item.stop_period}"
-        for item in SEGMENTS), flush=True)
+    announce(path, SEGMENTS)
     return figures(time, columns)
 
 

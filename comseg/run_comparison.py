@@ -9,7 +9,6 @@ still written, and the command exits 1. The tolerances are those of the unit's s
 repair (Verification run time, Unit sign-off time).
 """
 
-import argparse
 import math
 import shlex
 import sys
@@ -146,14 +145,9 @@ def page_text(title, found, before_run, after_run, command):
     return "\n".join(lines) + "\n"
 
 
-class Arguments(argparse.ArgumentParser):
-    # report bad arguments through the tool's own error line
-    def error(self, message):
-        raise ComparisonError(message)
-
-
 def main(argv=None):
-    parser = Arguments(prog="python3 -m comseg.run_comparison",
+    # the datasheet's parser, which reports bad arguments through the error line below
+    parser = datasheet.Arguments(prog="python3 -m comseg.run_comparison",
                        description="Compare every figure of two sign-off runs of one configuration.")
     parser.add_argument("config", help="sign-off configuration, for example signoff/mixer_unit.toml")
     parser.add_argument("before", help="spec/values.csv of the run before the change")

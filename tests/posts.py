@@ -48,3 +48,37 @@ def script(name, folder=None, argument=None):
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     return result
+
+
+def segment_waveforms(segments, lo_hz, amplitudes, idd, en, baseband, vdd, stop_period, seed, extra_times=()):
+    """Time, iout, the supply, v(en) and vbb of a synthetic run of a deck in LO-period segments.
+
+    Each segment holds its own 915 MHz amplitude, supply mean, EN level and baseband, and carries
+    a large disturbance that fades out before its measured window, so a window placed too early
+    reads it. The time points are uniform, random and extra_times.
+    """
+    period = 1 / lo_hz
+    rng = np.random.default_rng(seed)
+    time = np.unique(np.concatenate((np.linspace(0, stop_period * period, 400 * stop_period + 1),
+                                     rng.uniform(0, stop_period * period, 40 * stop_period), extra_times)))
+    time = time[time <= stop_period * period]
+    time = time[np.concatenate(([True], np.diff(time) > 1e-16))]
+    phase = 2 * np.pi * lo_hz * time
+
+    iout = np.zeros_like(time)
+    supply = np.zeros_like(time)
+    ven = np.zeros_like(time)
+    vbb = np.zeros_like(time)
+    for index, segment in enumerate(segments):
+        inside = (time >= segment.start_period * period) & (time <= segment.stop_period * period)
+        if index:
+            inside &= time > segment.start_period * period
+        window_start = segment.stop_period - segment.window_periods
+        fade = np.clip(window_start - time / period, 0, 1) ** 2
+        iout[inside] = (amplitudes[index] * np.cos(phase[inside] + 0.4) + 0.2e-3 * np.cos(2 * phase[inside])
+                        + fade[inside] * 1e-3 * np.cos(phase[inside] + 2.0))
+        supply[inside] = idd[index] + fade[inside] * 50e-6
+        ven[inside] = vdd if en[index] else 0.0
+        vbb[inside] = baseband[index]
+    return time, iout, supply, ven, vbb
+

@@ -23,32 +23,10 @@ IDRV = 0.13e-3
 
 
 def waveforms(amplitudes=AMPLITUDES, idd=IDD, en=(True, True), baseband=(FS, 0.0), stop_period=8, seed=5):
-    """Time and the five columns of a synthetic run of the deck.
-
-    Each segment carries a large disturbance that fades out before its window, so a window
-    placed too early reads it.
-    """
-    rng = np.random.default_rng(seed)
-    time = np.unique(np.concatenate((np.linspace(0, stop_period * PERIOD, 400 * stop_period + 1),
-                                     rng.uniform(0, stop_period * PERIOD, 40 * stop_period))))
-    time = time[time <= stop_period * PERIOD]
-    phase = 2 * math.pi * LO * time
-
-    iout = np.zeros_like(time)
-    supply = np.zeros_like(time)
-    ven = np.zeros_like(time)
-    vbb = np.zeros_like(time)
-    for index, segment in enumerate(post.SEGMENTS):
-        inside = (time >= segment.start_period * PERIOD) & (time <= segment.stop_period * PERIOD)
-        if index:
-            inside &= time > segment.start_period * PERIOD
-        window_start = segment.stop_period - segment.window_periods
-        fade = np.clip(window_start - time / PERIOD, 0, 1) ** 2
-        iout[inside] = (amplitudes[index] * np.cos(phase[inside] + 0.4) + 0.2e-3 * np.cos(2 * phase[inside])
-                        + fade[inside] * 1e-3 * np.cos(phase[inside] + 2.0))
-        supply[inside] = idd[index] + fade[inside] * 50e-6
-        ven[inside] = VDD if en[index] else 0.0
-        vbb[inside] = baseband[index]
+    """Time and the five columns of a synthetic run of the deck, each segment with a disturbance
+    that fades out before its window."""
+    time, iout, supply, ven, vbb = posts.segment_waveforms(post.SEGMENTS, LO, amplitudes, idd, en, baseband, VDD,
+                                                           stop_period, seed)
     return time, iout, supply, IDRV + 0 * time, ven, vbb
 
 

@@ -50,30 +50,10 @@ def waveforms(amplitudes=AMPLITUDES, idd=IDD, en=(True, False, True), baseband=(
     Every LO edge carries a supply spike, and each segment carries a large disturbance that
     fades out before its window.
     """
-    rng = np.random.default_rng(seed)
     corners = [index * PERIOD / 2 + offset for index in range(2 * stop_period)
                for offset in (0, SPIKE_WIDTH / 2, SPIKE_WIDTH, 2 * SPIKE_WIDTH)]
-    time = np.unique(np.concatenate((np.linspace(0, stop_period * PERIOD, 400 * stop_period + 1),
-                                     rng.uniform(0, stop_period * PERIOD, 40 * stop_period), corners)))
-    time = time[time <= stop_period * PERIOD]
-    time = time[np.concatenate(([True], np.diff(time) > 1e-16))]
-    phase = 2 * math.pi * LO * time
-
-    iout = np.zeros_like(time)
-    supply = np.zeros_like(time)
-    ven = np.zeros_like(time)
-    vbb = np.zeros_like(time)
-    for index, segment in enumerate(post.SEGMENTS):
-        inside = (time >= segment.start_period * PERIOD) & (time <= segment.stop_period * PERIOD)
-        if index:
-            inside &= time > segment.start_period * PERIOD
-        window_start = segment.stop_period - segment.window_periods
-        fade = np.clip(window_start - time / PERIOD, 0, 1) ** 2
-        iout[inside] = (amplitudes[index] * np.cos(phase[inside] + 0.4) + 0.2e-3 * np.cos(2 * phase[inside])
-                        + fade[inside] * 1e-3 * np.cos(phase[inside] + 2.0))
-        supply[inside] = idd[index] + fade[inside] * 50e-6
-        ven[inside] = VDD if en[index] else 0.0
-        vbb[inside] = baseband[index]
+    time, iout, supply, ven, vbb = posts.segment_waveforms(post.SEGMENTS, LO, amplitudes, idd, en, baseband, VDD,
+                                                           stop_period, seed, corners)
 
     # kick EN past the supply at its edges, as the reference inverter does
     for segment in post.SEGMENTS[1:]:

@@ -148,3 +148,8 @@ def test_committed_table_is_what_its_command_writes(tmp_path, monkeypatch):
     assert comparison.main(command[3:]) == 0
     written = (tmp_path / "table.rst").read_text().splitlines()
     assert written[2:] == lines[2:]
+
+
+def test_missing_arguments_are_refused(capsys):
+    assert comparison.main([str(CONFIG)]) == 1
+    assert "run_comparison: error: the following arguments are required" in capsys.readouterr().err

@@ -16,7 +16,7 @@ mismatch sample, and a rerun of `tt_sample_17` read -44.1 dBc where signoff's ru
 -39.8 dBc.
 
     SPICEINIT=build/signoff/mixer_unit/spice tests/cases/unit_time/rerun.sh \
-        build/signoff/mixer_unit/spec/lo_feedthrough/ff_hot /tmp/trial/lo_feedthrough/ff_hot \
+        build/signoff/mixer_unit/spec/lo_feedthrough/ff_hot build/unit_time/lo_feedthrough/ff_hot \
         tests/cases/unit_time/edits/step20.sed
 
 ## The edits
