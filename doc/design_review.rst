@@ -174,7 +174,7 @@ One reviewer read the plan's unit and bias-cell layout sections against the land
    * - L5
      - The tracked replica moved the unit's fundamental by 0.42 dB, more than a tenth of the array's power margin, so the array needs wire resistance, and the time budget was sized from a schematic rate.
      - The array is extracted with "rc", and its budget lines are measured again from an rc run of the unit before the array benches are written.
-     - One array run at ff_hot with "c" and with "rc". The unit's rc sign-off time, 46.3 core-minutes at commit fc6b509 and 11.7 since the time repair at 35ecb9b, and the rc cost of each bench run are on the verification page (Verification run time, Budget and Unit sign-off time).
+     - One array run at ff_hot with "c" and with "rc". The unit's rc sign-off time, 46.3 core-minutes at commit fc6b509 and 11.7 to 12.9 since the time repair at 35ecb9b, and the rc cost of each bench run are on the verification page (Verification run time, Budget and Unit sign-off time).
      - open until the array's runs land; the unit's part is closed
    * - L6
      - The plan's column of NOR drivers beside the pairs needs 17.65 um of the ring's 17.42 um opening, because separate substrate rings must stand 0.63 um apart (psdm.1), and the pair cannot share the ring's band (Power-mixer unit, Layout).

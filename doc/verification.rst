@@ -6,7 +6,7 @@ CI builds every layout, netlist and study from source, runs pytest and runs ever
 Steps of make test
 ------------------
 
-The figures below were taken on a fresh clone of main (commit f553d53) with an empty HOME and a fresh, empty virtual environment first on ``PATH``, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make`` and ``make test`` in turn under ``/usr/bin/time`` (``make venv``, ``make netlists`` and so on). CPU time is user and system time, and includes the children that each step waits for. The empty HOME means that pip had no cache, so ``make venv`` downloaded every package. The whole of ``.ci/run`` at the earlier commit be19a5a took 592 s of wall time and 23.5 minutes of CPU, and 945 s of wall time held to two cores with ``taskset -c 0,1``, as on the smallest CI machine. With the unit drawn, ``.ci/run`` on a clean clone at commit 2290e45 with an empty HOME took 866 s of wall time and 3328 CPU-seconds (55.5 core-minutes) on the same machine. With every unit bench on the extracted unit and the unbalanced_pair fault, ``.ci/run`` on a clean clone at commit 5bc51ba with an empty HOME took 1274 s of wall time and 4471 CPU-seconds (74.5 core-minutes), with other jobs on the machine for part of the run. With the bias cell drawn and the unit's benches on KLU, ``.ci/run`` on a clean clone with an empty HOME took 749 s of wall time and 2356 CPU-seconds (39.3 core-minutes) at commit c06fb34, and 851 s and 3052 CPU-seconds (50.9 core-minutes) at commit c67ad6c, which changed no layout, with no other job of this project on the machine in either run. The cause of the difference between the two was not looked into.
+The figures below were taken on a fresh clone of main (commit f553d53) with an empty HOME and a fresh, empty virtual environment first on ``PATH``, on an 8-core machine (Intel Xeon at 2.00 GHz), by running each step of ``make`` and ``make test`` in turn under ``/usr/bin/time`` (``make venv``, ``make netlists`` and so on). CPU time is user and system time, and includes the children that each step waits for. The empty HOME means that pip had no cache, so ``make venv`` downloaded every package. The whole of ``.ci/run`` at the earlier commit be19a5a took 592 s of wall time and 23.5 minutes of CPU, and 945 s of wall time held to two cores with ``taskset -c 0,1``, as on the smallest CI machine. With the unit drawn, ``.ci/run`` on a clean clone at commit 2290e45 with an empty HOME took 866 s of wall time and 3328 CPU-seconds (55.5 core-minutes) on the same machine. With every unit bench on the extracted unit and the unbalanced_pair fault, ``.ci/run`` on a clean clone at commit 5bc51ba with an empty HOME took 1274 s of wall time and 4471 CPU-seconds (74.5 core-minutes), with other jobs on the machine for part of the run. With the bias cell drawn and the unit's benches on KLU, ``.ci/run`` on a clean clone with an empty HOME took 749 s of wall time and 2356 CPU-seconds (39.3 core-minutes) at commit c06fb34, and 851 s and 3052 CPU-seconds (50.9 core-minutes) at commit c67ad6c, which changed no layout, with no other job of this project on the machine in either run. The cause of the difference between the two was not looked into. With the unit's sign-off time repaired, ``.ci/run`` on a clean clone at commit cef6c73 with an empty HOME took 763 s of wall time and 2089 CPU-seconds (34.8 core-minutes), where the same run at 00a1c7b had taken 872 s and 2874 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The budget below is fixed from these figures. The array lines use the rules that
      - 10
      - 10
    * - Unit, extraction and four benches at 7 corners
-     - 11.7 on the unit and the bias cell extracted with wire resistance at 35ecb9b, its fault included (Unit sign-off time); 22.4 at ab70c96 and 30.9 at e1ff172 before that repair; 62.4 with the default solver at a2ece43; 41.8 on the unit alone at 037f873; 5.9 on the schematic at f553d53
+     - 11.7 on the unit and the bias cell extracted with wire resistance at 35ecb9b, and 12.9 at 366e238, its fault included (Unit sign-off time); 22.4 at ab70c96 and 30.9 at e1ff172 before that repair; 62.4 with the default solver at a2ece43; 41.8 on the unit alone at 037f873; 5.9 on the schematic at f553d53
      - 15
      - 15
    * - Array, extraction and benches at 7 corners, model bench included
@@ -178,7 +178,7 @@ pytest is over its line by 4.3 core-minutes. The switch columns' edge tests run 
 
 The unit's line held its four benches and the bias bench on the schematic, 5.9 of its 15 core-minutes at f553d53 (6.4 at be19a5a). Since the unit is drawn, signoff runs every bench on the unit extracted with wire resistance, at all seven corners. ``signoff run signoff/mixer_unit.toml`` at commit fc6b509 took 441 s of wall time and 2778 CPU-seconds (46.3 core-minutes) on the 8-core machine, measured with ``/usr/bin/time``, so the unit is over its line by 31.3 core-minutes. That run includes the unbalanced_pair fault, about 1.5 core-minutes (below), and other jobs shared the machine for part of it. The same configuration at commit 1133d4d, with the same layout and benches and no fault, took 318 s and 2396 CPU-seconds (39.9 core-minutes). At commit 037f873, with the unit rerouted for the antiphase rule (design review, L7), the run took 426 s and 2510 CPU-seconds (41.8 core-minutes), with no other job of this project on the machine, so the unit is over its line by 26.8 core-minutes.
 
-Since the bias cell is drawn, every bench also runs the bias cell extracted with wire resistance (796 resistors). ``time signoff run signoff/mixer_unit.toml`` at commit a2ece43, with ngspice's default solver, took 613 s of wall time and 3742 CPU-seconds (62.4 core-minutes), its fault included, with no other job of this project on the machine. On the same tree, ``signoff sim signoff/mixer_unit.toml conversion_gain --corner tt`` took 57.6 s of wall time and 57.9 CPU-seconds, and the same command with ``options = "klu"`` in the configuration's ``[spice]`` table took 30.2 s and 30.5 CPU-seconds, under ``/usr/bin/time``, with the same figures to the fifth digit. The configuration therefore solves with KLU. ``time signoff run signoff/mixer_unit.toml`` at commit e1ff172, which differs from a2ece43 only in that option, took 307 s of wall time and 1856 CPU-seconds (30.9 core-minutes), again alone on the machine, and every figure agreed with the a2ece43 run within 0.1 % except imd3 at tt_hot (-50.5 against -50.7 dBc). The unit was then over its line by 15.9 core-minutes. The same command at ab70c96, on the same layout, took 1347 CPU-seconds (22.4 core-minutes), and since 35ecb9b the unit is inside its line, at 11.7 core-minutes (Unit sign-off time).
+Since the bias cell is drawn, every bench also runs the bias cell extracted with wire resistance (796 resistors). ``time signoff run signoff/mixer_unit.toml`` at commit a2ece43, with ngspice's default solver, took 613 s of wall time and 3742 CPU-seconds (62.4 core-minutes), its fault included, with no other job of this project on the machine. On the same tree, ``signoff sim signoff/mixer_unit.toml conversion_gain --corner tt`` took 57.6 s of wall time and 57.9 CPU-seconds, and the same command with ``options = "klu"`` in the configuration's ``[spice]`` table took 30.2 s and 30.5 CPU-seconds, under ``/usr/bin/time``, with the same figures to the fifth digit. The configuration therefore solves with KLU. ``time signoff run signoff/mixer_unit.toml`` at commit e1ff172, which differs from a2ece43 only in that option, took 307 s of wall time and 1856 CPU-seconds (30.9 core-minutes), again alone on the machine, and every figure agreed with the a2ece43 run within 0.1 % except imd3 at tt_hot (-50.5 against -50.7 dBc). The unit was then over its line by 15.9 core-minutes. The same command at ab70c96, on the same layout, took 1347 CPU-seconds (22.4 core-minutes), and since 35ecb9b the unit is inside its line, at 11.7 to 12.9 core-minutes in three runs (Unit sign-off time).
 
 The table below gives one ngspice run of each bench at tt on the extracted unit against the schematic. The conversion-gain figures are from commit fc6b509: ``signoff sim signoff/mixer_unit.toml conversion_gain --corner tt`` with and without ``--schematic`` wrote the decks, and ``ngspice -b run.sp`` of each deck was timed with ``/usr/bin/time``. The whole ``signoff sim`` command took 50.1 CPU-seconds on the rc netlist and 7.4 on the schematic, because it also extracts and matches the unit. The other benches' figures are from ``signoff sim signoff/mixer_unit.toml BENCH --corner tt`` under ``/usr/bin/time`` at commit 1133d4d. Each transient costs five to six times as much as on the schematic, where the plan's single measurement was about three times.
 
@@ -219,7 +219,7 @@ From these rates, the seven corners cost about 250 CPU-seconds for conversion_ga
 
 Faults are timed in the same way. The unit's unbalanced_pair fault, written first as a row fault on leak_zero, reruns the LO feedthrough bench at all seven corners on the rebuilt and extracted copy. ``signoff run signoff/mixer_unit.toml --only faults`` in that form took 3395 CPU-seconds, of which the run on a clean copy of the whole specification, which ``--only faults`` needs, was about 2690 by the full run above less its fault. The row fault is therefore about 700 CPU-seconds (12 core-minutes), an estimate by difference, over the 5 core-minutes that a fault may cost (design review, U5). The entry is therefore a command fault that runs the LO feedthrough bench at ss_hot alone. ``signoff run signoff/mixer_unit.toml --only faults`` in that form, on the tree that was committed as fc6b509, took 91 CPU-seconds, its run on a clean copy included.
 
-With the unit at 46.3 core-minutes, the measured lines and the array's budget lines add up to about 123 core-minutes (4.8, 6.3, 6.0 and 46.3 measured, 40 for the array and 20 for faults budgeted), over the 100 that 60 minutes on 2 cores allow. With the unit at 41.8, from the run at 037f873, the sum is about 118, and with the unit and the bias cell at 30.9, from the run at e1ff172, about 108. With the unit at 11.7, from the run at 35ecb9b, it is about 89, before pytest's 3.0 core-minutes of long-form tests (Unit sign-off time). The array's lines must still be measured again from an rc run before its benches are written (design review, L5).
+With the unit at 46.3 core-minutes, the measured lines and the array's budget lines add up to about 123 core-minutes (4.8, 6.3, 6.0 and 46.3 measured, 40 for the array and 20 for faults budgeted), over the 100 that 60 minutes on 2 cores allow. With the unit at 41.8, from the run at 037f873, the sum is about 118, and with the unit and the bias cell at 30.9, from the run at e1ff172, about 108. With the unit at 12.9, from the slowest run of the repaired decks at 366e238, it is about 90, before pytest's 3.0 core-minutes of long-form tests (Unit sign-off time). The array's lines must still be measured again from an rc run before its benches are written (design review, L5).
 
 The array benches must keep to these rules:
 
@@ -236,7 +236,7 @@ Unit sign-off time
 
 The unit's sign-off was over its 15-core-minute line, and it was brought back by changing only how its figures are simulated, each change measured first. No corner, sample, row, bench or fault was dropped, and no limit moved.
 
-``/usr/bin/time signoff run signoff/mixer_unit.toml`` at commit ab70c96, on a fresh build of that commit, took 227 s of wall time and 1347 CPU-seconds (22.4 core-minutes), its fault included, with no other job of this project on the 8-core machine. It ended in SIGNOFF PASS. The same layout and benches had taken 1856 CPU-seconds at e1ff172 (Budget, above); the cause of the difference was not looked into. At commit 35ecb9b, which changes only the decks and the solver option below, the same command took 144 s of wall time and 699 CPU-seconds (11.7 core-minutes), again alone on the machine, and ended in SIGNOFF PASS. A run of the same tree before it was committed took 121 s and 631 CPU-seconds. The unit is therefore 3.3 core-minutes inside its line, by the slower of the two runs.
+``/usr/bin/time signoff run signoff/mixer_unit.toml`` at commit ab70c96, on a fresh build of that commit, took 227 s of wall time and 1347 CPU-seconds (22.4 core-minutes), its fault included, with no other job of this project on the 8-core machine. It ended in SIGNOFF PASS. The same layout and benches had taken 1856 CPU-seconds at e1ff172 (Budget, above); the cause of the difference was not looked into. At commit 35ecb9b, which changes only the decks and the solver option below, the same command took 144 s of wall time and 699 CPU-seconds (11.7 core-minutes), again alone on the machine, and ended in SIGNOFF PASS. A run of the same tree before it was committed took 121 s and 631 CPU-seconds, and a run at 366e238, which only shares code between the two feedthrough post scripts, took 153 s and 773 CPU-seconds (12.9 core-minutes) and wrote a ``spec/values.csv`` equal byte for byte to that of 35ecb9b. The three runs of the same decks spread by 23 %, and the cause was not looked into. The unit is 2.1 core-minutes inside its line by the slowest of them.
 
 What changed:
 
