@@ -356,7 +356,7 @@ The baseband is DC, at BBP = VCM + vbb / 2 and BBN = VCM - vbb / 2, with VCM tak
 
 Run it with ``signoff sim signoff/mixer_unit.toml conversion_gain --corner CORNER --schematic``.
 
-Since commit 35ecb9b the conversion-gain, LO feedthrough and start-up decks take a largest time step of 20 ps, which halves their cost, and ``benches/long/`` keeps each with the 5 ps step that it had before. ``tests/test_long_forms.py`` runs each deck and its long form at tt on the extracted unit and holds every figure to the tolerances of that change. On the extracted unit at tt, the 20 ps step moved fund_fs_ma by 0.04 % and fund_zero_ua by 0.25 dB (Verification run time, Unit sign-off time).
+Since commit 35ecb9b the conversion-gain, LO feedthrough and start-up decks take a largest time step of 20 ps, which halves their cost, and ``benches/long/`` keeps each with the 5 ps step that it had before. ``tests/test_long_forms.py`` runs each deck and its long form at tt on the extracted unit and holds every figure to the tolerances of that change. In a run of that test alone (``pytest -s``) on the tree of 35ecb9b, the 20 ps step moved fund_fs_ma by 0.04 % and fund_zero_ua by 0.25 dB at tt on the extracted unit (Verification run time, Unit sign-off time).
 
 LO feedthrough bench
 --------------------
@@ -418,7 +418,7 @@ The post script ``benches/lo_feedthrough.py`` checks that EN and the baseband ho
 
 A disabled unit draws a fraction of a microampere under switching spikes of milliamperes, because the LO still drives the NOR inputs. A mean of the waveform resampled on a uniform grid aliases those spikes. On the waveforms of ``signoff sim signoff/mixer_unit.toml lo_feedthrough --corner tt --schematic``, 1024 uniform points over the gated window read 0.47 uA where the integral over the simulator's points gives 0.16 uA. The post script therefore integrates every figure over the simulator's own time points (``comseg.spectrum.piecewise_mean`` and ``piecewise_tone``), and ``tests/test_lo_feedthrough.py`` compares its supply means with ngspice's ``meas avg`` over the same windows at tt.
 
-The stretch row leak_zero_mc takes its 20 mismatch samples from a second deck, ``benches/leak_zero.sp``, with the reference and zero-baseband segments alone: periods 0 to 4 at vbb_fs and periods 4 to 8 at zero baseband, EN high throughout, each measured over its last two periods by ``benches/leak_zero.py``. Its instances are those of this deck in the same order, so a seed draws the same sample in both. Over the 20 samples it read leak_zero_dbc within 0.74 dB of this deck, and within 0.20 dB for the samples within 20 dB of the bar (Verification run time, Unit sign-off time).
+The stretch row leak_zero_mc takes its 20 mismatch samples from a second deck, ``benches/leak_zero.sp``, with the reference and zero-baseband segments alone: periods 0 to 4 at vbb_fs and periods 4 to 8 at zero baseband, EN high throughout, each measured over its last two periods by ``benches/leak_zero.py``. Its instances are those of this deck in the same order, so a seed draws the same sample in both. Rerun on the 20 samples of the sign-off run at ab70c96, it read leak_zero_dbc within 0.74 dB of that run's values from this deck, and within 0.20 dB for the samples within 20 dB of the bar (Verification run time, Unit sign-off time).
 
 The gated segment settles for 16 LO periods before its supply is measured. When EN falls, the pair's sources and drains charge up through subthreshold current that decays about as 1/t. At ff_hot the unit drew 1.35 uA over the fifth period after the edge, 0.73 uA over the ninth and 0.40 uA over the twentieth, taken with ``piecewise_mean`` period by period from the waveforms of the same bench run at ff_hot.
 
