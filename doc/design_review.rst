@@ -185,7 +185,7 @@ One reviewer read the plan's unit and bias-cell layout sections against the land
 Review of the array plan
 ------------------------
 
-Before the array is drawn, one finding was measured on the landed unit and one reviewer read the array plan. The array's findings A1 to A5 come with the array and are open in ``signoff/pending``. L7 concerns the unit and is closed.
+Before the array is drawn, L7 and L8 were measured on the landed unit and one reviewer read the array plan. The array's findings A1 to A5 come with the array and are open in ``signoff/pending``. L7 is closed, and L8 waits for the array's leak_zero row.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +201,8 @@ Before the array is drawn, one finding was measured on the landed unit and one r
      - A fourth balance rule bounds the differential injection of each antiphase pair of nets into OUTP and OUTN and into AP and AN at 0.05 fF, and the unit's gate and x wiring is rerouted to meet it.
      - The row injection (``injection_ff`` of ``comseg.checks.balance``, tests in ``tests/test_balance.py``) reads 0.0336 fF, against 1.0131 fF before, and leak_zero -64.5 dBc at ff_hot, in ``signoff run signoff/mixer_unit.toml`` at commit 037f873 (Power-mixer unit, Balance).
      - closed
+   * - L8
+     - 1 pF on LOP_B alone fails leak_zero on the extracted unit at ss_hot and tt_hot.
+     - The array's LO tree must load both phases alike.
+     - The array's leak_zero row (Power-mixer unit, Open points).
+     - open, with the array (mixer_array:spec:leak_zero in signoff/pending)

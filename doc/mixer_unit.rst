@@ -420,9 +420,25 @@ A disabled unit draws a fraction of a microampere under switching spikes of mill
 
 The stretch row leak_zero_mc takes its 20 mismatch samples from a second deck, ``benches/leak_zero.sp``, with the reference and zero-baseband segments alone: periods 0 to 4 at vbb_fs and periods 4 to 8 at zero baseband, EN high throughout, each measured over its last two periods by ``benches/leak_zero.py``. Its instances are those of this deck in the same order, so a seed draws the same sample in both. Rerun on the 20 samples of the sign-off run at ab70c96, it read leak_zero_dbc within 0.74 dB of that run's values from this deck, and within 0.20 dB for the samples within 20 dB of the bar (Verification run time, Unit sign-off time).
 
-The gated segment settles for 16 LO periods before its supply is measured. When EN falls, the pair's sources and drains charge up through subthreshold current that decays about as 1/t. At ff_hot the unit drew 1.35 uA over the fifth period after the edge, 0.73 uA over the ninth and 0.40 uA over the twentieth, taken with ``piecewise_mean`` period by period from the waveforms of the same bench run at ff_hot.
+The gated segment settles for 16 LO periods before its supply is measured. When EN falls, the pair's sources and drains charge up through subthreshold current that decays about as 1/t. The table gives the unit's supply at ff_hot over single periods after the edge, each a ``piecewise_mean`` over one period of the waveforms of this deck, run with ``signoff sim`` at commit c7138d1. The extracted unit draws more than the schematic in every period, and its mean over periods 17 to 20 after the edge is the 0.598 uA at which idd_off binds.
 
-The test ``test_lo_load_is_drawn_from_the_driver_supply_alone`` hangs 1 pF on LOP_B in a copy of the deck and runs both copies at tt. The reference inverters' supply must rise by C V f (1.647 mA) within 10 %, and each of the unit's supply figures must move by less than 1 % of that. The LO load's charge is then drawn from the driver supply and none of it reaches the unit's figures. In that test's run at commit dc8bc2f (``pytest -s`` on the test alone) the reference inverters' supply rose by 1.689 mA at tt, and the unit's own supply moved by 9.32 uA at full scale and by 0.0136 uA when disabled. An earlier run, whose commit was not recorded, had read 8.9 uA at full scale. The slower LOP_B edge still moves the unit a little, and it unbalances the two LO phases, which shows as zero-baseband leakage (Open points).
+.. list-table::
+   :header-rows: 1
+
+   * - Period after the EN edge
+     - Schematic (uA)
+     - Unit and bias cell extracted with wire resistance (uA)
+   * - 5
+     - 1.37
+     - 2.02
+   * - 9
+     - 0.73
+     - 1.07
+   * - 20
+     - 0.43
+     - 0.57
+
+The test ``test_lo_load_is_drawn_from_the_driver_supply_alone`` hangs 1 pF on LOP_B in a copy of the deck and runs both copies at tt on the schematic netlists. The reference inverters' supply must rise by C V f (1.647 mA) within 10 %, and each of the unit's supply figures must move by less than 1 % of that. The LO load's charge is then drawn from the driver supply and none of it reaches the unit's figures. In that test's run at commit dc8bc2f (``pytest -s`` on the test alone) the reference inverters' supply rose by 1.689 mA at tt, and the unit's own supply moved by 9.32 uA at full scale and by 0.0136 uA when disabled. An earlier run, whose commit was not recorded, had read 8.9 uA at full scale. The slower LOP_B edge still moves the unit a little, and it unbalances the two LO phases, which shows as zero-baseband leakage (Open points).
 
 Start-up bench
 --------------
@@ -942,4 +958,4 @@ Open points
 
 - The LO edges on the switch gates are not the 50 ps that the plan asks for. With the drawn columns the NOR output rises in 113 to 147 ps and falls in 65 to 119 ps (primitives guide, Switch column). The rise at ss_cold is 3 ps inside the 150 ps that the column bounds allow. The conversion-gain figures above include these edges.
 - IREF is drawn out of mixer_bias by the reference, because the replica needs current pushed from VDD. The array's IREF port is described as a current into the block, so the array needs an NMOS input mirror (current_mirror_1) ahead of mixer_bias, or the port's direction must be settled when the array is drawn.
-- The zero-baseband leakage depends on the balance of the two LO phases. With 1 pF on LOP_B alone, in the LO load test at tt, leak_zero_dbc rose from the simulator's floor to -46.5 dBc and the full-scale fundamental fell from 0.532 to 0.506 mA. The cause was not isolated. The pair's drain A carries both dummies, so its capacitance differs from drain B's, which is one candidate. The LO tree must load both phases alike.
+- The zero-baseband leakage depends on the balance of the two LO phases. With 1 pF from LOP_B to ground in a copy of the LO feedthrough deck, leak_zero_dbc rose from -92.6 to -46.5 dBc on the schematic at tt. On the unit and bias cell extracted with wire resistance it rose from -68.9 to -41.0 dBc at tt, and the same load fails the unit's -40 dBc row at ss_hot (-37.6 dBc) and tt_hot (-39.3 dBc). These figures are from ``signoff sim`` at commit c7138d1, on the deck and its copy in a configuration that lists the unit and the bias cell as ``signoff/mixer_unit.toml`` does. The cause was not isolated. The pair's drain A carries both dummies, so its capacitance differs from drain B's, which is one candidate. The LO tree must load both phases alike.
